@@ -1,0 +1,535 @@
+"""Independent ("direct") check of the flip-flop characterisation.
+
+This module shares no code path with the main characterisation: its own decks
+(templates/direct_*.sp), its own stimulus schedule (PWL sources whose 50 %
+crossings land on the wanted instants), its own measurements and its own search
+for setup/hold.  It is meant to catch errors in the main flow, so it is written
+from the conventions alone:
+
+* slew S (20 %..80 %, derate 1.0) -> full linear ramp S/0.6; an event's time is
+  its 50 % crossing;
+* cell_rise/cell_fall: CLK rising 50 % -> Q 50 %; transitions: Q 20-80 % time;
+* setup (D before CLK) and hold (D after CLK, may be negative): the smallest offset
+  whose capture is still correct, with clk-to-q at most 10 % above the relaxed
+  value (D far from the edge) and Q at the correct rail at the end of the run.
+
+All points of one call run in ONE ngspice process (the models load once):
+clk-to-q as a batch deck whose .control section alters the sources per point;
+setup/hold through ngspice's pipe mode, so the search can choose its next trial
+from the last result.  Each call gets its own run folder that keeps the deck,
+the commands, the parameters, ngspice's output and the results.
+
+A measurement that fails is None, never a number.  A simulation that fails
+("Timestep too small", no convergence, stopped early) is detected from the
+output and never turned into a value.
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+import subprocess
+import time
+from pathlib import Path
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+SETUP, HOLD = "setup_rising", "hold_rising"
+RISE, FALL = "rise_constraint", "fall_constraint"
+
+#: clk-to-q may grow by this factor before a capture counts as failed
+DEGRADE = 1.10
+#: clk-to-q: Q counts as settled within this fraction of vdd of its rail
+SETTLED = 0.01
+#: Q load used while searching setup/hold (the constraint tables carry no load)
+CONSTRAINT_LOAD_F = 1e-15
+#: D slew used in the clk-to-q runs (D changes far from the clock edges there)
+CLK_TO_Q_D_SLEW_S = 50e-12
+#: the smallest tmax; a run's tmax grows with its time scale (checked: halving it
+#: changes the transitions by < 1 %)
+TMAX_MIN_S = 20e-12
+#: setup/hold coarse grid: W/2 .. W/2**COARSE_LEVELS on each side of the edge
+COARSE_LEVELS = 6
+
+_FAILED_RUN = re.compile(
+    r"timestep too small|simulation\(s\) aborted|no convergence|"
+    r"iteration limit reached|singular matrix|transient op failed|"
+    r"no circuit loaded|there is no circuit",
+    re.IGNORECASE)
+_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:\s|$)")
+_TOKEN = re.compile(r"\{\{\s*([A-Za-z_][A-Za-z0-9_]*)\s*\}\}")
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class DirectError(RuntimeError):
+    """The direct check cannot give a value (bad input, cell does not latch, ngspice failed)."""
+
+
+# ----------------------------------------------------------------------------- decks
+
+def _fmt(value) -> str:
+    if isinstance(value, bool):
+        raise DirectError(f"boolean is not a deck parameter: {value!r}")
+    if isinstance(value, (int, float)):
+        if not math.isfinite(value):
+            raise DirectError(f"non-finite deck parameter: {value!r}")
+        return f"{value:.12g}"
+    return str(value)
+
+
+def render(template: str, **params) -> str:
+    """Fill templates/<template> with exactly the parameters it names.
+
+    A placeholder without a parameter, or a parameter the template does not use,
+    is an error (DirectError)."""
+    path = TEMPLATES / template
+    if not template.startswith("direct_") or not path.is_file():
+        raise DirectError(f"no direct template {path}")
+    text = path.read_text()
+    names = set(_TOKEN.findall(text))
+    missing = names - params.keys()
+    unused = params.keys() - names
+    if missing or unused:
+        raise DirectError(f"{template}: undefined parameters {sorted(missing)}, "
+                          f"unused parameters {sorted(unused)}")
+    return _TOKEN.sub(lambda m: _fmt(params[m.group(1)]), text)
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    for (t0, _), (t1, _) in zip(points, points[1:]):
+        if not t1 > t0:
+            raise DirectError(f"PWL times not increasing: {points}")
+    return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in points)
+
+
+def _ramps(v_start: float, events: list[tuple[float, float, float]], t_end: float) -> str:
+    """PWL text: start at v_start; each event (t50, ramp, v_new) is a linear ramp
+    centred on t50; hold the last value to t_end."""
+    pts = [(0.0, v_start)]
+    v = v_start
+    for t50, ramp, v_new in events:
+        pts += [(t50 - ramp / 2, v), (t50 + ramp / 2, v_new)]
+        v = v_new
+    pts.append((max(t_end, pts[-1][0] + 1e-9), v))
+    return _pwl(pts)
+
+
+# ----------------------------------------------------------------------------- inputs
+
+_SUPPLY_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+_SIGNAL_NODES = {"CLK": "clk", "D": "d", "Q": "q"}
+
+
+def _dut_nodes(ports: list[str]) -> str:
+    """Nodes of the DUT instance in the order of the subckt's ports (mapped by name)."""
+    nodes, seen = [], set()
+    for port in ports:
+        key = port.upper()
+        node = _SUPPLY_NODES.get(key) or _SIGNAL_NODES.get(key)
+        if node is None:
+            raise DirectError(f"unknown port {port!r} (known: {sorted(_SUPPLY_NODES) + sorted(_SIGNAL_NODES)})")
+        if key in seen:
+            raise DirectError(f"port {port!r} given twice")
+        seen.add(key)
+        nodes.append(node)
+    for need in list(_SIGNAL_NODES) + list(_SUPPLY_NODES):
+        if need not in seen:
+            raise DirectError(f"port {need} missing from {ports}")
+    return " ".join(nodes)
+
+
+def _check_inputs(netlist: Path, subckt: str, models: Path | None, vdd: float) -> Path:
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise DirectError(f"netlist not found: {netlist}")
+    pat = re.compile(r"^\s*\.subckt\s+" + re.escape(subckt) + r"(\s|$)", re.IGNORECASE | re.MULTILINE)
+    if not pat.search(netlist.read_text(errors="replace")):
+        raise DirectError(f"subckt {subckt} not in {netlist}")
+    if models is None:
+        from .kit import find_kit
+        models = find_kit().models
+    models = Path(models)
+    if not models.is_file():
+        raise DirectError(f"model library not found: {models}")
+    if not (vdd > 0 and math.isfinite(vdd)):
+        raise DirectError(f"vdd must be positive, got {vdd!r}")
+    return models
+
+
+def _slow_factor(vdd: float) -> float:
+    """How much longer than at 1.8 V the cell may need (schedule only; the runs check
+    that Q settled, so a too short schedule gives None, never a wrong number)."""
+    # near threshold the cell slows steeply (hvt pull-ups): ~25x at 0.9 V
+    return min(64.0, max(1.0, (1.8 / vdd) ** 5))
+
+
+def _prepare(run_dir: Path) -> Path:
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    return run_dir
+
+
+# ----------------------------------------------------------------------------- output
+
+def _sections(text: str) -> dict[int, str]:
+    out = {}
+    for m in re.finditer(r"^@@BEGIN (\d+)\s*$(.*?)^@@END \1\s*$", text, re.MULTILINE | re.DOTALL):
+        out[int(m.group(1))] = m.group(2)
+    return out
+
+
+def _values(section: str) -> dict[str, float]:
+    vals = {}
+    for line in section.splitlines():
+        m = _VALUE.match(line)
+        if m:
+            vals[m.group(1).lower()] = float(m.group(2))
+    return vals
+
+
+def _run_failure(section: str, vals: dict[str, float], tstop: float) -> str | None:
+    """Why the simulation of a section failed, or None if it ran to tstop."""
+    m = _FAILED_RUN.search(section)
+    if m:
+        line = next((l for l in section.splitlines() if m.group(0).lower() in l.lower()), m.group(0))
+        return line.strip()
+    tend = vals.get("tend")
+    if tend is None:
+        return "no transient result"
+    if tend < tstop * (1 - 1e-6):
+        return f"transient stopped at {tend:g} s of {tstop:g} s"
+    return None
+
+
+def _load_errors(text: str) -> list[str]:
+    return [l.strip() for l in text.splitlines()
+            if re.search(r"\berror\b", l, re.IGNORECASE) and "measure" not in l.lower()]
+
+
+# ----------------------------------------------------------------------------- clk-to-q
+
+def _clk_to_q_schedule(slew: float, load: float, vdd: float, period_scale: float = 1.0) -> dict:
+    ramp = slew / 0.6
+    d_ramp = CLK_TO_Q_D_SLEW_S / 0.6
+    f = _slow_factor(vdd) * period_scale
+    half = f * (1e-9 + 3.3e4 * load) + 1.5 * ramp + 2 * d_ramp   # CLK high (and low) time
+    te1 = 0.2e-9 + ramp / 2                  # precondition edge: captures D = 0
+    te2, te3 = te1 + 2 * half, te1 + 4 * half   # measured edges: Q rises, Q falls
+    tstop = te3 + half
+    clk = _ramps(0.0, [(te1, ramp, vdd), (te1 + half, ramp, 0.0), (te2, ramp, vdd),
+                       (te2 + half, ramp, 0.0), (te3, ramp, vdd)], tstop + 1e-9)
+    d = _ramps(0.0, [(te1 + 1.5 * half, d_ramp, vdd), (te1 + 3.5 * half, d_ramp, 0.0)], tstop + 1e-9)
+    tmax = max(TMAX_MIN_S, half / 200)
+    return dict(clk_pwl=clk, d_pwl=d, tstop=tstop, t_end=tstop - 1e-12, tmax=tmax, tstep=tmax / 10,
+                t_before_rise=te2 - ramp / 2 - 1e-12, t_before_fall=te3 - ramp / 2 - 1e-12)
+
+
+def direct_clk_to_q(netlist: Path, subckt: str, ports: list[str], vdd: float, temp_c: float,
+                    points: list[tuple[float, float]], run_dir: Path,
+                    models: Path | None = None, *, tmax_scale: float = 1.0,
+                    period_scale: float = 1.0) -> list[dict]:
+    """cell_rise, cell_fall, rise_transition, fall_transition (s) per (clk_slew_s, load_f).
+
+    All points run in one ngspice process.  A value is None when its measurement
+    failed, when Q was not settled at the known state before the measured edge, or
+    when the simulation failed.  ``tmax_scale`` and ``period_scale`` only serve the
+    convergence checks (halved time step, longer settling)."""
+    models = _check_inputs(netlist, subckt, models, vdd)
+    run_dir = _prepare(run_dir)
+    points = [(float(s), float(c)) for s, c in points]
+    if not points:
+        return []
+    for s, c in points:
+        if not (s > 0 and c >= 0):
+            raise DirectError(f"bad point (clk_slew={s}, load={c})")
+    levels = dict(v50=0.5 * vdd, v20=0.2 * vdd, v80=0.8 * vdd)
+    schedules, blocks = [], []
+    for i, (s, c) in enumerate(points):
+        sch = _clk_to_q_schedule(s, c, vdd, period_scale)
+        sch["tmax"] *= tmax_scale
+        sch["tstep"] *= tmax_scale
+        schedules.append(sch)
+        blocks.append(render("direct_clk_to_q_point.sp", index=i, load=c, **sch, **levels).rstrip())
+    deck = render("direct_clk_to_q.sp", subckt=subckt, n_points=len(points), vdd=vdd, temp_c=temp_c,
+                  models=models, netlist=Path(netlist).resolve(), clk_pwl=schedules[0]["clk_pwl"],
+                  d_pwl=schedules[0]["d_pwl"], dut_nodes=_dut_nodes(ports), load=points[0][1],
+                  point_blocks="\n".join(blocks))
+    (run_dir / "deck.sp").write_text(deck)
+    (run_dir / "params.json").write_text(json.dumps(dict(
+        kind="clk_to_q", netlist=str(netlist), subckt=subckt, ports=list(ports), vdd=vdd,
+        temp_c=temp_c, models=str(models), points=points, tmax_scale=tmax_scale, period_scale=period_scale,
+        schedules=[{k: v for k, v in sch.items() if not k.endswith("pwl")} for sch in schedules]),
+        indent=1))
+
+    t0 = time.monotonic()
+    stamps: dict[int, float] = {}
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          errors="replace") as proc:
+        for line in proc.stdout:
+            lines.append(line)
+            m = re.match(r"@@(BEGIN|END) (\d+)\s*$", line)
+            if m:
+                stamps[(m.group(1), int(m.group(2)))] = time.monotonic() - t0
+        rc = proc.wait()
+    text = "".join(lines)
+    (run_dir / "ngspice.log").write_text(text)
+    sections = _sections(text)
+    if not sections:
+        raise DirectError(f"ngspice (rc {rc}) ran no point; see {run_dir / 'ngspice.log'}: "
+                          + "; ".join(_load_errors(text)[:5]))
+
+    results, report = [], []
+    for i, sch in enumerate(schedules):
+        out = dict(cell_rise=None, cell_fall=None, rise_transition=None, fall_transition=None)
+        sec = sections.get(i)
+        vals = _values(sec) if sec is not None else {}
+        why = "no output" if sec is None else _run_failure(sec, vals, sch["tstop"])
+        if why is None:
+            # Q must sit at the known rail before each measured edge (and at the end)
+            tol = SETTLED * vdd
+            ok_rise = vals.get("q_before_rise") is not None and abs(vals["q_before_rise"]) <= tol \
+                and vals.get("q_before_fall") is not None and abs(vals["q_before_fall"] - vdd) <= tol
+            ok_fall = ok_rise and vals.get("q_end") is not None and abs(vals["q_end"]) <= tol
+            for key, ok in (("cell_rise", ok_rise), ("rise_transition", ok_rise),
+                            ("cell_fall", ok_fall), ("fall_transition", ok_fall)):
+                v = vals.get(key)
+                out[key] = v if (ok and v is not None and v > 0) else None
+        results.append(out)
+        wall = None
+        if ("BEGIN", i) in stamps and ("END", i) in stamps:
+            wall = stamps[("END", i)] - stamps[("BEGIN", i)]
+        report.append(dict(point=points[i], result=out, failure=why,
+                           checks={k: vals.get(k) for k in ("q_before_rise", "q_before_fall", "q_end", "tend")},
+                           wall_s=wall))
+    (run_dir / "results.json").write_text(json.dumps(dict(
+        points=report, wall_s=time.monotonic() - t0,
+        load_s=stamps.get(("BEGIN", 0))), indent=1))
+    return results
+
+
+# ----------------------------------------------------------------------------- ngspice pipe
+
+class _Pipe:
+    """One interactive ngspice (pipe mode) holding the loaded deck.
+
+    Commands are sent, then an echo marker; the answer is everything up to the
+    marker.  No time limits: if ngspice dies, its output ends and that is an error."""
+
+    def __init__(self, run_dir: Path, deck: str):
+        self.run_dir = run_dir
+        self.log = open(run_dir / "ngspice.log", "w")
+        self.cmds = open(run_dir / "commands.sp", "w")
+        self.n = 0
+        self.proc = subprocess.Popen(["ngspice", "-p", deck], cwd=run_dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     bufsize=1, errors="replace")
+
+    def send(self, commands: str) -> str:
+        self.n += 1
+        marker = f"@@READY {self.n}"
+        self.cmds.write(commands.rstrip() + "\n")
+        self.cmds.flush()
+        try:
+            self.proc.stdin.write(commands.rstrip() + f"\necho {marker}\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError as e:
+            raise DirectError(f"ngspice ended; see {self.run_dir / 'ngspice.log'}") from e
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                self.log.flush()
+                return "".join(out)
+            out.append(line)
+        self.log.flush()
+        raise DirectError(f"ngspice ended (rc {self.proc.wait()}); see {self.run_dir / 'ngspice.log'}")
+
+    def close(self):
+        try:
+            if self.proc.poll() is None:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.proc.wait()
+        self.log.close()
+        self.cmds.close()
+
+
+# ----------------------------------------------------------------------------- setup / hold
+
+class _ConstraintCase:
+    """Stimulus and pass/fail judgement of one (point, kind, direction).
+
+    Offsets: setup = CLK50 - D50 (D before the edge), hold = D50 - CLK50 (D after
+    the edge).  Large offsets are safe, so the constraint is the smallest passing
+    offset, scanning down from the safe side."""
+
+    def __init__(self, pipe: _Pipe, counter: list[int], vdd: float, clk_slew: float, d_slew: float,
+                 kind: str, direction: str, log: list):
+        self.pipe, self.counter, self.vdd, self.kind, self.direction, self.log = \
+            pipe, counter, vdd, kind, direction, log
+        self.ramp, self.d_ramp = clk_slew / 0.6, d_slew / 0.6
+        f = _slow_factor(vdd)
+        self.window = f * 1e-9 + 2 * (self.ramp + self.d_ramp)       # search over [-W, +W]
+        high = f * 0.8e-9 + self.ramp                                  # CLK high after the first edge
+        self.te1 = 0.1e-9 + self.ramp / 2
+        self.t_free = self.te1 + high + f * 0.5e-9 + self.ramp + self.d_ramp   # D may move from here
+        self.te2 = self.t_free + self.window + 1.5 * self.d_ramp
+        self.tstop = self.te2 + self.window + self.d_ramp + f * 1.5e-9
+        self.tmax = max(TMAX_MIN_S, (self.tstop / 400))
+        self.clk_pwl = _ramps(0.0, [(self.te1, self.ramp, vdd), (self.te1 + high, self.ramp, 0.0),
+                                    (self.te2, self.ramp, vdd)], self.tstop + 1e-9)
+        # captured value: setup rise/fall -> the new D 1/0; hold rise (D rising after the
+        # edge, captures 0) -> 0; hold fall -> 1.  Q starts at the opposite value.
+        rising_d = direction == RISE
+        self.captured = vdd if (rising_d == (kind == SETUP)) else 0.0
+        self.before = vdd - self.captured
+        self.relaxed = None
+
+    def d_pwl(self, offset: float) -> str:
+        end = self.tstop + 1e-9
+        if self.kind == SETUP:
+            # D = old value at the first edge, moves to the new one `offset` before the edge
+            return _ramps(self.before, [(self.te2 - offset, self.d_ramp, self.captured)], end)
+        # hold: D = the value that sets the state at the first edge, then the value to
+        # capture, then back `offset` after the measured edge
+        return _ramps(self.before, [(self.t_free, self.d_ramp, self.captured),
+                                    (self.te2 + offset, self.d_ramp, self.before)], end)
+
+    def trial(self, offset: float) -> dict:
+        i = self.counter[0]
+        self.counter[0] += 1
+        cmds = render("direct_constraint_trial.sp", index=i, clk_pwl=self.clk_pwl, d_pwl=self.d_pwl(offset),
+                      tstep=self.tmax / 10, tstop=self.tstop, t_end=self.tstop - 1e-12, tmax=self.tmax,
+                      t_before=self.te2 - self.ramp / 2 - 1e-12, v50=0.5 * self.vdd,
+                      q_edge="RISE" if self.captured > 0 else "FALL")
+        t0 = time.monotonic()
+        text = self.pipe.send(cmds)
+        wall = time.monotonic() - t0
+        sec = _sections(text).get(i)
+        vals = _values(sec) if sec is not None else {}
+        failure = "no output" if sec is None else _run_failure(sec, vals, self.tstop)
+        rec = dict(trial=i, kind=self.kind, direction=self.direction, offset=offset,
+                   clk_to_q=vals.get("clk_to_q"), q_before=vals.get("q_before"),
+                   q_end=vals.get("q_end"), failure=failure, wall_s=wall)
+        if failure is not None:
+            rec["pass"] = None
+            self.log.append(rec)
+            raise _TrialFailed(f"{self.kind}/{self.direction} at offset {offset:g} s: {failure}")
+        tol = 0.1 * self.vdd
+        q0, q1, d = rec["q_before"], rec["q_end"], rec["clk_to_q"]
+        ok = (q0 is not None and abs(q0 - self.before) <= tol
+              and q1 is not None and abs(q1 - self.captured) <= tol
+              and d is not None and d > 0
+              and (self.relaxed is None or d <= DEGRADE * self.relaxed))
+        rec["pass"] = ok
+        self.log.append(rec)
+        return rec
+
+    def search(self, resolution: float) -> float:
+        w = self.window
+        safe = self.trial(+w)
+        if not safe["pass"]:
+            raise DirectError(f"does not latch: {self.kind}/{self.direction} fails with D {w:g} s "
+                              f"on the safe side (q_before={safe['q_before']}, q_end={safe['q_end']}, "
+                              f"clk_to_q={safe['clk_to_q']})")
+        self.relaxed = safe["clk_to_q"]
+        wrong = self.trial(-w)
+        if wrong["pass"]:
+            raise DirectError(f"does not latch: {self.kind}/{self.direction} still 'captures' with D "
+                              f"{w:g} s on the wrong side of the edge")
+        # coarse scan from the safe side down, stop at the first failure.  The grid is
+        # geometric (W/2, W/4, .. W/2^K, 0, -W/2^K, .. -W/2): coarse far from the edge,
+        # dense near it, where constraints live.
+        tail = [w / 2 ** k for k in range(1, COARSE_LEVELS + 1)]
+        grid = tail + [0.0] + [-x for x in reversed(tail)]
+        good, bad = w, -w
+        for off in grid:
+            if self.trial(off)["pass"]:
+                good = off
+            else:
+                bad = off
+                break
+        # fine: halve the bracket [bad, good] a fixed number of times
+        n_fine = max(0, math.ceil(math.log2((good - bad) / resolution)))
+        for _ in range(n_fine):
+            mid = 0.5 * (good + bad)
+            if self.trial(mid)["pass"]:
+                good = mid
+            else:
+                bad = mid
+        return good
+
+
+class _TrialFailed(Exception):
+    pass
+
+
+def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float, temp_c: float,
+                       points: list[tuple[float, float]], run_dir: Path,
+                       models: Path | None = None, resolution_s: float = 1e-12,
+                       *, load_f: float = CONSTRAINT_LOAD_F) -> list[dict]:
+    """Setup and hold (s) per (clk_slew_s, d_slew_s): keys (SETUP|HOLD, RISE|FALL).
+
+    One ngspice process for all points.  Before searching, each case checks that the
+    flop captures with D far on the safe side and fails with D far on the wrong side,
+    else DirectError('does not latch ...').  A case whose search met a failed
+    simulation is None."""
+    models = _check_inputs(netlist, subckt, models, vdd)
+    if not resolution_s > 0:
+        raise DirectError(f"resolution must be positive, got {resolution_s!r}")
+    run_dir = _prepare(run_dir)
+    points = [(float(a), float(b)) for a, b in points]
+    for a, b in points:
+        if not (a > 0 and b > 0):
+            raise DirectError(f"bad point (clk_slew={a}, d_slew={b})")
+    if not points:
+        return []
+    deck = render("direct_constraint.sp", subckt=subckt, vdd=vdd, temp_c=temp_c, load=load_f,
+                  models=models, netlist=Path(netlist).resolve(), dut_nodes=_dut_nodes(ports))
+    (run_dir / "deck.sp").write_text(deck)
+    (run_dir / "params.json").write_text(json.dumps(dict(
+        kind="constraints", netlist=str(netlist), subckt=subckt, ports=list(ports), vdd=vdd,
+        temp_c=temp_c, models=str(models), points=points, resolution_s=resolution_s,
+        load_f=load_f, degrade=DEGRADE, coarse_levels=COARSE_LEVELS), indent=1))
+
+    log: list[dict] = []
+    summary = []
+    t_start = time.monotonic()
+    pipe = _Pipe(run_dir, "deck.sp")
+    try:
+        head = pipe.send("echo loaded")
+        errors = _load_errors(head)
+        if errors:
+            raise DirectError(f"ngspice could not load the deck: {'; '.join(errors[:5])}")
+        load_s = time.monotonic() - t_start
+        counter = [0]
+        results = []
+        for clk_slew, d_slew in points:
+            t0 = time.monotonic()
+            res = {}
+            for kind in (SETUP, HOLD):
+                for direction in (RISE, FALL):
+                    case = _ConstraintCase(pipe, counter, vdd, clk_slew, d_slew, kind, direction, log)
+                    try:
+                        res[(kind, direction)] = case.search(resolution_s)
+                    except _TrialFailed as e:
+                        if case.relaxed is None:
+                            raise DirectError(f"does not latch: simulation failed: {e}") from None
+                        res[(kind, direction)] = None
+            results.append(res)
+            summary.append(dict(point=[clk_slew, d_slew], wall_s=time.monotonic() - t0,
+                                result={f"{k}/{d}": v for (k, d), v in res.items()}))
+    finally:
+        pipe.close()
+        (run_dir / "trials.json").write_text(json.dumps(log, indent=1))
+        (run_dir / "results.json").write_text(json.dumps(dict(
+            points=summary, wall_s=time.monotonic() - t_start), indent=1))
+    (run_dir / "results.json").write_text(json.dumps(dict(
+        points=summary, wall_s=time.monotonic() - t_start, load_s=load_s), indent=1))
+    return results

@@ -1,0 +1,43 @@
+library ("cw_vddp_mixed") {
+    define (violation_delay_degrade_pct, timing, string);
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    leakage_power_unit : "1nW";
+    capacitive_load_unit (1, "pf");
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    nom_process : 1;
+    nom_temperature : 25;
+    nom_voltage : 1.8;
+    cell ("cw_a") {
+        area : 1;
+        pin ("D") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 10;
+            }
+        }
+    }
+    cell ("cw_b") {
+        area : 1;
+        pin ("D") {
+            direction : "input";
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                violation_delay_degrade_pct : 20;
+            }
+        }
+    }
+}
