@@ -53,7 +53,7 @@ COARSE_LEVELS = 6
 
 _FAILED_RUN = re.compile(
     r"timestep too small|simulation\(s\) aborted|no convergence|"
-    r"iteration limit reached|singular matrix|transient op failed|"
+    r"iteration limit reached|transient op failed|"
     r"no circuit loaded|there is no circuit",
     re.IGNORECASE)
 _VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:\s|$)")
@@ -370,7 +370,7 @@ class _ConstraintCase:
     offset, scanning down from the safe side."""
 
     def __init__(self, pipe: _Pipe, counter: list[int], vdd: float, clk_slew: float, d_slew: float,
-                 kind: str, direction: str, log: list):
+                 kind: str, direction: str, log: list, tmax_scale: float = 1.0):
         self.pipe, self.counter, self.vdd, self.kind, self.direction, self.log = \
             pipe, counter, vdd, kind, direction, log
         self.ramp, self.d_ramp = clk_slew / 0.6, d_slew / 0.6
@@ -381,7 +381,7 @@ class _ConstraintCase:
         self.t_free = self.te1 + high + f * 0.5e-9 + self.ramp + self.d_ramp   # D may move from here
         self.te2 = self.t_free + self.window + 1.5 * self.d_ramp
         self.tstop = self.te2 + self.window + self.d_ramp + f * 1.5e-9
-        self.tmax = max(TMAX_MIN_S, (self.tstop / 400))
+        self.tmax = max(TMAX_MIN_S, (self.tstop / 400)) * tmax_scale
         self.clk_pwl = _ramps(0.0, [(self.te1, self.ramp, vdd), (self.te1 + high, self.ramp, 0.0),
                                     (self.te2, self.ramp, vdd)], self.tstop + 1e-9)
         # captured value: setup rise/fall -> the new D 1/0; hold rise (D rising after the
@@ -473,13 +473,13 @@ class _TrialFailed(Exception):
 def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float, temp_c: float,
                        points: list[tuple[float, float]], run_dir: Path,
                        models: Path | None = None, resolution_s: float = 1e-12,
-                       *, load_f: float = CONSTRAINT_LOAD_F) -> list[dict]:
+                       *, load_f: float = CONSTRAINT_LOAD_F, tmax_scale: float = 1.0) -> list[dict]:
     """Setup and hold (s) per (clk_slew_s, d_slew_s): keys (SETUP|HOLD, RISE|FALL).
 
     One ngspice process for all points.  Before searching, each case checks that the
     flop captures with D far on the safe side and fails with D far on the wrong side,
     else DirectError('does not latch ...').  A case whose search met a failed
-    simulation is None."""
+    simulation is None.  ``tmax_scale`` only serves the time-step check."""
     models = _check_inputs(netlist, subckt, models, vdd)
     if not resolution_s > 0:
         raise DirectError(f"resolution must be positive, got {resolution_s!r}")
@@ -496,7 +496,7 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float,
     (run_dir / "params.json").write_text(json.dumps(dict(
         kind="constraints", netlist=str(netlist), subckt=subckt, ports=list(ports), vdd=vdd,
         temp_c=temp_c, models=str(models), points=points, resolution_s=resolution_s,
-        load_f=load_f, degrade=DEGRADE, coarse_levels=COARSE_LEVELS), indent=1))
+        load_f=load_f, tmax_scale=tmax_scale, degrade=DEGRADE, coarse_levels=COARSE_LEVELS), indent=1))
 
     log: list[dict] = []
     summary = []
@@ -515,7 +515,8 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float,
             res = {}
             for kind in (SETUP, HOLD):
                 for direction in (RISE, FALL):
-                    case = _ConstraintCase(pipe, counter, vdd, clk_slew, d_slew, kind, direction, log)
+                    case = _ConstraintCase(pipe, counter, vdd, clk_slew, d_slew, kind, direction, log,
+                                           tmax_scale)
                     try:
                         res[(kind, direction)] = case.search(resolution_s)
                     except _TrialFailed as e:

@@ -1,0 +1,189 @@
+"""Characterise one cell at one point: jobs for the workers, tables from their results.
+
+Job control is thin: each job is a run folder with job.json; joblib runs one
+``python -m cellar_watch.worker RUN_DIR`` per job (one ngspice process each,
+one thread each), and a job whose job.json is unchanged and whose results.json
+exists is not run again.
+"""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+from . import limits
+from .kit import Kit
+from .points import Point
+from .stimulus import Thresholds
+
+PS = 1e-12
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Netlist:
+    kind: str            # 'extracted' | 'kit' | 'kit+junctions' | a fault name
+    path: Path
+    subckt: str
+    ports: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple[float, ...]          # CLK->Q index_1 (s)
+    loads: tuple[float, ...]          # CLK->Q index_2 (F)
+    clk_slews: tuple[float, ...]      # constraint index_1 (s)
+    d_slews: tuple[float, ...]        # constraint index_2 (s)
+
+
+def subset3(index) -> tuple[float, ...]:
+    """First, middle and last entries of a shipped index."""
+    index = tuple(index)
+    return (index[0], index[len(index) // 2], index[-1])
+
+
+def grid_from_conventions(conv) -> Grid:
+    clk_q = next(a for a in conv.arcs if a.pin == "Q" and a.timing_type == "rising_edge")
+    setup = next(a for a in conv.arcs if a.pin == "D" and a.timing_type == "setup_rising")
+    return Grid(subset3(clk_q.index_1), subset3(clk_q.index_2), tuple(setup.index_1), tuple(setup.index_2))
+
+
+def n_jobs() -> int:
+    return int(os.environ.get("CELLAR_WATCH_JOBS", os.cpu_count() or 2))
+
+
+def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds) -> dict:
+    return {
+        "subckt": netlist.subckt, "netlist": str(netlist.path), "netlist_kind": netlist.kind,
+        "ports": list(netlist.ports), "point": point.as_dict(), "models": str(kit.models),
+        "thresholds": th.__dict__, "pushout": limits.PUSHOUT, "tolerance": limits.BISECTION_TOLERANCE_S,
+        "settle": 1e-9 * (1.8 / point.vdd) ** 3, "tmax": 1e-12,
+    }
+
+
+def clk2q_jobs(base: dict, grid: Grid, slews=None, loads=None) -> dict[str, dict]:
+    slews = grid.slews if slews is None else slews
+    loads = grid.loads if loads is None else loads
+    jobs = {}
+    for i, s in enumerate(slews):
+        job = dict(base, kind="clk2q", d_slew=grid.slews[0],
+                   items=[{"slew": s, "load": c} for c in sorted(loads)])
+        jobs[f"clk2q_{i}"] = job
+    return jobs
+
+
+def constraint_jobs(base: dict, grid: Grid, constraint_load: float) -> dict[str, dict]:
+    jobs = {}
+    for kind in ("setup_rising", "hold_rising"):
+        for rf in ("rise", "fall"):
+            items = [{"timing_type": kind, "rf": rf, "clk_slew": c, "d_slew": d}
+                     for c in grid.clk_slews for d in grid.d_slews]
+            jobs[f"{kind}_{rf}_constraint"] = dict(base, kind="constraint", constraint_load=constraint_load,
+                                                   items=items)
+    return jobs
+
+
+def _run_one(run_dir: Path) -> dict:
+    res = run_dir / "results.json"
+    log = run_dir / "worker.out"
+    with open(log, "w") as f:
+        proc = subprocess.run([sys.executable, "-m", "cellar_watch.worker", str(run_dir)],
+                              stdout=f, stderr=subprocess.STDOUT)
+    if proc.returncode != 0 or not res.exists():
+        tail = log.read_text().strip().splitlines()[-3:]
+        raise CharacterisationError(f"{run_dir}: worker failed (exit {proc.returncode}): {' | '.join(tail)}")
+    return json.loads(res.read_text())
+
+
+def run_jobs(jobs: dict[str, dict], root: Path) -> dict[str, dict]:
+    """Run every job in its own folder under root; unchanged finished jobs are reused."""
+    todo, done = [], {}
+    for name, job in jobs.items():
+        run_dir = root / name
+        run_dir.mkdir(parents=True, exist_ok=True)
+        jpath, rpath = run_dir / "job.json", run_dir / "results.json"
+        text = json.dumps(job, indent=1, sort_keys=True)
+        if jpath.exists() and jpath.read_text() == text and rpath.exists():
+            done[name] = json.loads(rpath.read_text())
+            continue
+        if rpath.exists():
+            rpath.unlink()
+        jpath.write_text(text)
+        todo.append(name)
+    # longest first: constraint jobs before clk2q jobs
+    todo.sort(key=lambda n: (jobs[n]["kind"] != "constraint", n))
+    outs = Parallel(n_jobs=min(n_jobs(), max(1, len(todo))), prefer="threads")(
+        delayed(_run_one)(root / name) for name in todo)
+    done.update(dict(zip(todo, outs)))
+    return done
+
+
+# ---- tables from results -------------------------------------------------------------
+
+def clk2q_tables(results: dict[str, dict], grid: Grid) -> dict:
+    """{'cell_rise': 2-D list [slew][load], ...}, None entries where a point failed, plus the trail."""
+    by = {}
+    for out in results.values():
+        if out["job"]["kind"] != "clk2q":
+            continue
+        for r in out["results"]:
+            by[(r["slew"], r["load"])] = r
+    tables, findings, transients = {}, [], 0
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        rows = []
+        for s in grid.slews:
+            row = []
+            for c in grid.loads:
+                r = by.get((s, c))
+                if r is None:
+                    raise CharacterisationError(f"no CLK->Q result at slew {s} load {c}")
+                row.append(None if r["values"] is None else r["values"][kind])
+            rows.append(row)
+        tables[kind] = rows
+    for r in by.values():
+        transients += r["transients"]
+        if r["values"] is None:
+            findings.append(f"CLK->Q at {r['slew'] / 1e-9:.4g} ns, {r['load'] / 1e-15:.4g} fF: {r['finding']}")
+    return {"tables": tables, "findings": findings, "transients": transients}
+
+
+def constraint_tables(results: dict[str, dict], grid: Grid) -> dict:
+    """{('setup_rising','rise_constraint'): [clk][d], ...}; None where a finding replaced a value."""
+    by = {}
+    for out in results.values():
+        if out["job"]["kind"] != "constraint":
+            continue
+        for r in out["results"]:
+            by[(r["timing_type"], r["rf"], r["clk_slew"], r["d_slew"])] = r
+    tables, findings, transients = {}, [], {}
+    for kind in ("setup_rising", "hold_rising"):
+        for rf in ("rise", "fall"):
+            rows = []
+            n = 0
+            for c in grid.clk_slews:
+                row = []
+                for d in grid.d_slews:
+                    r = by.get((kind, rf, c, d))
+                    if r is None:
+                        raise CharacterisationError(f"no {kind} {rf}_constraint result at {c}, {d}")
+                    row.append(r["value"])
+                    n += r["transients"]
+                    if r["value"] is None:
+                        findings.append(f"{kind} {rf}_constraint at CLK {c / 1e-9:.4g} ns, D {d / 1e-9:.4g} ns: "
+                                        f"{r['finding']}")
+                rows.append(row)
+            tables[(kind, f"{rf}_constraint")] = rows
+            transients[(kind, f"{rf}_constraint")] = n
+    return {"tables": tables, "findings": findings, "transients": transients}
+
+
+def wall_seconds(results: dict[str, dict], kind: str) -> float:
+    return sum(o["wall_seconds"] for o in results.values() if o["job"]["kind"] == kind)
