@@ -65,7 +65,10 @@ def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds) -> dict:
         "subckt": netlist.subckt, "netlist": str(netlist.path), "netlist_kind": netlist.kind,
         "ports": list(netlist.ports), "point": point.as_dict(), "models": str(kit.models),
         "thresholds": th.__dict__, "pushout": limits.PUSHOUT, "tolerance": limits.BISECTION_TOLERANCE_S,
-        "settle": 1e-9 * (1.8 / point.vdd) ** 3, "tmax": 1e-12,
+        "settle": 1e-9 * (1.8 / point.vdd) ** 4.5, "tmax": 1e-12,
+        # constraint probes measure a 50 % crossing: tmax = Q transition / 5 gave the same
+        # setup to 0.01 ps as / 20 (tests/test_worker.py keeps that check)
+        "constraint_points_per_transition": 5,
     }
 
 

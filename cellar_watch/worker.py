@@ -72,19 +72,23 @@ class Bench:
         if load is not None:
             self.sess.command(f"alter cload {load:.6e}")
         last = None
+        clk_pwl = pwl_text(pwl(clk[1], self.vdd, clk[0], self.th))
+        self.sess.command(f"alter @vclk[pwl] = [ {clk_pwl} ]")
         for attempt in range(TIMESTEP_RETRIES + 1):
+            # only the constrained pin's corners move, so a near-coincidence with a clock corner is broken
             shift = attempt * RETRY_SHIFT_S
-            self.sess.command(f"alter @vclk[pwl] = [ {pwl_text(pwl(clk[1], self.vdd, clk[0], self.th, shift))} ]")
-            self.sess.command(f"alter @vd[pwl] = [ {pwl_text(pwl(d[1], self.vdd, d[0], self.th, shift))} ]")
+            d_pwl = pwl_text(pwl(d[1], self.vdd, d[0], self.th, shift))
+            self.sess.command(f"alter @vd[pwl] = [ {d_pwl} ]")
             try:
-                self.sess.tran(tmax, tstop + shift, tmax)
+                self.sess.tran(tmax, tstop, tmax)
             except ngspice.SimulationFailed as exc:
                 last = exc
                 self.transients += 1
                 continue
             self.transients += 1
-            return Run(self.sess.measure({k: v.format(shift=shift) for k, v in meas.items()}), tstop, tmax, shift)
-        raise ngspice.SimulationFailed(f"after {TIMESTEP_RETRIES} shifted retries: {last}")
+            return Run(self.sess.measure(meas), tstop, tmax, shift)
+        raise ngspice.SimulationFailed(f"after {TIMESTEP_RETRIES} retries with the d corners shifted: {last}; "
+                                       f"clk pwl [{clk_pwl}] d pwl [{d_pwl}] tmax {tmax:.3e} tstop {tstop:.3e}")
 
     # ---- measurement text -------------------------------------------------
     def _v(self, frac: float) -> str:
@@ -103,13 +107,19 @@ class Bench:
         }
 
 
-def _tmax_for(transitions: list[float], input_full_ramp: float) -> float:
+def _tmax_for(transitions: list[float], input_full_ramp: float, per: int = POINTS_PER_TRANSITION) -> float:
     """tmax tied to the fastest edge: the output transitions and the input ramp."""
-    return max(min(min(transitions) / POINTS_PER_TRANSITION, input_full_ramp / 10), TMAX_FLOOR_S)
+    return max(min(min(transitions) / per, input_full_ramp / 10), TMAX_FLOOR_S)
 
 
 def _edges(times_rf: list[tuple[float, str]], slew: float) -> list[Edge]:
     return [Edge(t, rf, slew) for t, rf in times_rf]
+
+
+def _half_period(response: float, clk_full: float, d_full: float) -> float:
+    """Half clock period: the response window plus the ramps, long enough that no two
+    ramps overlap for any offset the probes use (see _timeline and the probes)."""
+    return response + clk_full + 2 * d_full
 
 
 def _timeline(settle: float, clk_full: float, d_full: float) -> dict:
@@ -125,12 +135,12 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
     slew, load = float(item["slew"]), float(item["load"])
     d_slew = float(b.job["d_slew"])
     clk_full, d_full = b.th.full_ramp(slew, "rise"), b.th.full_ramp(d_slew, "rise")
-    # the window needed depends mostly on the load: start from what the same load needed
-    settle = state.setdefault("settle_by_load", {}).get(load, float(b.job["settle"]))
+    # the response window needed depends mostly on the load: start from what the same load needed
+    response = state.setdefault("response_by_load", {}).get(load, float(b.job["settle"]))
     tmax = state.setdefault("tmax_by_load", {}).get(load, float(b.job["tmax"]))
     runs, tries = [], []
     for _ in range(SETTLE_DOUBLINGS + 1):
-        settle = max(settle, 4 * (clk_full + d_full))
+        settle = _half_period(response, clk_full, d_full)
         tl = _timeline(settle, clk_full, d_full)
         clk = (0.0, _edges([(tl["E0"], "rise"), (tl["E0f"], "fall"), (tl["E1"], "rise"), (tl["E1f"], "fall"), (tl["E2"], "rise")], slew))
         d = (0.0, _edges([(tl["E0"] + settle / 2, "rise"), (tl["E1"] + settle / 2, "fall")], d_slew))
@@ -159,13 +169,13 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
                    and all(v[k] is not None for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")))
         tries.append({"settle": settle, "tmax": tmax, "values": v, "settled": settled})
         if settled:
-            state["settle_by_load"][load], state["tmax_by_load"][load] = settle, tmax
+            state["response_by_load"][load], state["tmax_by_load"][load] = response, tmax
             out = {k: v[k] for k in ("cell_rise", "cell_fall")}
             for rf in ("rise", "fall"):
                 out[f"{rf}_transition"] = v[f"{rf}_transition"] / b.th.slew_derate
             return {"slew": slew, "load": load, "values": out, "transients": len(runs), "settle": settle,
                     "tmax": tmax, "tries": tries}
-        settle *= 2
+        response *= 2
     return {"slew": slew, "load": load, "values": None, "transients": len(runs), "tries": tries,
             "finding": f"Q did not settle within {SETTLE_DOUBLINGS} doublings of the window"}
 
@@ -186,12 +196,12 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
     else:
         raise ValueError(f"unknown timing_type {kind!r}")
     q_rf = "rise" if captured else "fall"
-    settle = state.get("settle", float(b.job["settle"]))
+    response = state.get("response", float(b.job["settle"]))
     tmax = state.get("tmax", float(b.job["tmax"]))
     trail_all = []
 
     for _ in range(SETTLE_DOUBLINGS + 1):
-        settle = max(settle, 4 * (clk_full + d_full))
+        settle = _half_period(response, clk_full, d_full)
         tl = _timeline(settle, clk_full, d_full)
         tstop = tl["E1"] + settle
         clk = (0.0, _edges([(tl["E0"], "rise"), (tl["E0f"], "fall"), (tl["E1"], "rise")], clk_slew))
@@ -230,21 +240,21 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
         if ref.ok:
             tr = b.sess.measure({"qs": meas["q_slew"]}).get("qs")
             if tr:
-                need = _tmax_for([tr], min(clk_full, d_full))
-                if need < tmax:
+                need = _tmax_for([tr], min(clk_full, d_full), int(b.job.get("constraint_points_per_transition", POINTS_PER_TRANSITION)))
+                if abs(need - tmax) > 0.25 * need:
                     tmax = need
                     ref = probe(x_pass)
                     trail_all.append(ref)
-        if ref.ok and ref.clk_to_q is not None and ref.clk_to_q < settle / 4:
+        if ref.ok and ref.clk_to_q is not None and ref.clk_to_q < response / 2:
             relaxed["clk_to_q"] = ref.clk_to_q
             res = bisect(probe, x_pass, x_fail, float(b.job["tolerance"]))
-            state["settle"], state["tmax"] = settle, tmax
+            state["response"], state["tmax"] = response, tmax
             trail = trail_all + res.trail
             return {"timing_type": kind, "rf": rf, "clk_slew": clk_slew, "d_slew": d_slew,
                     "value": res.value, "finding": res.finding, "relaxed_clk_to_q": ref.clk_to_q,
                     "transients": len(trail), "settle": settle, "tmax": tmax,
                     "trail": [asdict(t) for t in trail]}
-        settle *= 2
+        response *= 2
     return {"timing_type": kind, "rf": rf, "clk_slew": clk_slew, "d_slew": d_slew, "value": None,
             "finding": f"does not latch: no relaxed capture within {SETTLE_DOUBLINGS} doublings of the window",
             "transients": len(trail_all), "trail": [asdict(t) for t in trail_all]}
@@ -261,7 +271,14 @@ def run_job(run_dir: Path) -> dict:
     results = []
     for item in job["items"]:
         fn = clk_to_q_item if job["kind"] == "clk2q" else constraint_item
-        results.append(fn(b, item, state))
+        t1, n1 = time.time(), b.transients
+        try:
+            results.append(fn(b, item, state))
+        except ngspice.SimulationFailed as exc:
+            # a failed run is never a value: the item becomes a finding with the reason
+            results.append(dict(item, value=None, values=None, transients=b.transients - n1,
+                                finding=f"simulation failed: {exc}", trail=[], tries=[]))
+        print(f"{item} -> {b.transients - n1} transients, {time.time() - t1:.1f} s", flush=True)
     out = {"job": job, "results": results, "transients": b.transients,
            "load_seconds": load_s, "wall_seconds": time.time() - t0}
     (run_dir / "results.json").write_text(json.dumps(out, indent=1))
