@@ -61,11 +61,14 @@ def n_jobs() -> int:
 
 
 def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds) -> dict:
+    # first response window (doubled by the worker, by count, when Q has not settled) and
+    # first tmax (re-tied by the worker to the measured Q transition)
+    settle = 1e-9 * (1.8 / point.vdd) ** 4.5
     return {
         "subckt": netlist.subckt, "netlist": str(netlist.path), "netlist_kind": netlist.kind,
         "ports": list(netlist.ports), "point": point.as_dict(), "models": str(kit.models),
         "thresholds": th.__dict__, "pushout": limits.PUSHOUT, "tolerance": limits.BISECTION_TOLERANCE_S,
-        "settle": 1e-9 * (1.8 / point.vdd) ** 4.5, "tmax": 1e-12,
+        "settle": settle, "tmax": settle / 200,
         # constraint probes measure a 50 % crossing: tmax = Q transition / 5 gave the same
         # setup to 0.01 ps as / 20 (tests/test_worker.py keeps that check)
         "constraint_points_per_transition": 5,

@@ -196,6 +196,7 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
     else:
         raise ValueError(f"unknown timing_type {kind!r}")
     q_rf = "rise" if captured else "fall"
+    n0 = b.transients
     response = state.get("response", float(b.job["settle"]))
     tmax = state.get("tmax", float(b.job["tmax"]))
     trail_all = []
@@ -216,9 +217,15 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
             # hold: D starts at !captured, moves to captured at E0f, moves back (rf) at E1 + x
             return (b.vdd if not captured else 0.0, _edges([(tl["E0f"], other), (tl["E1"] + x, rf)], d_slew))
 
+        memo: dict = {}
+
         def probe(x: float) -> ProbeResult:
-            r = b.run(clk, d_wave(x), None, tstop, tmax, meas)
-            v = r.values
+            # the bracket's relaxed end is the reference run itself: its values are reused,
+            # the verdict is made again against the reference
+            key = (x, tmax)
+            if key not in memo:
+                memo[key] = b.run(clk, d_wave(x), None, tstop, tmax, meas).values
+            v = memo[key]
             target = b.vdd if captured else 0.0
             pre_ok = v["q_pre"] is not None and abs(v["q_pre"] - (b.vdd - target)) < Q_RAIL_FRACTION * b.vdd
             end_ok = v["q_end"] is not None and abs(v["q_end"] - target) < Q_RAIL_FRACTION * b.vdd
@@ -240,7 +247,8 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
         if ref.ok:
             tr = b.sess.measure({"qs": meas["q_slew"]}).get("qs")
             if tr:
-                need = _tmax_for([tr], min(clk_full, d_full), int(b.job.get("constraint_points_per_transition", POINTS_PER_TRANSITION)))
+                # input ramps are PWL breakpoints; the step only has to resolve Q
+                need = _tmax_for([tr], float("inf"), int(b.job.get("constraint_points_per_transition", POINTS_PER_TRANSITION)))
                 if abs(need - tmax) > 0.25 * need:
                     tmax = need
                     ref = probe(x_pass)
@@ -252,12 +260,12 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
             trail = trail_all + res.trail
             return {"timing_type": kind, "rf": rf, "clk_slew": clk_slew, "d_slew": d_slew,
                     "value": res.value, "finding": res.finding, "relaxed_clk_to_q": ref.clk_to_q,
-                    "transients": len(trail), "settle": settle, "tmax": tmax,
+                    "transients": b.transients - n0, "settle": settle, "tmax": tmax,
                     "trail": [asdict(t) for t in trail]}
         response *= 2
     return {"timing_type": kind, "rf": rf, "clk_slew": clk_slew, "d_slew": d_slew, "value": None,
             "finding": f"does not latch: no relaxed capture within {SETTLE_DOUBLINGS} doublings of the window",
-            "transients": len(trail_all), "trail": [asdict(t) for t in trail_all]}
+            "transients": b.transients - n0, "trail": [asdict(t) for t in trail_all]}
 
 
 def run_job(run_dir: Path) -> dict:
