@@ -34,7 +34,7 @@ CONSTRAINT_KEYS = tuple((t, f"{rf}_constraint") for t in ("setup_rising", "hold_
 
 
 def lib_path(build: Path, cell: str, point: Point) -> Path:
-    return build / "lib" / f"{cell}__{point.name}.lib"
+    return build / "lib" / "cells" / f"{cell}__{point.name}.lib"
 
 
 def merged_path(build: Path, point: Point) -> Path:
@@ -226,3 +226,199 @@ class Signoff:
     @property
     def passed(self) -> bool:
         return all(g.passed for g in self.gates)
+
+
+# ---- the whole spine ----------------------------------------------------------------------
+
+def write_libraries(ctx: Context, cell: str, chars: dict[str, Characterisation], area: float) -> dict[str, Path]:
+    """The per-cell files (make writes them first; the writer is deterministic, so a file
+    written here is the same text)."""
+    paths = {}
+    for name, c in chars.items():
+        p = lib_path(ctx.build, cell, c.point)
+        text = lib.write_liberty(cell_library(ctx, c, area))
+        if not p.exists() or p.read_text() != text:
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text(text)
+        paths[name] = p
+    return paths
+
+
+def merge_point(ctx: Context, point: Point, cell_libs: list[Path]) -> Path:
+    out = merged_path(ctx.build, point)
+    text = lib.write_liberty(lib.merge(cell_libs, f"cellar_watch__{point.name}"))
+    if not out.exists() or out.read_text() != text:
+        out.write_text(text)
+    return out
+
+
+def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
+    """Characterise, write, merge and sign off one cell at the spine's points."""
+    ctx = Context(build)
+    so = Signoff()
+    t0 = time.time()
+    net = ctx.netlist(cell, "extracted")
+    from .layout import lvs as _lvs
+    lvs_result = _lvs(ctx.kit, cell, net.path, None, net.path.parent)
+    so.data["lvs"] = {"ok": lvs_result.ok, "summary": lvs_result.summary}
+    from .layout import mag_area_um2
+    area = mag_area_um2(ctx.kit.mag(cell), ctx.kit.root / "libs.tech" / "magic" / f"{ctx.kit.name}.tech")
+    chars = {p.name: characterise(ctx, cell, p, "extracted") for p in points}
+    paths = write_libraries(ctx, cell, chars, area)
+    merged = {p.name: merge_point(ctx, p, [paths[p.name]]) for p in points}
+    so.data["liberty"] = {k: str(v) for k, v in paths.items()}
+    so.data["merged"] = {k: str(v) for k, v in merged.items()}
+    cell_name = ctx.kit.cell_name(cell)
+
+    # G1: OpenSTA reads every Liberty written and times a two-flop netlist
+    g1 = []
+    for name in paths:
+        for what, p in (("cell", paths[name]), ("merged", merged[name])):
+            try:
+                sta_read([p], ctx.build / "sta" / "g1_read" / f"{what}_{name}")
+                g1.append(gates.Gate(f"G1 OpenSTA reads {p.name}", True, "clean", "no Warning/Error"))
+            except Exception as exc:  # StaError carries the lines
+                g1.append(gates.Gate(f"G1 OpenSTA reads {p.name}", False, str(exc)[:300], "no Warning/Error"))
+        pair = sta_flop_pair([merged[name]], cell_name, ctx.build / "sta" / "g1_pair" / name)
+        ok = pair["setup"] is not None and pair["hold"] is not None
+        so.data.setdefault("flop_pair", {})[name] = {k: pair[k] for k in ("setup", "hold")}
+        g1.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {name}", ok,
+                             "reported" if ok else "missing", "setup and hold reported"))
+    so.add(g1)
+
+    # G2: Yosys maps a 4-bit register onto the merged library
+    for name, p in merged.items():
+        try:
+            y = yosys_map(p, ctx.build / "yosys" / name, width=4, expect_cell=cell_name)
+            so.add(gates.Gate(f"G2 Yosys maps 4 flops at {name}", y["count"] == 4, y["count"], 4))
+        except Exception as exc:
+            so.add(gates.Gate(f"G2 Yosys maps 4 flops at {name}", False, str(exc)[:300], 4))
+
+    # G3: against the kit's shipped table at P1, extracted and plain netlists
+    p1 = chars.get(P1.name)
+    if p1 is not None:
+        so.add(g3(ctx, p1, limits.G3_MEDIAN_REL_EXTRACTED, "extracted"))
+        plain = characterise(ctx, cell, P1, "kit")
+        so.add(g3(ctx, plain, limits.G3_MEDIAN_REL_PLAIN, "plain"))
+        so.data["plain"] = {"clk2q": plain.clk2q["tables"], "findings": plain.constraints["findings"]}
+
+    # G4 and G7: independent direct runs against the written Liberty, at every point
+    so.data["g4"], so.data["g7"] = {}, {}
+    for p in points:
+        c = chars[p.name]
+        d = direct_clk2q(ctx, net, p, G4_CLK2Q_POINTS, "g4_clk2q")
+        rows = sta_clk2q_rows(ctx, paths[p.name], cell, p, G4_CLK2Q_POINTS, d, f"g4_{p.name}")
+        dc = direct_cons(ctx, net, p, G4_CONSTRAINT_POINTS, "g4_constraints", c.constraint_load)
+        crow = sta_constraint_rows(ctx, paths[p.name], cell, p, G4_CONSTRAINT_POINTS, dc, f"g4c_{p.name}")
+        so.add(g4_gates(rows, crow, f"G4 {p.name}"))
+        so.data["g4"][p.name] = {"clk2q": rows, "constraints": crow}
+        r7, c7, arc = g7_rows(ctx, paths[p.name], c, net)
+        so.add(g7_gates(r7, c7, arc, f"G7 {p.name}"))
+        so.data["g7"][p.name] = {"clk2q": r7, "constraints": c7, "arc": arc}
+
+    # G5: planted faults must each be caught by a value outside its tolerance on that arc
+    so.data["g5"] = g5(ctx, cell, chars, paths, net, area)
+    for name, caught in so.data["g5"]["caught"].items():
+        so.add(gates.Gate(f"G5 planted fault caught: {name}", caught["caught"], caught["by"], "outside tolerance"))
+
+    so.data["characterisation"] = {n: summary_of(c) for n, c in chars.items()}
+    so.findings = findings(chars, so)
+    so.data["wall_seconds"] = time.time() - t0
+    return so
+
+
+def summary_of(c: Characterisation) -> dict:
+    return {"clk2q": c.clk2q, "constraints": {f"{k[0]} {k[1]}": v for k, v in c.constraints["tables"].items()},
+            "constraint_transients": {f"{k[0]} {k[1]}": v for k, v in c.constraints["transients"].items()},
+            "constraint_findings": c.constraints["findings"], "wall": c.wall,
+            "grid": asdict(c.grid), "constraint_load": c.constraint_load}
+
+
+def g5(ctx: Context, cell: str, chars, paths, net: Netlist, area: float) -> dict:
+    """Planted faults: four in the Liberty, one in the netlist (output nfet length x2)."""
+    out = {"caught": {}, "rows": {}}
+    for p in chars.values():
+        point = p.point
+        good = lib.read_liberty_file(paths[point.name])
+        d = direct_clk2q(ctx, net, point, G4_CLK2Q_POINTS, "g4_clk2q")
+        for fault, text in liberty_faults(good).items():
+            fp = ctx.build / "faults" / point.name / (fault.split(" ")[0].replace("/", "_") + ".lib")
+            fp.parent.mkdir(parents=True, exist_ok=True)
+            fp.write_text(text)
+            key = f"{fault} at {point.name}"
+            if "timing_sense" in fault:
+                # OpenSTA ignores the sense of an edge arc: the written sense meets the simulated one
+                arc = g7_rows(ctx, fp, p, net)[2]
+                caught = arc["written"]["timing_sense"] != arc["simulated"]["timing_sense"]
+                out["caught"][key] = {"caught": caught, "by": f"timing_sense {arc['written']['timing_sense']} "
+                                                               f"vs simulated {arc['simulated']['timing_sense']}"}
+                continue
+            rows = sta_clk2q_rows(ctx, fp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_{fp.stem}")
+            bad = [r for r in rows if not gates.delay_agrees(r["value"], r["direct"])]
+            out["rows"][key] = rows
+            out["caught"][key] = {"caught": bool(bad),
+                                  "by": f"{len(bad)}/{len(rows)} CLK->Q values outside max(5 %, 2 ps)"}
+        # netlist fault: characterise CLK->Q on the mutant, write, compare with the true netlist's direct runs
+        mut = characterise(ctx, cell, point, "fault:nfet_q_l2x", what=("clk2q",))
+        mp = ctx.build / "faults" / point.name / "nfet_q_l2x.lib"
+        lib_mut = _clk2q_only_library(ctx, mut, paths[point.name], area)
+        mp.write_text(lib.write_liberty(lib_mut))
+        rows = sta_clk2q_rows(ctx, mp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_nfet")
+        fall = [r for r in rows if r["kind"] == "cell_fall"]
+        stated = [r for r in fall if r["load"] >= G5_NFET_MIN_LOAD]
+        caught = bool(stated) and all(not gates.delay_agrees(r["value"], r["direct"]) for r in stated)
+        key = f"output nfet length x2 at {point.name}"
+        out["rows"][key] = rows
+        out["caught"][key] = {"caught": caught, "by": "cell_fall outside max(5 %, 2 ps) at " + ", ".join(
+            f"{r['slew'] / NS:g} ns/{r['load'] / FF:g} fF ({(r['value'] - r['direct']) / r['direct']:+.1%})" for r in stated)}
+    return out
+
+
+# the nfet fault is compared where its effect is clear: the loads where the output stage dominates
+G5_NFET_MIN_LOAD = 60 * FF
+
+
+def _clk2q_only_library(ctx: Context, mut: Characterisation, good_path: Path, area: float) -> lib.Library:
+    """The good Liberty with the CLK->Q tables replaced by the mutant's."""
+    good = lib.read_liberty_file(good_path)
+    g = mut.grid
+    cells = []
+    for cell in good.cells:
+        pins = []
+        for pin in cell.pins:
+            ts = []
+            for t in pin.timings:
+                if t.timing_type == "rising_edge":
+                    t = replace(t, tables=tuple(replace(tb, values=tuple(tuple(r) for r in mut.clk2q["tables"][tb.kind.value]))
+                                                for tb in t.tables))
+                ts.append(t)
+            pins.append(replace(pin, timings=tuple(ts)))
+        cells.append(replace(cell, pins=tuple(pins)))
+    return replace(good, cells=tuple(cells))
+
+
+def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
+    out = []
+    for c in chars.values():
+        t = c.clk2q["tables"]
+        g = c.grid
+        i, j = 1, 1
+        out.append(f"{c.cell} at {c.point.vdd:.2f} V: Q-rise clk-to-q {t['cell_rise'][i][j] / NS:.3g} ns and Q-fall "
+                   f"{t['cell_fall'][i][j] / NS:.3g} ns at {g.slews[i] / NS:.3g} ns slew, {g.loads[j] / FF:.3g} fF; "
+                   f"rise_transition {t['rise_transition'][i][j] / NS:.3g} ns.")
+        worst = max(((k, t[k][-1][-1]) for k in ("cell_rise", "cell_fall")), key=lambda kv: kv[1])
+        out.append(f"{c.cell} at {c.point.vdd:.2f} V: slowest CLK->Q is {worst[0]} {worst[1] / NS:.3g} ns at "
+                   f"{g.slews[-1] / NS:.3g} ns slew, {g.loads[-1] / FF:.3g} fF.")
+        for (tt, ck), rows in c.constraints["tables"].items():
+            vals = [v for r in rows for v in r if v is not None]
+            if vals:
+                out.append(f"{c.cell} at {c.point.vdd:.2f} V: {tt} {ck} spans {min(vals) / PS:.0f} to {max(vals) / PS:.0f} ps "
+                           f"over CLK x D slews {g.clk_slews[0] / NS:g}-{g.clk_slews[-1] / NS:g} ns.")
+        out.extend(f"{c.cell} at {c.point.vdd:.2f} V: {f}" for f in c.constraints["findings"] + c.clk2q["findings"])
+    p1, p2 = chars.get(P1.name), chars.get(P2.name)
+    if p1 and p2:
+        r = p2.clk2q["tables"]["cell_rise"][1][1] / p1.clk2q["tables"]["cell_rise"][1][1]
+        f = p2.clk2q["tables"]["cell_fall"][1][1] / p1.clk2q["tables"]["cell_fall"][1][1]
+        out.append(f"{p1.cell}: going from {P1.vdd:.2f} V to {P2.vdd:.2f} V slows Q-rise clk-to-q {r:.1f}x and Q-fall "
+                   f"{f:.1f}x at the middle of the grid: a flat derate would misstate one of them.")
+    return out

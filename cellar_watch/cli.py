@@ -1,0 +1,86 @@
+"""cellar-watch command line.
+
+  cellar-watch liberty --cell dfxtp_1 --point tt_025C_0v90 -o build/lib/dfxtp_1__tt_025C_0v90.lib
+  cellar-watch merge --name cellar_watch__tt_025C_0v90 -o OUT.lib CELL.lib [CELL.lib ...]
+  cellar-watch signoff [--build build]     # G1-G7, build/report.md, exit 1 on a failed gate
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .kit import NoKitError
+
+
+def _liberty(args) -> int:
+    from . import signoff
+    from .flow import Context, cell_library, characterise
+    from .layout import mag_area_um2
+    from . import liberty as lib
+    from .points import Point
+    ctx = Context(Path(args.build).resolve())
+    point = Point.parse(args.point)
+    c = characterise(ctx, args.cell, point, "extracted")
+    area = mag_area_um2(ctx.kit.mag(args.cell), ctx.kit.root / "libs.tech" / "magic" / f"{ctx.kit.name}.tech")
+    out = Path(args.output)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(lib.write_liberty(cell_library(ctx, c, area)))
+    print(out)
+    return 0
+
+
+def _merge(args) -> int:
+    from . import liberty as lib
+    merged = lib.merge([Path(p) for p in args.inputs], args.name)
+    Path(args.output).write_text(lib.write_liberty(merged))
+    print(args.output)
+    return 0
+
+
+def _signoff(args) -> int:
+    from . import signoff, report
+    build = Path(args.build).resolve()
+    so = signoff.run(build, args.cell)
+    report.write(so, build / "report.md")
+    (build / "gates.json").write_text(json.dumps(
+        {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
+                                          "limit": g.limit, "detail": g.detail} for g in so.gates],
+         "data": so.data, "findings": so.findings}, indent=1, default=str))
+    failed = [g for g in so.gates if not g.passed]
+    for g in failed:
+        print(f"FAIL {g.name}: measured {g.measured}, limit {g.limit} {g.detail}")
+    print(f"{len(so.gates) - len(failed)}/{len(so.gates)} gates pass; report: {build / 'report.md'}")
+    return 1 if failed else 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="cellar-watch", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    a = sub.add_parser("liberty", help="characterise one cell at one point and write its Liberty")
+    a.add_argument("--cell", default="dfxtp_1")
+    a.add_argument("--point", required=True)
+    a.add_argument("-o", "--output", required=True)
+    a.add_argument("--build", default="build")
+    a.set_defaults(fn=_liberty)
+    m = sub.add_parser("merge", help="merge per-cell Liberty files of one point, by group")
+    m.add_argument("--name", required=True)
+    m.add_argument("-o", "--output", required=True)
+    m.add_argument("inputs", nargs="+")
+    m.set_defaults(fn=_merge)
+    s = sub.add_parser("signoff", help="run the gates G1-G7 and write the report")
+    s.add_argument("--cell", default="dfxtp_1")
+    s.add_argument("--build", default="build")
+    s.set_defaults(fn=_signoff)
+    args = ap.parse_args(argv)
+    try:
+        return args.fn(args)
+    except NoKitError as exc:
+        print(f"cellar-watch: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

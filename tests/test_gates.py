@@ -1,0 +1,52 @@
+"""G6: every gate has a case just inside its limit (passes) and just past it (fails), on each side."""
+import pytest
+
+from cellar_watch import gates, limits
+
+PS = 1e-12
+
+
+@pytest.mark.parametrize("limit", [limits.G3_MEDIAN_REL_EXTRACTED, limits.G3_MEDIAN_REL_PLAIN])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_g3_median_inside_passes_past_fails(limit, sign):
+    inside = [sign * (limit - 1e-4)] * 5 + [sign * 0.9] * 2 + [0.0] * 2   # median just inside
+    past = [sign * (limit + 1e-4)] * 5 + [0.0] * 4                         # median just past
+    assert gates.g3_table("t", inside, limit).passed
+    assert not gates.g3_table("t", past, limit).passed
+
+
+def test_g3_missing_value_fails():
+    assert not gates.g3_table("t", [0.0, None, 0.0], 0.10).passed
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_g4_delay_relative_side(sign):
+    d = 400 * PS                                   # 5 % = 20 ps > 2 ps: the relative limit rules
+    assert gates.delay_agrees(d * (1 + sign * 0.0499), d)
+    assert not gates.delay_agrees(d * (1 + sign * 0.0501), d)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_g4_delay_absolute_side(sign):
+    d = 20 * PS                                    # 5 % = 1 ps < 2 ps: the 2 ps floor rules
+    assert gates.delay_agrees(d + sign * 1.99 * PS, d)
+    assert not gates.delay_agrees(d + sign * 2.01 * PS, d)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_g4_constraint_side(sign):
+    d = -40 * PS
+    assert gates.constraint_agrees(d + sign * 4.99 * PS, d)
+    assert not gates.constraint_agrees(d + sign * 5.01 * PS, d)
+
+
+def test_missing_values_never_agree():
+    assert not gates.delay_agrees(None, 1e-10)
+    assert not gates.delay_agrees(1e-10, None)
+    assert not gates.constraint_agrees(None, 1e-10)
+
+
+def test_worst_point_not_median():
+    rows = [{"value": 100 * PS, "direct": 100 * PS}] * 9 + [{"value": 130 * PS, "direct": 100 * PS}]
+    g = gates.worst_gate("g", rows, gates.delay_agrees, "max(5 %, 2 ps)")
+    assert not g.passed and g.measured == pytest.approx(30 * PS)
