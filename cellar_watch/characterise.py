@@ -64,7 +64,9 @@ def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds) -> dict:
     # first response window (doubled by the worker, by count, when Q has not settled) and
     # first tmax (re-tied by the worker to the measured Q transition)
     settle = 1e-9 * (1.8 / point.vdd) ** 4.5
+    from .worker import WORKER_VERSION
     return {
+        "worker_version": WORKER_VERSION,   # per job kind, see clk2q_jobs and constraint_jobs
         "subckt": netlist.subckt, "netlist": str(netlist.path), "netlist_kind": netlist.kind,
         "ports": list(netlist.ports), "point": point.as_dict(), "models": str(kit.models),
         "thresholds": th.__dict__, "pushout": limits.PUSHOUT, "tolerance": limits.BISECTION_TOLERANCE_S,
@@ -80,7 +82,7 @@ def clk2q_jobs(base: dict, grid: Grid, slews=None, loads=None) -> dict[str, dict
     loads = grid.loads if loads is None else loads
     jobs = {}
     for i, s in enumerate(slews):
-        job = dict(base, kind="clk2q", d_slew=grid.slews[0],
+        job = dict(base, kind="clk2q", d_slew=grid.slews[0], worker_version=base["worker_version"]["clk2q"],
                    items=[{"slew": s, "load": c} for c in sorted(loads)])
         jobs[f"clk2q_{i}"] = job
     return jobs
@@ -93,6 +95,7 @@ def constraint_jobs(base: dict, grid: Grid, constraint_load: float) -> dict[str,
             items = [{"timing_type": kind, "rf": rf, "clk_slew": c, "d_slew": d}
                      for c in grid.clk_slews for d in grid.d_slews]
             jobs[f"{kind}_{rf}_constraint"] = dict(base, kind="constraint", constraint_load=constraint_load,
+                                                   worker_version=base["worker_version"]["constraint"],
                                                    items=items)
     return jobs
 

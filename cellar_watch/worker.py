@@ -17,6 +17,9 @@ from .bisect import ProbeResult, bisect
 from .render import write_run
 from .stimulus import Edge, Thresholds, pwl, pwl_text
 
+# bump when a change to the probes changes results: run folders keyed on job.json rerun
+WORKER_VERSION = {"clk2q": "3", "constraint": "2"}
+
 # limits by count, never by seconds
 SETTLE_DOUBLINGS = 6        # times the settle window may double before a probe is a failure
 TIMESTEP_RETRIES = 3        # 'Timestep too small': retries with the PWL corners shifted
@@ -158,7 +161,9 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
             runs.append(r)
             v = r.values
             trs = [v[k] for k in ("rise_transition", "fall_transition") if v.get(k)]
-            need = _tmax_for(trs, clk_full) if trs else tmax
+            # the clock ramp is a PWL breakpoint; the step has to resolve Q's transitions and the
+            # cell's internal edges, whose speed the lightest load's Q transition stands for
+            need = _tmax_for(trs + state.get("intrinsic", []), float("inf")) if trs else tmax
             if abs(tmax - need) <= 0.25 * need:
                 break
             tmax = need
@@ -170,6 +175,8 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
         tries.append({"settle": settle, "tmax": tmax, "values": v, "settled": settled})
         if settled:
             state["response_by_load"][load], state["tmax_by_load"][load] = response, tmax
+            if "intrinsic" not in state:     # items run lightest load first
+                state["intrinsic"] = [v["rise_transition"], v["fall_transition"]]
             out = {k: v[k] for k in ("cell_rise", "cell_fall")}
             for rf in ("rise", "fall"):
                 out[f"{rf}_transition"] = v[f"{rf}_transition"] / b.th.slew_derate
