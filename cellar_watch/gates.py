@@ -66,10 +66,13 @@ def constraint_agrees(value: float | None, direct: float | None) -> bool:
     return abs(value - direct) <= limits.G4_CONSTRAINT_ABS_S
 
 
-def worst_gate(name: str, rows: list[dict], agrees, limit_text: str) -> Gate:
-    """Worst point, not median: every row must agree.  rows: {'value','direct',...}."""
+def worst_gate(name: str, rows: list[dict], agrees, limit_text: str, relative: bool = False) -> Gate:
+    """Worst point, not median: every row must agree.  rows: {'value','direct',...}.
+    The measured figure is the worst |difference| (seconds), or with ``relative`` the worst
+    |difference| / |direct|."""
     bad = [r for r in rows if not agrees(r["value"], r["direct"])]
-    diffs = [abs(r["value"] - r["direct"]) for r in rows if r["value"] is not None and r["direct"] is not None]
-    worst = max(diffs) if diffs else None
+    pairs = [(r["value"], r["direct"]) for r in rows if r["value"] is not None and r["direct"] is not None]
+    diffs = [abs(v - d) / abs(d) if relative else abs(v - d) for v, d in pairs]
+    worst = max(diffs) if len(pairs) == len(rows) and diffs else None
     return Gate(name, not bad and bool(rows), worst, limit_text,
                 f"{len(rows) - len(bad)}/{len(rows)} points agree", rows)

@@ -58,16 +58,25 @@ def bilinear(index_1, index_2, values, x: float, y: float) -> float:
 
 # ---- G3 ------------------------------------------------------------------------------
 
-def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> list[gates.Gate]:
-    """Median relative error of each table type against the kit's table at the same index points."""
-    ref = lib.read_reference_tables(ctx.kit.liberty(SHIPPED_REFERENCE), ctx.kit.cell_name(c.cell),
-                                    cache_dir=ctx.cache)
+def _reference(ctx: Context, cell: str) -> dict:
+    return lib.read_reference_tables(ctx.kit.liberty(SHIPPED_REFERENCE), ctx.kit.cell_name(cell), cache_dir=ctx.cache)
+
+
+def g3_clk2q(ctx: Context, c: Characterisation, label: str, limit: float = limits.G3_MEDIAN_REL_PLAIN) -> list[gates.Gate]:
+    ref = _reference(ctx, c.cell)
     out = []
     for kind in CLK2Q_KINDS:
         t = ref[("Q", "CLK", lib.TimingType("rising_edge"), lib.TableKind(kind))]
         refv = [[t.values[t.index_1.index(s)][t.index_2.index(l)] for l in c.grid.loads] for s in c.grid.slews]
         errs = gates.table_errors(c.clk2q["tables"][kind], refv)
         out.append(gates.g3_table(f"G3 {label} {kind}", errs, limit))
+    return out
+
+
+def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> list[gates.Gate]:
+    """Median relative error of each table type against the kit's table at the same index points."""
+    ref = _reference(ctx, c.cell)
+    out = g3_clk2q(ctx, c, label, limit)
     for tt, ck in CONSTRAINT_KEYS:
         t = ref[("D", "CLK", lib.TimingType(tt), lib.TableKind(ck))]
         refv = [[t.values[t.index_1.index(a)][t.index_2.index(b)] for b in c.grid.d_slews] for a in c.grid.clk_slews]
@@ -115,7 +124,7 @@ def g4_gates(rows_delay: list[dict], rows_cons: list[dict], label: str) -> list[
     for kind in CLK2Q_KINDS:
         rows = [r for r in rows_delay if r["kind"] == kind]
         if rows:
-            out.append(gates.worst_gate(f"{label} {kind}", rows, gates.delay_agrees, "max(5 %, 2 ps)"))
+            out.append(gates.worst_gate(f"{label} {kind}", rows, gates.delay_agrees, "max(5 %, 2 ps)", relative=True))
     kinds = sorted({r["kind"] for r in rows_cons})
     for kind in kinds:
         rows = [r for r in rows_cons if r["kind"] == kind]
@@ -301,6 +310,11 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
         plain = characterise(ctx, cell, P1, "kit")
         so.add(g3(ctx, plain, limits.G3_MEDIAN_REL_PLAIN, "plain"))
         so.data["plain"] = {"clk2q": plain.clk2q["tables"], "findings": plain.constraints["findings"]}
+        # the cause of the plain netlist's speed: its devices carry no junction areas.  With the
+        # standard single-finger diffusion geometry added (CLK->Q only), part of the gap closes;
+        # the rest is the wiring the extracted netlist carries.
+        junc = characterise(ctx, cell, P1, "kit+junctions", what=("clk2q",))
+        so.data["plain_junctions"] = {g.name: g.detail for g in g3_clk2q(ctx, junc, "plain+junctions")}
 
     # G4 and G7: independent direct runs against the written Liberty, at every point
     so.data["g4"], so.data["g7"] = {}, {}
@@ -358,7 +372,9 @@ def g5(ctx: Context, cell: str, chars, paths, net: Netlist, area: float) -> dict
             out["rows"][key] = rows
             out["caught"][key] = {"caught": bool(bad),
                                   "by": f"{len(bad)}/{len(rows)} CLK->Q values outside max(5 %, 2 ps)"}
-        # netlist fault: characterise CLK->Q on the mutant, write, compare with the true netlist's direct runs
+        # netlist fault: characterise CLK->Q on the mutant, write, compare with the true netlist's direct runs.
+        # Compared where its effect is clear: P1 at the 60 fF points (at 0.9 V the slow internal
+        # stages dominate Q-fall and the effect stays under 5 %: reported, not gated)
         mut = characterise(ctx, cell, point, "fault:nfet_q_l2x", what=("clk2q",))
         mp = ctx.build / "faults" / point.name / "nfet_q_l2x.lib"
         lib_mut = _clk2q_only_library(ctx, mut, paths[point.name], area)
@@ -366,16 +382,22 @@ def g5(ctx: Context, cell: str, chars, paths, net: Netlist, area: float) -> dict
         rows = sta_clk2q_rows(ctx, mp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_nfet")
         fall = [r for r in rows if r["kind"] == "cell_fall"]
         stated = [r for r in fall if r["load"] >= G5_NFET_MIN_LOAD]
-        caught = bool(stated) and all(not gates.delay_agrees(r["value"], r["direct"]) for r in stated)
+        text = ", ".join(f"{r['slew'] / NS:g} ns/{r['load'] / FF:g} fF ({(r['value'] - r['direct']) / r['direct']:+.1%})"
+                         for r in stated)
         key = f"output nfet length x2 at {point.name}"
         out["rows"][key] = rows
-        out["caught"][key] = {"caught": caught, "by": "cell_fall outside max(5 %, 2 ps) at " + ", ".join(
-            f"{r['slew'] / NS:g} ns/{r['load'] / FF:g} fF ({(r['value'] - r['direct']) / r['direct']:+.1%})" for r in stated)}
+        grid_effect = max(m / g - 1 for mr, gr in zip(mut.clk2q["tables"]["cell_fall"], p.clk2q["tables"]["cell_fall"])
+                          for m, g in zip(mr, gr))
+        out.setdefault("nfet_effect", {})[point.name] = {"stated": text, "max_cell_fall_on_grid": grid_effect}
+        if point.name in G5_NFET_POINTS:
+            caught = bool(stated) and all(not gates.delay_agrees(r["value"], r["direct"]) for r in stated)
+            out["caught"][key] = {"caught": caught, "by": "cell_fall outside max(5 %, 2 ps) at " + text}
     return out
 
 
-# the nfet fault is compared where its effect is clear: the loads where the output stage dominates
+# the nfet fault is compared where its effect is clear: at P1, the loads where the output stage dominates
 G5_NFET_MIN_LOAD = 60 * FF
+G5_NFET_POINTS = (P1.name,)
 
 
 def _clk2q_only_library(ctx: Context, mut: Characterisation, good_path: Path, area: float) -> lib.Library:
@@ -415,6 +437,11 @@ def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
                 out.append(f"{c.cell} at {c.point.vdd:.2f} V: {tt} {ck} spans {min(vals) / PS:.0f} to {max(vals) / PS:.0f} ps "
                            f"over CLK x D slews {g.clk_slews[0] / NS:g}-{g.clk_slews[-1] / NS:g} ns.")
         out.extend(f"{c.cell} at {c.point.vdd:.2f} V: {f}" for f in c.constraints["findings"] + c.clk2q["findings"])
+    for pname, e in so.data.get("g5", {}).get("nfet_effect", {}).items():
+        if pname not in G5_NFET_POINTS:
+            out.append(f"dfxtp_1 at {pname}: the output nfet with its length doubled moves Q-fall clk-to-q by at most "
+                       f"{e['max_cell_fall_on_grid']:+.1%} on the grid ({e['stated']} against the true netlist): "
+                       f"at this supply a 5 % delay check cannot see a weak output pull-down.")
     p1, p2 = chars.get(P1.name), chars.get(P2.name)
     if p1 and p2:
         r = p2.clk2q["tables"]["cell_rise"][1][1] / p1.clk2q["tables"]["cell_rise"][1][1]

@@ -18,7 +18,7 @@ from .render import write_run
 from .stimulus import Edge, Thresholds, pwl, pwl_text
 
 # bump when a change to the probes changes results: run folders keyed on job.json rerun
-WORKER_VERSION = {"clk2q": "3", "constraint": "2"}
+WORKER_VERSION = {"clk2q": "3", "constraint": "3"}
 
 # limits by count, never by seconds
 SETTLE_DOUBLINGS = 6        # times the settle window may double before a probe is a failure

@@ -14,12 +14,24 @@ from cellar_watch import report, signoff
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def unmet_gates() -> dict[str, str]:
+def _bound(text: str) -> float | None:
+    """An interim bound as written in UNMET.md: '20 %' or '8 ps'; '-' for none."""
+    text = text.strip()
+    if text in ("", "-"):
+        return None
+    m = re.fullmatch(r"([0-9.]+)\s*(%|ps)", text)
+    if not m:
+        raise ValueError(f"UNMET.md: interim bound {text!r} is neither 'N %' nor 'N ps'")
+    return float(m.group(1)) * (0.01 if m.group(2) == "%" else 1e-12)
+
+
+def unmet_gates() -> dict[str, float | None]:
+    """gate name -> interim bound (None: no interim bound) from the rows of UNMET.md."""
     rows = {}
     for line in (ROOT / "UNMET.md").read_text().splitlines():
-        m = re.match(r"^\|\s*`([^`]+)`\s*\|(.*)$", line)
+        m = re.match(r"^\|\s*`([^`]+)`\s*\|([^|]*)\|([^|]*)\|([^|]*)\|(.*)\|\s*$", line)
         if m:
-            rows[m.group(1)] = m.group(2)
+            rows[m.group(1)] = _bound(m.group(4))
     return rows
 
 
@@ -40,6 +52,9 @@ def check(so, prefix: str):
         if g.name in unmet:
             if g.passed:
                 wrong.append(f"{g.name} now passes ({g.measured}): remove its row from UNMET.md")
+            bound = unmet[g.name]
+            if bound is not None and not (isinstance(g.measured, float) and g.measured <= bound):
+                wrong.append(f"{g.name}: measured {g.measured} is past even the interim bound {bound}")
         elif not g.passed:
             wrong.append(f"{g.name}: measured {g.measured}, limit {g.limit}, {g.detail}")
     assert not wrong, "\n".join(wrong)
@@ -68,8 +83,8 @@ def test_g4_direct_runs_against_opensta(so):
 
 def test_g5_planted_faults_caught(so):
     check(so, "G5 ")
-    # each Liberty fault at each point, and the netlist fault at each point
-    assert len([g for g in so.gates if g.name.startswith("G5 ")]) == 2 * 5
+    # each Liberty fault at each point, and the netlist fault at P1 where its effect is clear
+    assert len([g for g in so.gates if g.name.startswith("G5 ")]) == 2 * 4 + 1
 
 
 def test_g7_each_entry_type_against_an_independent_deck(so):

@@ -4,7 +4,7 @@
 .lib "@models@" @corner@
 .include "@netlist@"
 .temp @temp_c@
-.options method=gear
+.options method=gear reltol=1e-5 trtol=1
 Vvpwr vpwr 0 dc @vdd@
 Vvgnd vgnd 0 dc 0
 Vclk clk 0 pwl(@clk_pwl@)
