@@ -35,7 +35,6 @@ from .render import write_run
 
 EXTRACT_TEMPLATE = "layout_extract.tcl"
 LVS_TEMPLATE = "layout_lvs.tcl"
-TIMEOUT_S = 600
 
 # Magic log lines that mean the layout was not read or not extracted.
 _MAGIC_FAULTS = re.compile(
@@ -81,16 +80,10 @@ def _run(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> str:
     exe = shutil.which(cmd[0])
     if exe is None:
         raise LayoutError(f"{cmd[0]} not found on PATH")
-    try:
-        proc = subprocess.run(
-            [exe, *cmd[1:]], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired as exc:
-        out = exc.stdout or ""
-        out = out.decode(errors="replace") if isinstance(out, bytes) else out
-        log.write_text(out)
-        raise LayoutError(f"{cmd[0]} timed out after {TIMEOUT_S} s (log: {log})") from None
+    proc = subprocess.run(
+        [exe, *cmd[1:]], cwd=cwd, env=env, stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
     log.write_text(proc.stdout)
     return proc.stdout
 

@@ -32,26 +32,17 @@ import subprocess
 from collections.abc import Iterable
 from pathlib import Path
 
+from .tools import ToolError
 from .render import template_path, write_run
 
 STA = "sta"
-TIMEOUT_S = 600
 
 _BAD_LINE = re.compile(r"^\s*(Warning|Error)\b[^:]*:")
 _NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 
-class StaError(RuntimeError):
+class StaError(ToolError):
     """OpenSTA warned, failed or crashed; carries the offending lines and the script."""
-
-    def __init__(self, message: str, lines: list[str] | None = None,
-                 script: Path | None = None, log: Path | None = None):
-        self.lines = list(lines or [])
-        self.script = script
-        self.log = log
-        detail = "".join(f"\n  {line}" for line in self.lines)
-        where = f" (script {script}, log {log})" if script else ""
-        super().__init__(f"{message}{where}{detail}")
 
 
 # --------------------------------------------------------------------------- helpers
@@ -112,20 +103,15 @@ def _write_netlist(run_dir: Path, name: str, top: str, ports: list[tuple[str, st
     return path
 
 
-def _run_sta(run_dir: Path, name: str, template: str, params: dict,
-             timeout: float = TIMEOUT_S) -> list[str]:
+def _run_sta(run_dir: Path, name: str, template: str, params: dict) -> list[str]:
     """Render ``template`` into ``run_dir/name``, run OpenSTA on it, return stdout lines."""
     exe = shutil.which(STA)
     if exe is None:
         raise StaError(f"OpenSTA ({STA!r}) is not on PATH")
     script = write_run(run_dir, name, template_path(template), params)
     log = script.with_suffix(".log")
-    try:
-        proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", script.name], cwd=run_dir,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise StaError(f"OpenSTA did not finish in {timeout} s", [], script, log) from exc
+    proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", script.name], cwd=run_dir,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log.write_text(proc.stdout + (f"\n--- stderr ---\n{proc.stderr}" if proc.stderr else ""))
     lines = proc.stdout.splitlines()
     bad = [ln for ln in lines + proc.stderr.splitlines() if _BAD_LINE.match(ln)]

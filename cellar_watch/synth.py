@@ -15,23 +15,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .tools import ToolError
 from .render import template_path, write_run
 
 YOSYS = "yosys"
-TIMEOUT_S = 600
 
 
-class YosysError(RuntimeError):
+class YosysError(ToolError):
     """Yosys failed, an assertion of the script failed or a generic cell stayed unmapped."""
-
-    def __init__(self, message: str, lines: list[str] | None = None,
-                 script: Path | None = None, log: Path | None = None):
-        self.lines = list(lines or [])
-        self.script = script
-        self.log = log
-        detail = "".join(f"\n  {line}" for line in self.lines)
-        where = f" (script {script}, log {log})" if script else ""
-        super().__init__(f"{message}{where}{detail}")
 
 
 def _ys_word(text: str | Path) -> str:
@@ -82,12 +73,8 @@ def yosys_map(liberty_path, run_dir, width: int = 4,
     })
     log = run_dir / "yosys_map.log"
     env = dict(os.environ, TMPDIR="/tmp")
-    try:
-        proc = subprocess.run([exe, "-s", script.name], cwd=run_dir, env=env,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        raise YosysError(f"Yosys did not finish in {TIMEOUT_S} s", [], script, log) from exc
+    proc = subprocess.run([exe, "-s", script.name], cwd=run_dir, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log.write_text(proc.stdout + (f"\n--- stderr ---\n{proc.stderr}" if proc.stderr else ""))
     lines = proc.stdout.splitlines() + proc.stderr.splitlines()
     warnings = [ln for ln in lines if ln.startswith("Warning:")]
