@@ -16,6 +16,9 @@ from pathlib import Path
 from . import direct, gates, limits
 from . import liberty as lib
 from .characterise import Netlist
+from joblib import Parallel, delayed
+
+from .characterise import n_jobs as ch_n_jobs
 from .flow import Characterisation, Context, characterise, cell_library
 from .points import P1, P2, SHIPPED_REFERENCE, Point
 from .sta import sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
@@ -317,23 +320,33 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
         so.data["plain_junctions"] = {g.name: g.detail for g in g3_clk2q(ctx, junc, "plain+junctions")}
 
     # G4 and G7: independent direct runs against the written Liberty, at every point
-    so.data["g4"], so.data["g7"] = {}, {}
-    for p in points:
+    # G4, G7 and G5 per point; the points run side by side (each step is an external process)
+    def point_checks(p: Point) -> tuple[list[gates.Gate], dict]:
         c = chars[p.name]
         d = direct_clk2q(ctx, net, p, G4_CLK2Q_POINTS, "g4_clk2q")
         rows = sta_clk2q_rows(ctx, paths[p.name], cell, p, G4_CLK2Q_POINTS, d, f"g4_{p.name}")
         dc = direct_cons(ctx, net, p, G4_CONSTRAINT_POINTS, "g4_constraints", c.constraint_load)
         crow = sta_constraint_rows(ctx, paths[p.name], cell, p, G4_CONSTRAINT_POINTS, dc, f"g4c_{p.name}")
-        so.add(g4_gates(rows, crow, f"G4 {p.name}"))
-        so.data["g4"][p.name] = {"clk2q": rows, "constraints": crow}
+        gs = g4_gates(rows, crow, f"G4 {p.name}")
         r7, c7, arc = g7_rows(ctx, paths[p.name], c, net)
-        so.add(g7_gates(r7, c7, arc, f"G7 {p.name}"))
-        so.data["g7"][p.name] = {"clk2q": r7, "constraints": c7, "arc": arc}
+        gs += g7_gates(r7, c7, arc, f"G7 {p.name}")
+        # G5: planted faults must each be caught by a value outside its tolerance on that arc
+        f5 = g5(ctx, cell, c, paths[p.name], net, d, arc["simulated"])
+        gs += [gates.Gate(f"G5 planted fault caught: {k}", v["caught"], v["by"], "outside tolerance")
+               for k, v in f5["caught"].items()]
+        return gs, {"g4": {"clk2q": rows, "constraints": crow}, "g7": {"clk2q": r7, "constraints": c7, "arc": arc},
+                    "g5": f5}
 
-    # G5: planted faults must each be caught by a value outside its tolerance on that arc
-    so.data["g5"] = g5(ctx, cell, chars, paths, net, area)
-    for name, caught in so.data["g5"]["caught"].items():
-        so.add(gates.Gate(f"G5 planted fault caught: {name}", caught["caught"], caught["by"], "outside tolerance"))
+    outs = Parallel(n_jobs=min(ch_n_jobs(), len(points)), prefer="threads")(delayed(point_checks)(p) for p in points)
+    so.data["g4"], so.data["g7"], so.data["g5"] = {}, {}, {"caught": {}, "rows": {}, "nfet_effect": {}}
+    g5_gates = []
+    for p, (gs, dd) in zip(points, outs):
+        so.add([g for g in gs if not g.name.startswith("G5 ")])
+        g5_gates += [g for g in gs if g.name.startswith("G5 ")]
+        so.data["g4"][p.name], so.data["g7"][p.name] = dd["g4"], dd["g7"]
+        for k in ("caught", "rows", "nfet_effect"):
+            so.data["g5"][k].update(dd["g5"].get(k, {}))
+    so.add(g5_gates)
 
     so.data["characterisation"] = {n: summary_of(c) for n, c in chars.items()}
     so.findings = findings(chars, so)
@@ -348,50 +361,52 @@ def summary_of(c: Characterisation) -> dict:
             "grid": asdict(c.grid), "constraint_load": c.constraint_load}
 
 
-def g5(ctx: Context, cell: str, chars, paths, net: Netlist, area: float) -> dict:
-    """Planted faults: four in the Liberty, one in the netlist (output nfet length x2)."""
+def g5(ctx: Context, cell: str, p: Characterisation, path: Path, net: Netlist, d: list[dict],
+       simulated_arc: dict) -> dict:
+    """Planted faults at one point: four in the Liberty, one in the netlist (output nfet length x2).
+    ``d`` are the true netlist's direct CLK->Q runs at the G4 points, ``simulated_arc`` the arc's
+    timing_type and timing_sense from the independent deck (G7)."""
     out = {"caught": {}, "rows": {}}
-    for p in chars.values():
-        point = p.point
-        good = lib.read_liberty_file(paths[point.name])
-        d = direct_clk2q(ctx, net, point, G4_CLK2Q_POINTS, "g4_clk2q")
-        for fault, text in liberty_faults(good).items():
-            fp = ctx.build / "faults" / point.name / (fault.split(" ")[0].replace("/", "_") + ".lib")
-            fp.parent.mkdir(parents=True, exist_ok=True)
-            fp.write_text(text)
-            key = f"{fault} at {point.name}"
-            if "timing_sense" in fault:
-                # OpenSTA ignores the sense of an edge arc: the written sense meets the simulated one
-                arc = g7_rows(ctx, fp, p, net)[2]
-                caught = arc["written"]["timing_sense"] != arc["simulated"]["timing_sense"]
-                out["caught"][key] = {"caught": caught, "by": f"timing_sense {arc['written']['timing_sense']} "
-                                                               f"vs simulated {arc['simulated']['timing_sense']}"}
-                continue
-            rows = sta_clk2q_rows(ctx, fp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_{fp.stem}")
-            bad = [r for r in rows if not gates.delay_agrees(r["value"], r["direct"])]
-            out["rows"][key] = rows
-            out["caught"][key] = {"caught": bool(bad),
-                                  "by": f"{len(bad)}/{len(rows)} CLK->Q values outside max(5 %, 2 ps)"}
-        # netlist fault: characterise CLK->Q on the mutant, write, compare with the true netlist's direct runs.
-        # Compared where its effect is clear: P1 at the 60 fF points (at 0.9 V the slow internal
-        # stages dominate Q-fall and the effect stays under 5 %: reported, not gated)
-        mut = characterise(ctx, cell, point, "fault:nfet_q_l2x", what=("clk2q",))
-        mp = ctx.build / "faults" / point.name / "nfet_q_l2x.lib"
-        lib_mut = _clk2q_only_library(ctx, mut, paths[point.name], area)
-        mp.write_text(lib.write_liberty(lib_mut))
-        rows = sta_clk2q_rows(ctx, mp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_nfet")
-        fall = [r for r in rows if r["kind"] == "cell_fall"]
-        stated = [r for r in fall if r["load"] >= G5_NFET_MIN_LOAD]
-        text = ", ".join(f"{r['slew'] / NS:g} ns/{r['load'] / FF:g} fF ({(r['value'] - r['direct']) / r['direct']:+.1%})"
-                         for r in stated)
-        key = f"output nfet length x2 at {point.name}"
+    point = p.point
+    good = lib.read_liberty_file(path)
+    for fault, text in liberty_faults(good).items():
+        fp = ctx.build / "faults" / point.name / (fault.split(" ")[0].replace("/", "_") + ".lib")
+        fp.parent.mkdir(parents=True, exist_ok=True)
+        fp.write_text(text)
+        key = f"{fault} at {point.name}"
+        if "timing_sense" in fault:
+            # OpenSTA ignores the sense of an edge arc: the written sense meets the simulated one
+            q = written_tables(fp, ctx.kit.cell_name(cell))[("Q", "rising_edge")]
+            written = q.timing_sense.value if q.timing_sense else None
+            caught = written != simulated_arc["timing_sense"]
+            out["caught"][key] = {"caught": caught,
+                                  "by": f"timing_sense {written} vs simulated {simulated_arc['timing_sense']}"}
+            continue
+        rows = sta_clk2q_rows(ctx, fp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_{fp.stem}")
+        bad = [r for r in rows if not gates.delay_agrees(r["value"], r["direct"])]
         out["rows"][key] = rows
-        grid_effect = max(m / g - 1 for mr, gr in zip(mut.clk2q["tables"]["cell_fall"], p.clk2q["tables"]["cell_fall"])
-                          for m, g in zip(mr, gr))
-        out.setdefault("nfet_effect", {})[point.name] = {"stated": text, "max_cell_fall_on_grid": grid_effect}
-        if point.name in G5_NFET_POINTS:
-            caught = bool(stated) and all(not gates.delay_agrees(r["value"], r["direct"]) for r in stated)
-            out["caught"][key] = {"caught": caught, "by": "cell_fall outside max(5 %, 2 ps) at " + text}
+        out["caught"][key] = {"caught": bool(bad),
+                              "by": f"{len(bad)}/{len(rows)} CLK->Q values outside max(5 %, 2 ps)"}
+    # netlist fault: characterise CLK->Q on the mutant, write, compare with the true netlist's direct runs.
+    # Compared where its effect is clear: P1 at the 60 fF points (at 0.9 V the slow internal
+    # stages dominate Q-fall and the effect stays under 5 %: reported, not gated)
+    mut = characterise(ctx, cell, point, "fault:nfet_q_l2x", what=("clk2q",))
+    mp = ctx.build / "faults" / point.name / "nfet_q_l2x.lib"
+    lib_mut = _clk2q_only_library(ctx, mut, path)
+    mp.write_text(lib.write_liberty(lib_mut))
+    rows = sta_clk2q_rows(ctx, mp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_nfet")
+    fall = [r for r in rows if r["kind"] == "cell_fall"]
+    stated = [r for r in fall if r["load"] >= G5_NFET_MIN_LOAD]
+    text = ", ".join(f"{r['slew'] / NS:g} ns/{r['load'] / FF:g} fF ({(r['value'] - r['direct']) / r['direct']:+.1%})"
+                     for r in stated)
+    key = f"output nfet length x2 at {point.name}"
+    out["rows"][key] = rows
+    grid_effect = max(m / g - 1 for mr, gr in zip(mut.clk2q["tables"]["cell_fall"], p.clk2q["tables"]["cell_fall"])
+                      for m, g in zip(mr, gr))
+    out.setdefault("nfet_effect", {})[point.name] = {"stated": text, "max_cell_fall_on_grid": grid_effect}
+    if point.name in G5_NFET_POINTS:
+        caught = bool(stated) and all(not gates.delay_agrees(r["value"], r["direct"]) for r in stated)
+        out["caught"][key] = {"caught": caught, "by": "cell_fall outside max(5 %, 2 ps) at " + text}
     return out
 
 
@@ -400,7 +415,7 @@ G5_NFET_MIN_LOAD = 60 * FF
 G5_NFET_POINTS = (P1.name,)
 
 
-def _clk2q_only_library(ctx: Context, mut: Characterisation, good_path: Path, area: float) -> lib.Library:
+def _clk2q_only_library(ctx: Context, mut: Characterisation, good_path: Path) -> lib.Library:
     """The good Liberty with the CLK->Q tables replaced by the mutant's."""
     good = lib.read_liberty_file(good_path)
     g = mut.grid

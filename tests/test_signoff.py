@@ -29,9 +29,9 @@ def unmet_gates() -> dict[str, float | None]:
     """gate name -> interim bound (None: no interim bound) from the rows of UNMET.md."""
     rows = {}
     for line in (ROOT / "UNMET.md").read_text().splitlines():
-        m = re.match(r"^\|\s*`([^`]+)`\s*\|([^|]*)\|([^|]*)\|([^|]*)\|(.*)\|\s*$", line)
-        if m:
-            rows[m.group(1)] = _bound(m.group(4))
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip())]
+        if len(cells) == 7 and cells[1].startswith("`"):   # | gate | asked | measured | bound | reason |
+            rows[cells[1].strip("`")] = _bound(cells[4])
     return rows
 
 
