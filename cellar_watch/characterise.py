@@ -57,7 +57,10 @@ def grid_from_conventions(conv) -> Grid:
 
 
 def n_jobs() -> int:
-    return int(os.environ.get("CELLAR_WATCH_JOBS", os.cpu_count() or 2))
+    """Workers at once: $CELLAR_WATCH_JOBS, else the cores this process may use."""
+    if "CELLAR_WATCH_JOBS" in os.environ:
+        return max(1, int(os.environ["CELLAR_WATCH_JOBS"]))
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds) -> dict:
