@@ -169,12 +169,14 @@ def clk2q_tables(results: dict[str, dict], grid: Grid) -> dict:
 
 def constraint_tables(results: dict[str, dict], grid: Grid) -> dict:
     """{('setup_rising','rise_constraint'): [clk][d], ...}; None where a finding replaced a value."""
-    by = {}
+    by, wall = {}, {}
     for out in results.values():
         if out["job"]["kind"] != "constraint":
             continue
         for r in out["results"]:
             by[(r["timing_type"], r["rf"], r["clk_slew"], r["d_slew"])] = r
+            key = (r["timing_type"], f"{r['rf']}_constraint")
+        wall[key] = wall.get(key, 0.0) + out["wall_seconds"]     # one job per arc and edge
     tables, findings, transients = {}, [], {}
     for kind in ("setup_rising", "hold_rising"):
         for rf in ("rise", "fall"):
@@ -194,7 +196,7 @@ def constraint_tables(results: dict[str, dict], grid: Grid) -> dict:
                 rows.append(row)
             tables[(kind, f"{rf}_constraint")] = rows
             transients[(kind, f"{rf}_constraint")] = n
-    return {"tables": tables, "findings": findings, "transients": transients}
+    return {"tables": tables, "findings": findings, "transients": transients, "wall": wall}
 
 
 def wall_seconds(results: dict[str, dict], kind: str) -> float:

@@ -381,7 +381,9 @@ class _ConstraintCase:
         self.t_free = self.te1 + high + f * 0.5e-9 + self.ramp + self.d_ramp   # D may move from here
         self.te2 = self.t_free + self.window + 1.5 * self.d_ramp
         self.tstop = self.te2 + self.window + self.d_ramp + f * 1.5e-9
-        self.tmax = max(TMAX_MIN_S, (self.tstop / 400)) * tmax_scale
+        # tstop/1600: at 0.9 V, tstop/400 (250 ps) put the setup pushout crossing 45 ps early;
+        # tstop/1600 and tstop/6400 agree within 5 ps (measured on dfxtp_1 at (1.5, 1.5) ns)
+        self.tmax = max(TMAX_MIN_S, (self.tstop / 1600)) * tmax_scale
         self.clk_pwl = _ramps(0.0, [(self.te1, self.ramp, vdd), (self.te1 + high, self.ramp, 0.0),
                                     (self.te2, self.ramp, vdd)], self.tstop + 1e-9)
         # captured value: setup rise/fall -> the new D 1/0; hold rise (D rising after the

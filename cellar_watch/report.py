@@ -68,7 +68,7 @@ def write(so, out: Path) -> Path:
     for pname, c in d.get("characterisation", {}).items():
         L.append(f"| {pname} | CLK->Q (4 tables) | {c['clk2q']['transients']} | {c['wall']['clk2q']:.0f} |")
         for k, n in c["constraint_transients"].items():
-            L.append(f"| {pname} | {k} | {n} | (in {c['wall']['constraint']:.0f} for all constraints) |")
+            L.append(f"| {pname} | {k} | {n} | {c.get('constraint_wall', {}).get(k, float('nan')):.0f} |")
 
     L += ["", "## Planted faults (G5)", ""]
     for k, v in d.get("g5", {}).get("caught", {}).items():

@@ -357,6 +357,7 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
 def summary_of(c: Characterisation) -> dict:
     return {"clk2q": c.clk2q, "constraints": {f"{k[0]} {k[1]}": v for k, v in c.constraints["tables"].items()},
             "constraint_transients": {f"{k[0]} {k[1]}": v for k, v in c.constraints["transients"].items()},
+            "constraint_wall": {f"{k[0]} {k[1]}": v for k, v in c.constraints.get("wall", {}).items()},
             "constraint_findings": c.constraints["findings"], "wall": c.wall,
             "grid": asdict(c.grid), "constraint_load": c.constraint_load}
 
