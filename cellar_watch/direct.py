@@ -48,6 +48,8 @@ CLK_TO_Q_D_SLEW_S = 50e-12
 #: the smallest tmax; a run's tmax grows with its time scale (checked: halving it
 #: changes the transitions by < 1 %)
 TMAX_MIN_S = 20e-12
+TIMESTEP_RETRIES = 3          # failed trials retried with D's corners moved ...
+RETRY_SHIFT_S = 0.17e-12      # ... by this much more each time (a fraction of a ps)
 #: setup/hold coarse grid: W/2 .. W/2**COARSE_LEVELS on each side of the edge
 COARSE_LEVELS = 6
 
@@ -393,36 +395,44 @@ class _ConstraintCase:
         self.before = vdd - self.captured
         self.relaxed = None
 
-    def d_pwl(self, offset: float) -> str:
+    def d_pwl(self, offset: float, shift: float = 0.0) -> str:
+        """D's waveform; ``shift`` moves every D corner (retries after 'Timestep too small')."""
         end = self.tstop + 1e-9
         if self.kind == SETUP:
             # D = old value at the first edge, moves to the new one `offset` before the edge
-            return _ramps(self.before, [(self.te2 - offset, self.d_ramp, self.captured)], end)
+            return _ramps(self.before, [(self.te2 - offset + shift, self.d_ramp, self.captured)], end)
         # hold: D = the value that sets the state at the first edge, then the value to
         # capture, then back `offset` after the measured edge
-        return _ramps(self.before, [(self.t_free, self.d_ramp, self.captured),
-                                    (self.te2 + offset, self.d_ramp, self.before)], end)
+        return _ramps(self.before, [(self.t_free + shift, self.d_ramp, self.captured),
+                                    (self.te2 + offset + shift, self.d_ramp, self.before)], end)
 
     def trial(self, offset: float) -> dict:
-        i = self.counter[0]
-        self.counter[0] += 1
-        cmds = render("direct_constraint_trial.sp", index=i, clk_pwl=self.clk_pwl, d_pwl=self.d_pwl(offset),
-                      tstep=self.tmax / 10, tstop=self.tstop, t_end=self.tstop - 1e-12, tmax=self.tmax,
-                      t_before=self.te2 - self.ramp / 2 - 1e-12, v50=0.5 * self.vdd,
-                      q_edge="RISE" if self.captured > 0 else "FALL")
-        t0 = time.monotonic()
-        text = self.pipe.send(cmds)
-        wall = time.monotonic() - t0
-        sec = _sections(text).get(i)
-        vals = _values(sec) if sec is not None else {}
-        failure = "no output" if sec is None else _run_failure(sec, vals, self.tstop)
-        rec = dict(trial=i, kind=self.kind, direction=self.direction, offset=offset,
-                   clk_to_q=vals.get("clk_to_q"), q_before=vals.get("q_before"),
-                   q_end=vals.get("q_end"), failure=failure, wall_s=wall)
-        if failure is not None:
+        # 'Timestep too small': retried with D's corners moved by a fraction of a ps (by count)
+        for attempt in range(TIMESTEP_RETRIES + 1):
+            shift = attempt * RETRY_SHIFT_S
+            i = self.counter[0]
+            self.counter[0] += 1
+            cmds = render("direct_constraint_trial.sp", index=i, clk_pwl=self.clk_pwl,
+                          d_pwl=self.d_pwl(offset, shift),
+                          tstep=self.tmax / 10, tstop=self.tstop, t_end=self.tstop - 1e-12, tmax=self.tmax,
+                          t_before=self.te2 - self.ramp / 2 - 1e-12, v50=0.5 * self.vdd,
+                          q_edge="RISE" if self.captured > 0 else "FALL")
+            t0 = time.monotonic()
+            text = self.pipe.send(cmds)
+            wall = time.monotonic() - t0
+            sec = _sections(text).get(i)
+            vals = _values(sec) if sec is not None else {}
+            failure = "no output" if sec is None else _run_failure(sec, vals, self.tstop)
+            rec = dict(trial=i, kind=self.kind, direction=self.direction, offset=offset, shift=shift,
+                       clk_to_q=vals.get("clk_to_q"), q_before=vals.get("q_before"),
+                       q_end=vals.get("q_end"), failure=failure, wall_s=wall)
+            if failure is None:
+                break
             rec["pass"] = None
             self.log.append(rec)
-            raise _TrialFailed(f"{self.kind}/{self.direction} at offset {offset:g} s: {failure}")
+        if failure is not None:
+            raise _TrialFailed(f"{self.kind}/{self.direction} at offset {offset:g} s: {failure} "
+                               f"(after {TIMESTEP_RETRIES} shifted retries)")
         tol = 0.1 * self.vdd
         q0, q1, d = rec["q_before"], rec["q_end"], rec["clk_to_q"]
         ok = (q0 is not None and abs(q0 - self.before) <= tol
