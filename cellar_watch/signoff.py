@@ -464,4 +464,19 @@ def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
         f = p2.clk2q["tables"]["cell_fall"][1][1] / p1.clk2q["tables"]["cell_fall"][1][1]
         out.append(f"{p1.cell}: going from {P1.vdd:.2f} V to {P2.vdd:.2f} V slows Q-rise clk-to-q {r:.1f}x and Q-fall "
                    f"{f:.1f}x at the middle of the grid: a flat derate would misstate one of them.")
+        g = p1.grid
+        for (tt, ck), t1 in p1.constraints["tables"].items():
+            t2 = p2.constraints["tables"][(tt, ck)]
+            # worst growth of the constraint against the clk-to-q derate at the same point
+            pos = [(a, b) for a in range(len(g.clk_slews)) for b in range(len(g.d_slews)) if t1[a][b] > 0]
+            if not pos:
+                continue
+            i, j = max(pos, key=lambda ab: t2[ab[0]][ab[1]] - t1[ab[0]][ab[1]] * r)
+            derated = t1[i][j] * r
+            miss = t2[i][j] - derated
+            if miss > 0:
+                out.append(f"{p1.cell}: {tt} {ck} at CLK {g.clk_slews[i] / NS:g} ns, D {g.d_slews[j] / NS:g} ns is "
+                           f"{t1[i][j] / PS:.3g} ps at {P1.vdd:.2f} V and {t2[i][j] / PS:.0f} ps at {P2.vdd:.2f} V: "
+                           f"derating the {P1.vdd:.2f} V value by the clk-to-q ratio ({r:.1f}x) gives {derated / PS:.0f} ps, "
+                           f"{miss / PS:.0f} ps short.")
     return out

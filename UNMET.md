@@ -24,9 +24,9 @@ Measured on sky130A with the combined models, extracted dfxtp_1, 2026-12-16.
 | `G4 tt_025C_1v80 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 9.7 ps | - | Interpolation on the 0.01/0.5/1.5 ns constraint index at (0.25, 0.1) ns; on the grid the independent search agrees within 0.4 ps (G7). |
 | `G4 tt_025C_1v80 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 15.8 ps | - | As above (102.5 ps in the table vs 86.8 ps direct at (0.25, 0.1) ns). |
 | `G4 tt_025C_1v80 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 10.0 ps | - | As above (at (0.25, 0.1) ns). |
-| `G4 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 10.0 ps | - | At 0.9 V the 10 % pushout point lies on the metastable slope (clk-to-q moves about 12 ps per ps of D offset in the direct trials at (1.5, 1.5) ns): the two decks agree on the relaxed clk-to-q within 3 ps but place the pushout crossing up to 45 ps apart (0.7 % of a 6.4 ns setup); interpolation adds to it off the grid. |
-| `G4 tt_025C_0v90 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 28.2 ps | - | As above. |
-| `G4 tt_025C_0v90 hold_rising rise_constraint` | worst <= 5 ps vs independent search | 9.0 ps | - | As above, with the interpolation on the 3-point constraint index. |
+| `G4 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 8.8 ps | - | At 0.9 V setup and hold depend on the clock's history at the 10 ps level: the same bisection gives setup_rising fall_constraint 6448, 6456 and 6462 ps at (1.5, 1.5) ns as the clock's half period before the measured edge grows 30, 53 and 98 ns (the pushout point lies on the metastable slope, where clk-to-q moves about 12 ps per ps of D offset). The independent deck runs its own clock schedule; off the grid the 3-point constraint index adds the interpolation error seen at P1. |
+| `G4 tt_025C_0v90 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 16.1 ps | - | As above. |
+| `G4 tt_025C_0v90 hold_rising rise_constraint` | worst <= 5 ps vs independent search | 10.1 ps | - | As above. |
 | `G4 tt_025C_0v90 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 15.8 ps | - | As above. |
-| `G7 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 5.8 ps | - | On the grid at 0.9 V: the metastable-slope sensitivity above (the P1 grid agrees within 0.4 ps). |
-| `G7 tt_025C_0v90 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 45.2 ps | - | As above (6449 ps here, 6412 ps from the independent search at (1.5, 1.5) ns). |
+| `G7 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 9.7 ps | - | On the grid at 0.9 V: the clock-history dependence above (the P1 grid agrees within 2.3 ps). Before its tmax was tied to tstop/1600, the independent deck (tstop/400, 250 ps) put setup_rising fall_constraint 45 ps early; at tstop/1600 and tstop/6400 it agrees with this bisection within 5 ps there. |
+| `G7 tt_025C_0v90 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 5.7 ps | - | As above. |
