@@ -247,6 +247,19 @@ def sta_flop_pair(liberty_paths, cell: str, run_dir, period_s: float = 100e-9, *
             "log": run_dir / "sta_flop_pair.log"}
 
 
+def _one_cell(liberty_path, cell: str, run_dir, period_s: float, top: str, name: str,
+              ports: list[tuple[str, str]], pins: dict, params: dict) -> list[str]:
+    """One instance ``ff`` of ``cell`` under one clock: write the netlist, run sta_<name>.tcl."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (lib,) = _libs(liberty_path)
+    period_s = _positive("period_s", period_s)
+    verilog = _write_netlist(run_dir, f"{name}.v", top, ports, [(cell, "ff", pins)])
+    return _run_sta(run_dir, f"sta_{name}.tcl", f"sta_{name}.tcl", {
+        "liberty": _tcl_word(lib), "cell": cell, "verilog": _tcl_word(verilog.name), "top": top,
+        "period_ns": _ns(period_s), "half_period_ns": _ns(period_s / 2), **params})
+
+
 def sta_clk_to_q(liberty_path, cell: str, clk_slew_s: float, load_f: float, run_dir,
                  clk_pin: str = "CLK", q_pin: str = "Q", *, period_s: float = 100e-9) -> dict:
     """CLK->Q of one cell from OpenSTA's delay calculation, in seconds.
@@ -254,24 +267,12 @@ def sta_clk_to_q(liberty_path, cell: str, clk_slew_s: float, load_f: float, run_
     Keys cell_rise, cell_fall (Q arrival after the RISING clock edge at 0), rise_transition,
     fall_transition (Q slew); None where OpenSTA has no path for that Q edge.
     """
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, "cw_clk_to_q", "clk_to_q",
+                      [("input", "clk"), ("output", "q")], {clk_pin: "clk", q_pin: "q"}, {
+                          "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s)),
+                          "load_pf": _pf(_positive("load_f", load_f)),
+                          "q_pin": _verilog_ident(q_pin)})
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (lib,) = _libs(liberty_path)
-    period_s = _positive("period_s", period_s)
-    top = "cw_clk_to_q"
-    verilog = _write_netlist(run_dir, "clk_to_q.v", top, [("input", "clk"), ("output", "q")],
-                             [(cell, "ff", {clk_pin: "clk", q_pin: "q"})])
-    lines = _run_sta(run_dir, "sta_clk_to_q.tcl", "sta_clk_to_q.tcl", {
-        "liberty": _tcl_word(lib),
-        "cell": cell,
-        "verilog": _tcl_word(verilog.name),
-        "top": top,
-        "period_ns": _ns(period_s),
-        "half_period_ns": _ns(period_s / 2),
-        "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s)),
-        "load_pf": _pf(_positive("load_f", load_f)),
-        "q_pin": _verilog_ident(q_pin),
-    })
     values = _values(lines)
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     missing = [k for k in keys if k not in values]
@@ -289,24 +290,11 @@ def sta_constraints(liberty_path, cell: str, clk_slew_s: float, d_slew_s: float,
     Liberty table value (setup time, hold time), or None when OpenSTA has no such check
     against the rising clock edge for that D edge.
     """
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (lib,) = _libs(liberty_path)
-    period_s = _positive("period_s", period_s)
-    top = "cw_constraints"
-    verilog = _write_netlist(run_dir, "constraints.v", top, [("input", "clk"), ("input", "d")],
-                             [(cell, "ff", {clk_pin: "clk", d_pin: "d"})])
-    lines = _run_sta(run_dir, "sta_constraints.tcl", "sta_constraints.tcl", {
-        "liberty": _tcl_word(lib),
-        "cell": cell,
-        "verilog": _tcl_word(verilog.name),
-        "top": top,
-        "period_ns": _ns(period_s),
-        "half_period_ns": _ns(period_s / 2),
-        "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s)),
-        "d_slew_ns": _ns(_positive("d_slew_s", d_slew_s)),
-        "d_pin": _verilog_ident(d_pin),
-    })
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, "cw_constraints", "constraints",
+                      [("input", "clk"), ("input", "d")], {clk_pin: "clk", d_pin: "d"}, {
+                          "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s)),
+                          "d_slew_ns": _ns(_positive("d_slew_s", d_slew_s)),
+                          "d_pin": _verilog_ident(d_pin)})
     blocks = _blocks(lines)
     out = {}
     for check in ("setup_rising", "hold_rising"):
