@@ -320,6 +320,10 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
         so.data["plain_junctions"] = {g.name: g.detail for g in g3_clk2q(ctx, junc, "plain+junctions")}
 
     # G4 and G7: independent direct runs against the written Liberty, at every point
+    # history: at a low supply, does a constraint depend on how long D held its previous value?
+    if P2.name in chars:
+        so.data["history"] = history_study(ctx, cell, chars[P2.name])
+
     # G4, G7 and G5 per point; the points run side by side (each step is an external process)
     def point_checks(p: Point) -> tuple[list[gates.Gate], dict]:
         c = chars[p.name]
@@ -352,6 +356,25 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     so.findings = findings(chars, so)
     so.data["wall_seconds"] = time.time() - t0
     return so
+
+
+HISTORY_FACTORS = (1, 4, 16)          # response window x this: the time D holds its old value grows alike
+HISTORY_ITEM = ("setup_rising", "fall", -1, -1)   # kind, edge, clk slew index, d slew index
+
+
+def history_study(ctx: Context, cell: str, c: Characterisation) -> list[dict]:
+    """The same bisection with longer clock half periods before the measured edge."""
+    from . import characterise as chz
+    kind, rf, i, j = HISTORY_ITEM
+    base = chz.base_job(ctx.kit, c.netlist, c.point, ctx.thresholds())
+    item = {"timing_type": kind, "rf": rf, "clk_slew": c.grid.clk_slews[i], "d_slew": c.grid.d_slews[j]}
+    jobs = {f"x{f}": dict(base, kind="constraint", constraint_load=c.constraint_load, items=[item],
+                          settle=base["settle"] * f, worker_version=base["worker_version"]["constraint"])
+            for f in HISTORY_FACTORS}
+    res = chz.run_jobs(jobs, ctx.run_root(cell, c.point, "history"))
+    return [{"factor": f, "half_period": res[f"x{f}"]["results"][0]["settle"],
+             "value": res[f"x{f}"]["results"][0]["value"], "kind": f"{kind} {rf}_constraint",
+             "clk_slew": item["clk_slew"], "d_slew": item["d_slew"]} for f in HISTORY_FACTORS]
 
 
 def summary_of(c: Characterisation) -> dict:
@@ -458,6 +481,14 @@ def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
             out.append(f"dfxtp_1 at {pname}: the output nfet with its length doubled moves Q-fall clk-to-q by at most "
                        f"{e['max_cell_fall_on_grid']:+.1%} on the grid ({e['stated']} against the true netlist): "
                        f"at this supply a 5 % delay check cannot see a weak output pull-down.")
+    hist = so.data.get("history")
+    if hist and all(h["value"] is not None for h in hist):
+        h0, h1 = hist[0], hist[-1]
+        out.append(f"dfxtp_1 at {P2.vdd:.2f} V: {h0['kind']} at CLK {h0['clk_slew'] / NS:g} ns, D {h0['d_slew'] / NS:g} ns "
+                   f"depends on how long D held its previous value: " + ", ".join(
+                       f"{h['value'] / PS:.0f} ps after {h['half_period'] / NS:.0f} ns" for h in hist) +
+                   f" ({(h1['value'] - h0['value']) / PS:+.0f} ps): a {P2.vdd:.2f} V constraint is only defined with "
+                   f"its clock period, and a slow clock needs the longer value.")
     p1, p2 = chars.get(P1.name), chars.get(P2.name)
     if p1 and p2:
         r = p2.clk2q["tables"]["cell_rise"][1][1] / p1.clk2q["tables"]["cell_rise"][1][1]

@@ -24,7 +24,7 @@ Measured on sky130A with the combined models, extracted dfxtp_1, 2026-12-16.
 | `G4 tt_025C_1v80 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 9.7 ps | - | Interpolation on the 0.01/0.5/1.5 ns constraint index at (0.25, 0.1) ns; on the grid the independent search agrees within 0.4 ps (G7). |
 | `G4 tt_025C_1v80 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 15.8 ps | - | As above (102.5 ps in the table vs 86.8 ps direct at (0.25, 0.1) ns). |
 | `G4 tt_025C_1v80 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 10.0 ps | - | As above (at (0.25, 0.1) ns). |
-| `G4 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 8.8 ps | - | At 0.9 V setup and hold depend on the clock's history at the 10 ps level: the same bisection gives setup_rising fall_constraint 6448, 6456 and 6462 ps at (1.5, 1.5) ns as the clock's half period before the measured edge grows 30, 53 and 98 ns (the pushout point lies on the metastable slope, where clk-to-q moves about 12 ps per ps of D offset). The independent deck runs its own clock schedule; off the grid the 3-point constraint index adds the interpolation error seen at P1. |
+| `G4 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 8.8 ps | - | At 0.9 V setup and hold depend on how long D held its previous value: the same bisection gives setup_rising fall_constraint 6448, 6456, 6462, 6468 and 6474 ps at (1.5, 1.5) ns as the clock's half period before the measured edge grows 30, 53, 98, 189 and 370 ns, about +6 ps per doubling with no sign of converging (the report's history finding repeats three of these live). The pushout point lies on the metastable slope, where clk-to-q moves about 12 ps per ps of D offset. The independent deck runs its own clock schedule; off the grid the 3-point constraint index adds the interpolation error seen at P1. |
 | `G4 tt_025C_0v90 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 16.1 ps | - | As above. |
 | `G4 tt_025C_0v90 hold_rising rise_constraint` | worst <= 5 ps vs independent search | 10.1 ps | - | As above. |
 | `G4 tt_025C_0v90 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 15.8 ps | - | As above. |
