@@ -103,6 +103,24 @@ def constraint_jobs(base: dict, grid: Grid, constraint_load: float) -> dict[str,
     return jobs
 
 
+def pincap_jobs(base: dict, grid: Grid, constraint_load: float) -> dict[str, dict]:
+    """Input pin capacitance of CLK and D at the middle slew of the CLK->Q index."""
+    items = [{"pin": pin, "rf": rf} for pin in ("CLK", "D") for rf in ("rise", "fall")]
+    return {"pin_capacitance": dict(base, kind="pincap", constraint_load=constraint_load, items=items,
+                                    pincap_slew=grid.slews[len(grid.slews) // 2],
+                                    worker_version=base["worker_version"]["pincap"])}
+
+
+def pincap_values(results: dict[str, dict]) -> dict:
+    """{(pin, 'rise_capacitance'|'fall_capacitance'): F}; None where the measurement failed."""
+    out = {}
+    for res in results.values():
+        if res["job"]["kind"] == "pincap":
+            for r in res["results"]:
+                out[(r["pin"], f"{r['rf']}_capacitance")] = r["value"]
+    return out
+
+
 def _run_one(run_dir: Path) -> dict:
     res = run_dir / "results.json"
     log = run_dir / "worker.out"

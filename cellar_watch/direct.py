@@ -546,3 +546,62 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float,
     (run_dir / "results.json").write_text(json.dumps(dict(
         points=summary, wall_s=time.monotonic() - t_start, load_s=load_s), indent=1))
     return results
+
+
+# ----------------------------------------------------------------------------- pin capacitance
+
+PIN_CAP_R_OHM = 50e3          # R x ~1.8 fF gives a 20-80 % edge near the middle CLK->Q slew
+PIN_CAP_LOAD_F = 0.5e-15
+
+
+def _dut_with(ports: list[str], driven: str, suffix: str) -> str:
+    """DUT nodes with one input driven (node <pin>_<suffix>) and the other input held at 0."""
+    nodes = []
+    for port in ports:
+        key = port.upper()
+        if key in _SUPPLY_NODES:
+            nodes.append(_SUPPLY_NODES[key])
+        elif key == driven:
+            nodes.append(f"{key.lower()}_{suffix}")
+        elif key == "Q":
+            nodes.append(f"q_{suffix}")
+        elif key in _SIGNAL_NODES:
+            nodes.append("0")
+        else:
+            raise DirectError(f"unknown port {port!r}")
+    return " ".join(nodes)
+
+
+def direct_pin_capacitance(netlist: Path, subckt: str, ports: list[str], vdd: float, temp_c: float,
+                           run_dir: Path, models: Path | None = None,
+                           r_ohm: float = PIN_CAP_R_OHM) -> dict:
+    """{('CLK'|'D', 'rise_capacitance'|'fall_capacitance'): F} from the RC delay of each pin
+    driven through ``r_ohm`` by a fast step: C = t50 / (R ln 2).  None where a measurement failed."""
+    models = _check_inputs(netlist, subckt, models, vdd)
+    run_dir = _prepare(run_dir)
+    tau = r_ohm * 2e-15                                         # R x a few fF
+    edge, t_rise = 1e-12, 1e-9
+    t_fall = t_rise + 40 * tau
+    tstop = t_fall + 40 * tau
+    deck = render("direct_pin_cap.sp", subckt=subckt, vdd=vdd, temp_c=temp_c, models=models,
+                  netlist=Path(netlist).resolve(), r_ohm=r_ohm, load=PIN_CAP_LOAD_F,
+                  step_pwl=_pwl([(0.0, 0.0), (t_rise, 0.0), (t_rise + edge, vdd), (t_fall, vdd),
+                                 (t_fall + edge, 0.0)]),
+                  dut_a=_dut_with(ports, "CLK", "a"), dut_b=_dut_with(ports, "D", "b"),
+                  tstep=tau / 200, tstop=tstop, tmax=tau / 50, v50=0.5 * vdd)
+    (run_dir / "deck.sp").write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, errors="replace")
+    text = proc.stdout + proc.stderr
+    (run_dir / "ngspice.log").write_text(text)
+    sec = _sections(text).get(0)
+    if sec is None:
+        raise DirectError(f"ngspice (rc {proc.returncode}) gave no pin capacitance; see {run_dir / 'ngspice.log'}")
+    vals = _values(sec)
+    out = {}
+    for pin in ("CLK", "D"):
+        for rf in ("rise", "fall"):
+            t50 = vals.get(f"t_{pin.lower()}_{rf}")
+            out[(pin, f"{rf}_capacitance")] = None if t50 is None or t50 <= 0 else t50 / (r_ohm * math.log(2))
+    (run_dir / "results.json").write_text(json.dumps({f"{k[0]} {k[1]}": v for k, v in out.items()}, indent=1))
+    return out

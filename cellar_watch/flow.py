@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import json
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import characterise as ch
@@ -61,10 +61,11 @@ class Characterisation:
     constraints: dict
     wall: dict
     constraint_load: float
+    pincap: dict = field(default_factory=dict)
 
 
 def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
-                 what=("clk2q", "constraint")) -> Characterisation:
+                 what=("clk2q", "constraint", "pincap")) -> Characterisation:
     grid = ctx.grid(cell)
     net = ctx.netlist(cell, kind)
     base = ch.base_job(ctx.kit, net, point, ctx.thresholds())
@@ -74,6 +75,8 @@ def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
         jobs.update(ch.clk2q_jobs(base, grid))
     if "constraint" in what:
         jobs.update(ch.constraint_jobs(base, grid, constraint_load))
+    if "pincap" in what:
+        jobs.update(ch.pincap_jobs(base, grid, constraint_load))
     t0 = time.time()
     results = ch.run_jobs(jobs, ctx.run_root(cell, point, kind))
     wall = {"clk2q": ch.wall_seconds(results, "clk2q"), "constraint": ch.wall_seconds(results, "constraint"),
@@ -81,7 +84,7 @@ def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
     return Characterisation(cell, point, net, grid,
                             ch.clk2q_tables(results, grid) if "clk2q" in what else {},
                             ch.constraint_tables(results, grid) if "constraint" in what else {},
-                            wall, constraint_load)
+                            wall, constraint_load, ch.pincap_values(results))
 
 
 # ---- Liberty -------------------------------------------------------------------------
@@ -118,14 +121,21 @@ def cell_library(ctx: Context, c: Characterisation, area_um2: float) -> lib.Libr
                        for rf in ("rise", "fall"))
         timings_d.append(lib.Timing("CLK", lib.TimingType(kind), None, tables, pct))
     pins = []
+    caps = {}
+    for name in ("CLK", "D"):
+        rise, fall = c.pincap.get((name, "rise_capacitance")), c.pincap.get((name, "fall_capacitance"))
+        if rise is None or fall is None:
+            raise FindingError(f"{c.cell} at {c.point.name}: {name} pin capacitance not measured")
+        # capacitance is the mean of the two edges, as in the kit's convention
+        caps[name] = {"capacitance": 0.5 * (rise + fall), "rise_capacitance": rise, "fall_capacitance": fall}
     for p in conv.pins:
         if p.name == "Q":
             pins.append(p.to_pin(None, [lib.Timing("CLK", lib.TimingType("rising_edge"),
                                                    lib.TimingSense("non_unate"), q_tables)]))
         elif p.name == "D":
-            pins.append(p.to_pin(None, timings_d))
+            pins.append(replace(p.to_pin(None, timings_d), **caps["D"]))
         else:
-            pins.append(p.to_pin(None, []))
+            pins.append(replace(p.to_pin(None, []), **caps.get(p.name, {})))
     cell = lib.Cell(ctx.kit.cell_name(c.cell), area_um2, conv.footprint, conv.sequential, conv.pg_pins, pins)
     vdd = c.point.vdd
     vmap = {}

@@ -76,3 +76,9 @@ def worst_gate(name: str, rows: list[dict], agrees, limit_text: str, relative: b
     worst = max(diffs) if len(pairs) == len(rows) and diffs else None
     return Gate(name, not bad and bool(rows), worst, limit_text,
                 f"{len(rows) - len(bad)}/{len(rows)} points agree", rows)
+
+
+def pin_cap_agrees(value: float | None, direct: float | None) -> bool:
+    if value is None or direct is None:
+        return False
+    return abs(value - direct) <= limits.G7_PIN_CAP_REL * abs(direct)

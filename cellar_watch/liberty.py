@@ -402,11 +402,17 @@ class Pin:
     related_power_pin: str | None = None
     related_ground_pin: str | None = None
     timings: tuple[Timing, ...] = ()
+    rise_capacitance: float | None = None     # F
+    fall_capacitance: float | None = None     # F
 
     def __post_init__(self):
         object.__setattr__(self, "timings", tuple(self.timings))
-        if self.capacitance is not None:
-            object.__setattr__(self, "capacitance", float(self.capacitance))
+        for k in PIN_CAPACITANCES:
+            if getattr(self, k) is not None:
+                object.__setattr__(self, k, float(getattr(self, k)))
+
+
+PIN_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
 @dataclass(frozen=True)
@@ -951,15 +957,17 @@ def _cell_from(cell: _Node, templates: Mapping[str, Template], header: Header, w
     pins = []
     for g in cell.sub("pin"):
         basics = _pin_basics(cell, g, where)
-        cap = g.get("capacitance", what=f"cell {cell.arg} pin {g.arg}")
+        caps = {}
+        for k in PIN_CAPACITANCES:
+            v = g.get(k, what=f"cell {cell.arg} pin {g.arg}")
+            caps[k] = None if v is None else header.capacitive_load_unit.to_si(
+                _num(v, where, f"cell {cell.arg} pin {g.arg} {k}"))
         timings = []
         for t in g.sub("timing"):
             w, tb = _timing_basics(cell, g, t, where)
             tables = tuple(_table_from(x, templates, header, where, w) for x in _table_groups(t))
             timings.append(Timing(**tb, tables=tables))
-        pins.append(Pin(**basics, timings=tuple(timings),
-                        capacitance=None if cap is None else header.capacitive_load_unit.to_si(
-                            _num(cap, where, f"cell {cell.arg} pin {g.arg} capacitance"))))
+        pins.append(Pin(**basics, timings=tuple(timings), **caps))
     area = _num(cell.need("area", f"cell {cell.arg}"), where, f"cell {cell.arg} area")
     return Cell(str(cell.arg), area, _opt_str(cell, "cell_footprint", where, f"cell {cell.arg}"),
                 _sequential_from(cell, where), _pg_pins_from(cell, where), tuple(pins))
@@ -1150,8 +1158,9 @@ def _validate(lib: Library) -> None:
                 v = getattr(p, attr)
                 if v is not None and v not in pg:
                     raise LibertyError(f"{wp}: {attr} {v} is no pg_pin of the cell")
-            if p.capacitance is not None and p.capacitance < 0:
-                raise LibertyError(f"{wp}: negative capacitance")
+            for k in PIN_CAPACITANCES:
+                if getattr(p, k) is not None and getattr(p, k) < 0:
+                    raise LibertyError(f"{wp}: negative {k}")
             for t in p.timings:
                 wt = f"{wp} timing {t.timing_type} from {t.related_pin}"
                 if t.related_pin not in pins:
@@ -1299,8 +1308,9 @@ def write_liberty(lib: Library) -> str:
             o.attr("direction", _q(p.direction))
             if p.clock is not None:
                 o.attr("clock", _q("true" if p.clock else "false"))
-            if p.capacitance is not None:
-                o.attr("capacitance", format_number(h.capacitive_load_unit.from_si(p.capacitance)))
+            for k in PIN_CAPACITANCES:
+                if getattr(p, k) is not None:
+                    o.attr(k, format_number(h.capacitive_load_unit.from_si(getattr(p, k))))
             if p.function is not None:
                 o.attr("function", _q(p.function))
             if p.related_power_pin is not None:

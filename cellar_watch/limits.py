@@ -10,3 +10,8 @@ G3_MEDIAN_REL_PLAIN = 0.25          # ... with the kit's plain spice netlist
 G4_DELAY_REL = 0.05                 # direct CLK->Q vs OpenSTA on the written Liberty: larger of 5 %
 G4_DELAY_ABS_S = 2e-12              # ... and 2 ps, worst point
 G4_CONSTRAINT_ABS_S = 5e-12         # setup/hold vs an independent bisection: 5 ps absolute
+
+# Not a figure of issue #2: G7's pin-capacitance check compares the charge method of the
+# characterisation with an RC-delay method (its own deck), which weights C(V) differently
+# (measured -11 % to +0 % on dfxtp_1).  25 % still catches a factor of 2 either way.
+G7_PIN_CAP_REL = 0.25

@@ -60,9 +60,19 @@ def write(so, out: Path) -> Path:
             L.append(f"| {pname} | {k} | {_pct(a[0])} | {_pct(a[1])} | {_pct(b[0])} | {_pct(b[1])} |")
         for k in sorted({r["kind"] for r in g4r["constraints"]}):
             a = _abs_stats([r for r in g4r["constraints"] if r["kind"] == k])
-            b = _abs_stats([r for r in g7r["constraints"] if r["kind"] == k])
+            b = _abs_stats([r for r in g7r["constraints"] if r["kind"] == k and not r.get("pin_cap")])
             f = lambda x: "n/a" if x is None else f"{x / PS:+.1f} ps"
             L.append(f"| {pname} | {k} | {f(a[0])} | {f(a[1])} | {f(b[0])} | {f(b[1])} |")
+
+    L += ["", "## Input pin capacitance (charge over the ramp vs the independent RC-delay method)", "",
+          "| point | pin and edge | written fF | independent fF | difference |", "|---|---|---|---|---|"]
+    for pname in d.get("g7", {}):
+        for r in d["g7"][pname]["constraints"]:
+            if r.get("pin_cap"):
+                v, x = r["value"], r["direct"]
+                diff = "n/a" if v is None or not x else f"{(v - x) / x:+.1%}"
+                fv = lambda y: "n/a" if y is None else f"{y / FF:.3f}"
+                L.append(f"| {pname} | {r['kind']} | {fv(v)} | {fv(x)} | {diff} |")
 
     L += ["", "## Effort per arc", "", "| point | arc | transients | wall s |", "|---|---|---|---|"]
     for pname, c in d.get("characterisation", {}).items():

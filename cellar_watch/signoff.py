@@ -170,6 +170,14 @@ def g7_rows(ctx: Context, path: Path, c: Characterisation, net: Netlist) -> tupl
             v = t.values[t.index_1.index(a)][t.index_2.index(b)]
             crow.append({"point": c.point.name, "clk_slew": a, "d_slew": b, "kind": f"{tt} {ck}",
                          "value": v, "direct": dv[(tt, ck)]})
+    # input pin capacitance, by the RC-delay method of the independent deck
+    run = ctx.build / "direct" / net.kind.replace(":", "_").replace("+", "_") / c.point.name / "g7_pin_cap"
+    dp = direct.direct_pin_capacitance(net.path, net.subckt, list(net.ports), c.point.vdd, c.point.temp_c, run,
+                                       models=ctx.kit.models)
+    cell = lib.read_liberty_file(path).cell(cell_name)
+    prow = [{"point": c.point.name, "kind": f"{pin} {k}", "value": getattr(cell.pin(pin), k), "direct": dp[(pin, k)]}
+            for pin in ("CLK", "D") for k in ("rise_capacitance", "fall_capacitance")]
+    crow += [dict(r, pin_cap=True) for r in prow]
     # the arc's kind and sense from the simulation: Q moved both ways after CLK rising edges
     # (the direct deck checks Q held its rail across the falling edges before each measured edge)
     both = all(dv["cell_rise"] is not None and dv["cell_fall"] is not None for dv in d)
@@ -179,7 +187,11 @@ def g7_rows(ctx: Context, path: Path, c: Characterisation, net: Netlist) -> tupl
 
 
 def g7_gates(rows, crow, arc, label: str) -> list[gates.Gate]:
-    out = g4_gates(rows, crow, label)
+    caps = [r for r in crow if r.get("pin_cap")]
+    out = g4_gates(rows, [r for r in crow if not r.get("pin_cap")], label)
+    for kind in sorted({r["kind"] for r in caps}):
+        out.append(gates.worst_gate(f"{label} {kind}", [r for r in caps if r["kind"] == kind],
+                                    gates.pin_cap_agrees, "25 %", relative=True))
     for key in ("timing_type", "timing_sense"):
         ok = arc["simulated"][key] is not None and arc["simulated"][key] == arc["written"][key]
         out.append(gates.Gate(f"{label} {key}", ok, arc["written"][key], arc["simulated"][key]))

@@ -18,7 +18,7 @@ from .render import write_run
 from .stimulus import Edge, Thresholds, pwl, pwl_text
 
 # bump when a change to the probes changes results: run folders keyed on job.json rerun
-WORKER_VERSION = {"clk2q": "3", "constraint": "3"}
+WORKER_VERSION = {"clk2q": "3", "constraint": "3", "pincap": "2"}
 
 # limits by count, never by seconds
 SETTLE_DOUBLINGS = 6        # times the settle window may double before a probe is a failure
@@ -275,17 +275,45 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
             "transients": b.transients - n0, "trail": [asdict(t) for t in trail_all]}
 
 
+# ---- input pin capacitance ------------------------------------------------------------
+
+def pincap_item(b: Bench, item: dict, state: dict) -> dict:
+    """{rf}_capacitance of CLK or D: the charge the pin's source delivers over its ramp (0 to 100 %),
+    divided by the supply; the other input held low."""
+    pin, rf = item["pin"], item["rf"]
+    slew = float(b.job["pincap_slew"])
+    full = b.th.full_ramp(slew, rf)
+    response = float(b.job["settle"])
+    t1 = full + response                       # precondition rise (for a falling measurement)
+    t2 = t1 + full + response                  # the measured edge
+    tstop = t2 + full / 2 + response
+    edges = [Edge(t2, "rise", slew)] if rf == "rise" else [Edge(t1, "rise", slew), Edge(t2, "fall", slew)]
+    held = (0.0, [])
+    driven = (0.0, edges)
+    clk, d = (driven, held) if pin == "CLK" else (held, driven)
+    src = "vclk" if pin == "CLK" else "vd"
+    tmax = max(min(full / 20, float(b.job["tmax"])), TMAX_FLOOR_S)
+    # the charge over the input ramp itself (its threshold crossing at t2, as the stimulus places it)
+    frac = b.th.input(rf) if rf == "rise" else 1.0 - b.th.input(rf)
+    start, end = t2 - frac * full, t2 + (1.0 - frac) * full
+    r = b.run(clk, d, None, tstop, tmax, {"charge": f"integ i({src}) from={start:.6e} to={end:.6e}"})
+    q = r.values["charge"]
+    value = None if q is None else abs(q) / b.vdd
+    return {"pin": pin, "rf": rf, "slew": slew, "value": value, "transients": 1, "tmax": tmax,
+            "finding": None if value is not None else "charge measurement failed"}
+
+
 def run_job(run_dir: Path) -> dict:
     job = json.loads((run_dir / "job.json").read_text())
     b = Bench(job)
     t0 = time.time()
-    template = {"clk2q": "clk2q.sp", "constraint": "constraint.sp"}[job["kind"]]
+    template = {"clk2q": "clk2q.sp", "constraint": "constraint.sp", "pincap": "constraint.sp"}[job["kind"]]
     b.load(run_dir, template, "deck.sp")
     load_s = time.time() - t0
     state: dict = {}
     results = []
     for item in job["items"]:
-        fn = clk_to_q_item if job["kind"] == "clk2q" else constraint_item
+        fn = {"clk2q": clk_to_q_item, "constraint": constraint_item, "pincap": pincap_item}[job["kind"]]
         t1, n1 = time.time(), b.transients
         try:
             results.append(fn(b, item, state))

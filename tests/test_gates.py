@@ -50,3 +50,11 @@ def test_worst_point_not_median():
     rows = [{"value": 100 * PS, "direct": 100 * PS}] * 9 + [{"value": 130 * PS, "direct": 100 * PS}]
     g = gates.worst_gate("g", rows, gates.delay_agrees, "max(5 %, 2 ps)")
     assert not g.passed and g.measured == pytest.approx(30 * PS)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_g7_pin_capacitance_side(sign):
+    d = 1.7e-15
+    assert gates.pin_cap_agrees(d * (1 + sign * 0.2499), d)
+    assert not gates.pin_cap_agrees(d * (1 + sign * 0.2501), d)
+    assert not gates.pin_cap_agrees(2 * d, d) and not gates.pin_cap_agrees(d / 2, d)

@@ -10,6 +10,8 @@ def test_limits_are_the_issue_values():
     assert limits.G4_DELAY_REL == 0.05                  # larger of 5 % ...
     assert limits.G4_DELAY_ABS_S == 2e-12               # ... and 2 ps
     assert limits.G4_CONSTRAINT_ABS_S == 5e-12          # setup/hold within 5 ps
+    # our own (not the issue's): the pin-capacitance cross-check must still catch a factor of 2
+    assert limits.G7_PIN_CAP_REL == 0.25 and 2 * (1 - limits.G7_PIN_CAP_REL) > 1
 
 
 def test_pushout_matches_the_kit_header(shipped_header):

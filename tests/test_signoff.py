@@ -92,7 +92,8 @@ def test_g7_each_entry_type_against_an_independent_deck(so):
     kinds = {g.name.split(" ", 2)[2] for g in so.gates if g.name.startswith("G7 ")}
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_type", "timing_sense",
               "setup_rising rise_constraint", "setup_rising fall_constraint",
-              "hold_rising rise_constraint", "hold_rising fall_constraint"):
+              "hold_rising rise_constraint", "hold_rising fall_constraint",
+              "CLK rise_capacitance", "CLK fall_capacitance", "D rise_capacitance", "D fall_capacitance"):
         assert k in kinds
 
 
