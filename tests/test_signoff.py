@@ -114,10 +114,14 @@ _NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
 @pytest.mark.parametrize("name", ["cells/dfxtp_1__tt_025C_1v80.lib", "cells/dfxtp_1__tt_025C_0v90.lib",
                                   "cellar_watch__tt_025C_1v80.lib", "cellar_watch__tt_025C_0v90.lib"])
 def test_written_liberty_matches_golden_text(so, name):
-    """Golden text: same text with numbers masked; numbers within 0.5 % or 1e-4 (ns, pF)."""
-    golden = (ROOT / "tests" / "cases" / "liberty" / "written" / Path(name).name).read_text()
-    text = (ROOT / "build" / "lib" / name).read_text()
-    assert _NUM.sub("#", text) == _NUM.sub("#", golden)
-    for a, b in zip(_NUM.findall(text), _NUM.findall(golden)):
-        x, y = float(a), float(b)
-        assert abs(x - y) <= max(5e-3 * abs(y), 1e-4), (name, a, b)
+    """Golden text: the same text with numbers masked, and every number within 0.5 %, or within
+    2 ps where a time sits near zero (a bisection decision may flip on another CPU's libm:
+    constraints sit on a 1 ps grid).  Pin capacitances get no absolute floor."""
+    golden = (ROOT / "tests" / "cases" / "liberty" / "written" / Path(name).name).read_text().splitlines()
+    text = (ROOT / "build" / "lib" / name).read_text().splitlines()
+    assert [_NUM.sub("#", ln) for ln in text] == [_NUM.sub("#", ln) for ln in golden]
+    for ln, gl in zip(text, golden):
+        floor = 0.0 if "capacitance :" in ln else 2e-3          # ns
+        for a, b in zip(_NUM.findall(ln), _NUM.findall(gl)):
+            x, y = float(a), float(b)
+            assert abs(x - y) <= max(5e-3 * abs(y), floor), (name, ln.strip(), a, b)

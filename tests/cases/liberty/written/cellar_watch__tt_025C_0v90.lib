@@ -80,12 +80,18 @@ library ("cellar_watch__tt_025C_0v90") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
+            capacitance : 0.001345433889;
+            rise_capacitance : 0.001355811111;
+            fall_capacitance : 0.001335056667;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
             clock : "false";
+            capacitance : 0.001336765;
+            rise_capacitance : 0.0013497;
+            fall_capacitance : 0.00132383;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {

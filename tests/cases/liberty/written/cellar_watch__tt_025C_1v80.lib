@@ -80,12 +80,18 @@ library ("cellar_watch__tt_025C_1v80") {
         pin ("CLK") {
             direction : "input";
             clock : "true";
+            capacitance : 0.001808743333;
+            rise_capacitance : 0.001923227778;
+            fall_capacitance : 0.001694258889;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("D") {
             direction : "input";
             clock : "false";
+            capacitance : 0.001680132778;
+            rise_capacitance : 0.001771755556;
+            fall_capacitance : 0.00158851;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
