@@ -60,9 +60,20 @@ so that one process loads the models once and reruns many points.
   offset; a point passes when clk-to-q is at most 10 % over the relaxed run's and Q
   ends at the correct rail (within 10 % of the supply). The constraint probes load Q with
   the smallest load of the index (0.5 fF).
+- **Input pin capacitance**: the charge CLK's or D's source delivers over its own ramp
+  (0 to 100 %, at the middle CLK->Q slew, the other input low), divided by the supply:
+  `rise_capacitance`, `fall_capacitance`, and `capacitance` as their mean.
 - **Liberty** (`liberty.py`): a small object model and a deterministic writer; merge by
   group refusing fragments whose units, thresholds, operating conditions or templates
   differ.
+- **Findings** (`build/report.md`): sentences with numbers, e.g. how far a clk-to-q derate
+  from 1.80 V to 0.90 V falls short of each constraint, and how a 0.90 V constraint grows
+  with the time D held its previous value.
+
+Outputs: `build/lib/` (Liberty), `build/report.md`, `build/gates.json` (every gate with
+its measured value, limit and rows), `build/runs/<cell>/<point>/<netlist>/<job>/` (deck,
+parameters, results with the trail of every transient), `build/direct/` (the independent
+decks' runs), `build/sta/`, `build/yosys/`.
 - **Gates** (`signoff.py`, `gates.py`, `limits.py`): G1 OpenSTA, G2 Yosys, G3 kit
   comparison, G4 direct runs against OpenSTA at unseen points, G5 planted faults, G7 each
   entry type against an independent deck (`direct.py` and `templates/direct_*.sp`: its own
