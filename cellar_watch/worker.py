@@ -149,7 +149,7 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
         d = (0.0, _edges([(tl["E0"] + settle / 2, "rise"), (tl["E1"] + settle / 2, "fall")], d_slew))
         tstop = tl["E2"] + settle
         meas = {}
-        for tag, edge, rf in (("r", tl["E1"], "rise"), ("f", tl["E2"], "fall")):
+        for edge, rf in ((tl["E1"], "rise"), (tl["E2"], "fall")):
             m = b.delay_meas(edge, clk_full, rf)
             meas[f"cell_{rf}"] = m["delay"]
             meas[f"{rf}_transition"] = m["slew"]
