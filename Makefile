@@ -9,6 +9,7 @@ BUILD ?= build
 CELLS ?= dfxtp_1
 POINTS ?= tt_025C_1v80 tt_025C_0v90
 
+SOURCES := $(wildcard cellar_watch/*.py cellar_watch/templates/*)
 CELL_LIBS := $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(BUILD)/lib/cells/$(c)__$(p).lib))
 MERGED := $(foreach p,$(POINTS),$(BUILD)/lib/cellar_watch__$(p).lib)
 
@@ -23,7 +24,8 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 # one Liberty per cell and point: build/lib/cells/<cell>__<point>.lib
-$(BUILD)/lib/cells/%.lib: $(VENV)/.installed
+# (run folders are reused when their job is unchanged, so a source change reruns only what it touches)
+$(BUILD)/lib/cells/%.lib: $(VENV)/.installed $(SOURCES)
 	$(CW) liberty --build $(BUILD) --cell $(word 1,$(subst __, ,$*)) --point $(word 2,$(subst __, ,$*)) -o $@
 
 # merged per point, by group
@@ -31,7 +33,7 @@ $(BUILD)/lib/cells/%.lib: $(VENV)/.installed
 $(BUILD)/lib/cellar_watch__%.lib: $$(foreach c,$$(CELLS),$(BUILD)/lib/cells/$$(c)__$$*.lib)
 	$(CW) merge --name cellar_watch__$* -o $@ $^
 
-$(BUILD)/report.md: $(MERGED)
+$(BUILD)/report.md: $(MERGED) $(SOURCES) UNMET.md
 	$(CW) signoff --build $(BUILD)
 
 test: $(VENV)/.installed

@@ -48,11 +48,15 @@ def _signoff(args) -> int:
         {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
                                           "limit": g.limit, "detail": g.detail} for g in so.gates],
          "data": so.data, "findings": so.findings}, indent=1, default=str))
-    failed = [g for g in so.gates if not g.passed]
-    for g in failed:
-        print(f"FAIL {g.name}: measured {g.measured}, limit {g.limit} {g.detail}")
-    print(f"{len(so.gates) - len(failed)}/{len(so.gates)} gates pass; report: {build / 'report.md'}")
-    return 1 if failed else 0
+    from . import unmet
+    j = unmet.judge(so.gates, unmet.rows())
+    for g in j["listed"]:
+        print(f"unmet (UNMET.md) {g.name}: measured {g.measured}, limit {g.limit}")
+    for g, why in j["wrong"]:
+        print(f"FAIL {g.name}: {why}")
+    print(f"{len(j['passed'])} gates pass, {len(j['listed'])} listed in UNMET.md, {len(j['wrong'])} fail unexplained; "
+          f"report: {build / 'report.md'}")
+    return 1 if j["wrong"] else 0
 
 
 def main(argv=None) -> int:

@@ -27,19 +27,25 @@ def _abs_stats(rows):
 
 
 def write(so, out: Path) -> Path:
+    from . import unmet
     d = so.data
+    listed = unmet.rows()
+    j = unmet.judge(so.gates, listed)
     L = ["# cellar-watch report: sky130_fd_sc_hd__dfxtp_1", ""]
-    L.append(f"Verdict: {'all gates pass' if so.passed else 'GATES FAIL'} "
-             f"({sum(g.passed for g in so.gates)}/{len(so.gates)}); wall {d.get('wall_seconds', 0):.0f} s.")
+    L.append(f"Verdict: {len(j['passed'])} gates pass, {len(j['listed'])} fail as listed in UNMET.md (figures not "
+             f"yet met, each with its reason), {len(j['wrong'])} fail unexplained; wall {d.get('wall_seconds', 0):.0f} s.")
+    for g, why in j["wrong"]:
+        L.append(f"- UNEXPLAINED: {g.name}: {why}")
     L += ["", f"LVS (extracted vs kit spice/): {d['lvs']['summary']}", ""]
     L += ["## Gates", "", "| gate | verdict | measured | limit | detail |", "|---|---|---|---|---|"]
     for g in so.gates:
         m = g.measured
         if isinstance(m, float):
             m = f"{m:.4g}"
-        L.append(f"| {g.name} | {'pass' if g.passed else 'FAIL'} | {m} | {g.limit} | {g.detail} |")
+        verdict = "pass" if g.passed else ("FAIL (UNMET.md)" if g.name in listed else "FAIL")
+        L.append(f"| {g.name} | {verdict} | {m} | {g.limit} | {g.detail} |")
 
-    L += ["", "## Against the kit's shipped tt_025C_1v80 tables (P1, same index points)", "",
+    L += ["", "## Against the kit's shipped tt_025C_1v80 tables (P1, same index points; P2 has no shipped corner)", "",
           "| table type | netlist | median | worst |", "|---|---|---|---|"]
     for g in so.gates:
         if g.name.startswith("G3 "):

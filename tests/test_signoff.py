@@ -9,30 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from cellar_watch import report, signoff
+from cellar_watch import report, signoff, unmet
 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def _bound(text: str) -> float | None:
-    """An interim bound as written in UNMET.md: '20 %' or '8 ps'; '-' for none."""
-    text = text.strip()
-    if text in ("", "-"):
-        return None
-    m = re.fullmatch(r"([0-9.]+)\s*(%|ps)", text)
-    if not m:
-        raise ValueError(f"UNMET.md: interim bound {text!r} is neither 'N %' nor 'N ps'")
-    return float(m.group(1)) * (0.01 if m.group(2) == "%" else 1e-12)
-
-
 def unmet_gates() -> dict[str, float | None]:
-    """gate name -> interim bound (None: no interim bound) from the rows of UNMET.md."""
-    rows = {}
-    for line in (ROOT / "UNMET.md").read_text().splitlines():
-        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip())]
-        if len(cells) == 7 and cells[1].startswith("`"):   # | gate | asked | measured | bound | reason |
-            rows[cells[1].strip("`")] = _bound(cells[4])
-    return rows
+    return unmet.rows()
 
 
 @pytest.fixture(scope="session")
@@ -44,20 +27,10 @@ def so():
 
 
 def check(so, prefix: str):
-    unmet = unmet_gates()
     gs = [g for g in so.gates if g.name.startswith(prefix)]
     assert gs, f"no gate {prefix}"
-    wrong = []
-    for g in gs:
-        if g.name in unmet:
-            if g.passed:
-                wrong.append(f"{g.name} now passes ({g.measured}): remove its row from UNMET.md")
-            bound = unmet[g.name]
-            if bound is not None and not (isinstance(g.measured, float) and g.measured <= bound):
-                wrong.append(f"{g.name}: measured {g.measured} is past even the interim bound {bound}")
-        elif not g.passed:
-            wrong.append(f"{g.name}: measured {g.measured}, limit {g.limit}, {g.detail}")
-    assert not wrong, "\n".join(wrong)
+    wrong = unmet.judge(gs, unmet_gates())["wrong"]
+    assert not wrong, "\n".join(f"{g.name}: {why}" for g, why in wrong)
 
 
 def test_lvs_clean(so):
