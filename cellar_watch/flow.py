@@ -1,7 +1,6 @@
 """The spine: layout -> LVS -> characterisation -> Liberty, for each cell and point."""
 from __future__ import annotations
 
-import json
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 from . import characterise as ch
 from . import netlists, liberty as lib
 from .kit import Kit, find_kit
-from .points import P1, P2, SHIPPED_REFERENCE, Point
+from .points import SHIPPED_REFERENCE, Point
 from .stimulus import Thresholds
 
 
@@ -158,13 +157,3 @@ def write_cell_liberty(ctx: Context, c: Characterisation, area_um2: float, out: 
     out.write_text(lib.write_liberty(cell_library(ctx, c, area_um2)))
     return out
 
-
-def summary(c: Characterisation) -> dict:
-    return {"cell": c.cell, "point": c.point.name, "netlist": c.netlist.kind, "wall": c.wall,
-            "clk2q": {k: v for k, v in c.clk2q.items()},
-            "constraints": {f"{k[0]}/{k[1]}": v for k, v in c.constraints.get("tables", {}).items()},
-            "constraint_findings": c.constraints.get("findings", []),
-            "constraint_transients": {f"{k[0]}/{k[1]}": v for k, v in c.constraints.get("transients", {}).items()}}
-
-
-POINTS = {"P1": P1, "P2": P2}

@@ -7,8 +7,6 @@ its own templates, stimulus, measurements and search) gives the reference.
 """
 from __future__ import annotations
 
-import json
-import statistics
 import time
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
@@ -29,8 +27,7 @@ NS, FF, PS = 1e-9, 1e-15, 1e-12
 # off-grid points (never on the 3x3 index) for G4, per point
 G4_CLK2Q_POINTS = [(0.05 * NS, 3 * FF), (0.05 * NS, 60 * FF), (0.6 * NS, 3 * FF), (0.6 * NS, 60 * FF)]
 G4_CONSTRAINT_POINTS = [(0.25 * NS, 0.1 * NS), (1.0 * NS, 0.75 * NS)]
-# on-grid points for G7 (corners of the CLK->Q subset; corners of the constraint index)
-G7_CONSTRAINT_POINTS = "corners"
+# on-grid points for G7: the corners and the middle of the CLK->Q subset; the whole constraint index
 
 CLK2Q_KINDS = tuple(f"{k}_{rf}" if k == "cell" else f"{rf}_{k}" for rf in ("rise", "fall") for k in ("cell", "transition"))
 CONSTRAINT_KEYS = tuple((t, f"{rf}_constraint") for t in ("setup_rising", "hold_rising") for rf in ("rise", "fall"))
@@ -42,21 +39,6 @@ def lib_path(build: Path, cell: str, point: Point) -> Path:
 
 def merged_path(build: Path, point: Point) -> Path:
     return build / "lib" / f"cellar_watch__{point.name}.lib"
-
-
-def bilinear(index_1, index_2, values, x: float, y: float) -> float:
-    """Liberty table lookup (bilinear inside the grid), used only for reporting."""
-    def seg(index, v):
-        for i in range(len(index) - 1):
-            if v <= index[i + 1] or i == len(index) - 2:
-                return i
-        return 0
-    i, j = seg(index_1, x), seg(index_2, y)
-    x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
-    tx, ty = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
-    v = values
-    return ((1 - tx) * (1 - ty) * v[i][j] + tx * (1 - ty) * v[i + 1][j]
-            + (1 - tx) * ty * v[i][j + 1] + tx * ty * v[i + 1][j + 1])
 
 
 # ---- G3 ------------------------------------------------------------------------------
@@ -161,7 +143,7 @@ def g7_rows(ctx: Context, path: Path, c: Characterisation, net: Netlist) -> tupl
             t = q.table(kind)
             v = t.values[t.index_1.index(s)][t.index_2.index(l)]
             rows.append({"point": c.point.name, "slew": s, "load": l, "kind": kind, "value": v, "direct": dv[kind]})
-    cpts = [(g.clk_slews[0], g.d_slews[0]), (g.clk_slews[-1], g.d_slews[-1])]
+    cpts = [(a, b) for a in g.clk_slews for b in g.d_slews]     # every grid point the report quotes
     dc = direct_cons(ctx, net, c.point, cpts, "g7_constraints", c.constraint_load)
     crow = []
     for (a, b), dv in zip(cpts, dc):

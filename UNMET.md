@@ -28,5 +28,6 @@ Measured on sky130A with the combined models, extracted dfxtp_1, 2026-12-16.
 | `G4 tt_025C_0v90 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 16.1 ps | - | As above. |
 | `G4 tt_025C_0v90 hold_rising rise_constraint` | worst <= 5 ps vs independent search | 10.1 ps | - | As above. |
 | `G4 tt_025C_0v90 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 15.8 ps | - | As above. |
-| `G7 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 9.7 ps | - | On the grid at 0.9 V: the clock-history dependence above (the P1 grid agrees within 2.3 ps). Before its tmax was tied to tstop/1600, the independent deck (tstop/400, 250 ps) put setup_rising fall_constraint 45 ps early; at tstop/1600 and tstop/6400 it agrees with this bisection within 5 ps there. |
-| `G7 tt_025C_0v90 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 5.7 ps | - | As above. |
+| `G7 tt_025C_0v90 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 11.8 ps | - | On the whole 0.9 V grid: the clock-history dependence above; the two decks differ by 0.1 % to 0.6 % of values of 0.9 to 2.9 ns (the whole 1.80 V grid agrees within 2.3 ps). Before its tmax was tied to tstop/1600, the independent deck (tstop/400, 250 ps) put setup_rising fall_constraint 45 ps early; at tstop/1600 and tstop/6400 it agrees with this bisection within 5 ps there. |
+| `G7 tt_025C_0v90 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 7.9 ps | - | As above (7 of 9 grid points within 5 ps; 0.1 % of 5.5 to 7.4 ns). |
+| `G7 tt_025C_0v90 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 19.6 ps | - | As above (6 of 9 grid points within 5 ps; the worst 2 % of -0.9 ns). |
