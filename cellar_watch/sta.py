@@ -103,11 +103,22 @@ def _write_netlist(run_dir: Path, name: str, top: str, ports: list[tuple[str, st
     return path
 
 
-def _run_sta(run_dir: Path, name: str, template: str, params: dict) -> list[str]:
-    """Render ``template`` into ``run_dir/name``, run OpenSTA on it, return stdout lines."""
+def _design(libs: list[Path], verilog: Path, top: str, period_s: float, clk_slew_s: float) -> dict:
+    """Parameters of sta_design.tcl: the libraries, the linked netlist and the clock."""
+    period_s = _positive("period_s", period_s)
+    return {"liberty_files": " ".join(_tcl_word(p) for p in libs), "verilog": _tcl_word(verilog.name),
+            "top": top, "period_ns": _ns(period_s), "half_period_ns": _ns(period_s / 2),
+            "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s))}
+
+
+def _run_sta(run_dir: Path, name: str, template: str, params: dict, design: dict | None = None) -> list[str]:
+    """Render ``template`` into ``run_dir/name`` (and sta_design.tcl, which it sources, from
+    ``design``), run OpenSTA on it, return stdout lines."""
     exe = shutil.which(STA)
     if exe is None:
         raise StaError(f"OpenSTA ({STA!r}) is not on PATH")
+    if design is not None:
+        write_run(run_dir, "sta_design.tcl", template_path("sta_design.tcl"), design)
     script = write_run(run_dir, name, template_path(template), params)
     log = script.with_suffix(".log")
     proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", script.name], cwd=run_dir,
@@ -228,18 +239,12 @@ def sta_flop_pair(liberty_paths, cell: str, run_dir, period_s: float = 100e-9, *
          (cell, "ff2", {clk_pin: "clk", d_pin: "n1", q_pin: "dout"})],
         wires=["n1"])
     lines = _run_sta(run_dir, "sta_flop_pair.tcl", "sta_flop_pair.tcl", {
-        "liberty_files": " ".join(_tcl_word(p) for p in libs),
         "cell": cell,
-        "verilog": _tcl_word(verilog.name),
-        "top": top,
-        "period_ns": _ns(period_s),
-        "half_period_ns": _ns(period_s / 2),
-        "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s)),
         "in_slew_ns": _ns(_positive("in_slew_s", in_slew_s)),
         "out_load_pf": _pf(_positive("out_load_f", out_load_f)),
         "clk_pin": _verilog_ident(clk_pin),
         "d_pin": _verilog_ident(d_pin),
-    })
+    }, _design(libs, verilog, top, period_s, clk_slew_s))
     blocks = _blocks(lines)
     return {"setup": parse_check(blocks.get("setup", [])),
             "hold": parse_check(blocks.get("hold", [])),
@@ -247,17 +252,17 @@ def sta_flop_pair(liberty_paths, cell: str, run_dir, period_s: float = 100e-9, *
             "log": run_dir / "sta_flop_pair.log"}
 
 
-def _one_cell(liberty_path, cell: str, run_dir, period_s: float, top: str, name: str,
+def _one_cell(liberty_path, cell: str, run_dir, period_s: float, clk_slew_s: float, top: str, name: str,
               ports: list[tuple[str, str]], pins: dict, params: dict) -> list[str]:
     """One instance ``ff`` of ``cell`` under one clock: write the netlist, run sta_<name>.tcl."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (lib,) = _libs(liberty_path)
-    period_s = _positive("period_s", period_s)
+    libs = _libs(liberty_path)
+    if len(libs) != 1:
+        raise StaError(f"one Liberty expected for a one-cell run, got {len(libs)}")
     verilog = _write_netlist(run_dir, f"{name}.v", top, ports, [(cell, "ff", pins)])
-    return _run_sta(run_dir, f"sta_{name}.tcl", f"sta_{name}.tcl", {
-        "liberty": _tcl_word(lib), "cell": cell, "verilog": _tcl_word(verilog.name), "top": top,
-        "period_ns": _ns(period_s), "half_period_ns": _ns(period_s / 2), **params})
+    return _run_sta(run_dir, f"sta_{name}.tcl", f"sta_{name}.tcl", {"cell": cell, **params},
+                    _design(libs, verilog, top, period_s, clk_slew_s))
 
 
 def sta_clk_to_q(liberty_path, cell: str, clk_slew_s: float, load_f: float, run_dir,
@@ -267,9 +272,8 @@ def sta_clk_to_q(liberty_path, cell: str, clk_slew_s: float, load_f: float, run_
     Keys cell_rise, cell_fall (Q arrival after the RISING clock edge at 0), rise_transition,
     fall_transition (Q slew); None where OpenSTA has no path for that Q edge.
     """
-    lines = _one_cell(liberty_path, cell, run_dir, period_s, "cw_clk_to_q", "clk_to_q",
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, clk_slew_s, "cw_clk_to_q", "clk_to_q",
                       [("input", "clk"), ("output", "q")], {clk_pin: "clk", q_pin: "q"}, {
-                          "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s)),
                           "load_pf": _pf(_positive("load_f", load_f)),
                           "q_pin": _verilog_ident(q_pin)})
     run_dir = Path(run_dir)
@@ -290,9 +294,8 @@ def sta_constraints(liberty_path, cell: str, clk_slew_s: float, d_slew_s: float,
     Liberty table value (setup time, hold time), or None when OpenSTA has no such check
     against the rising clock edge for that D edge.
     """
-    lines = _one_cell(liberty_path, cell, run_dir, period_s, "cw_constraints", "constraints",
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, clk_slew_s, "cw_constraints", "constraints",
                       [("input", "clk"), ("input", "d")], {clk_pin: "clk", d_pin: "d"}, {
-                          "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s)),
                           "d_slew_ns": _ns(_positive("d_slew_s", d_slew_s)),
                           "d_pin": _verilog_ident(d_pin)})
     blocks = _blocks(lines)

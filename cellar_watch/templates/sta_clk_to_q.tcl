@@ -2,14 +2,7 @@
 # One cell; the clock rises at 0 and falls at half the period, so a Q arrival is the
 # delay from the RISING clock edge (an arc that fires on the falling edge shows up
 # half a period later).  An edge of Q without a path prints NONE.
-set sta_preset_clear_arcs_enabled 1
-read_liberty @liberty@
-set_cmd_units -time ns -capacitance pF
-read_verilog @verilog@
-link_design @top@
-create_clock -name clk -period @period_ns@ -waveform [list 0 @half_period_ns@] [get_ports clk]
-set_propagated_clock [get_clocks clk]
-set_input_transition @clk_slew_ns@ [get_ports clk]
+source sta_design.tcl
 set_load @load_pf@ [get_ports q]
 foreach {rf to_opt delay_key slew_key} [list rise -rise_to cell_rise rise_transition fall -fall_to cell_fall fall_transition] {
   set ends [find_timing_paths -from [get_clocks clk] $to_opt [get_ports q] -unconstrained -path_delay max]

@@ -2,14 +2,7 @@
 # One cell; D is launched by the clock's rising edge at 0.  Each report is the check
 # for D rising (rise_constraint) or falling (fall_constraint); "No paths found." is a
 # missing check.
-set sta_preset_clear_arcs_enabled 1
-read_liberty @liberty@
-set_cmd_units -time ns -capacitance pF
-read_verilog @verilog@
-link_design @top@
-create_clock -name clk -period @period_ns@ -waveform [list 0 @half_period_ns@] [get_ports clk]
-set_propagated_clock [get_clocks clk]
-set_input_transition @clk_slew_ns@ [get_ports clk]
+source sta_design.tcl
 set_input_transition @d_slew_ns@ [get_ports d]
 set_input_delay 0 -clock clk [get_ports d]
 foreach {check delay_type} [list setup_rising max hold_rising min] {
