@@ -1,6 +1,7 @@
 """The spine: layout -> LVS -> characterisation -> Liberty, for each cell and point."""
 from __future__ import annotations
 
+import threading
 import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -16,6 +17,9 @@ from .stimulus import Thresholds
 class Context:
     build: Path
     kit: Kit = field(default_factory=find_kit)
+    _netlists: dict = field(default_factory=dict, repr=False)
+    _lvs: dict = field(default_factory=dict, repr=False)
+    _lock: threading.RLock = field(default_factory=threading.RLock, repr=False)
 
     @property
     def cache(self) -> Path:
@@ -35,9 +39,23 @@ class Context:
         return ch.grid_from_conventions(self.conventions(cell))
 
     def netlist(self, cell: str, kind: str) -> ch.Netlist:
+        """The netlist of one kind, made once per context (extraction and LVS run once)."""
+        key = (cell, kind)
+        with self._lock:                 # the sign-off's points run in threads
+            if key not in self._netlists:
+                self._netlists[key] = self._make_netlist(cell, kind)
+            return self._netlists[key]
+
+    def lvs(self, cell: str):
+        """The LVS result of the extracted netlist (an LVS failure never gets this far)."""
+        self.netlist(cell, "extracted")
+        return self._lvs[cell]
+
+    def _make_netlist(self, cell: str, kind: str) -> ch.Netlist:
         d = self.build / "netlists" / cell
         if kind == "extracted":
-            return netlists.extracted(self.kit, cell, d / "extracted")[0]
+            net, (_, self._lvs[cell]) = netlists.extracted(self.kit, cell, d / "extracted")
+            return net
         if kind == "kit":
             return netlists.kit_plain(self.kit, cell, d)
         if kind == "kit+junctions":

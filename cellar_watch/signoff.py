@@ -264,8 +264,7 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     so = Signoff()
     t0 = time.time()
     net = ctx.netlist(cell, "extracted")
-    from .layout import lvs as _lvs
-    lvs_result = _lvs(ctx.kit, cell, net.path, None, net.path.parent)
+    lvs_result = ctx.lvs(cell)
     so.data["lvs"] = {"ok": lvs_result.ok, "summary": lvs_result.summary}
     from .layout import mag_area_um2
     area = mag_area_um2(ctx.kit.mag(cell), ctx.kit.root / "libs.tech" / "magic" / f"{ctx.kit.name}.tech")
