@@ -7,6 +7,7 @@ exists is not run again.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import subprocess
@@ -17,6 +18,7 @@ from pathlib import Path
 from joblib import Parallel, delayed
 
 from . import limits
+from .conditions import Conditions
 from .kit import Kit
 from .points import Point
 from .stimulus import Thresholds
@@ -50,10 +52,34 @@ def subset3(index) -> tuple[float, ...]:
     return (index[0], index[len(index) // 2], index[-1])
 
 
-def grid_from_conventions(conv) -> Grid:
+def _axis(*indices) -> tuple[float, ...]:
+    return tuple(sorted({float(x) for ix in indices for x in ix}))
+
+
+def grid_from_conventions(conv, delay: str = "full", constraint: str = "dense") -> Grid:
+    """The characterisation grid from the shipped arcs.
+
+    delay: 'full' is the shipped 7x7 index (slews x loads up to the pin's max_capacitance),
+    'subset3' its first, middle and last points (studies that only report).
+    constraint: 'shipped' is the shipped 3x3 index; 'dense' adds the delay index's middle
+    slew (0.1224745 ns) to both axes: on the shipped 0.01/0.5/1.5 ns axes OpenSTA's
+    interpolation at (0.25, 0.1) ns missed the independent search by 16 ps at 1.80 V."""
     clk_q = next(a for a in conv.arcs if a.pin == "Q" and a.timing_type == "rising_edge")
     setup = next(a for a in conv.arcs if a.pin == "D" and a.timing_type == "setup_rising")
-    return Grid(subset3(clk_q.index_1), subset3(clk_q.index_2), tuple(setup.index_1), tuple(setup.index_2))
+    if delay == "full":
+        slews, loads = tuple(clk_q.index_1), tuple(clk_q.index_2)
+    elif delay == "subset3":
+        slews, loads = subset3(clk_q.index_1), subset3(clk_q.index_2)
+    else:
+        raise ValueError(f"delay grid {delay!r}")
+    if constraint == "shipped":
+        cs, ds = tuple(setup.index_1), tuple(setup.index_2)
+    elif constraint == "dense":
+        mid = (clk_q.index_1[len(clk_q.index_1) // 2],)
+        cs, ds = _axis(setup.index_1, mid), _axis(setup.index_2, mid)
+    else:
+        raise ValueError(f"constraint grid {constraint!r}")
+    return Grid(slews, loads, cs, ds)
 
 
 def n_jobs() -> int:
@@ -63,17 +89,15 @@ def n_jobs() -> int:
     return len(os.sched_getaffinity(0)) or 1
 
 
-def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds) -> dict:
-    # first response window (doubled by the worker, by count, when Q has not settled) and
-    # first tmax (re-tied by the worker to the measured Q transition)
-    settle = 1e-9 * (1.8 / point.vdd) ** 4.5
-    from .worker import WORKER_VERSION
+def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds, cond: Conditions) -> dict:
+    """What every job of one netlist and point shares: the stated conditions, the first response
+    window (CLK->Q doubles it by count until Q settles; constraints keep it) and the first tmax
+    (re-tied by the worker to the measured Q transition)."""
     return {
-        "worker_version": WORKER_VERSION,   # per job kind, see clk2q_jobs and constraint_jobs
         "subckt": netlist.subckt, "netlist": str(netlist.path), "netlist_kind": netlist.kind,
         "ports": list(netlist.ports), "point": point.as_dict(), "models": str(kit.models),
-        "thresholds": th.__dict__, "pushout": limits.PUSHOUT, "tolerance": limits.BISECTION_TOLERANCE_S,
-        "settle": settle, "tmax": settle / 200,
+        "thresholds": th.__dict__, "conditions": cond.as_dict(),
+        "settle": cond.window, "tmax": cond.window / 200,
         # constraint probes measure a 50 % crossing: tmax = Q transition / 5 gave the same
         # setup to 0.01 ps as / 20 (tests/test_worker.py keeps that check)
         "constraint_points_per_transition": 5,
@@ -85,30 +109,32 @@ def clk2q_jobs(base: dict, grid: Grid, slews=None, loads=None) -> dict[str, dict
     loads = grid.loads if loads is None else loads
     jobs = {}
     for i, s in enumerate(slews):
-        job = dict(base, kind="clk2q", d_slew=grid.slews[0], worker_version=base["worker_version"]["clk2q"],
+        job = dict(base, kind="clk2q", d_slew=base["conditions"]["clk2q_d_slew"],
                    items=[{"slew": s, "load": c} for c in sorted(loads)])
         jobs[f"clk2q_{i}"] = job
     return jobs
 
 
-def constraint_jobs(base: dict, grid: Grid, constraint_load: float) -> dict[str, dict]:
+def constraint_jobs(base: dict, grid: Grid) -> dict[str, dict]:
     jobs = {}
     for kind in ("setup_rising", "hold_rising"):
         for rf in ("rise", "fall"):
             items = [{"timing_type": kind, "rf": rf, "clk_slew": c, "d_slew": d}
                      for c in grid.clk_slews for d in grid.d_slews]
-            jobs[f"{kind}_{rf}_constraint"] = dict(base, kind="constraint", constraint_load=constraint_load,
-                                                   worker_version=base["worker_version"]["constraint"],
-                                                   items=items)
+            jobs[f"{kind}_{rf}_constraint"] = dict(base, kind="constraint",
+                                                   constraint_load=_q_load(base), items=items)
     return jobs
 
 
-def pincap_jobs(base: dict, grid: Grid, constraint_load: float) -> dict[str, dict]:
-    """Input pin capacitance of CLK and D at the middle slew of the CLK->Q index."""
+def _q_load(base: dict) -> float:
+    return dict(base["conditions"]["constraint_load"])["Q"]
+
+
+def pincap_jobs(base: dict) -> dict[str, dict]:
+    """Input pin capacitance of CLK and D at the stated slew (the middle of the CLK->Q index)."""
     items = [{"pin": pin, "rf": rf} for pin in ("CLK", "D") for rf in ("rise", "fall")]
-    return {"pin_capacitance": dict(base, kind="pincap", constraint_load=constraint_load, items=items,
-                                    pincap_slew=grid.slews[len(grid.slews) // 2],
-                                    worker_version=base["worker_version"]["pincap"])}
+    return {"pin_capacitance": dict(base, kind="pincap", constraint_load=_q_load(base), items=items,
+                                    pincap_slew=base["conditions"]["pincap_slew"])}
 
 
 def pincap_values(results: dict[str, dict]) -> dict:
@@ -133,26 +159,59 @@ def _run_one(run_dir: Path) -> dict:
     return json.loads(res.read_text())
 
 
+# What a worker's result depends on besides its job: its code, its deck templates, the netlist's
+# content and the model file.  A run folder is reused only when all of them are unchanged.
+PACKAGE_DIR = Path(__file__).resolve().parent
+WORKER_CODE = ("worker.py", "bisect.py", "stimulus.py", "ngspice.py", "render.py")
+WORKER_TEMPLATES = {"clk2q": ("clk2q.sp",), "constraint": ("constraint.sp",), "pincap": ("constraint.sp",)}
+
+
+def _sha(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()
+
+
+def inputs_key(job: dict) -> dict:
+    """{'key': sha256 over every part, 'parts': {name: sha256}} for one job."""
+    parts = {"job": _sha(json.dumps(job, sort_keys=True).encode())}
+    for name in WORKER_CODE:
+        parts[f"code/{name}"] = _sha((PACKAGE_DIR / name).read_bytes())
+    for name in WORKER_TEMPLATES[job["kind"]]:
+        parts[f"templates/{name}"] = _sha((PACKAGE_DIR / "templates" / name).read_bytes())
+    net = Path(job["netlist"])
+    try:
+        parts["netlist"] = _sha(net.read_bytes())
+    except OSError as exc:
+        raise CharacterisationError(f"{net}: cannot read the netlist of a job: {exc}") from None
+    models = Path(job["models"])
+    st = models.stat()
+    parts["models"] = _sha(f"{models.resolve()}|{st.st_size}|{st.st_mtime_ns}|".encode() + models.read_bytes())
+    return {"key": _sha(json.dumps(parts, sort_keys=True).encode()), "parts": parts}
+
+
 def run_jobs(jobs: dict[str, dict], root: Path) -> dict[str, dict]:
-    """Run every job in its own folder under root; unchanged finished jobs are reused."""
+    """Run every job in its own folder under root.  A finished folder is reused only when its
+    inputs key (job, worker code, templates, netlist content, models) is unchanged."""
     todo, done = [], {}
     for name, job in jobs.items():
         run_dir = root / name
         run_dir.mkdir(parents=True, exist_ok=True)
-        jpath, rpath = run_dir / "job.json", run_dir / "results.json"
-        text = json.dumps(job, indent=1, sort_keys=True)
-        if jpath.exists() and jpath.read_text() == text and rpath.exists():
+        jpath, rpath, kpath = run_dir / "job.json", run_dir / "results.json", run_dir / "inputs.json"
+        key = inputs_key(job)
+        if kpath.exists() and rpath.exists() and json.loads(kpath.read_text())["key"] == key["key"]:
             done[name] = json.loads(rpath.read_text())
             continue
-        if rpath.exists():
-            rpath.unlink()
-        jpath.write_text(text)
-        todo.append(name)
+        for stale in (rpath, kpath):
+            if stale.exists():
+                stale.unlink()
+        jpath.write_text(json.dumps(job, indent=1, sort_keys=True))
+        todo.append((name, key))
     # longest first: constraint jobs before clk2q jobs
-    todo.sort(key=lambda n: (jobs[n]["kind"] != "constraint", n))
+    todo.sort(key=lambda nk: (jobs[nk[0]]["kind"] != "constraint", nk[0]))
     outs = Parallel(n_jobs=min(n_jobs(), max(1, len(todo))), prefer="threads")(
-        delayed(_run_one)(root / name) for name in todo)
-    done.update(dict(zip(todo, outs)))
+        delayed(_run_one)(root / name) for name, _ in todo)
+    for (name, key), out in zip(todo, outs):
+        (root / name / "inputs.json").write_text(json.dumps(key, indent=1, sort_keys=True))
+        done[name] = out
     return done
 
 

@@ -37,12 +37,8 @@ TEMPLATES = Path(__file__).parent / "templates"
 SETUP, HOLD = "setup_rising", "hold_rising"
 RISE, FALL = "rise_constraint", "fall_constraint"
 
-#: clk-to-q may grow by this factor before a capture counts as failed
-DEGRADE = 1.10
 #: clk-to-q: Q counts as settled within this fraction of vdd of its rail
 SETTLED = 0.01
-#: Q load used while searching setup/hold (the constraint tables carry no load)
-CONSTRAINT_LOAD_F = 1e-15
 #: D slew used in the clk-to-q runs (D changes far from the clock edges there)
 CLK_TO_Q_D_SLEW_S = 50e-12
 #: the smallest tmax; a run's tmax grows with its time scale (checked: halving it
@@ -50,6 +46,7 @@ CLK_TO_Q_D_SLEW_S = 50e-12
 TMAX_MIN_S = 20e-12
 TIMESTEP_RETRIES = 3          # failed trials retried with D's corners moved ...
 RETRY_SHIFT_S = 0.17e-12      # ... by this much more each time (a fraction of a ps)
+RETRY_TMAX_CUT = 0.03         # ... and the constraint trials' tmax shortened by 3 % more each time
 #: setup/hold coarse grid: W/2 .. W/2**COARSE_LEVELS on each side of the edge
 COARSE_LEVELS = 6
 
@@ -365,28 +362,40 @@ class _Pipe:
 # ----------------------------------------------------------------------------- setup / hold
 
 class _ConstraintCase:
-    """Stimulus and pass/fail judgement of one (point, kind, direction).
+    """Stimulus and pass/fail judgement of one (point, kind, direction), on the clock schedule
+    the record under test states (read back from the Liberty file), built here with this
+    module's own ramps and times.
 
     Offsets: setup = CLK50 - D50 (D before the edge), hold = D50 - CLK50 (D after
     the edge).  Large offsets are safe, so the constraint is the smallest passing
     offset, scanning down from the safe side."""
 
-    def __init__(self, pipe: _Pipe, counter: list[int], vdd: float, clk_slew: float, d_slew: float,
+    def __init__(self, pipe: _Pipe, counter: list[int], record, clk_slew: float, d_slew: float,
                  kind: str, direction: str, log: list, tmax_scale: float = 1.0):
+        vdd = record.vdd
         self.pipe, self.counter, self.vdd, self.kind, self.direction, self.log = \
             pipe, counter, vdd, kind, direction, log
+        self.degrade = 1.0 + record.pushout
+        self.rail = record.rail_fraction * vdd
         self.ramp, self.d_ramp = clk_slew / 0.6, d_slew / 0.6
-        f = _slow_factor(vdd)
-        self.window = f * 1e-9 + 2 * (self.ramp + self.d_ramp)       # search over [-W, +W]
-        high = f * 0.8e-9 + self.ramp                                  # CLK high after the first edge
-        self.te1 = 0.1e-9 + self.ramp / 2
-        self.t_free = self.te1 + high + f * 0.5e-9 + self.ramp + self.d_ramp   # D may move from here
-        self.te2 = self.t_free + self.window + 1.5 * self.d_ramp
-        self.tstop = self.te2 + self.window + self.d_ramp + f * 1.5e-9
-        # tstop/1600: at 0.9 V, tstop/400 (250 ps) put the setup pushout crossing 45 ps early;
-        # tstop/1600 and tstop/6400 agree within 5 ps (measured on dfxtp_1 at (1.5, 1.5) ns)
-        self.tmax = max(TMAX_MIN_S, (self.tstop / 1600)) * tmax_scale
-        self.clk_pwl = _ramps(0.0, [(self.te1, self.ramp, vdd), (self.te1 + high, self.ramp, 0.0),
+        window = record.window
+        # the stated schedule: half period H = window + CLK ramp + 2 D ramps; precondition edge
+        # at H/4 + both ramps, CLK low from te1 + H, measured edge 2H after te1, run ends H later
+        self.half = window + self.ramp + 2 * self.d_ramp
+        self.te1 = self.half / 4 + self.ramp + self.d_ramp
+        self.t_low = self.te1 + self.half
+        self.te2 = self.te1 + 2 * self.half
+        self.tstop = self.te2 + self.half
+        # relaxed reference (stated): setup D a half period before the edge, hold D H/2 after
+        # it; the wrong side H/2 across the edge
+        self.safe = self.half if kind == SETUP else self.half / 2
+        self.wrong = -self.half / 2
+        # own numerics: the step resolves the metastable pushout at 0.9 V (window/1531 ~ 59 ps
+        # there; window/375 put the pushout crossing 45 ps early).  1531, not a round number:
+        # a step of window/1500 at 1.80 V landed ~1e-24 s short of a CLK corner ('Timestep too
+        # small' at CLK 1.0 ns, D 0.75 ns); retries also shorten the step by 3 % each
+        self.tmax = max(TMAX_MIN_S / 20, window / 1531) * tmax_scale
+        self.clk_pwl = _ramps(0.0, [(self.te1, self.ramp, vdd), (self.t_low, self.ramp, 0.0),
                                     (self.te2, self.ramp, vdd)], self.tstop + 1e-9)
         # captured value: setup rise/fall -> the new D 1/0; hold rise (D rising after the
         # edge, captures 0) -> 0; hold fall -> 1.  Q starts at the opposite value.
@@ -399,22 +408,23 @@ class _ConstraintCase:
         """D's waveform; ``shift`` moves every D corner (retries after 'Timestep too small')."""
         end = self.tstop + 1e-9
         if self.kind == SETUP:
-            # D = old value at the first edge, moves to the new one `offset` before the edge
+            # D holds its old value from the DC point, moves to the new one `offset` before the edge
             return _ramps(self.before, [(self.te2 - offset + shift, self.d_ramp, self.captured)], end)
-        # hold: D = the value that sets the state at the first edge, then the value to
-        # capture, then back `offset` after the measured edge
-        return _ramps(self.before, [(self.t_free + shift, self.d_ramp, self.captured),
+        # hold: D takes the value to capture at the falling edge before the measured edge,
+        # and leaves it `offset` after the measured edge
+        return _ramps(self.before, [(self.t_low + shift, self.d_ramp, self.captured),
                                     (self.te2 + offset + shift, self.d_ramp, self.before)], end)
 
     def trial(self, offset: float) -> dict:
         # 'Timestep too small': retried with D's corners moved by a fraction of a ps (by count)
         for attempt in range(TIMESTEP_RETRIES + 1):
             shift = attempt * RETRY_SHIFT_S
+            tmax = self.tmax * (1 - RETRY_TMAX_CUT * attempt)
             i = self.counter[0]
             self.counter[0] += 1
             cmds = render("direct_constraint_trial.sp", index=i, clk_pwl=self.clk_pwl,
                           d_pwl=self.d_pwl(offset, shift),
-                          tstep=self.tmax / 10, tstop=self.tstop, t_end=self.tstop - 1e-12, tmax=self.tmax,
+                          tstep=tmax / 10, tstop=self.tstop, t_end=self.tstop - 1e-12, tmax=tmax,
                           t_before=self.te2 - self.ramp / 2 - 1e-12, v50=0.5 * self.vdd,
                           q_edge="RISE" if self.captured > 0 else "FALL")
             t0 = time.monotonic()
@@ -433,34 +443,32 @@ class _ConstraintCase:
         if failure is not None:
             raise _TrialFailed(f"{self.kind}/{self.direction} at offset {offset:g} s: {failure} "
                                f"(after {TIMESTEP_RETRIES} shifted retries)")
-        tol = 0.1 * self.vdd
         q0, q1, d = rec["q_before"], rec["q_end"], rec["clk_to_q"]
-        ok = (q0 is not None and abs(q0 - self.before) <= tol
-              and q1 is not None and abs(q1 - self.captured) <= tol
+        ok = (q0 is not None and abs(q0 - self.before) <= self.rail
+              and q1 is not None and abs(q1 - self.captured) <= self.rail
               and d is not None and d > 0
-              and (self.relaxed is None or d <= DEGRADE * self.relaxed))
+              and (self.relaxed is None or d <= self.degrade * self.relaxed))
         rec["pass"] = ok
         self.log.append(rec)
         return rec
 
     def search(self, resolution: float) -> float:
-        w = self.window
-        safe = self.trial(+w)
+        safe = self.trial(self.safe)
         if not safe["pass"]:
-            raise DirectError(f"does not latch: {self.kind}/{self.direction} fails with D {w:g} s "
+            raise DirectError(f"does not latch: {self.kind}/{self.direction} fails with D {self.safe:g} s "
                               f"on the safe side (q_before={safe['q_before']}, q_end={safe['q_end']}, "
                               f"clk_to_q={safe['clk_to_q']})")
         self.relaxed = safe["clk_to_q"]
-        wrong = self.trial(-w)
+        wrong = self.trial(self.wrong)
         if wrong["pass"]:
             raise DirectError(f"does not latch: {self.kind}/{self.direction} still 'captures' with D "
-                              f"{w:g} s on the wrong side of the edge")
+                              f"{-self.wrong:g} s on the wrong side of the edge")
         # coarse scan from the safe side down, stop at the first failure.  The grid is
-        # geometric (W/2, W/4, .. W/2^K, 0, -W/2^K, .. -W/2): coarse far from the edge,
+        # geometric (S/2, S/4, .. S/2^K, 0, -W/2^K, .. -W/2): coarse far from the edge,
         # dense near it, where constraints live.
-        tail = [w / 2 ** k for k in range(1, COARSE_LEVELS + 1)]
-        grid = tail + [0.0] + [-x for x in reversed(tail)]
-        good, bad = w, -w
+        tail = [self.safe / 2 ** k for k in range(1, COARSE_LEVELS + 1)]
+        grid = tail + [0.0] + [self.wrong / 2 ** k for k in range(COARSE_LEVELS, 0, -1)]
+        good, bad = self.safe, self.wrong
         for off in grid:
             if self.trial(off)["pass"]:
                 good = off
@@ -482,19 +490,20 @@ class _TrialFailed(Exception):
     pass
 
 
-def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float, temp_c: float,
+def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
                        points: list[tuple[float, float]], run_dir: Path,
-                       models: Path | None = None, resolution_s: float = 1e-12,
-                       *, load_f: float = CONSTRAINT_LOAD_F, tmax_scale: float = 1.0) -> list[dict]:
-    """Setup and hold (s) per (clk_slew_s, d_slew_s): keys (SETUP|HOLD, RISE|FALL).
+                       models: Path | None = None, *, tmax_scale: float = 1.0, n_jobs: int = 1) -> list[dict]:
+    """Setup and hold (s) per (clk_slew_s, d_slew_s): keys (SETUP|HOLD, RISE|FALL), under the
+    stated conditions ``record`` (cellar_watch.conditions.Conditions, read back from the Liberty
+    under test): supply, temperature, Q load, window, pushout, rail fraction, resolution.
 
-    One ngspice process for all points.  Before searching, each case checks that the
-    flop captures with D far on the safe side and fails with D far on the wrong side,
-    else DirectError('does not latch ...').  A case whose search met a failed
-    simulation is None.  ``tmax_scale`` only serves the time-step check."""
+    The points are shared among ``n_jobs`` ngspice processes (pipe mode, one model load each);
+    each keeps its own run folder.  Before searching, each case checks that the flop captures
+    with D far on the safe side and fails with D far on the wrong side, else
+    DirectError('does not latch ...').  A case whose search met a failed simulation is None.
+    ``tmax_scale`` only serves the time-step check."""
+    vdd, temp_c = record.vdd, record.temp_c
     models = _check_inputs(netlist, subckt, models, vdd)
-    if not resolution_s > 0:
-        raise DirectError(f"resolution must be positive, got {resolution_s!r}")
     run_dir = _prepare(run_dir)
     points = [(float(a), float(b)) for a, b in points]
     for a, b in points:
@@ -502,17 +511,37 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float,
             raise DirectError(f"bad point (clk_slew={a}, d_slew={b})")
     if not points:
         return []
+    n = max(1, min(int(n_jobs), len(points)))
+    chunks = [list(range(k, len(points), n)) for k in range(n)]
+
+    def one(k: int) -> dict[int, dict]:
+        sub = _prepare(run_dir / f"part{k}") if n > 1 else run_dir
+        got = _constraints_in_one_process(netlist, subckt, ports, record, models,
+                                          [points[i] for i in chunks[k]], sub, tmax_scale)
+        return dict(zip(chunks[k], got))
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        parts = list(pool.map(one, range(n)))
+    merged = {i: r for part in parts for i, r in part.items()}
+    return [merged[i] for i in range(len(points))]
+
+
+def _constraints_in_one_process(netlist, subckt, ports, record, models, points, run_dir: Path,
+                                tmax_scale: float) -> list[dict]:
+    vdd, temp_c, load_f = record.vdd, record.temp_c, record.load("Q")
+    resolution_s = record.bisection_tolerance
     deck = render("direct_constraint.sp", subckt=subckt, vdd=vdd, temp_c=temp_c, load=load_f,
                   models=models, netlist=Path(netlist).resolve(), dut_nodes=_dut_nodes(ports))
     (run_dir / "deck.sp").write_text(deck)
     (run_dir / "params.json").write_text(json.dumps(dict(
-        kind="constraints", netlist=str(netlist), subckt=subckt, ports=list(ports), vdd=vdd,
-        temp_c=temp_c, models=str(models), points=points, resolution_s=resolution_s,
-        load_f=load_f, tmax_scale=tmax_scale, degrade=DEGRADE, coarse_levels=COARSE_LEVELS), indent=1))
+        kind="constraints", netlist=str(netlist), subckt=subckt, ports=list(ports), record=record.as_dict(),
+        models=str(models), points=points, tmax_scale=tmax_scale, coarse_levels=COARSE_LEVELS), indent=1))
 
     log: list[dict] = []
     summary = []
     t_start = time.monotonic()
+    load_s = None
     pipe = _Pipe(run_dir, "deck.sp")
     try:
         head = pipe.send("echo loaded")
@@ -527,7 +556,7 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float,
             res = {}
             for kind in (SETUP, HOLD):
                 for direction in (RISE, FALL):
-                    case = _ConstraintCase(pipe, counter, vdd, clk_slew, d_slew, kind, direction, log,
+                    case = _ConstraintCase(pipe, counter, record, clk_slew, d_slew, kind, direction, log,
                                            tmax_scale)
                     try:
                         res[(kind, direction)] = case.search(resolution_s)
@@ -542,66 +571,5 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], vdd: float,
         pipe.close()
         (run_dir / "trials.json").write_text(json.dumps(log, indent=1))
         (run_dir / "results.json").write_text(json.dumps(dict(
-            points=summary, wall_s=time.monotonic() - t_start), indent=1))
-    (run_dir / "results.json").write_text(json.dumps(dict(
-        points=summary, wall_s=time.monotonic() - t_start, load_s=load_s), indent=1))
+            points=summary, wall_s=time.monotonic() - t_start, load_s=load_s), indent=1))
     return results
-
-
-# ----------------------------------------------------------------------------- pin capacitance
-
-PIN_CAP_R_OHM = 50e3          # R x ~1.8 fF gives a 20-80 % edge near the middle CLK->Q slew
-PIN_CAP_LOAD_F = 0.5e-15
-
-
-def _dut_with(ports: list[str], driven: str, suffix: str) -> str:
-    """DUT nodes with one input driven (node <pin>_<suffix>) and the other input held at 0."""
-    nodes = []
-    for port in ports:
-        key = port.upper()
-        if key in _SUPPLY_NODES:
-            nodes.append(_SUPPLY_NODES[key])
-        elif key == driven:
-            nodes.append(f"{key.lower()}_{suffix}")
-        elif key == "Q":
-            nodes.append(f"q_{suffix}")
-        elif key in _SIGNAL_NODES:
-            nodes.append("0")
-        else:
-            raise DirectError(f"unknown port {port!r}")
-    return " ".join(nodes)
-
-
-def direct_pin_capacitance(netlist: Path, subckt: str, ports: list[str], vdd: float, temp_c: float,
-                           run_dir: Path, models: Path | None = None,
-                           r_ohm: float = PIN_CAP_R_OHM) -> dict:
-    """{('CLK'|'D', 'rise_capacitance'|'fall_capacitance'): F} from the RC delay of each pin
-    driven through ``r_ohm`` by a fast step: C = t50 / (R ln 2).  None where a measurement failed."""
-    models = _check_inputs(netlist, subckt, models, vdd)
-    run_dir = _prepare(run_dir)
-    tau = r_ohm * 2e-15                                         # R x a few fF
-    edge, t_rise = 1e-12, 1e-9
-    t_fall = t_rise + 40 * tau
-    tstop = t_fall + 40 * tau
-    deck = render("direct_pin_cap.sp", subckt=subckt, vdd=vdd, temp_c=temp_c, models=models,
-                  netlist=Path(netlist).resolve(), r_ohm=r_ohm, load=PIN_CAP_LOAD_F,
-                  step_pwl=_pwl([(0.0, 0.0), (t_rise, 0.0), (t_rise + edge, vdd), (t_fall, vdd),
-                                 (t_fall + edge, 0.0)]),
-                  dut_a=_dut_with(ports, "CLK", "a"), dut_b=_dut_with(ports, "D", "b"),
-                  tstep=tau / 200, tstop=tstop, tmax=tau / 50, v50=0.5 * vdd)
-    (run_dir / "deck.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, errors="replace")
-    text = proc.stdout + proc.stderr
-    (run_dir / "ngspice.log").write_text(text)
-    sec = _sections(text).get(0)
-    if sec is None:
-        raise DirectError(f"ngspice (rc {proc.returncode}) gave no pin capacitance; see {run_dir / 'ngspice.log'}")
-    vals = _values(sec)
-    out = {}
-    for pin in ("CLK", "D"):
-        for rf in ("rise", "fall"):
-            t50 = vals.get(f"t_{pin.lower()}_{rf}")
-            out[(pin, f"{rf}_capacitance")] = None if t50 is None or t50 <= 0 else t50 / (r_ohm * math.log(2))
-    (run_dir / "results.json").write_text(json.dumps({f"{k[0]} {k[1]}": v for k, v in out.items()}, indent=1))
-    return out

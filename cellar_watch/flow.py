@@ -9,6 +9,8 @@ from pathlib import Path
 from . import characterise as ch
 from . import netlists, liberty as lib
 from .kit import Kit, find_kit
+from .conditions import Conditions, window_for
+from .limits import BISECTION_TOLERANCE_S, RAIL_FRACTION
 from .points import SHIPPED_REFERENCE, Point
 from .stimulus import Thresholds
 
@@ -35,8 +37,23 @@ class Context:
     def thresholds(self) -> Thresholds:
         return Thresholds.from_header(self.header())
 
-    def grid(self, cell: str) -> ch.Grid:
-        return ch.grid_from_conventions(self.conventions(cell))
+    def grid(self, cell: str, delay: str = "full", constraint: str = "dense") -> ch.Grid:
+        return ch.grid_from_conventions(self.conventions(cell), delay, constraint)
+
+    def conditions(self, cell: str, point: Point) -> Conditions:
+        """The stated characterisation conditions of one cell at one point (see conditions.py):
+        outputs loaded with the smallest load of the delay index while constraints are searched,
+        the pushout criterion from the header, pin capacitance at the middle slew of the index."""
+        g = self.grid(cell)
+        header = self.header()
+        if header.violation_delay_degrade_pct is None:
+            raise lib.LibertyError(f"{self.kit.liberty(SHIPPED_REFERENCE)}: no violation_delay_degrade_pct")
+        outputs = [p.name for p in self.conventions(cell).pins if p.direction == "output"]
+        return Conditions(point=point.name, vdd=point.vdd, temp_c=point.temp_c,
+                          constraint_load=tuple((o, g.loads[0]) for o in outputs),
+                          window=window_for(point.vdd), pushout=header.violation_delay_degrade_pct / 100,
+                          rail_fraction=RAIL_FRACTION, bisection_tolerance=BISECTION_TOLERANCE_S,
+                          pincap_slew=g.slews[len(g.slews) // 2], clk2q_d_slew=g.slews[0])
 
     def netlist(self, cell: str, kind: str) -> ch.Netlist:
         """The netlist of one kind, made once per context (extraction and LVS run once)."""
@@ -77,31 +94,39 @@ class Characterisation:
     clk2q: dict
     constraints: dict
     wall: dict
-    constraint_load: float
+    conditions: Conditions
     pincap: dict = field(default_factory=dict)
+
+    @property
+    def constraint_load(self) -> float:
+        return self.conditions.load("Q")
 
 
 def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
-                 what=("clk2q", "constraint", "pincap")) -> Characterisation:
-    grid = ctx.grid(cell)
+                 what=("clk2q", "constraint", "pincap"), grid: ch.Grid | None = None,
+                 tag: str = "") -> Characterisation:
+    """``grid`` defaults to the full shipped delay index and the dense constraint index;
+    a study on another grid gets its own run folders (``tag``)."""
+    grid = ctx.grid(cell) if grid is None else grid
     net = ctx.netlist(cell, kind)
-    base = ch.base_job(ctx.kit, net, point, ctx.thresholds())
-    constraint_load = grid.loads[0]
+    cond = ctx.conditions(cell, point)
+    base = ch.base_job(ctx.kit, net, point, ctx.thresholds(), cond)
     jobs = {}
     if "clk2q" in what:
         jobs.update(ch.clk2q_jobs(base, grid))
     if "constraint" in what:
-        jobs.update(ch.constraint_jobs(base, grid, constraint_load))
+        jobs.update(ch.constraint_jobs(base, grid))
     if "pincap" in what:
-        jobs.update(ch.pincap_jobs(base, grid, constraint_load))
+        jobs.update(ch.pincap_jobs(base))
     t0 = time.time()
-    results = ch.run_jobs(jobs, ctx.run_root(cell, point, kind))
+    root = ctx.run_root(cell, point, kind)
+    results = ch.run_jobs(jobs, root.parent / (root.name + tag) if tag else root)
     wall = {"clk2q": ch.wall_seconds(results, "clk2q"), "constraint": ch.wall_seconds(results, "constraint"),
             "elapsed": time.time() - t0}
     return Characterisation(cell, point, net, grid,
                             ch.clk2q_tables(results, grid) if "clk2q" in what else {},
                             ch.constraint_tables(results, grid) if "constraint" in what else {},
-                            wall, constraint_load, ch.pincap_values(results))
+                            wall, cond, ch.pincap_values(results))
 
 
 # ---- Liberty -------------------------------------------------------------------------
@@ -161,7 +186,7 @@ def cell_library(ctx: Context, c: Characterisation, area_um2: float) -> lib.Libr
     hdr = _header_at(header, c.point)
     oc = lib.OperatingConditions(c.point.name, 1.0, vdd, c.point.temp_c)
     return lib.Library(f"cellar_watch__{c.cell}__{c.point.name}", hdr, oc, tuple(sorted(vmap.items())),
-                       (t_del, t_vio), (cell,))
+                       (t_del, t_vio), (cell,), (tuple(c.conditions.lines()),))
 
 
 def _header_at(header: lib.Header, point: Point) -> lib.Header:

@@ -480,8 +480,14 @@ class Library:
     voltage_map: tuple[tuple[str, float], ...]
     templates: tuple[Template, ...]
     cells: tuple[Cell, ...]
+    notes: tuple[tuple[str, ...], ...] = ()     # comment blocks at the top of the library group
 
     def __post_init__(self):
+        notes = tuple(tuple(str(x) for x in n) for n in self.notes)
+        for n in notes:
+            if not n or any("*/" in x or "/*" in x or "\n" in x for x in n):
+                raise LibertyError(f"library {self.name}: a note must be non-empty lines without comment markers")
+        object.__setattr__(self, "notes", notes)
         vm = self.voltage_map.items() if isinstance(self.voltage_map, Mapping) else self.voltage_map
         object.__setattr__(self, "voltage_map", tuple((str(n), float(v)) for n, v in vm))
         object.__setattr__(self, "templates", tuple(self.templates))
@@ -1073,7 +1079,19 @@ def read_liberty_file(path: str | Path) -> Library:
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
         raise LibertyError(f"{where}: cell {dup[0]} given twice")
-    return Library(header.name, header, oc, vmap, tuple(templates.values()), cells)
+    return Library(header.name, header, oc, vmap, tuple(templates.values()), cells, _notes_in(path.read_text()))
+
+
+_NOTE = re.compile(r"^ {4}/\* (.*?) \*/$", re.MULTILINE | re.DOTALL)
+
+
+def _notes_in(text: str) -> tuple[tuple[str, ...], ...]:
+    """The comment blocks the writer puts at the top of the library group."""
+    out = []
+    for m in _NOTE.finditer(text):
+        lines = m.group(1).split("\n")
+        out.append(tuple([lines[0]] + [re.sub(r"^ {4} \* ", "", x) for x in lines[1:]]))
+    return tuple(out)
 
 
 # --------------------------------------------------------------------------------------------
@@ -1249,6 +1267,11 @@ def write_liberty(lib: Library) -> str:
     templates = {t.name: t for t in lib.templates}
     o = _Out()
     o.open(f"library ({_q(lib.name)})")
+    for note in lib.notes:
+        body = [f"/* {note[0]}"] + [f" * {x}" for x in note[1:]]
+        body[-1] += " */"
+        for x in body:
+            o.line(x)
     defines = list(h.defines)
     uses_vddp = any(t.violation_delay_degrade_pct is not None
                     for c in lib.cells for p in c.pins for t in p.timings)
@@ -1412,5 +1435,8 @@ def merge(libraries_or_paths: Iterable[Library | str | os.PathLike], name: str) 
             cells[c.name] = where
             out_cells.append(c)
     header = dataclasses.replace(first.header, name=name)
+    notes = []
+    for _, lib in items:
+        notes += [n for n in lib.notes if n not in notes]
     return Library(name, header, first.operating_conditions, first.voltage_map,
-                   tuple(t for _, t in templates.values()), tuple(out_cells))
+                   tuple(t for _, t in templates.values()), tuple(out_cells), tuple(notes))

@@ -10,12 +10,15 @@
 """
 from __future__ import annotations
 
+import fcntl
+import hashlib
+import json
 import re
 from pathlib import Path
 
 from .characterise import Netlist
 from .kit import Kit
-from .layout import LayoutError, extract, lvs
+from .layout import Extracted, LayoutError, extract, lvs
 
 # sky130 single-finger diffusion: 0.29 um from the gate edge to the diffusion end
 # (the default the kit's xschem symbols use for ad/as/pd/ps)
@@ -34,11 +37,42 @@ def _ports(text: str, subckt: str, source: Path) -> tuple[str, ...]:
     raise NetlistError(f"{source}: no .subckt {subckt}")
 
 
+def _extraction_key(kit: Kit, cell: str) -> str:
+    """What the extracted netlist depends on: the cell's layout, the tech and rc files, and the
+    extraction code and script."""
+    h = hashlib.sha256()
+    here = Path(__file__).resolve().parent
+    for path in (kit.mag(cell), kit.magicrc, kit.magicrc.parent / f"{kit.name}.tech",
+                 here / "layout.py", here / "templates" / "layout_extract.tcl"):
+        h.update(str(path).encode() + b"\0" + Path(path).read_bytes() + b"\0")
+    return h.hexdigest()
+
+
 def extracted(kit: Kit, cell: str, outdir: Path) -> tuple[Netlist, object]:
-    """Extract the layout and LVS it; an LVS failure is an error, never a netlist."""
+    """Extract the layout and LVS it; an LVS failure is an error, never a netlist.
+
+    Processes that need the same netlist (make -j writes several points at once) take turns
+    on a lock in ``outdir``; one whose extraction inputs are unchanged reuses the netlist
+    instead of rewriting it under another process's simulations.  LVS runs every time."""
     outdir.mkdir(parents=True, exist_ok=True)
-    ex = extract(kit, cell, outdir)
-    result = lvs(kit, cell, ex.netlist, None, outdir)
+    stamp = outdir / "extracted.json"
+    with open(outdir / "extract.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        key = _extraction_key(kit, cell)
+        ex = None
+        if stamp.exists():
+            st = json.loads(stamp.read_text())
+            if st.get("key") == key and Path(st["netlist"]).exists():
+                ex = Extracted(netlist=Path(st["netlist"]), subckt=st["subckt"], ports=st["ports"],
+                               n_devices=st["n_devices"], n_caps=st["n_caps"], area_um2=st["area_um2"],
+                               log=Path(st["log"]))
+        if ex is None:
+            stamp.unlink(missing_ok=True)
+            ex = extract(kit, cell, outdir)
+            stamp.write_text(json.dumps(dict(key=key, netlist=str(ex.netlist), subckt=ex.subckt, ports=list(ex.ports),
+                                             n_devices=ex.n_devices, n_caps=ex.n_caps, area_um2=ex.area_um2,
+                                             log=str(ex.log)), indent=1))
+        result = lvs(kit, cell, ex.netlist, None, outdir)
     if not result.ok:
         raise LayoutError(f"{ex.netlist}: LVS against {kit.spice_netlist} failed: {result.summary}")
     return Netlist("extracted", ex.netlist, ex.subckt, tuple(ex.ports)), (ex, result)

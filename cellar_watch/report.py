@@ -26,6 +26,15 @@ def _abs_stats(rows):
     return statistics.median(d), max(d, key=abs)
 
 
+def _row_text(r: dict) -> str:
+    v, x = r["value"], r["direct"]
+    if r.get("pin_cap"):
+        return f"{r['row']} {v / FF:.4g} fF vs {x / FF:.4g} fF"
+    if isinstance(v, float) and isinstance(x, float):
+        return f"{r['row']} {v / PS:.4g} ps vs {x / PS:.4g} ps"
+    return f"{r['row']} {v} vs {x}"
+
+
 def write(so, out: Path) -> Path:
     from . import unmet
     d = so.data
@@ -55,7 +64,12 @@ def write(so, out: Path) -> Path:
             worst = parts[1] if len(parts) > 1 else "n/a"
             L.append(f"| {' '.join(kind)} | {label} | {med} | {worst} |")
 
-    L += ["", "## Against independent direct runs (OpenSTA on the written Liberty vs own deck)", "",
+    L += ["", "## Stated characterisation conditions (the comment block at the top of each Liberty file)", ""]
+    for pname, lines in d.get("conditions", {}).items():
+        L += [f"### {pname}", ""] + [f"    {ln}" for ln in lines] + [""]
+
+    L += ["", "## Against independent direct runs (G4: OpenSTA on the written Liberty off the grid; "
+          "G7: the written values on the grid)", "",
           "| point | table type | G4 median | G4 worst | G7 median | G7 worst |", "|---|---|---|---|---|---|"]
     for pname in d.get("g4", {}):
         g4r, g7r = d["g4"][pname], d["g7"][pname]
@@ -66,19 +80,24 @@ def write(so, out: Path) -> Path:
             L.append(f"| {pname} | {k} | {_pct(a[0])} | {_pct(a[1])} | {_pct(b[0])} | {_pct(b[1])} |")
         for k in sorted({r["kind"] for r in g4r["constraints"]}):
             a = _abs_stats([r for r in g4r["constraints"] if r["kind"] == k])
-            b = _abs_stats([r for r in g7r["constraints"] if r["kind"] == k and not r.get("pin_cap")])
+            b = _abs_stats([r for r in g7r["constraints"] if r["kind"] == k])
             f = lambda x: "n/a" if x is None else f"{x / PS:+.1f} ps"
             L.append(f"| {pname} | {k} | {f(a[0])} | {f(a[1])} | {f(b[0])} | {f(b[1])} |")
 
-    L += ["", "## Input pin capacitance (charge over the ramp vs the independent RC-delay method)", "",
-          "| point | pin and edge | written fF | independent fF | difference |", "|---|---|---|---|---|"]
-    for pname in d.get("g7", {}):
-        for r in d["g7"][pname]["constraints"]:
-            if r.get("pin_cap"):
-                v, x = r["value"], r["direct"]
-                diff = "n/a" if v is None or not x else f"{(v - x) / x:+.1%}"
-                fv = lambda y: "n/a" if y is None else f"{y / FF:.3f}"
-                L.append(f"| {pname} | {r['kind']} | {fv(v)} | {fv(x)} | {diff} |")
+    L += ["", "## Input pin capacitance (charge over the ramp: written vs the independent charge deck)", "",
+          "| point | pin and kind | written fF | independent fF | difference |", "|---|---|---|---|---|"]
+    for pname, g7r in d.get("g7", {}).items():
+        for r in g7r["pin_caps"]:
+            v, x = r["value"], r["direct"]
+            diff = "n/a" if v is None or not x else f"{(v - x) / x:+.2%}"
+            fv = lambda y: "n/a" if y is None else f"{y / FF:.4f}"
+            L.append(f"| {pname} | {r['kind']} | {fv(v)} | {fv(x)} | {diff} |")
+
+    L += ["", "## Timing type and sense (written vs observed by the independent deck)", ""]
+    for pname, g7r in d.get("g7", {}).items():
+        for r in g7r["arc"]:
+            L.append(f"- {pname} {r['row']}: written {r['value']}, observed {r['direct']} "
+                     f"({'agree' if r['ok'] else 'DIFFER'})")
 
     L += ["", "## Effort per arc", "", "| point | arc | transients | wall s |", "|---|---|---|---|"]
     for pname, c in d.get("characterisation", {}).items():
@@ -86,9 +105,28 @@ def write(so, out: Path) -> Path:
         for k, n in c["constraint_transients"].items():
             L.append(f"| {pname} | {k} | {n} | {c.get('constraint_wall', {}).get(k, float('nan')):.0f} |")
 
-    L += ["", "## Planted faults (G5)", ""]
-    for k, v in d.get("g5", {}).get("caught", {}).items():
-        L.append(f"- {k}: {'caught' if v['caught'] else 'NOT CAUGHT'} ({v['by']})")
+    L += ["", "## Planted faults (G5)", "",
+          "Each fault runs through the same rows as the good library (OpenSTA's CLK->Q and setup/hold at "
+          "on-grid points, the pin capacitances, the arc's kind and sense, each against the independent "
+          "runs); it is caught only by a row that passes on the good library (the control) and fails by a "
+          "value on the faulted one. OpenSTA ignores timing_sense on rising_edge arcs, so no STA value can "
+          "catch the wrong sense on CLK->Q: it is caught by the sense the independent deck observes "
+          "(UNMET.md keeps the STA-value row for a clear arc).", ""]
+    for pname, f5 in d.get("g5", {}).items():
+        ctl = f5["control"]
+        L.append(f"### {pname}: control {sum(r['ok'] for r in ctl)}/{len(ctl)} rows pass on the good library")
+        L.append("")
+        for fault, v in f5["faults"].items():
+            caught = v["caught"]
+            L.append(f"- {fault}: {len(caught)} of {v['control_rows']} control rows fail by a value"
+                     + (f" ({len(v['lost'])} more lose their value)" if v["lost"] else "")
+                     + (": " + "; ".join(_row_text(r) for r in caught[:6]) + (" ..." if len(caught) > 6 else "")
+                        if caught else ""))
+        e = f5.get("nfet_effect")
+        if e:
+            L.append(f"- output nfet length x2 moves Q-fall clk-to-q by at most {e['max_cell_fall_on_grid']:+.1%} "
+                     f"on the 3x3 subset of the index")
+        L.append("")
 
     L += ["", "## Findings", ""]
     L += [f"- {f}" for f in so.findings]

@@ -2,8 +2,9 @@
 
 Every figure a gate compares comes from the project's own runs: the written
 Liberty is read back from its file (not taken from memory), OpenSTA computes
-the delay or constraint from it, and an independent deck (cellar_watch.direct:
-its own templates, stimulus, measurements and search) gives the reference.
+the delay or constraint from it, and an independent deck (cellar_watch.direct and
+cellar_watch.direct_arc: their own templates, stimulus, measurements and search) gives
+the reference, under the conditions record the file itself states (cellar_watch.conditions).
 """
 from __future__ import annotations
 
@@ -11,26 +12,27 @@ import time
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
-from . import direct, gates, limits
-from . import liberty as lib
-from .characterise import Netlist
 from joblib import Parallel, delayed
 
+from . import conditions, direct, direct_arc, gates, limits
+from . import liberty as lib
+from .characterise import Netlist
 from .characterise import n_jobs as ch_n_jobs
 from .flow import Characterisation, Context, characterise, cell_library
 from .points import P1, P2, SHIPPED_REFERENCE, Point
-from .sta import sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
+from .sta import StaError, sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
 from .synth import yosys_map
 
 NS, FF, PS = 1e-9, 1e-15, 1e-12
 
-# off-grid points (never on the 3x3 index) for G4, per point
+# off-grid points (never on the index) for G4, per point
 G4_CLK2Q_POINTS = [(0.05 * NS, 3 * FF), (0.05 * NS, 60 * FF), (0.6 * NS, 3 * FF), (0.6 * NS, 60 * FF)]
 G4_CONSTRAINT_POINTS = [(0.25 * NS, 0.1 * NS), (1.0 * NS, 0.75 * NS)]
-# on-grid points for G7: the corners and the middle of the CLK->Q subset; the whole constraint index
 
 CLK2Q_KINDS = tuple(f"{k}_{rf}" if k == "cell" else f"{rf}_{k}" for rf in ("rise", "fall") for k in ("cell", "transition"))
 CONSTRAINT_KEYS = tuple((t, f"{rf}_constraint") for t in ("setup_rising", "hold_rising") for rf in ("rise", "fall"))
+PIN_CAP_KINDS = ("rise_capacitance", "fall_capacitance", "capacitance")
+ARC_KEYS = ("timing_type", "timing_sense")
 
 
 def lib_path(build: Path, cell: str, point: Point) -> Path:
@@ -41,10 +43,35 @@ def merged_path(build: Path, point: Point) -> Path:
     return build / "lib" / f"cellar_watch__{point.name}.lib"
 
 
+def g7_clk2q_points(g) -> list[tuple[float, float]]:
+    """On-grid CLK->Q points: the four corners, the middle and four inner points of the index."""
+    n, m = len(g.slews), len(g.loads)
+    ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1), (n // 2, m // 2)]
+    if n > 3 and m > 3:
+        ij += [(1, 1), (1, m - 2), (n - 2, 1), (n - 2, m - 2)]
+    return [(g.slews[i], g.loads[j]) for i, j in ij]
+
+
+def g5_constraint_points(g) -> list[tuple[float, float]]:
+    """On-grid constraint points the planted-fault rows use: the corners of the index."""
+    return [(a, b) for a in (g.clk_slews[0], g.clk_slews[-1]) for b in (g.d_slews[0], g.d_slews[-1])]
+
+
 # ---- G3 ------------------------------------------------------------------------------
 
 def _reference(ctx: Context, cell: str) -> dict:
     return lib.read_reference_tables(ctx.kit.liberty(SHIPPED_REFERENCE), ctx.kit.cell_name(cell), cache_dir=ctx.cache)
+
+
+def _on_kit(ours, kit_index) -> list[int]:
+    """Positions of our index entries that are entries of the kit's index."""
+    return [i for i, x in enumerate(ours) if any(abs(x - k) <= 1e-6 * abs(k) for k in kit_index)]
+
+
+def _kit_value(t, a: float, b: float) -> float:
+    i = min(range(len(t.index_1)), key=lambda k: abs(t.index_1[k] - a))
+    j = min(range(len(t.index_2)), key=lambda k: abs(t.index_2[k] - b))
+    return t.values[i][j]
 
 
 def g3_clk2q(ctx: Context, c: Characterisation, label: str, limit: float = limits.G3_MEDIAN_REL_PLAIN) -> list[gates.Gate]:
@@ -52,56 +79,115 @@ def g3_clk2q(ctx: Context, c: Characterisation, label: str, limit: float = limit
     out = []
     for kind in CLK2Q_KINDS:
         t = ref[("Q", "CLK", lib.TimingType("rising_edge"), lib.TableKind(kind))]
-        refv = [[t.values[t.index_1.index(s)][t.index_2.index(l)] for l in c.grid.loads] for s in c.grid.slews]
-        errs = gates.table_errors(c.clk2q["tables"][kind], refv)
+        si, li = _on_kit(c.grid.slews, t.index_1), _on_kit(c.grid.loads, t.index_2)
+        ours = [[c.clk2q["tables"][kind][i][j] for j in li] for i in si]
+        refv = [[_kit_value(t, c.grid.slews[i], c.grid.loads[j]) for j in li] for i in si]
+        errs = gates.table_errors(ours, refv)
         out.append(gates.g3_table(f"G3 {label} {kind}", errs, limit))
     return out
 
 
 def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> list[gates.Gate]:
-    """Median relative error of each table type against the kit's table at the same index points."""
+    """Median relative error of each table type against the kit's table at the kit's index points."""
     ref = _reference(ctx, c.cell)
     out = g3_clk2q(ctx, c, label, limit)
     for tt, ck in CONSTRAINT_KEYS:
         t = ref[("D", "CLK", lib.TimingType(tt), lib.TableKind(ck))]
-        refv = [[t.values[t.index_1.index(a)][t.index_2.index(b)] for b in c.grid.d_slews] for a in c.grid.clk_slews]
-        errs = gates.table_errors(c.constraints["tables"][(tt, ck)], refv)
+        ai, bi = _on_kit(c.grid.clk_slews, t.index_1), _on_kit(c.grid.d_slews, t.index_2)
+        ours = [[c.constraints["tables"][(tt, ck)][i][j] for j in bi] for i in ai]
+        refv = [[_kit_value(t, c.grid.clk_slews[i], c.grid.d_slews[j]) for j in bi] for i in ai]
+        errs = gates.table_errors(ours, refv)
         out.append(gates.g3_table(f"G3 {label} {tt} {ck}", errs, limit))
     return out
 
 
-# ---- direct runs ---------------------------------------------------------------------
+# ---- direct runs (independent decks, under the record the file under test states) --------
 
-def direct_clk2q(ctx: Context, net: Netlist, point: Point, pts, tag: str) -> list[dict]:
-    run = ctx.build / "direct" / net.kind.replace(":", "_").replace("+", "_") / point.name / tag
-    return direct.direct_clk_to_q(net.path, net.subckt, list(net.ports), point.vdd, point.temp_c, pts, run,
-                                  models=ctx.kit.models)
+def _direct_dir(ctx: Context, net: Netlist, point: str, tag: str) -> Path:
+    return ctx.build / "direct" / net.kind.replace(":", "_").replace("+", "_") / point / tag
 
 
-def direct_cons(ctx: Context, net: Netlist, point: Point, pts, tag: str, load: float) -> list[dict]:
-    run = ctx.build / "direct" / net.kind.replace(":", "_").replace("+", "_") / point.name / tag
-    return direct.direct_constraints(net.path, net.subckt, list(net.ports), point.vdd, point.temp_c, pts, run,
-                                     models=ctx.kit.models, load_f=load)
+def direct_clk2q(ctx: Context, net: Netlist, record: conditions.Conditions, pts, tag: str) -> list[dict]:
+    return direct.direct_clk_to_q(net.path, net.subckt, list(net.ports), record.vdd, record.temp_c, pts,
+                                  _direct_dir(ctx, net, record.point, tag), models=ctx.kit.models)
 
 
-def sta_clk2q_rows(ctx: Context, liberty: Path, cell: str, point: Point, pts, directs, tag: str) -> list[dict]:
+def direct_cons(ctx: Context, net: Netlist, record: conditions.Conditions, pts, tag: str) -> list[dict]:
+    return direct.direct_constraints(net.path, net.subckt, list(net.ports), record, pts,
+                                     _direct_dir(ctx, net, record.point, tag), models=ctx.kit.models,
+                                     n_jobs=max(1, min(ch_n_jobs(), len(pts))))
+
+
+def direct_pin_caps(ctx: Context, net: Netlist, record: conditions.Conditions) -> dict:
+    """{(pin, kind): F} from the independent charge deck; capacitance is the mean of rise and fall."""
+    d = direct_arc.direct_pin_charge(net.path, net.subckt, list(net.ports), record.vdd, record.temp_c,
+                                     _direct_dir(ctx, net, record.point, "pin_charge"), models=ctx.kit.models,
+                                     slew=record.pincap_slew, load_f=record.load("Q"))
+    out = dict(d)
+    for pin in sorted({p for p, _ in d}):
+        r, f = d.get((pin, "rise_capacitance")), d.get((pin, "fall_capacitance"))
+        out[(pin, "capacitance")] = None if r is None or f is None else 0.5 * (r + f)
+    return out
+
+
+def direct_arc_of(ctx: Context, net: Netlist, record: conditions.Conditions, g) -> dict:
+    """The CLK->Q arc's timing_type and timing_sense from the independent deck."""
+    return direct_arc.direct_arc_kind(net.path, net.subckt, list(net.ports), record.vdd, record.temp_c,
+                                      _direct_dir(ctx, net, record.point, "arc"), models=ctx.kit.models,
+                                      clk_slew=g.slews[0], d_slew=g.slews[0], load_f=g.loads[0])
+
+
+# ---- rows: one comparison each, judged by its own tolerance ------------------------------------
+
+def _row(rid: str, kind: str, value, ref, agrees, **extra) -> dict:
+    return dict(extra, row=rid, kind=kind, value=value, direct=ref, ok=bool(agrees(value, ref)))
+
+
+def _same(a, b) -> bool:
+    return a is not None and b is not None and a == b
+
+
+def _sta(fn, *args, **kw):
+    """An OpenSTA value, or None where OpenSTA fails (a row without a value never agrees)."""
+    try:
+        return fn(*args, **kw)
+    except StaError:
+        return None
+
+
+def sta_clk2q_rows(ctx: Context, liberty: Path, cell: str, point: str, pts, directs, tag: str) -> list[dict]:
     rows = []
     for k, ((s, c), d) in enumerate(zip(pts, directs)):
-        sta = sta_clk_to_q(liberty, ctx.kit.cell_name(cell), s, c, ctx.build / "sta" / tag / f"p{k}")
+        sta = _sta(sta_clk_to_q, liberty, ctx.kit.cell_name(cell), s, c, ctx.build / "sta" / tag / f"p{k}") or {}
         for kind in CLK2Q_KINDS:
-            rows.append({"point": point.name, "slew": s, "load": c, "kind": kind,
-                         "value": sta[kind], "direct": d[kind]})
+            rows.append(_row(f"{kind} at {s / NS:g} ns, {c / FF:g} fF", kind, sta.get(kind), d[kind],
+                             gates.delay_agrees, point=point, slew=s, load=c))
     return rows
 
 
-def sta_constraint_rows(ctx: Context, liberty: Path, cell: str, point: Point, pts, directs, tag: str) -> list[dict]:
+def sta_constraint_rows(ctx: Context, liberty: Path, cell: str, point: str, pts, directs, tag: str) -> list[dict]:
     rows = []
     for k, ((a, b), d) in enumerate(zip(pts, directs)):
-        sta = sta_constraints(liberty, ctx.kit.cell_name(cell), a, b, ctx.build / "sta" / tag / f"p{k}")
+        sta = _sta(sta_constraints, liberty, ctx.kit.cell_name(cell), a, b, ctx.build / "sta" / tag / f"p{k}") or {}
         for key in CONSTRAINT_KEYS:
-            rows.append({"point": point.name, "clk_slew": a, "d_slew": b, "kind": f"{key[0]} {key[1]}",
-                         "value": sta[key], "direct": d[key]})
+            kind = f"{key[0]} {key[1]}"
+            rows.append(_row(f"{kind} at CLK {a / NS:g} ns, D {b / NS:g} ns", kind, sta.get(key), d[key],
+                             gates.constraint_agrees, point=point, clk_slew=a, d_slew=b))
     return rows
+
+
+def pin_cap_rows(cell: lib.Cell, point: str, ref: dict) -> list[dict]:
+    rows = []
+    for (pin, kind), r in sorted(ref.items()):
+        rows.append(_row(f"{pin} {kind}", f"{pin} {kind}", getattr(cell.pin(pin), kind), r,
+                         gates.pin_cap_agrees, point=point, pin_cap=True))
+    return rows
+
+
+def arc_rows(timing: lib.Timing, point: str, simulated: dict) -> list[dict]:
+    written = {"timing_type": timing.timing_type.value,
+               "timing_sense": timing.timing_sense.value if timing.timing_sense else None}
+    return [_row(f"CLK->Q {k}", k, written[k], simulated.get(k), _same, point=point, arc=True) for k in ARC_KEYS]
 
 
 def g4_gates(rows_delay: list[dict], rows_cons: list[dict], label: str) -> list[gates.Gate]:
@@ -109,9 +195,8 @@ def g4_gates(rows_delay: list[dict], rows_cons: list[dict], label: str) -> list[
     for kind in CLK2Q_KINDS:
         rows = [r for r in rows_delay if r["kind"] == kind]
         if rows:
-            out.append(gates.worst_gate(f"{label} {kind}", rows, gates.delay_agrees, "max(5 %, 2 ps)", relative=True))
-    kinds = sorted({r["kind"] for r in rows_cons})
-    for kind in kinds:
+            out.append(gates.worst_gate(f"{label} {kind}", rows, gates.delay_agrees, "5 % (floor 2 ps)", relative=True))
+    for kind in sorted({r["kind"] for r in rows_cons}):
         rows = [r for r in rows_cons if r["kind"] == kind]
         out.append(gates.worst_gate(f"{label} {kind}", rows, gates.constraint_agrees, "5 ps"))
     return out
@@ -120,104 +205,238 @@ def g4_gates(rows_delay: list[dict], rows_cons: list[dict], label: str) -> list[
 # ---- G7: each Liberty entry type against an independent simulation --------------------------
 
 def written_tables(path: Path, cell_name: str) -> dict:
-    """The tables of the written file, read back through liberty-parser."""
+    """The timing groups of the written file, read back through liberty-parser."""
     library = lib.read_liberty_file(path)
     cell = library.cell(cell_name)
-    out = {}
-    for pin in cell.pins:
-        for t in pin.timings:
-            out[(pin.name, t.timing_type.value)] = t
-    return out
+    return {(pin.name, t.timing_type.value): t for pin in cell.pins for t in pin.timings}
 
 
-def g7_rows(ctx: Context, path: Path, c: Characterisation, net: Netlist) -> tuple[list[dict], list[dict], dict]:
+def _table_at(t: lib.Table, a: float, b: float) -> float:
+    return t.values[t.index_1.index(a)][t.index_2.index(b)]
+
+
+@dataclass
+class Direct:
+    """The independent runs of one point, on the grid of the written file."""
+    record: conditions.Conditions
+    clk2q_points: list
+    clk2q: list
+    constraint_points: list
+    constraints: list
+    pin_caps: dict
+    arc: dict
+
+
+def direct_runs(ctx: Context, path: Path, c: Characterisation, net: Netlist) -> Direct:
+    record = conditions.read_from_liberty(path)          # the conditions the file states
+    g = c.grid
+    cpts = g7_clk2q_points(g)
+    kpts = [(a, b) for a in g.clk_slews for b in g.d_slews]     # every grid point the report quotes
+    return Direct(record, cpts, direct_clk2q(ctx, net, record, cpts, "g7_clk2q"),
+                  kpts, direct_cons(ctx, net, record, kpts, "g7_constraints"),
+                  direct_pin_caps(ctx, net, record), direct_arc_of(ctx, net, record, g))
+
+
+def g7_rows(ctx: Context, path: Path, c: Characterisation, d: Direct) -> dict:
+    """The written file's own values against the independent runs, on the grid."""
     cell_name = ctx.kit.cell_name(c.cell)
     tabs = written_tables(path, cell_name)
-    g = c.grid
     q = tabs[("Q", "rising_edge")]
-    corners = [(g.slews[i], g.loads[j]) for i in (0, -1) for j in (0, -1)] + [(g.slews[1], g.loads[1])]
-    d = direct_clk2q(ctx, net, c.point, corners, "g7_clk2q")
     rows = []
-    for (s, l), dv in zip(corners, d):
+    for (s, l), dv in zip(d.clk2q_points, d.clk2q):
         for kind in CLK2Q_KINDS:
-            t = q.table(kind)
-            v = t.values[t.index_1.index(s)][t.index_2.index(l)]
-            rows.append({"point": c.point.name, "slew": s, "load": l, "kind": kind, "value": v, "direct": dv[kind]})
-    cpts = [(a, b) for a in g.clk_slews for b in g.d_slews]     # every grid point the report quotes
-    dc = direct_cons(ctx, net, c.point, cpts, "g7_constraints", c.constraint_load)
+            rows.append(_row(f"{kind} at {s / NS:g} ns, {l / FF:g} fF", kind, _table_at(q.table(kind), s, l), dv[kind],
+                             gates.delay_agrees, point=c.point.name, slew=s, load=l))
     crow = []
-    for (a, b), dv in zip(cpts, dc):
+    for (a, b), dv in zip(d.constraint_points, d.constraints):
         for tt, ck in CONSTRAINT_KEYS:
-            t = tabs[("D", tt)].table(ck)
-            v = t.values[t.index_1.index(a)][t.index_2.index(b)]
-            crow.append({"point": c.point.name, "clk_slew": a, "d_slew": b, "kind": f"{tt} {ck}",
-                         "value": v, "direct": dv[(tt, ck)]})
-    # input pin capacitance, by the RC-delay method of the independent deck
-    run = ctx.build / "direct" / net.kind.replace(":", "_").replace("+", "_") / c.point.name / "g7_pin_cap"
-    dp = direct.direct_pin_capacitance(net.path, net.subckt, list(net.ports), c.point.vdd, c.point.temp_c, run,
-                                       models=ctx.kit.models)
+            crow.append(_row(f"{tt} {ck} at CLK {a / NS:g} ns, D {b / NS:g} ns", f"{tt} {ck}",
+                             _table_at(tabs[("D", tt)].table(ck), a, b), dv[(tt, ck)], gates.constraint_agrees,
+                             point=c.point.name, clk_slew=a, d_slew=b))
     cell = lib.read_liberty_file(path).cell(cell_name)
-    prow = [{"point": c.point.name, "kind": f"{pin} {k}", "value": getattr(cell.pin(pin), k), "direct": dp[(pin, k)]}
-            for pin in ("CLK", "D") for k in ("rise_capacitance", "fall_capacitance")]
-    crow += [dict(r, pin_cap=True) for r in prow]
-    # the arc's kind and sense from the simulation: Q moved both ways after CLK rising edges
-    # (the direct deck checks Q held its rail across the falling edges before each measured edge)
-    both = all(dv["cell_rise"] is not None and dv["cell_fall"] is not None for dv in d)
-    sim = {"timing_type": "rising_edge" if both else None, "timing_sense": "non_unate" if both else None}
-    written = {"timing_type": q.timing_type.value, "timing_sense": q.timing_sense.value if q.timing_sense else None}
-    return rows, crow, {"simulated": sim, "written": written}
+    return {"clk2q": rows, "constraints": crow, "pin_caps": pin_cap_rows(cell, c.point.name, d.pin_caps),
+            "arc": arc_rows(q, c.point.name, d.arc), "simulated_arc": d.arc}
 
 
-def g7_gates(rows, crow, arc, label: str) -> list[gates.Gate]:
-    caps = [r for r in crow if r.get("pin_cap")]
-    out = g4_gates(rows, [r for r in crow if not r.get("pin_cap")], label)
+def g7_gates(r7: dict, label: str) -> list[gates.Gate]:
+    out = g4_gates(r7["clk2q"], r7["constraints"], label)
+    caps = r7["pin_caps"]
     for kind in sorted({r["kind"] for r in caps}):
         out.append(gates.worst_gate(f"{label} {kind}", [r for r in caps if r["kind"] == kind],
-                                    gates.pin_cap_agrees, "25 %", relative=True))
-    for key in ("timing_type", "timing_sense"):
-        ok = arc["simulated"][key] is not None and arc["simulated"][key] == arc["written"][key]
-        out.append(gates.Gate(f"{label} {key}", ok, arc["written"][key], arc["simulated"][key]))
+                                    gates.pin_cap_agrees, f"{limits.G7_PIN_CAP_REL:.0%}", relative=True))
+    for r in r7["arc"]:
+        out.append(gates.Gate(f"{label} {r['kind']}", r["ok"], r["value"], r["direct"],
+                              "written vs the independent deck's observation", [r]))
     return out
 
 
-# ---- G5 planted faults -------------------------------------------------------------------
+# ---- G5 planted faults, each judged against the good library on the same rows ------------------
+
+def _map_timings(library: lib.Library, fn) -> lib.Library:
+    cells = []
+    for cell in library.cells:
+        pins = [replace(p, timings=tuple(fn(t) for t in p.timings)) for p in cell.pins]
+        cells.append(replace(cell, pins=tuple(pins)))
+    return replace(library, cells=tuple(cells))
+
 
 def _swap_rise_fall(library: lib.Library) -> lib.Library:
     swap = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
             "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
-    cells = []
-    for cell in library.cells:
-        pins = []
-        for p in cell.pins:
-            timings = [replace(t, tables=tuple(replace(tb, kind=lib.TableKind(swap.get(tb.kind.value, tb.kind.value)))
-                                               for tb in t.tables)) if t.timing_type == "rising_edge" else t
-                       for t in p.timings]
-            pins.append(replace(p, timings=tuple(timings)))
-        cells.append(replace(cell, pins=tuple(pins)))
-    return replace(library, cells=tuple(cells))
+    return _map_timings(library, lambda t: replace(t, tables=tuple(
+        replace(tb, kind=lib.TableKind(swap.get(tb.kind.value, tb.kind.value))) for tb in t.tables))
+        if t.timing_type == "rising_edge" else t)
 
 
 def _arc_attr(library: lib.Library, **changes) -> lib.Library:
+    return _map_timings(library, lambda t: replace(t, **changes) if t.timing_type == "rising_edge" else t)
+
+
+def _swap_pin_caps(library: lib.Library) -> lib.Library:
     cells = []
     for cell in library.cells:
-        pins = [replace(p, timings=tuple(replace(t, **changes) if t.timing_type == "rising_edge" else t
-                                         for t in p.timings)) for p in cell.pins]
+        pins = [replace(p, rise_capacitance=p.fall_capacitance, fall_capacitance=p.rise_capacitance)
+                if p.rise_capacitance is not None else p for p in cell.pins]
         cells.append(replace(cell, pins=tuple(pins)))
     return replace(library, cells=tuple(cells))
 
 
+NULL_FAULT = "null fault (an unchanged copy)"
+
+
 def liberty_faults(library: lib.Library) -> dict[str, str]:
-    """Planted faults as Liberty text, each written by the project's writer."""
+    """Planted faults as Liberty text, each written by the project's writer; the null fault is
+    an unchanged copy and must not be caught."""
     good = lib.write_liberty(library)
     unit_line = 'time_unit : "1ns";'
     if unit_line not in good:
         raise RuntimeError("writer no longer writes time_unit as expected")
     return {
+        NULL_FAULT: good,
         "rise/fall tables swapped on CLK->Q": lib.write_liberty(_swap_rise_fall(library)),
         "time unit off by 1000 (1ps for ns values)": good.replace(unit_line, 'time_unit : "1ps";'),
         "timing_type falling_edge on CLK->Q": lib.write_liberty(_arc_attr(library, timing_type=lib.TimingType("falling_edge"))),
         "timing_sense positive_unate on CLK->Q": lib.write_liberty(_arc_attr(library, timing_sense=lib.TimingSense("positive_unate"))),
+        "rise_capacitance and fall_capacitance swapped": lib.write_liberty(_swap_pin_caps(library)),
     }
+
+
+def g5_rows(ctx: Context, path: Path, cell: str, point: str, d: Direct, tag: str, clk2q_points=None) -> list[dict]:
+    """Every G5 row of one library: OpenSTA's CLK->Q and setup/hold at on-grid points, the pin
+    capacitances and the arc's kind and sense, each against the independent runs."""
+    pts = d.clk2q_points if clk2q_points is None else clk2q_points
+    dq = [d.clk2q[d.clk2q_points.index(p)] for p in pts]
+    kpts = g5_constraint_points_of(d)
+    dk = [d.constraints[d.constraint_points.index(p)] for p in kpts]
+    rows = sta_clk2q_rows(ctx, path, cell, point, pts, dq, f"{tag}_clk2q")
+    rows += sta_constraint_rows(ctx, path, cell, point, kpts, dk, f"{tag}_cons")
+    try:
+        library = lib.read_liberty_file(path)
+        c = library.cell(ctx.kit.cell_name(cell))
+        rows += pin_cap_rows(c, point, d.pin_caps)
+        rows += arc_rows(c.pin("Q").timings[0], point, d.arc)
+    except lib.LibertyError:
+        pass          # a file that does not read gives no rows: never caught by a value
+    return rows
+
+
+def g5_constraint_points_of(d: Direct) -> list:
+    a = sorted({p[0] for p in d.constraint_points})
+    b = sorted({p[1] for p in d.constraint_points})
+    return [(x, y) for x in (a[0], a[-1]) for y in (b[0], b[-1])]
+
+
+def judge_fault(control: list[dict], faulted: list[dict]) -> dict:
+    """A fault is caught only by a row that passes on the good library (the control) and fails by
+    a value on the faulted one (both the value and its reference are there).  Pure function."""
+    good = {r["row"]: r for r in control if r["ok"]}
+    caught = [r for r in faulted if r["row"] in good and not r["ok"]
+              and r["value"] is not None and r["direct"] is not None]
+    lost = [r for r in faulted if r["row"] in good and not r["ok"] and (r["value"] is None or r["direct"] is None)]
+    return {"caught": caught, "lost": lost, "control_rows": len(good), "rows": len(faulted)}
+
+
+def _describe(rows: list[dict], n: int = 4) -> str:
+    parts = []
+    for r in rows[:n]:
+        if r.get("pin_cap"):
+            parts.append(f"{r['row']} {r['value'] / FF:.4g} fF vs {r['direct'] / FF:.4g} fF")
+        elif isinstance(r["value"], float):
+            parts.append(f"{r['row']}: {r['value'] / PS:.4g} ps vs {r['direct'] / PS:.4g} ps")
+        else:
+            parts.append(f"{r['row']}: {r['value']} vs {r['direct']}")
+    more = f" (+{len(rows) - n} more)" if len(rows) > n else ""
+    return "; ".join(parts) + more
+
+
+# the nfet fault is gated where its effect is clear: at P1 (at 0.9 V the slow internal stages
+# dominate Q-fall and the effect stays under 5 %: reported, not gated)
+G5_NFET_POINTS = (P1.name,)
+
+
+def g5(ctx: Context, cell: str, c: Characterisation, path: Path, d: Direct) -> tuple[list[gates.Gate], dict]:
+    """Planted faults at one point: each Liberty fault and the netlist fault run through the same
+    rows as the good library; the good library's rows are the control gate."""
+    point = c.point.name
+    root = ctx.build / "faults" / point
+    root.mkdir(parents=True, exist_ok=True)
+    control = g5_rows(ctx, path, cell, point, d, f"g5_{point}_good")
+    bad_control = [r for r in control if not r["ok"]]
+    out = [gates.Gate(f"G5 {point} control: the good library passes every G5 row", not bad_control,
+                      float(len(bad_control)), 0.0,
+                      f"{len(control) - len(bad_control)}/{len(control)} rows pass"
+                      + (f"; failing: {_describe(bad_control)}" if bad_control else ""), control)]
+    data = {"control": control, "faults": {}}
+    good = lib.read_liberty_file(path)
+    for k, (fault, text) in enumerate(liberty_faults(good).items()):
+        fp = root / f"fault{k}.lib"
+        fp.write_text(text)
+        rows = g5_rows(ctx, fp, cell, point, d, f"g5_{point}_f{k}")
+        j = judge_fault(control, rows)
+        data["faults"][fault] = {"rows": rows, **j}
+        n = len(j["caught"])
+        if fault == NULL_FAULT:
+            out.append(gates.Gate(f"G5 {point} {fault} is not caught", n == 0, float(n), 0.0,
+                                  f"{n} of {j['control_rows']} control rows fail", j["caught"]))
+        else:
+            out.append(gates.Gate(f"G5 {point} caught: {fault}", n >= 1, float(n), 1.0,
+                                  f"{n} of {j['control_rows']} control rows fail by a value: {_describe(j['caught'])}",
+                                  j["caught"]))
+    # netlist fault: the output nfet's length doubled.  CLK->Q characterised on the mutant (3x3
+    # subset of the index, whose points are G5 rows), written into the good file in place of its
+    # CLK->Q tables, timed by OpenSTA at those points against the true netlist's direct runs.
+    sub = ctx.grid(cell, "subset3", "shipped")
+    mut = characterise(ctx, cell, c.point, "fault:nfet_q_l2x", what=("clk2q",), grid=sub)
+    mp = root / "nfet_q_l2x.lib"
+    mp.write_text(lib.write_liberty(_clk2q_replaced(good, mut)))
+    pts = [p for p in d.clk2q_points if p[0] in sub.slews and p[1] in sub.loads]
+    ctl = [r for r in control if (r.get("slew"), r.get("load")) in pts]
+    rows = g5_rows(ctx, mp, cell, point, d, f"g5_{point}_nfet", clk2q_points=pts)
+    rows = [r for r in rows if (r.get("slew"), r.get("load")) in pts]
+    j = judge_fault(ctl, rows)
+    key = "output nfet length x2"
+    data["faults"][key] = {"rows": rows, **j}
+    base_fall = c.clk2q["tables"]["cell_fall"]
+    effect = max(mut.clk2q["tables"]["cell_fall"][a][b] / base_fall[c.grid.slews.index(s)][c.grid.loads.index(l)] - 1
+                 for a, s in enumerate(sub.slews) for b, l in enumerate(sub.loads))
+    data["nfet_effect"] = {"max_cell_fall_on_grid": effect}
+    if point in G5_NFET_POINTS:
+        n = len(j["caught"])
+        out.append(gates.Gate(f"G5 {point} caught: {key}", n >= 1, float(n), 1.0,
+                              f"{n} of {j['control_rows']} control rows fail by a value: {_describe(j['caught'])}",
+                              j["caught"]))
+    return out, data
+
+
+def _clk2q_replaced(good: lib.Library, mut: Characterisation) -> lib.Library:
+    """The good Liberty with its CLK->Q tables replaced by the mutant's (on the mutant's grid)."""
+    g = mut.grid
+    t_del = lib.template_for(("input_net_transition", "total_output_net_capacitance"), g.slews, g.loads)
+    new = _map_timings(good, lambda t: replace(t, tables=tuple(
+        lib.Table(tb.kind, t_del.name, g.slews, g.loads, mut.clk2q["tables"][tb.kind.value]) for tb in t.tables))
+        if t.timing_type == "rising_edge" else t)
+    templates = tuple(x for x in good.templates if x.name != t_del.name) + (t_del,)
+    return replace(new, templates=templates)
 
 
 @dataclass
@@ -273,6 +492,7 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     merged = {p.name: merge_point(ctx, p, [paths[p.name]]) for p in points}
     so.data["liberty"] = {k: str(v) for k, v in paths.items()}
     so.data["merged"] = {k: str(v) for k, v in merged.items()}
+    so.data["conditions"] = {k: conditions.read_from_liberty(v).lines() for k, v in paths.items()}
     cell_name = ctx.kit.cell_name(cell)
 
     # G1: OpenSTA reads every Liberty written and times a two-flop netlist
@@ -299,20 +519,19 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
         except Exception as exc:
             so.add(gates.Gate(f"G2 Yosys maps 4 flops at {name}", False, str(exc)[:300], 4))
 
-    # G3: against the kit's shipped table at P1, extracted and plain netlists
+    # G3: against the kit's shipped table at P1 (the kit's index points), extracted and plain
     p1 = chars.get(P1.name)
     if p1 is not None:
         so.add(g3(ctx, p1, limits.G3_MEDIAN_REL_EXTRACTED, "extracted"))
-        plain = characterise(ctx, cell, P1, "kit")
+        plain = characterise(ctx, cell, P1, "kit", grid=ctx.grid(cell, "full", "shipped"))
         so.add(g3(ctx, plain, limits.G3_MEDIAN_REL_PLAIN, "plain"))
         so.data["plain"] = {"clk2q": plain.clk2q["tables"], "findings": plain.constraints["findings"]}
         # the cause of the plain netlist's speed: its devices carry no junction areas.  With the
-        # standard single-finger diffusion geometry added (CLK->Q only), part of the gap closes;
-        # the rest is the wiring the extracted netlist carries.
-        junc = characterise(ctx, cell, P1, "kit+junctions", what=("clk2q",))
+        # standard single-finger diffusion geometry added (CLK->Q only, on the 3x3 subset of the
+        # index), part of the gap closes; the rest is the wiring the extracted netlist carries.
+        junc = characterise(ctx, cell, P1, "kit+junctions", what=("clk2q",), grid=ctx.grid(cell, "subset3", "shipped"))
         so.data["plain_junctions"] = {g.name: g.detail for g in g3_clk2q(ctx, junc, "plain+junctions")}
 
-    # G4 and G7: independent direct runs against the written Liberty, at every point
     # history: at a low supply, does a constraint depend on how long D held its previous value?
     if P2.name in chars:
         so.data["history"] = history_study(ctx, cell, chars[P2.name])
@@ -320,29 +539,26 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     # G4, G7 and G5 per point; the points run side by side (each step is an external process)
     def point_checks(p: Point) -> tuple[list[gates.Gate], dict]:
         c = chars[p.name]
-        d = direct_clk2q(ctx, net, p, G4_CLK2Q_POINTS, "g4_clk2q")
-        rows = sta_clk2q_rows(ctx, paths[p.name], cell, p, G4_CLK2Q_POINTS, d, f"g4_{p.name}")
-        dc = direct_cons(ctx, net, p, G4_CONSTRAINT_POINTS, "g4_constraints", c.constraint_load)
-        crow = sta_constraint_rows(ctx, paths[p.name], cell, p, G4_CONSTRAINT_POINTS, dc, f"g4c_{p.name}")
+        path = paths[p.name]
+        record = conditions.read_from_liberty(path)
+        d4 = direct_clk2q(ctx, net, record, G4_CLK2Q_POINTS, "g4_clk2q")
+        rows = sta_clk2q_rows(ctx, path, cell, p.name, G4_CLK2Q_POINTS, d4, f"g4_{p.name}")
+        dc = direct_cons(ctx, net, record, G4_CONSTRAINT_POINTS, "g4_constraints")
+        crow = sta_constraint_rows(ctx, path, cell, p.name, G4_CONSTRAINT_POINTS, dc, f"g4c_{p.name}")
         gs = g4_gates(rows, crow, f"G4 {p.name}")
-        r7, c7, arc = g7_rows(ctx, paths[p.name], c, net)
-        gs += g7_gates(r7, c7, arc, f"G7 {p.name}")
-        # G5: planted faults must each be caught by a value outside its tolerance on that arc
-        f5 = g5(ctx, cell, c, paths[p.name], net, d, arc["simulated"])
-        gs += [gates.Gate(f"G5 planted fault caught: {k}", v["caught"], v["by"], "outside tolerance")
-               for k, v in f5["caught"].items()]
-        return gs, {"g4": {"clk2q": rows, "constraints": crow}, "g7": {"clk2q": r7, "constraints": c7, "arc": arc},
-                    "g5": f5}
+        d = direct_runs(ctx, path, c, net)
+        r7 = g7_rows(ctx, path, c, d)
+        gs += g7_gates(r7, f"G7 {p.name}")
+        g5s, f5 = g5(ctx, cell, c, path, d)
+        return gs + g5s, {"g4": {"clk2q": rows, "constraints": crow}, "g7": r7, "g5": f5}
 
     outs = Parallel(n_jobs=min(ch_n_jobs(), len(points)), prefer="threads")(delayed(point_checks)(p) for p in points)
-    so.data["g4"], so.data["g7"], so.data["g5"] = {}, {}, {"caught": {}, "rows": {}, "nfet_effect": {}}
+    so.data["g4"], so.data["g7"], so.data["g5"] = {}, {}, {}
     g5_gates = []
     for p, (gs, dd) in zip(points, outs):
         so.add([g for g in gs if not g.name.startswith("G5 ")])
         g5_gates += [g for g in gs if g.name.startswith("G5 ")]
-        so.data["g4"][p.name], so.data["g7"][p.name] = dd["g4"], dd["g7"]
-        for k in ("caught", "rows", "nfet_effect"):
-            so.data["g5"][k].update(dd["g5"].get(k, {}))
+        so.data["g4"][p.name], so.data["g7"][p.name], so.data["g5"][p.name] = dd["g4"], dd["g7"], dd["g5"]
     so.add(g5_gates)
 
     so.data["characterisation"] = {n: summary_of(c) for n, c in chars.items()}
@@ -351,19 +567,20 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     return so
 
 
-HISTORY_FACTORS = (1, 4, 16)          # response window x this: the time D holds its old value grows alike
+HISTORY_FACTORS = (1, 2, 4)          # the stated window x this: the time D holds its old value grows alike
 HISTORY_ITEM = ("setup_rising", "fall", -1, -1)   # kind, edge, clk slew index, d slew index
 
 
 def history_study(ctx: Context, cell: str, c: Characterisation) -> list[dict]:
-    """The same bisection with longer clock half periods before the measured edge."""
+    """The same bisection with the stated window (and so the half period) multiplied."""
     from . import characterise as chz
     kind, rf, i, j = HISTORY_ITEM
-    base = chz.base_job(ctx.kit, c.netlist, c.point, ctx.thresholds())
     item = {"timing_type": kind, "rf": rf, "clk_slew": c.grid.clk_slews[i], "d_slew": c.grid.d_slews[j]}
-    jobs = {f"x{f}": dict(base, kind="constraint", constraint_load=c.constraint_load, items=[item],
-                          settle=base["settle"] * f, worker_version=base["worker_version"]["constraint"])
-            for f in HISTORY_FACTORS}
+    jobs = {}
+    for f in HISTORY_FACTORS:
+        cond = replace(c.conditions, window=c.conditions.window * f)
+        base = chz.base_job(ctx.kit, c.netlist, c.point, ctx.thresholds(), cond)
+        jobs[f"x{f}"] = dict(base, kind="constraint", constraint_load=cond.load("Q"), items=[item])
     res = chz.run_jobs(jobs, ctx.run_root(cell, c.point, "history"))
     return [{"factor": f, "half_period": res[f"x{f}"]["results"][0]["settle"],
              "value": res[f"x{f}"]["results"][0]["value"], "kind": f"{kind} {rf}_constraint",
@@ -375,80 +592,7 @@ def summary_of(c: Characterisation) -> dict:
             "constraint_transients": {f"{k[0]} {k[1]}": v for k, v in c.constraints["transients"].items()},
             "constraint_wall": {f"{k[0]} {k[1]}": v for k, v in c.constraints.get("wall", {}).items()},
             "constraint_findings": c.constraints["findings"], "wall": c.wall,
-            "grid": asdict(c.grid), "constraint_load": c.constraint_load}
-
-
-def g5(ctx: Context, cell: str, p: Characterisation, path: Path, net: Netlist, d: list[dict],
-       simulated_arc: dict) -> dict:
-    """Planted faults at one point: four in the Liberty, one in the netlist (output nfet length x2).
-    ``d`` are the true netlist's direct CLK->Q runs at the G4 points, ``simulated_arc`` the arc's
-    timing_type and timing_sense from the independent deck (G7)."""
-    out = {"caught": {}, "rows": {}}
-    point = p.point
-    good = lib.read_liberty_file(path)
-    for fault, text in liberty_faults(good).items():
-        fp = ctx.build / "faults" / point.name / (fault.split(" ")[0].replace("/", "_") + ".lib")
-        fp.parent.mkdir(parents=True, exist_ok=True)
-        fp.write_text(text)
-        key = f"{fault} at {point.name}"
-        if "timing_sense" in fault:
-            # OpenSTA ignores the sense of an edge arc: the written sense meets the simulated one
-            q = written_tables(fp, ctx.kit.cell_name(cell))[("Q", "rising_edge")]
-            written = q.timing_sense.value if q.timing_sense else None
-            caught = written != simulated_arc["timing_sense"]
-            out["caught"][key] = {"caught": caught,
-                                  "by": f"timing_sense {written} vs simulated {simulated_arc['timing_sense']}"}
-            continue
-        rows = sta_clk2q_rows(ctx, fp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_{fp.stem}")
-        bad = [r for r in rows if not gates.delay_agrees(r["value"], r["direct"])]
-        out["rows"][key] = rows
-        out["caught"][key] = {"caught": bool(bad),
-                              "by": f"{len(bad)}/{len(rows)} CLK->Q values outside max(5 %, 2 ps)"}
-    # netlist fault: characterise CLK->Q on the mutant, write, compare with the true netlist's direct runs.
-    # Compared where its effect is clear: P1 at the 60 fF points (at 0.9 V the slow internal
-    # stages dominate Q-fall and the effect stays under 5 %: reported, not gated)
-    mut = characterise(ctx, cell, point, "fault:nfet_q_l2x", what=("clk2q",))
-    mp = ctx.build / "faults" / point.name / "nfet_q_l2x.lib"
-    lib_mut = _clk2q_only_library(ctx, mut, path)
-    mp.write_text(lib.write_liberty(lib_mut))
-    rows = sta_clk2q_rows(ctx, mp, cell, point, G4_CLK2Q_POINTS, d, f"g5_{point.name}_nfet")
-    fall = [r for r in rows if r["kind"] == "cell_fall"]
-    stated = [r for r in fall if r["load"] >= G5_NFET_MIN_LOAD]
-    text = ", ".join(f"{r['slew'] / NS:g} ns/{r['load'] / FF:g} fF ({(r['value'] - r['direct']) / r['direct']:+.1%})"
-                     for r in stated)
-    key = f"output nfet length x2 at {point.name}"
-    out["rows"][key] = rows
-    grid_effect = max(m / g - 1 for mr, gr in zip(mut.clk2q["tables"]["cell_fall"], p.clk2q["tables"]["cell_fall"])
-                      for m, g in zip(mr, gr))
-    out.setdefault("nfet_effect", {})[point.name] = {"stated": text, "max_cell_fall_on_grid": grid_effect}
-    if point.name in G5_NFET_POINTS:
-        caught = bool(stated) and all(not gates.delay_agrees(r["value"], r["direct"]) for r in stated)
-        out["caught"][key] = {"caught": caught, "by": "cell_fall outside max(5 %, 2 ps) at " + text}
-    return out
-
-
-# the nfet fault is compared where its effect is clear: at P1, the loads where the output stage dominates
-G5_NFET_MIN_LOAD = 60 * FF
-G5_NFET_POINTS = (P1.name,)
-
-
-def _clk2q_only_library(ctx: Context, mut: Characterisation, good_path: Path) -> lib.Library:
-    """The good Liberty with the CLK->Q tables replaced by the mutant's."""
-    good = lib.read_liberty_file(good_path)
-    g = mut.grid
-    cells = []
-    for cell in good.cells:
-        pins = []
-        for pin in cell.pins:
-            ts = []
-            for t in pin.timings:
-                if t.timing_type == "rising_edge":
-                    t = replace(t, tables=tuple(replace(tb, values=tuple(tuple(r) for r in mut.clk2q["tables"][tb.kind.value]))
-                                                for tb in t.tables))
-                ts.append(t)
-            pins.append(replace(pin, timings=tuple(ts)))
-        cells.append(replace(cell, pins=tuple(pins)))
-    return replace(good, cells=tuple(cells))
+            "grid": asdict(c.grid), "conditions": c.conditions.as_dict()}
 
 
 def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
@@ -456,7 +600,7 @@ def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
     for c in chars.values():
         t = c.clk2q["tables"]
         g = c.grid
-        i, j = 1, 1
+        i, j = len(g.slews) // 2, len(g.loads) // 2
         out.append(f"{c.cell} at {c.point.vdd:.2f} V: Q-rise clk-to-q {t['cell_rise'][i][j] / NS:.3g} ns and Q-fall "
                    f"{t['cell_fall'][i][j] / NS:.3g} ns at {g.slews[i] / NS:.3g} ns slew, {g.loads[j] / FF:.3g} fF; "
                    f"rise_transition {t['rise_transition'][i][j] / NS:.3g} ns.")
@@ -469,10 +613,11 @@ def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
                 out.append(f"{c.cell} at {c.point.vdd:.2f} V: {tt} {ck} spans {min(vals) / PS:.0f} to {max(vals) / PS:.0f} ps "
                            f"over CLK x D slews {g.clk_slews[0] / NS:g}-{g.clk_slews[-1] / NS:g} ns.")
         out.extend(f"{c.cell} at {c.point.vdd:.2f} V: {f}" for f in c.constraints["findings"] + c.clk2q["findings"])
-    for pname, e in so.data.get("g5", {}).get("nfet_effect", {}).items():
-        if pname not in G5_NFET_POINTS:
+    for pname, f5 in so.data.get("g5", {}).items():
+        e = f5.get("nfet_effect")
+        if e and pname not in G5_NFET_POINTS:
             out.append(f"dfxtp_1 at {pname}: the output nfet with its length doubled moves Q-fall clk-to-q by at most "
-                       f"{e['max_cell_fall_on_grid']:+.1%} on the grid ({e['stated']} against the true netlist): "
+                       f"{e['max_cell_fall_on_grid']:+.1%} on the 3x3 subset of the index: "
                        f"at this supply a 5 % delay check cannot see a weak output pull-down.")
     hist = so.data.get("history")
     if hist and all(h["value"] is not None for h in hist):
@@ -484,8 +629,9 @@ def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
                    f"its clock period, and a slow clock needs the longer value.")
     p1, p2 = chars.get(P1.name), chars.get(P2.name)
     if p1 and p2:
-        r = p2.clk2q["tables"]["cell_rise"][1][1] / p1.clk2q["tables"]["cell_rise"][1][1]
-        f = p2.clk2q["tables"]["cell_fall"][1][1] / p1.clk2q["tables"]["cell_fall"][1][1]
+        i, j = len(p1.grid.slews) // 2, len(p1.grid.loads) // 2
+        r = p2.clk2q["tables"]["cell_rise"][i][j] / p1.clk2q["tables"]["cell_rise"][i][j]
+        f = p2.clk2q["tables"]["cell_fall"][i][j] / p1.clk2q["tables"]["cell_fall"][i][j]
         out.append(f"{p1.cell}: going from {P1.vdd:.2f} V to {P2.vdd:.2f} V slows Q-rise clk-to-q {r:.1f}x and Q-fall "
                    f"{f:.1f}x at the middle of the grid: a flat derate would misstate one of them.")
         g = p1.grid

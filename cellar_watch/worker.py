@@ -17,9 +17,6 @@ from .bisect import ProbeResult, bisect
 from .render import write_run
 from .stimulus import Edge, Thresholds, pwl, pwl_text
 
-# bump when a change to the probes changes results: run folders keyed on job.json rerun
-WORKER_VERSION = {"clk2q": "3", "constraint": "3", "pincap": "2"}
-
 # limits by count, never by seconds
 SETTLE_DOUBLINGS = 6        # times the settle window may double before a probe is a failure
 TIMESTEP_RETRIES = 3        # 'Timestep too small': retries with the PWL corners shifted
@@ -27,7 +24,9 @@ RETRY_SHIFT_S = 0.13e-12    # shift per retry (a fraction of a ps)
 TMAX_PASSES = 3             # re-runs to tie tmax to the measured output transition
 POINTS_PER_TRANSITION = 20  # tmax <= transition / this
 TMAX_FLOOR_S = 0.1e-12
-Q_RAIL_FRACTION = 0.10      # 'Q at the correct rail': within 10 % of the supply at the end
+# 'at the run's end' is read this much before tstop: a FIND exactly at tstop can miss the last
+# time point by rounding and then reads as no value (measured at 1.80 V, CLK 0.5 ns, D 1.5 ns)
+END_MARGIN_S = 1e-12
 
 
 @dataclass
@@ -155,7 +154,7 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
             meas[f"{rf}_transition"] = m["slew"]
         meas["q_pre_rise"] = f"find v(q) at={tl['E1'] - clk_full:.6e}"
         meas["q_end_rise"] = f"find v(q) at={tl['E2'] - clk_full:.6e}"
-        meas["q_end_fall"] = f"find v(q) at={tstop:.6e}"
+        meas["q_end_fall"] = f"find v(q) at={tstop - END_MARGIN_S:.6e}"
         for _pass in range(TMAX_PASSES):
             r = b.run(clk, d, load, tstop, tmax, meas)
             runs.append(r)
@@ -168,9 +167,10 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
                 break
             tmax = need
         v = runs[-1].values
-        settled = (v["q_pre_rise"] is not None and v["q_pre_rise"] < Q_RAIL_FRACTION * b.vdd
-                   and v["q_end_rise"] is not None and v["q_end_rise"] > (1 - Q_RAIL_FRACTION / 10) * b.vdd
-                   and v["q_end_fall"] is not None and v["q_end_fall"] < Q_RAIL_FRACTION / 10 * b.vdd
+        rail = float(b.job["conditions"]["rail_fraction"])
+        settled = (v["q_pre_rise"] is not None and v["q_pre_rise"] < rail * b.vdd
+                   and v["q_end_rise"] is not None and v["q_end_rise"] > (1 - rail / 10) * b.vdd
+                   and v["q_end_fall"] is not None and v["q_end_fall"] < rail / 10 * b.vdd
                    and all(v[k] is not None for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")))
         tries.append({"settle": settle, "tmax": tmax, "values": v, "settled": settled})
         if settled:
@@ -190,10 +190,13 @@ def clk_to_q_item(b: Bench, item: dict, state: dict) -> dict:
 # ---- setup / hold ---------------------------------------------------------------
 
 def constraint_item(b: Bench, item: dict, state: dict) -> dict:
-    """setup_rising or hold_rising, rise_ or fall_constraint, at one (clk slew, d slew)."""
+    """setup_rising or hold_rising, rise_ or fall_constraint, at one (clk slew, d slew), under the
+    stated conditions (cellar_watch.conditions): the window is fixed, never grown, so the clock
+    schedule and D's history are the ones the Liberty states."""
     kind, rf = item["timing_type"], item["rf"]           # rf: the constrained pin's transition
     clk_slew, d_slew = float(item["clk_slew"]), float(item["d_slew"])
-    pushout = float(b.job["pushout"])
+    cond = b.job["conditions"]
+    pushout, rail = float(cond["pushout"]), float(cond["rail_fraction"])
     clk_full, d_full = b.th.full_ramp(clk_slew, "rise"), b.th.full_ramp(d_slew, rf)
     other = "fall" if rf == "rise" else "rise"
     if kind == "setup_rising":
@@ -204,75 +207,71 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
         raise ValueError(f"unknown timing_type {kind!r}")
     q_rf = "rise" if captured else "fall"
     n0 = b.transients
-    response = state.get("response", float(b.job["settle"]))
+    window = float(cond["window"])
     tmax = state.get("tmax", float(b.job["tmax"]))
     trail_all = []
 
-    for _ in range(SETTLE_DOUBLINGS + 1):
-        settle = _half_period(response, clk_full, d_full)
-        tl = _timeline(settle, clk_full, d_full)
-        tstop = tl["E1"] + settle
-        clk = (0.0, _edges([(tl["E0"], "rise"), (tl["E0f"], "fall"), (tl["E1"], "rise")], clk_slew))
-        meas = b.delay_meas(tl["E1"], clk_full, q_rf)
-        meas = {"clk_to_q": meas["delay"], "q_slew": meas["slew"],
-                "q_pre": f"find v(q) at={tl['E1'] - clk_full:.6e}", "q_end": f"find v(q) at={tstop:.6e}"}
-        relaxed: dict = {}
+    settle = _half_period(window, clk_full, d_full)
+    tl = _timeline(settle, clk_full, d_full)
+    tstop = tl["E1"] + settle
+    clk = (0.0, _edges([(tl["E0"], "rise"), (tl["E0f"], "fall"), (tl["E1"], "rise")], clk_slew))
+    meas = b.delay_meas(tl["E1"], clk_full, q_rf)
+    meas = {"clk_to_q": meas["delay"], "q_slew": meas["slew"],
+            "q_pre": f"find v(q) at={tl['E1'] - clk_full:.6e}", "q_end": f"find v(q) at={tstop - END_MARGIN_S:.6e}"}
+    relaxed: dict = {}
 
-        def d_wave(x: float):
-            if kind == "setup_rising":   # D: !captured, moves (rf) to captured at E1 - x
-                return (0.0 if captured else b.vdd, _edges([(tl["E1"] - x, rf)], d_slew))
-            # hold: D starts at !captured, moves to captured at E0f, moves back (rf) at E1 + x
-            return (b.vdd if not captured else 0.0, _edges([(tl["E0f"], other), (tl["E1"] + x, rf)], d_slew))
+    def d_wave(x: float):
+        if kind == "setup_rising":   # D: !captured from the DC point, moves (rf) to captured at E1 - x
+            return (0.0 if captured else b.vdd, _edges([(tl["E1"] - x, rf)], d_slew))
+        # hold: D starts at !captured, takes captured at E0f, moves back (rf) at E1 + x
+        return (b.vdd if not captured else 0.0, _edges([(tl["E0f"], other), (tl["E1"] + x, rf)], d_slew))
 
-        memo: dict = {}
+    memo: dict = {}
 
-        def probe(x: float) -> ProbeResult:
-            # the bracket's relaxed end is the reference run itself: its values are reused,
-            # the verdict is made again against the reference
-            key = (x, tmax)
-            if key not in memo:
-                memo[key] = b.run(clk, d_wave(x), None, tstop, tmax, meas).values
-            v = memo[key]
-            target = b.vdd if captured else 0.0
-            pre_ok = v["q_pre"] is not None and abs(v["q_pre"] - (b.vdd - target)) < Q_RAIL_FRACTION * b.vdd
-            end_ok = v["q_end"] is not None and abs(v["q_end"] - target) < Q_RAIL_FRACTION * b.vdd
-            c2q = v["clk_to_q"]
-            if not pre_ok:
-                return ProbeResult(False, x, c2q, v["q_end"], "precondition: Q not at the opposite rail before the edge")
-            if c2q is None or not end_ok:
-                return ProbeResult(False, x, c2q, v["q_end"], "Q did not reach the captured value")
-            if "clk_to_q" in relaxed and c2q > (1 + pushout) * relaxed["clk_to_q"]:
-                return ProbeResult(False, x, c2q, v["q_end"], f"pushout {c2q / relaxed['clk_to_q'] - 1:.1%}")
-            return ProbeResult(True, x, c2q, v["q_end"], "")
+    def probe(x: float) -> ProbeResult:
+        # the bracket's relaxed end is the reference run itself: its values are reused,
+        # the verdict is made again against the reference
+        key = (x, tmax)
+        if key not in memo:
+            memo[key] = b.run(clk, d_wave(x), None, tstop, tmax, meas).values
+        v = memo[key]
+        target = b.vdd if captured else 0.0
+        pre_ok = v["q_pre"] is not None and abs(v["q_pre"] - (b.vdd - target)) < rail * b.vdd
+        end_ok = v["q_end"] is not None and abs(v["q_end"] - target) < rail * b.vdd
+        c2q = v["clk_to_q"]
+        if not pre_ok:
+            return ProbeResult(False, x, c2q, v["q_end"], "precondition: Q not at the opposite rail before the edge")
+        if c2q is None or not end_ok:
+            return ProbeResult(False, x, c2q, v["q_end"], "Q did not reach the captured value")
+        if "clk_to_q" in relaxed and c2q > (1 + pushout) * relaxed["clk_to_q"]:
+            return ProbeResult(False, x, c2q, v["q_end"], f"pushout {c2q / relaxed['clk_to_q'] - 1:.1%}")
+        return ProbeResult(True, x, c2q, v["q_end"], "")
 
-        # relaxed reference: the event a whole half period away from the edge
-        x_pass = settle if kind == "setup_rising" else settle / 2
-        x_fail = -settle / 2
-        ref = probe(x_pass)
-        trail_all.append(ref)
-        # tie tmax to the output transition of the relaxed run
-        if ref.ok:
-            tr = b.sess.measure({"qs": meas["q_slew"]}).get("qs")
-            if tr:
-                # input ramps are PWL breakpoints; the step only has to resolve Q
-                need = _tmax_for([tr], float("inf"), int(b.job.get("constraint_points_per_transition", POINTS_PER_TRANSITION)))
-                if abs(need - tmax) > 0.25 * need:
-                    tmax = need
-                    ref = probe(x_pass)
-                    trail_all.append(ref)
-        if ref.ok and ref.clk_to_q is not None and ref.clk_to_q < response / 2:
-            relaxed["clk_to_q"] = ref.clk_to_q
-            res = bisect(probe, x_pass, x_fail, float(b.job["tolerance"]))
-            state["response"], state["tmax"] = response, tmax
-            trail = trail_all + res.trail
-            return {"timing_type": kind, "rf": rf, "clk_slew": clk_slew, "d_slew": d_slew,
-                    "value": res.value, "finding": res.finding, "relaxed_clk_to_q": ref.clk_to_q,
-                    "transients": b.transients - n0, "settle": settle, "tmax": tmax,
-                    "trail": [asdict(t) for t in trail]}
-        response *= 2
-    return {"timing_type": kind, "rf": rf, "clk_slew": clk_slew, "d_slew": d_slew, "value": None,
-            "finding": f"does not latch: no relaxed capture within {SETTLE_DOUBLINGS} doublings of the window",
-            "transients": b.transients - n0, "trail": [asdict(t) for t in trail_all]}
+    # relaxed reference (stated): setup D a half period before the edge, hold D H/2 after it
+    x_pass = settle if kind == "setup_rising" else settle / 2
+    x_fail = -settle / 2
+    ref = probe(x_pass)
+    trail_all.append(ref)
+    # tie tmax to the output transition of the relaxed run
+    if ref.ok:
+        tr = b.sess.measure({"qs": meas["q_slew"]}).get("qs")
+        if tr:
+            # input ramps are PWL breakpoints; the step only has to resolve Q
+            need = _tmax_for([tr], float("inf"), int(b.job.get("constraint_points_per_transition", POINTS_PER_TRANSITION)))
+            if abs(need - tmax) > 0.25 * need:
+                tmax = need
+                ref = probe(x_pass)
+                trail_all.append(ref)
+    out = {"timing_type": kind, "rf": rf, "clk_slew": clk_slew, "d_slew": d_slew, "settle": settle, "tmax": tmax}
+    if ref.ok and ref.clk_to_q is not None and ref.clk_to_q < window / 2:
+        relaxed["clk_to_q"] = ref.clk_to_q
+        res = bisect(probe, x_pass, x_fail, float(cond["bisection_tolerance"]))
+        state["tmax"] = tmax
+        return dict(out, value=res.value, finding=res.finding, relaxed_clk_to_q=ref.clk_to_q,
+                    transients=b.transients - n0, trail=[asdict(t) for t in trail_all + res.trail])
+    why = ref.why if not ref.ok else f"relaxed clk-to-q {ref.clk_to_q:.4g} s is not under window/2"
+    return dict(out, value=None, transients=b.transients - n0, trail=[asdict(t) for t in trail_all],
+                finding=f"does not latch within the stated window {window:.4g} s: {why}")
 
 
 # ---- input pin capacitance ------------------------------------------------------------

@@ -8,6 +8,7 @@ import math
 import pytest
 
 from cellar_watch import direct
+from cellar_watch.conditions import Conditions, window_for
 from cellar_watch.direct import (FALL, HOLD, RISE, SETUP, DirectError, direct_clk_to_q,
                                  direct_constraints)
 from cellar_watch.kit import find_kit
@@ -19,6 +20,13 @@ PORTS = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
 @pytest.fixture(scope="module")
 def kit():
     return find_kit()
+
+
+def record(vdd: float) -> Conditions:
+    """A conditions record as a Liberty file states it (see cellar_watch.conditions)."""
+    return Conditions(point="test", vdd=vdd, temp_c=25.0, constraint_load=(("Q", 0.5e-15),),
+                      window=min(window_for(vdd), 4e-8), pushout=0.10, rail_fraction=0.10,
+                      bisection_tolerance=1e-12, pincap_slew=0.1224745e-9, clk2q_d_slew=0.01e-9)
 
 
 def test_clk_to_q_kit_netlist(kit, tmp_path):
@@ -37,7 +45,7 @@ def test_clk_to_q_kit_netlist(kit, tmp_path):
 
 
 def test_constraints_kit_netlist(kit, tmp_path):
-    (res,) = direct_constraints(kit.spice_netlist, CELL, PORTS, 1.8, 25.0, [(0.1e-9, 0.1e-9)], tmp_path)
+    (res,) = direct_constraints(kit.spice_netlist, CELL, PORTS, record(1.8), [(0.1e-9, 0.1e-9)], tmp_path)
     assert set(res) == {(k, d) for k in (SETUP, HOLD) for d in (RISE, FALL)}
     for value in res.values():
         assert value is not None and math.isfinite(value) and abs(value) < 1e-9
@@ -53,7 +61,7 @@ def test_dead_cell_gives_no_number(kit, tmp_path):
 
 def test_dead_cell_does_not_latch(kit, tmp_path):
     with pytest.raises(DirectError, match="does not latch"):
-        direct_constraints(kit.spice_netlist, CELL, PORTS, 0.1, 25.0, [(0.1e-9, 0.1e-9)], tmp_path)
+        direct_constraints(kit.spice_netlist, CELL, PORTS, record(0.1), [(0.1e-9, 0.1e-9)], tmp_path)
 
 
 # ---------------------------------------------------------------- no ngspice below

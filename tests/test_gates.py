@@ -55,6 +55,7 @@ def test_worst_point_not_median():
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_g7_pin_capacitance_side(sign):
     d = 1.7e-15
-    assert gates.pin_cap_agrees(d * (1 + sign * 0.2499), d)
-    assert not gates.pin_cap_agrees(d * (1 + sign * 0.2501), d)
+    lim = limits.G7_PIN_CAP_REL
+    assert gates.pin_cap_agrees(d * (1 + sign * lim * 0.999), d)
+    assert not gates.pin_cap_agrees(d * (1 + sign * lim * 1.001), d)
     assert not gates.pin_cap_agrees(2 * d, d) and not gates.pin_cap_agrees(d / 2, d)

@@ -1,0 +1,50 @@
+"""Planted faults are judged against a control: a fault counts as caught only by a row that
+passes on the good library and fails by a value on the faulted one (issue 5, item 1)."""
+from cellar_watch import gates
+from cellar_watch.signoff import _row, judge_fault
+
+PS = 1e-12
+
+
+def rows(values, ref=100 * PS):
+    return [_row(f"r{i}", "cell_rise", v, ref, gates.delay_agrees) for i, v in enumerate(values)]
+
+
+def test_an_unchanged_copy_is_not_caught():
+    good = rows([100 * PS, 101 * PS, 99 * PS])
+    j = judge_fault(good, rows([100 * PS, 101 * PS, 99 * PS]))
+    assert j["caught"] == [] and j["control_rows"] == 3
+
+
+def test_a_row_that_fails_on_the_good_library_catches_nothing():
+    good = rows([100 * PS, 130 * PS])                 # r1 already fails: no control for it
+    j = judge_fault(good, rows([100 * PS, 200 * PS]))
+    assert j["caught"] == [] and j["control_rows"] == 1
+
+
+def test_caught_by_a_value_outside_its_tolerance():
+    good = rows([100 * PS, 100 * PS])
+    j = judge_fault(good, rows([100 * PS, 0.1 * PS]))
+    assert [r["row"] for r in j["caught"]] == ["r1"]
+    assert j["caught"][0]["value"] == 0.1 * PS
+
+
+def test_a_lost_value_is_not_a_catch():
+    # OpenSTA failing on the faulted file (no value) is a parse or tool error, not a caught fault
+    good = rows([100 * PS, 100 * PS])
+    j = judge_fault(good, rows([100 * PS, None]))
+    assert j["caught"] == [] and [r["row"] for r in j["lost"]] == ["r1"]
+
+
+def test_just_inside_the_tolerance_is_not_caught_just_past_is():
+    good = rows([100 * PS])
+    assert judge_fault(good, rows([104.99 * PS]))["caught"] == []
+    assert len(judge_fault(good, rows([105.01 * PS]))["caught"]) == 1
+
+
+def test_string_rows_timing_sense():
+    from cellar_watch.signoff import _same
+    good = [_row("sense", "timing_sense", "non_unate", "non_unate", _same)]
+    bad = [_row("sense", "timing_sense", "positive_unate", "non_unate", _same)]
+    assert len(judge_fault(good, bad)["caught"]) == 1
+    assert judge_fault(good, good)["caught"] == []

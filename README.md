@@ -4,9 +4,10 @@ A QA tool for library and timing engineers: it characterises sky130_fd_sc_hd seq
 cells with ngspice 45 at supplies below every shipped corner, writes Liberty that OpenSTA
 and Yosys read, and states findings a designer can act on.
 
-This is the spine (issue #2): `sky130_fd_sc_hd__dfxtp_1` from the kit's layout to a
-signed-off Liberty at P1 = tt, 25 C, 1.80 V (the shipped `tt_025C_1v80`) and
-P2 = tt, 25 C, 0.90 V (below every shipped corner).
+Today it carries `sky130_fd_sc_hd__dfxtp_1` from the kit's layout to a signed-off Liberty at
+P1 = tt, 25 C, 1.80 V (the shipped `tt_025C_1v80`) and P2 = tt, 25 C, 0.90 V (below every
+shipped corner), on the shipped 7x7 delay index, under conditions each Liberty states.
+Everything of the brief not built yet is a row of `UNMET.md`.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -53,7 +54,31 @@ so that one process loads the models once and reruns many points.
   between points; `num_threads=1`. tmax is tied to the measured Q transition (20 points
   per transition for the CLK->Q tables, 5 for constraint probes). "Timestep too small" is
   retried with the constrained pin's PWL corners shifted by 0.13 ps, up to 3 times; a run
-  that still fails is a finding, never a value. Windows grow by doubling, by count.
+  that still fails is a finding, never a value. The CLK->Q window grows by doubling, by
+  count; the constraint window is a stated condition and never grows.
+- **Reuse** (`characterise.run_jobs`): a run folder is reused only when its inputs key
+  (`inputs.json`: sha256 of the job, the worker's code `worker.py bisect.py stimulus.py
+  ngspice.py render.py`, its deck templates, the netlist's content and the model file) is
+  unchanged. The extracted netlist is reused when the layout, tech files and extraction
+  code are unchanged (a lock lets `make -j` share it); LVS runs every time.
+- **Stated conditions** (`conditions.py`): one record per point, written as a comment
+  block at the top of each Liberty (and in the report): the load on Q while constraints
+  are searched (0.5 fF, the smallest of the index), the response window W (4 ns x
+  (1.80 V / V)^4.5: 4 ns at 1.80 V, 90.5 ns at 0.90 V), the clock schedule (50 % duty,
+  half period W + CLK ramp + 2 D ramps, a precondition edge, the measured edge 2 half
+  periods later), D's history (setup: D holds its previous value from the DC point; hold:
+  D takes the captured value at the falling edge before the measured edge), the relaxed
+  and wrong-side offsets, the pushout and rail criteria, the bisection tolerance and the
+  pin-capacitance slew. At 0.90 V a constraint depends on these (65 ps between 0.5 and
+  3.4 fF on Q; +6 ps per doubling of the half period), so the independent decks read the
+  record back from the file under test and build the same schedule with their own code.
+- **Grids**: CLK->Q on the shipped 7x7 index (slews 0.01-1.5 ns, loads 0.0005 pF to the
+  pin's max_capacitance); constraints on the shipped 0.01/0.5/1.5 ns axes plus the delay
+  index's middle slew 0.1224745 ns on both (4x4): on the shipped 3-point axes OpenSTA's
+  interpolation missed the independent search by 16 ps at (0.25, 0.1) ns. The plain
+  netlist's G3 run uses the shipped 3x3 constraint index (G3 compares only the kit's
+  points); the junction study and the planted nfet fault use the 3x3 subset of the delay
+  index.
 - **Setup and hold** (`bisect.py`): the bracket is checked first (the cell captures and
   retains with D a half period from the edge and fails with D on the wrong side, else
   the point is a "does not latch" finding), then bisection to 1 ps on the D-to-CLK
@@ -62,7 +87,10 @@ so that one process loads the models once and reruns many points.
   the smallest load of the index (0.5 fF).
 - **Input pin capacitance**: the charge CLK's or D's source delivers over its own ramp
   (0 to 100 %, at the middle CLK->Q slew, the other input low), divided by the supply:
-  `rise_capacitance`, `fall_capacitance`, and `capacitance` as their mean.
+  `rise_capacitance`, `fall_capacitance`, and `capacitance` as their mean. The
+  independent deck (`direct_arc.direct_pin_charge`) measures the same definition with its
+  own ammeter and integration; the two agree within 0.27 %, so G7 holds them to 1 %,
+  which tells rise from fall (they differ by 12-14 % at 1.80 V and 1.7-2.0 % at 0.90 V).
 - **Liberty** (`liberty.py`): a small object model and a deterministic writer; merge by
   group refusing fragments whose units, thresholds, operating conditions or templates
   differ.
@@ -76,8 +104,22 @@ parameters, results with the trail of every transient), `build/direct/` (the ind
 decks' runs), `build/sta/`, `build/yosys/`.
 - **Gates** (`signoff.py`, `gates.py`, `limits.py`): G1 OpenSTA, G2 Yosys, G3 kit
   comparison, G4 direct runs against OpenSTA at unseen points, G5 planted faults, G7 each
-  entry type against an independent deck (`direct.py` and `templates/direct_*.sp`: its own
-  stimulus, measurements and search, no shared code path).
+  entry type against an independent deck (`direct.py`, `direct_arc.py` and
+  `templates/direct_*.sp`: their own stimulus, measurements and search, no shared code
+  path). G7's timing_type and timing_sense are observed, not assumed: the arc deck puts
+  D opposite Q at every clock edge, rising and falling, and reads which edges move Q and
+  which way. `tests/test_signoff.py` names every gate the cell's arcs and the gate kinds
+  call for; a gate that did not run fails the suite.
+- **Planted faults (G5)**: each fault (rise/fall tables swapped, time unit off by 1000,
+  falling_edge, a wrong timing_sense, rise/fall capacitance swapped, the output nfet's
+  length doubled) and a null fault (an unchanged copy) run through the same rows as the
+  good library: OpenSTA's CLK->Q and setup/hold at on-grid points, the pin capacitances
+  and the observed arc attributes, each against the independent runs. A fault is caught
+  only by a row that passes on the good library and fails by a value on the faulted one;
+  the good library's rows are a gate of their own (the control) and the null fault must
+  not be caught. OpenSTA ignores timing_sense on rising_edge arcs, so the wrong sense is
+  caught by the observed sense, not by an STA value (`UNMET.md` keeps that row for a
+  clear arc).
 
 ## Unmet figures
 
