@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import subprocess
 import sys
@@ -61,9 +62,11 @@ def grid_from_conventions(conv, delay: str = "full", constraint: str = "dense") 
 
     delay: 'full' is the shipped 7x7 index (slews x loads up to the pin's max_capacitance),
     'subset3' its first, middle and last points (studies that only report).
-    constraint: 'shipped' is the shipped 3x3 index; 'dense' adds the delay index's middle
-    slew (0.1224745 ns) to both axes: on the shipped 0.01/0.5/1.5 ns axes OpenSTA's
-    interpolation at (0.25, 0.1) ns missed the independent search by 16 ps at 1.80 V."""
+    constraint: 'shipped' is the shipped 3x3 index; 'dense' adds to both axes the delay
+    index's middle slew (0.1224745 ns) and the geometric middle of the shipped 0.5-1.5 ns
+    interval (0.8660254 ns): on the shipped axes OpenSTA's interpolation missed the
+    independent search by 16 ps at (0.25, 0.1) ns at 1.80 V, and with only the first added,
+    by 18 ps at (1.0, 0.75) ns at 0.90 V."""
     clk_q = next(a for a in conv.arcs if a.pin == "Q" and a.timing_type == "rising_edge")
     setup = next(a for a in conv.arcs if a.pin == "D" and a.timing_type == "setup_rising")
     if delay == "full":
@@ -75,8 +78,11 @@ def grid_from_conventions(conv, delay: str = "full", constraint: str = "dense") 
     if constraint == "shipped":
         cs, ds = tuple(setup.index_1), tuple(setup.index_2)
     elif constraint == "dense":
-        mid = (clk_q.index_1[len(clk_q.index_1) // 2],)
-        cs, ds = _axis(setup.index_1, mid), _axis(setup.index_2, mid)
+        def dense(ix):
+            mid = clk_q.index_1[len(clk_q.index_1) // 2]
+            upper = round(math.sqrt(ix[-2] * ix[-1]) * 1e9, 7) * 1e-9    # geometric middle, 7 digits in ns
+            return _axis(ix, (mid, upper))
+        cs, ds = dense(setup.index_1), dense(setup.index_2)
     else:
         raise ValueError(f"constraint grid {constraint!r}")
     return Grid(slews, loads, cs, ds)

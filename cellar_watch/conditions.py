@@ -38,9 +38,9 @@ from dataclasses import asdict, dataclass
 NS, PF = 1e-9, 1e-12
 
 #: the response window at 1.80 V, scaled to a supply V by (1.80 / V) ** WINDOW_EXPONENT
-#: (measured: the relaxed clk-to-q of dfxtp_1 at 0.5 fF is at most 0.5 ns at 1.80 V and
-#: 11 ns at 0.90 V, about (1.8 / V) ** 4.5; the window is at least twice it)
-WINDOW_AT_1V80_S = 4e-9
+#: (measured: the relaxed clk-to-q of dfxtp_1 at 0.5 fF is at most 0.45 ns at 1.80 V and
+#: 7.7 ns at 0.90 V, about (1.8 / V) ** 4.1; the window is more than twice it: 2 ns, 45 ns)
+WINDOW_AT_1V80_S = 2e-9
 WINDOW_EXPONENT = 4.5
 
 _UNITS = {"vdd": 1.0, "window": NS, "pushout": 0.01, "rail_fraction": 0.01, "bisection_tolerance": NS,

@@ -47,6 +47,9 @@ TMAX_MIN_S = 20e-12
 TIMESTEP_RETRIES = 3          # failed trials retried with D's corners moved ...
 RETRY_SHIFT_S = 0.17e-12      # ... by this much more each time (a fraction of a ps)
 RETRY_TMAX_CUT = 0.03         # ... and the constraint trials' tmax shortened by 3 % more each time
+#: setup/hold trials: tmax = pushout window / this (measured on dfxtp_1 at 0.9 V, hold fall at
+#: CLK 1.5 ns, D 0.5 ns: 59 ps gave -72.2 ps, 15 ps -75.1 ps)
+PUSHOUT_STEPS = 20
 #: setup/hold coarse grid: W/2 .. W/2**COARSE_LEVELS on each side of the edge
 COARSE_LEVELS = 6
 
@@ -390,10 +393,11 @@ class _ConstraintCase:
         # it; the wrong side H/2 across the edge
         self.safe = self.half if kind == SETUP else self.half / 2
         self.wrong = -self.half / 2
-        # own numerics: the step resolves the metastable pushout at 0.9 V (window/1531 ~ 59 ps
-        # there; window/375 put the pushout crossing 45 ps early).  1531, not a round number:
-        # a step of window/1500 at 1.80 V landed ~1e-24 s short of a CLK corner ('Timestep too
-        # small' at CLK 1.0 ns, D 0.75 ns); retries also shorten the step by 3 % each
+        # own numerics: the safe trial's step (re-tied to the pushout after it, see search).
+        # window/1531, not a round number: a step of window/1500 at 1.80 V landed ~1e-24 s
+        # short of a CLK corner ('Timestep too small' at CLK 1.0 ns, D 0.75 ns); retries also
+        # shorten the step by 3 % each
+        self.tmax_scale = tmax_scale
         self.tmax = max(TMAX_MIN_S / 20, window / 1531) * tmax_scale
         self.clk_pwl = _ramps(0.0, [(self.te1, self.ramp, vdd), (self.t_low, self.ramp, 0.0),
                                     (self.te2, self.ramp, vdd)], self.tstop + 1e-9)
@@ -458,6 +462,15 @@ class _ConstraintCase:
             raise DirectError(f"does not latch: {self.kind}/{self.direction} fails with D {self.safe:g} s "
                               f"on the safe side (q_before={safe['q_before']}, q_end={safe['q_end']}, "
                               f"clk_to_q={safe['clk_to_q']})")
+        # own numerics: the step resolves the pushout (degrade - 1) x relaxed clk-to-q in
+        # PUSHOUT_STEPS steps; the safe trial is run again at that step if it moved by > 25 %
+        need = max(TMAX_MIN_S / 200, (self.degrade - 1) * safe["clk_to_q"] / PUSHOUT_STEPS) * self.tmax_scale
+        if abs(need - self.tmax) > 0.25 * need:
+            self.tmax = need
+            safe = self.trial(self.safe)
+            if not safe["pass"]:
+                raise DirectError(f"does not latch: {self.kind}/{self.direction} fails with D {self.safe:g} s "
+                                  f"on the safe side at tmax {self.tmax:g} s")
         self.relaxed = safe["clk_to_q"]
         wrong = self.trial(self.wrong)
         if wrong["pass"]:

@@ -21,20 +21,23 @@ class Gate:
     rows: list = field(default_factory=list)
 
 
-def rel_error(value: float | None, reference: float) -> float | None:
+def rel_error(value: float | None, reference: float, floor: float = 0.0) -> float | None:
+    """(value - reference) / max(|reference|, floor); None for a missing value."""
     if value is None:
         return None
-    if reference == 0:
+    scale = max(abs(reference), floor)
+    if scale == 0:
         raise ZeroDivisionError("relative error against a zero reference")
-    return (value - reference) / abs(reference)
+    return (value - reference) / scale
 
 
-def table_errors(values, reference) -> list[float | None]:
-    """Relative errors of two equally shaped tables (rows x columns), flattened."""
+def table_errors(values, reference, floor: float = 0.0) -> list[float | None]:
+    """Relative errors of two equally shaped tables (rows x columns), flattened; references
+    smaller than ``floor`` count as ``floor``."""
     out = []
     for vr, rr in zip(values, reference, strict=True):
         for v, r in zip(vr, rr, strict=True):
-            out.append(rel_error(v, r))
+            out.append(rel_error(v, r, floor))
     return out
 
 

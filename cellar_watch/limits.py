@@ -7,6 +7,12 @@ RAIL_FRACTION = 0.10                # 'Q at the correct rail': within 10 % of th
 
 G3_MEDIAN_REL_EXTRACTED = 0.10      # median |relative error| per table type vs the kit, extracted netlist
 G3_MEDIAN_REL_PLAIN = 0.25          # ... with the kit's plain spice netlist
+# A relative error against a constraint near zero measures nothing: below this reference the
+# error of a setup/hold table is taken against it.  The floor is the systematic gap the brief
+# states between the kit's constraints and any faithful ngspice run on extracted netlists
+# ("setup 10-100 ps smaller"): a reference smaller than that gap cannot rank a characteriser.
+# Delay tables have no reference near zero and get no floor.
+G3_CONSTRAINT_FLOOR_S = 100e-12
 
 G4_DELAY_REL = 0.05                 # direct CLK->Q vs OpenSTA on the written Liberty: larger of 5 %
 G4_DELAY_ABS_S = 2e-12              # ... and 2 ps, worst point

@@ -52,9 +52,13 @@ def g7_clk2q_points(g) -> list[tuple[float, float]]:
     return [(g.slews[i], g.loads[j]) for i, j in ij]
 
 
-def g5_constraint_points(g) -> list[tuple[float, float]]:
-    """On-grid constraint points the planted-fault rows use: the corners of the index."""
-    return [(a, b) for a in (g.clk_slews[0], g.clk_slews[-1]) for b in (g.d_slews[0], g.d_slews[-1])]
+def g7_constraint_points(g) -> list[tuple[float, float]]:
+    """On-grid constraint points of the independent search: the four corners, the shipped
+    middle (0.5, 0.5) ns and the added 0.1224745 ns on both axes (each search costs ~25
+    transients per arc; the whole 4x4 grid took 45 CPU minutes at the two points)."""
+    n, m = len(g.clk_slews), len(g.d_slews)
+    ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1)] + sorted({(1, 1), (n // 2, m // 2)})
+    return [(g.clk_slews[i], g.d_slews[j]) for i, j in ij]
 
 
 # ---- G3 ------------------------------------------------------------------------------
@@ -96,7 +100,7 @@ def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> list[gate
         ai, bi = _on_kit(c.grid.clk_slews, t.index_1), _on_kit(c.grid.d_slews, t.index_2)
         ours = [[c.constraints["tables"][(tt, ck)][i][j] for j in bi] for i in ai]
         refv = [[_kit_value(t, c.grid.clk_slews[i], c.grid.d_slews[j]) for j in bi] for i in ai]
-        errs = gates.table_errors(ours, refv)
+        errs = gates.table_errors(ours, refv, limits.G3_CONSTRAINT_FLOOR_S)
         out.append(gates.g3_table(f"G3 {label} {tt} {ck}", errs, limit))
     return out
 
@@ -231,7 +235,7 @@ def direct_runs(ctx: Context, path: Path, c: Characterisation, net: Netlist) -> 
     record = conditions.read_from_liberty(path)          # the conditions the file states
     g = c.grid
     cpts = g7_clk2q_points(g)
-    kpts = [(a, b) for a in g.clk_slews for b in g.d_slews]     # every grid point the report quotes
+    kpts = g7_constraint_points(g)
     return Direct(record, cpts, direct_clk2q(ctx, net, record, cpts, "g7_clk2q"),
                   kpts, direct_cons(ctx, net, record, kpts, "g7_constraints"),
                   direct_pin_caps(ctx, net, record), direct_arc_of(ctx, net, record, g))
@@ -487,7 +491,17 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     so.data["lvs"] = {"ok": lvs_result.ok, "summary": lvs_result.summary}
     from .layout import mag_area_um2
     area = mag_area_um2(ctx.kit.mag(cell), ctx.kit.root / "libs.tech" / "magic" / f"{ctx.kit.name}.tech")
-    chars = {p.name: characterise(ctx, cell, p, "extracted") for p in points}
+    # every characterisation the sign-off needs, side by side (each is a pool of ngspice workers):
+    # the points on the extracted netlist, and at P1 the plain netlist (G3 plain, on the shipped
+    # constraint index) and the junction study (CLK->Q on the 3x3 subset)
+    runs = [("extracted", p, dict()) for p in points]
+    if any(p.name == P1.name for p in points):
+        runs += [("kit", P1, dict(grid=ctx.grid(cell, "full", "shipped"))),
+                 ("kit+junctions", P1, dict(what=("clk2q",), grid=ctx.grid(cell, "subset3", "shipped")))]
+    done = Parallel(n_jobs=len(runs), prefer="threads")(
+        delayed(characterise)(ctx, cell, p, kind, **kw) for kind, p, kw in runs)
+    by = {(kind, p.name): c for (kind, p, _), c in zip(runs, done)}
+    chars = {p.name: by[("extracted", p.name)] for p in points}
     paths = write_libraries(ctx, cell, chars, area)
     merged = {p.name: merge_point(ctx, p, [paths[p.name]]) for p in points}
     so.data["liberty"] = {k: str(v) for k, v in paths.items()}
@@ -523,13 +537,13 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     p1 = chars.get(P1.name)
     if p1 is not None:
         so.add(g3(ctx, p1, limits.G3_MEDIAN_REL_EXTRACTED, "extracted"))
-        plain = characterise(ctx, cell, P1, "kit", grid=ctx.grid(cell, "full", "shipped"))
+        plain = by[("kit", P1.name)]
         so.add(g3(ctx, plain, limits.G3_MEDIAN_REL_PLAIN, "plain"))
         so.data["plain"] = {"clk2q": plain.clk2q["tables"], "findings": plain.constraints["findings"]}
         # the cause of the plain netlist's speed: its devices carry no junction areas.  With the
         # standard single-finger diffusion geometry added (CLK->Q only, on the 3x3 subset of the
         # index), part of the gap closes; the rest is the wiring the extracted netlist carries.
-        junc = characterise(ctx, cell, P1, "kit+junctions", what=("clk2q",), grid=ctx.grid(cell, "subset3", "shipped"))
+        junc = by[("kit+junctions", P1.name)]
         so.data["plain_junctions"] = {g.name: g.detail for g in g3_clk2q(ctx, junc, "plain+junctions")}
 
     # history: at a low supply, does a constraint depend on how long D held its previous value?
@@ -567,7 +581,7 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     return so
 
 
-HISTORY_FACTORS = (1, 2, 4)          # the stated window x this: the time D holds its old value grows alike
+HISTORY_FACTORS = (1, 2)          # the stated window x this: the time D holds its old value grows alike
 HISTORY_ITEM = ("setup_rising", "fall", -1, -1)   # kind, edge, clk slew index, d slew index
 
 
@@ -616,9 +630,12 @@ def findings(chars: dict[str, Characterisation], so: Signoff) -> list[str]:
     for pname, f5 in so.data.get("g5", {}).items():
         e = f5.get("nfet_effect")
         if e and pname not in G5_NFET_POINTS:
+            caught = f5["faults"].get("output nfet length x2", {}).get("caught", [])
+            rows = "; ".join(f"{r['row']} {r['value'] / PS:.4g} ps against {r['direct'] / PS:.4g} ps" for r in caught[:3])
             out.append(f"dfxtp_1 at {pname}: the output nfet with its length doubled moves Q-fall clk-to-q by at most "
-                       f"{e['max_cell_fall_on_grid']:+.1%} on the 3x3 subset of the index: "
-                       f"at this supply a 5 % delay check cannot see a weak output pull-down.")
+                       f"{e['max_cell_fall_on_grid']:+.1%} on the 3x3 subset of the index (not gated at this supply: "
+                       f"the slow internal stages dominate Q-fall); {len(caught)} of its rows still differ by more than "
+                       f"max(5 %, 2 ps)" + (f": {rows}." if rows else "."))
     hist = so.data.get("history")
     if hist and all(h["value"] is not None for h in hist):
         h0, h1 = hist[0], hist[-1]

@@ -24,6 +24,7 @@ RETRY_SHIFT_S = 0.13e-12    # shift per retry (a fraction of a ps)
 TMAX_PASSES = 3             # re-runs to tie tmax to the measured output transition
 POINTS_PER_TRANSITION = 20  # tmax <= transition / this
 TMAX_FLOOR_S = 0.1e-12
+PUSHOUT_STEPS = 15          # constraint probes: tmax <= pushout x relaxed clk-to-q / this
 # 'at the run's end' is read this much before tstop: a FIND exactly at tstop can miss the last
 # time point by rounding and then reads as no value (measured at 1.80 V, CLK 0.5 ns, D 1.5 ns)
 END_MARGIN_S = 1e-12
@@ -252,12 +253,16 @@ def constraint_item(b: Bench, item: dict, state: dict) -> dict:
     x_fail = -settle / 2
     ref = probe(x_pass)
     trail_all.append(ref)
-    # tie tmax to the output transition of the relaxed run
+    # tie tmax to the relaxed run: the step resolves Q's transition and the pushout itself
+    # (PUSHOUT_STEPS steps over pushout x relaxed clk-to-q).  Measured on dfxtp_1 at 0.90 V,
+    # hold_rising fall_constraint at CLK 1.5 ns, D 0.5 ns: Q transition / 5 (148 ps) gave
+    # -59 ps, 74 ps -69 ps, 37 ps -74 ps, 9 ps -75.1 ps, as the independent deck at 15 ps
     if ref.ok:
         tr = b.sess.measure({"qs": meas["q_slew"]}).get("qs")
-        if tr:
+        if tr and ref.clk_to_q:
             # input ramps are PWL breakpoints; the step only has to resolve Q
-            need = _tmax_for([tr], float("inf"), int(b.job.get("constraint_points_per_transition", POINTS_PER_TRANSITION)))
+            need = min(_tmax_for([tr], float("inf"), int(b.job.get("constraint_points_per_transition", POINTS_PER_TRANSITION))),
+                       pushout * ref.clk_to_q / PUSHOUT_STEPS)
             if abs(need - tmax) > 0.25 * need:
                 tmax = need
                 ref = probe(x_pass)

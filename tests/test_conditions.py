@@ -14,7 +14,8 @@ REC = C.Conditions(point="tt_025C_0v90", vdd=0.9, temp_c=25.0, constraint_load=(
 
 def test_the_text_reads_back_to_the_same_record():
     assert C.parse(REC.comment()) == REC
-    assert "window = 90.50966" in REC.comment() and "constraint_load = Q 0.0005 pF" in REC.comment()
+    assert f"window = {REC.window / 1e-9:.10g} ns" in REC.comment()
+    assert "constraint_load = Q 0.0005 pF" in REC.comment()
 
 
 @pytest.mark.parametrize("field, value", [("window", 22.6e-9), ("pushout", 0.2), ("rail_fraction", 0.05),
@@ -26,7 +27,8 @@ def test_every_stated_number_is_in_the_text(field, value):
 
 
 def test_a_tampered_block_is_refused_naming_the_file():
-    text = REC.comment().replace("window = 90.50966799 ns", "window = 90.5 ns")
+    w = f"window = {REC.window / 1e-9:.10g} ns"
+    text = REC.comment().replace(w, "window = 90.5 ns")
     assert C.parse(text).window == pytest.approx(90.5e-9)        # a number edited stays consistent
     bad = REC.comment().replace("setup : D holds", "setup : D keeps")
     with pytest.raises(C.ConditionsError, match="x.lib: the conditions block does not read back"):
@@ -34,7 +36,7 @@ def test_a_tampered_block_is_refused_naming_the_file():
     with pytest.raises(C.ConditionsError, match="y.lib: no 'cellar-watch characterisation conditions' block"):
         C.parse("library (x) { }", "y.lib")
     with pytest.raises(C.ConditionsError, match="z.lib: conditions line 'window'"):
-        C.parse(REC.comment().replace("90.50966799 ns", "90.5 us"), "z.lib")
+        C.parse(REC.comment().replace(w, "window = 90.5 us"), "z.lib")
 
 
 def test_non_positive_values_are_refused():

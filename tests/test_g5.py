@@ -48,3 +48,16 @@ def test_string_rows_timing_sense():
     bad = [_row("sense", "timing_sense", "positive_unate", "non_unate", _same)]
     assert len(judge_fault(good, bad)["caught"]) == 1
     assert judge_fault(good, good)["caught"] == []
+
+
+def test_arc_rows_compare_the_written_arc_with_the_observed_one():
+    from cellar_watch import liberty as lib
+    from cellar_watch.signoff import arc_rows
+    t = lib.Timing("CLK", lib.TimingType("rising_edge"), lib.TimingSense("non_unate"), ())
+    seen = {"timing_type": "rising_edge", "timing_sense": "non_unate"}
+    assert all(r["ok"] for r in arc_rows(t, "p", seen))
+    for key, other in (("timing_type", "falling_edge"), ("timing_sense", "positive_unate")):
+        rows = {r["kind"]: r for r in arc_rows(t, "p", dict(seen, **{key: other}))}
+        assert not rows[key]["ok"] and rows[key]["direct"] == other
+    # nothing observed (an unsettled run) never agrees
+    assert not any(r["ok"] for r in arc_rows(t, "p", {"timing_type": None, "timing_sense": None}))

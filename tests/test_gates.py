@@ -59,3 +59,28 @@ def test_g7_pin_capacitance_side(sign):
     assert gates.pin_cap_agrees(d * (1 + sign * lim * 0.999), d)
     assert not gates.pin_cap_agrees(d * (1 + sign * lim * 1.001), d)
     assert not gates.pin_cap_agrees(2 * d, d) and not gates.pin_cap_agrees(d / 2, d)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_g3_constraint_floor_each_side(sign):
+    """Below the floor a constraint's error is taken against the floor, above it against itself."""
+    f = limits.G3_CONSTRAINT_FLOOR_S
+    assert gates.rel_error(sign * 10 * PS, 0.0, f) == pytest.approx(sign * 10 * PS / f)
+    assert gates.rel_error(20 * PS + sign * 9.99 * PS, 20 * PS, f) == pytest.approx(sign * 0.0999)
+    big = 2 * f
+    assert gates.rel_error(big * (1 + sign * 0.1), big, f) == pytest.approx(sign * 0.1)
+    # just inside and just past the G3 figure, for a near-zero reference
+    lim = limits.G3_MEDIAN_REL_EXTRACTED
+    inside = gates.table_errors([[sign * (lim * f - 0.01 * PS)]], [[0.0]], f)
+    past = gates.table_errors([[sign * (lim * f + 0.01 * PS)]], [[0.0]], f)
+    assert gates.g3_table("t", inside * 3, lim).passed and not gates.g3_table("t", past * 3, lim).passed
+    with pytest.raises(ZeroDivisionError):
+        gates.rel_error(1 * PS, 0.0)
+
+
+def test_g7_pin_capacitance_tells_rise_from_fall():
+    """Rise and fall differ by 1.7-2.0 % at 0.90 V and 12-14 % at 1.80 V (measured on dfxtp_1):
+    the tolerance must reject them swapped, and still accept the two methods' 0.27 % gap."""
+    for rise, fall in ((1.3558e-15, 1.3351e-15), (1.3497e-15, 1.3238e-15), (1.9232e-15, 1.6943e-15)):
+        assert gates.pin_cap_agrees(rise * 1.0027, rise) and gates.pin_cap_agrees(fall * 0.9973, fall)
+        assert not gates.pin_cap_agrees(fall, rise) and not gates.pin_cap_agrees(rise, fall)

@@ -7,6 +7,7 @@ def test_limits_are_the_issue_values():
     assert limits.BISECTION_TOLERANCE_S == 1e-12        # bisect to 1 ps
     assert limits.G3_MEDIAN_REL_EXTRACTED == 0.10       # 10 % with the extracted netlist
     assert limits.G3_MEDIAN_REL_PLAIN == 0.25           # 25 % with the kit's plain netlist
+    assert limits.G3_CONSTRAINT_FLOOR_S == 100e-12       # the brief's kit-vs-ngspice setup gap
     assert limits.G4_DELAY_REL == 0.05                  # larger of 5 % ...
     assert limits.G4_DELAY_ABS_S == 2e-12               # ... and 2 ps
     assert limits.G4_CONSTRAINT_ABS_S == 5e-12          # setup/hold within 5 ps

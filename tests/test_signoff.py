@@ -84,12 +84,27 @@ def test_g5_each_fault_is_caught_by_a_value_against_a_passing_control(so):
             assert any(isinstance(r["value"], float) and "capacitance" not in r["kind"] for r in caught), (point, fault)
 
 
+def not_built_items() -> set[str]:
+    return {r.name for r in unmet.items()}
+
+
+def test_every_shipped_arc_kind_is_gated_or_listed_as_not_built(kit):
+    from cellar_watch import liberty as lib
+    conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name("dfxtp_1"))
+    kinds = {a.timing_type.value for a in conv.arcs}
+    assert kinds == {"rising_edge", "setup_rising", "hold_rising", "min_pulse_width"}
+    assert "arc type min_pulse_width" in not_built_items()
+    assert not {f"arc type {k}" for k in ("rising_edge", "setup_rising", "hold_rising")} & not_built_items()
+
+
 def expected_gates(kit, cell: str, points, faults) -> set[str]:
     """Every gate the sign-off must run, from the cell's shipped arcs and the gate kinds."""
     from cellar_watch import liberty as lib
     conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
-    delay = [(a, k.value) for a in conv.arcs if not a.timing_type.is_constraint for k in a.table_kinds]
-    cons = [(a, k.value) for a in conv.arcs if a.timing_type.is_constraint for k in a.table_kinds]
+    # an arc kind the unmet list names as not built is not gated yet; every other one is
+    arcs = [a for a in conv.arcs if f"arc type {a.timing_type.value}" not in not_built_items()]
+    delay = [(a, k.value) for a in arcs if not a.timing_type.is_constraint for k in a.table_kinds]
+    cons = [(a, k.value) for a in arcs if a.timing_type.is_constraint for k in a.table_kinds]
     inputs = [p.name for p in conv.pins if p.direction == "input"]
     names = set()
     for label in ("extracted", "plain"):

@@ -4,7 +4,8 @@
 .lib "@models@" @corner@
 .include "@netlist@"
 .temp @temp_c@
-.options method=gear reltol=1e-5 trtol=1
+* trapezoidal (the default): gear damped the metastable pushout at 0.9 V (setup 8 ps short at tmax 148 ps)
+.options reltol=1e-5 trtol=1
 Vvpwr vpwr 0 dc @vdd@
 Vvgnd vgnd 0 dc 0
 Vclk clk 0 pwl(@clk_pwl@)

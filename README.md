@@ -63,8 +63,9 @@ so that one process loads the models once and reruns many points.
   code are unchanged (a lock lets `make -j` share it); LVS runs every time.
 - **Stated conditions** (`conditions.py`): one record per point, written as a comment
   block at the top of each Liberty (and in the report): the load on Q while constraints
-  are searched (0.5 fF, the smallest of the index), the response window W (4 ns x
-  (1.80 V / V)^4.5: 4 ns at 1.80 V, 90.5 ns at 0.90 V), the clock schedule (50 % duty,
+  are searched (0.5 fF, the smallest of the index), the response window W (2 ns x
+  (1.80 V / V)^4.5: 2 ns at 1.80 V, 45.25 ns at 0.90 V; more than twice the slowest relaxed
+  clk-to-q, 0.45 ns and 7.7 ns), the clock schedule (50 % duty,
   half period W + CLK ramp + 2 D ramps, a precondition edge, the measured edge 2 half
   periods later), D's history (setup: D holds its previous value from the DC point; hold:
   D takes the captured value at the falling edge before the measured edge), the relaxed
@@ -73,9 +74,11 @@ so that one process loads the models once and reruns many points.
   3.4 fF on Q; +6 ps per doubling of the half period), so the independent decks read the
   record back from the file under test and build the same schedule with their own code.
 - **Grids**: CLK->Q on the shipped 7x7 index (slews 0.01-1.5 ns, loads 0.0005 pF to the
-  pin's max_capacitance); constraints on the shipped 0.01/0.5/1.5 ns axes plus the delay
-  index's middle slew 0.1224745 ns on both (4x4): on the shipped 3-point axes OpenSTA's
-  interpolation missed the independent search by 16 ps at (0.25, 0.1) ns. The plain
+  pin's max_capacitance); constraints on the shipped 0.01/0.5/1.5 ns axes plus, on both,
+  the delay index's middle slew 0.1224745 ns and the geometric middle of 0.5-1.5 ns,
+  0.8660254 ns (5x5): on the shipped 3-point axes OpenSTA's interpolation missed the
+  independent search by 16 ps at (0.25, 0.1) ns at 1.80 V, and with only 0.1224745 added,
+  by 18 ps at (1.0, 0.75) ns at 0.90 V. The plain
   netlist's G3 run uses the shipped 3x3 constraint index (G3 compares only the kit's
   points); the junction study and the planted nfet fault use the 3x3 subset of the delay
   index.
