@@ -17,7 +17,8 @@ Everything of the brief not built yet is a row of `UNMET.md`.
 characterises the embedded default (dfxtp_1 at P1 and P2), writes one Liberty per cell and
 point (`build/lib/cells/dfxtp_1__tt_025C_1v80.lib`, `..._0v90.lib`), merges them per point
 by group (`build/lib/cellar_watch__tt_025C_1v80.lib`, ...), runs every sign-off gate and
-writes `build/report.md` (exit 1 if a gate fails).
+writes `build/report.md` (exit 1 if a gate fails that `UNMET.md` does not list).
+`make -j2` writes the two points' Liberty side by side (they share one extraction).
 
 <!-- test-command -->
     make test
@@ -126,6 +127,10 @@ decks' runs), `build/sta/`, `build/yosys/`.
 
 ## Unmet figures
 
-Every figure of the issues not yet met is a row of `UNMET.md`, with its measured value
-and reason. `.ci/run` prints it; no test is skipped anywhere else, and no release is cut
-while it holds a row.
+Every figure of the issues not yet met is a row of `UNMET.md`: a gate row with its measured
+value, an interim bound of at most twice the figure and the measured reason, or a
+`not built: <item>` row for each cell, arc kind, flow step and planted fault of the brief
+not built yet (46 today). `cellar_watch/unmet.py` refuses a row without a numeric measured
+value or bound, or with a bound over twice its figure; a listed gate past its bound, or now
+passing, fails. `.ci/run` prints the list; no test is skipped anywhere else, and no release
+is cut while it holds a row.
