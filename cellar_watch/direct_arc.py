@@ -33,7 +33,7 @@ import time
 from pathlib import Path
 
 from .direct import (DirectError, _check_inputs, _dut_nodes, _prepare, _ramps, _run_failure,
-                     _sections, _values, render)
+                     _sections, _slow_factor, _values, render)
 
 RISING, FALLING = "rising_edge", "falling_edge"
 POSITIVE, NEGATIVE, NON_UNATE = "positive_unate", "negative_unate", "non_unate"
@@ -42,12 +42,6 @@ UNSETTLED = "unsettled"
 SETTLED_FRACTION = 0.10
 
 # ----------------------------------------------------------------------------- common
-
-
-def _slowdown(vdd: float) -> float:
-    """How much longer than at 1.8 V the cell may need (schedules only: every run checks
-    that what it measures had settled)."""
-    return min(64.0, max(1.0, (1.8 / vdd) ** 5))
 
 
 def _positive(name: str, value) -> float:
@@ -143,7 +137,7 @@ def _arc_schedule(vdd: float, clk_slew: float, d_slew: float, load_f: float) -> 
     falling-edge flop at every edge after F1)."""
     c_ramp, d_ramp = clk_slew / 0.6, d_slew / 0.6
     # a window in which Q must settle after an edge (checked: Q within 10 % of a rail)
-    window = _slowdown(vdd) * (1.0e-9 + 4e4 * load_f) + 2 * c_ramp
+    window = _slow_factor(vdd) * (1.0e-9 + 4e4 * load_f) + 2 * c_ramp
     high = 2 * window + 2 * d_ramp + c_ramp      # rising 50 % -> falling 50 %
     low = window + c_ramp                        # falling 50 % -> rising 50 %
     t = 0.2e-9 + c_ramp / 2
@@ -302,7 +296,7 @@ def direct_pin_charge(netlist: Path, subckt: str, ports: list[str], vdd: float, 
     temp_c = float(temp_c)
     run_dir = _prepare(run_dir)
     ramp = slew / 0.6
-    settle = _slowdown(vdd) * 1.5e-9 + 10 * ramp
+    settle = _slow_factor(vdd) * 1.5e-9 + 10 * ramp
     t_rise0 = 0.2e-9
     t_rise1 = t_rise0 + ramp
     t_fall0 = t_rise1 + settle

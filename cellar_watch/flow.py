@@ -103,10 +103,8 @@ class Characterisation:
 
 
 def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
-                 what=("clk2q", "constraint", "pincap"), grid: ch.Grid | None = None,
-                 tag: str = "") -> Characterisation:
-    """``grid`` defaults to the full shipped delay index and the dense constraint index;
-    a study on another grid gets its own run folders (``tag``)."""
+                 what=("clk2q", "constraint", "pincap"), grid: ch.Grid | None = None) -> Characterisation:
+    """``grid`` defaults to the full shipped delay index and the dense constraint index."""
     grid = ctx.grid(cell) if grid is None else grid
     net = ctx.netlist(cell, kind)
     cond = ctx.conditions(cell, point)
@@ -119,8 +117,7 @@ def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
     if "pincap" in what:
         jobs.update(ch.pincap_jobs(base))
     t0 = time.time()
-    root = ctx.run_root(cell, point, kind)
-    results = ch.run_jobs(jobs, root.parent / (root.name + tag) if tag else root)
+    results = ch.run_jobs(jobs, ctx.run_root(cell, point, kind))
     wall = {"clk2q": ch.wall_seconds(results, "clk2q"), "constraint": ch.wall_seconds(results, "constraint"),
             "elapsed": time.time() - t0}
     return Characterisation(cell, point, net, grid,
