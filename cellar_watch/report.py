@@ -116,12 +116,14 @@ def write(so, out: Path) -> Path:
         ctl = f5["control"]
         L.append(f"### {pname}: control {sum(r['ok'] for r in ctl)}/{len(ctl)} rows pass on the good library")
         L.append("")
+        L.append("Control rows (good library against the independent runs): "
+                 + "; ".join(f"{_row_text(r)}{'' if r['ok'] else ' FAILS'}" for r in ctl) + ".")
+        L.append("")
         for fault, v in f5["faults"].items():
             caught = v["caught"]
             L.append(f"- {fault}: {len(caught)} of {v['control_rows']} control rows fail by a value"
                      + (f" ({len(v['lost'])} more lose their value)" if v["lost"] else "")
-                     + (": " + "; ".join(_row_text(r) for r in caught[:6]) + (" ..." if len(caught) > 6 else "")
-                        if caught else ""))
+                     + (": " + "; ".join(_row_text(r) for r in caught) if caught else ""))
         e = f5.get("nfet_effect")
         if e:
             L.append(f"- output nfet length x2 moves Q-fall clk-to-q by at most {e['max_cell_fall_on_grid']:+.1%} "
