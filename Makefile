@@ -9,7 +9,7 @@ BUILD ?= build
 CELLS ?= dfxtp_1
 POINTS ?= tt_025C_1v80 tt_025C_0v90
 
-SOURCES := $(wildcard cellar_watch/*.py cellar_watch/templates/*)
+SOURCES := $(wildcard cellar_watch/*.py cellar_watch/*/*.py cellar_watch/*/templates/*)
 CELL_LIBS := $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(BUILD)/lib/cells/$(c)__$(p).lib))
 MERGED := $(foreach p,$(POINTS),$(BUILD)/lib/cellar_watch__$(p).lib)
 

@@ -11,15 +11,15 @@ import json
 import sys
 from pathlib import Path
 
-from .kit import NoKitError
+from cellar_watch.kit import NoKitError
 
 
 def _liberty(args) -> int:
-    from . import signoff
-    from .flow import Context, cell_library, characterise
-    from .layout import mag_area_um2
-    from . import liberty as lib
-    from .points import Point
+    from cellar_watch import signoff
+    from cellar_watch.flow import Context, cell_library, characterise
+    from cellar_watch.kit.layout import mag_area_um2
+    from cellar_watch import liberty as lib
+    from cellar_watch.kit.points import Point
     ctx = Context(Path(args.build).resolve())
     point = Point.parse(args.point)
     c = characterise(ctx, args.cell, point, "extracted")
@@ -32,7 +32,7 @@ def _liberty(args) -> int:
 
 
 def _merge(args) -> int:
-    from . import liberty as lib
+    from cellar_watch import liberty as lib
     merged = lib.merge([Path(p) for p in args.inputs], args.name)
     Path(args.output).write_text(lib.write_liberty(merged))
     print(args.output)
@@ -40,7 +40,8 @@ def _merge(args) -> int:
 
 
 def _signoff(args) -> int:
-    from . import signoff, report
+    from cellar_watch import signoff
+    from cellar_watch import report
     build = Path(args.build).resolve()
     so = signoff.run(build, args.cell)
     report.write(so, build / "report.md")
@@ -48,7 +49,7 @@ def _signoff(args) -> int:
         {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
                                           "limit": g.limit, "detail": g.detail} for g in so.gates],
          "data": so.data, "findings": so.findings}, indent=1, default=str))
-    from . import unmet
+    from cellar_watch.signoff import unmet
     j = unmet.judge(so.gates, unmet.rows())
     for g in j["listed"]:
         print(f"unmet (UNMET.md) {g.name}: measured {g.measured}, limit {g.limit}")

@@ -6,13 +6,14 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import characterise as ch
-from . import netlists, liberty as lib
-from .kit import Kit, find_kit
-from .conditions import Conditions, window_for
-from .limits import BISECTION_TOLERANCE_S, RAIL_FRACTION
-from .points import SHIPPED_REFERENCE, Point
-from .stimulus import Thresholds
+from cellar_watch.runs import jobs as ch
+from cellar_watch.kit import netlists
+from cellar_watch import liberty as lib
+from cellar_watch.kit import Kit, find_kit
+from cellar_watch.conditions import Conditions, window_for
+from cellar_watch.limits import BISECTION_TOLERANCE_S, RAIL_FRACTION
+from cellar_watch.kit.points import SHIPPED_REFERENCE, Point
+from cellar_watch.decks.stimulus import Thresholds
 
 
 @dataclass

@@ -7,9 +7,9 @@ import math
 
 import pytest
 
-from cellar_watch import direct
+from cellar_watch.independent import direct
 from cellar_watch.conditions import Conditions, window_for
-from cellar_watch.direct import (FALL, HOLD, RISE, SETUP, DirectError, direct_clk_to_q,
+from cellar_watch.independent.direct import (FALL, HOLD, RISE, SETUP, DirectError, direct_clk_to_q,
                                  direct_constraints)
 from cellar_watch.kit import find_kit
 

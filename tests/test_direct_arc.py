@@ -12,8 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from cellar_watch.direct import DirectError
-from cellar_watch.direct_arc import (NEGATIVE, NON_UNATE, POSITIVE, RISING, FALLING,
+from cellar_watch.independent.direct import DirectError
+from cellar_watch.independent.direct_arc import (NEGATIVE, NON_UNATE, POSITIVE, RISING, FALLING,
                                      arc_from_events, direct_arc_kind, direct_pin_charge)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,7 +45,7 @@ def extracted(kit, tmp_path_factory):
         path = work / built.name
         shutil.copyfile(built, path)
     else:
-        from cellar_watch.layout import extract
+        from cellar_watch.kit.layout import extract
         path = Path(extract(kit, "dfxtp_1", work).netlist)
     return path, _ports(path)
 

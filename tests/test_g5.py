@@ -1,6 +1,6 @@
 """Planted faults are judged against a control: a fault counts as caught only by a row that
 passes on the good library and fails by a value on the faulted one (issue 5, item 1)."""
-from cellar_watch import gates
+from cellar_watch.signoff import gates
 from cellar_watch.signoff import _row, judge_fault
 
 PS = 1e-12

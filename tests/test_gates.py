@@ -1,7 +1,9 @@
 """G6: every gate has a case just inside its limit (passes) and just past it (fails), on each side."""
 import pytest
 
-from cellar_watch import gates, limits
+from cellar_watch.signoff import gates
+
+from cellar_watch import limits
 
 PS = 1e-12
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from cellar_watch.kit import Kit, NoKitError, find_kit
-from cellar_watch.layout import LayoutError, extract, lvs
+from cellar_watch.kit.layout import LayoutError, extract, lvs
 
 CELL = "dfxtp_1"
 

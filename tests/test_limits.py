@@ -25,7 +25,7 @@ def test_stated_conditions_carry_the_limits_and_the_header(tmp_path):
     """The record each point states (and the independent decks read back) holds the limits
     above, the kit header's pushout and the shipped index's conventions."""
     from cellar_watch.flow import Context
-    from cellar_watch.points import P1, P2
+    from cellar_watch.kit.points import P1, P2
     ctx = Context(tmp_path)
     g = ctx.grid("dfxtp_1")
     for p in (P1, P2):
@@ -43,7 +43,7 @@ def test_the_independent_decks_take_the_record_not_constants():
     """The direct constraint search derives its degrade (1 + pushout) and rail tolerance from the
     record; its one own constant is Q's settling band for CLK->Q (1 % of the supply)."""
     from dataclasses import replace
-    from cellar_watch import direct
+    from cellar_watch.independent import direct
     from cellar_watch.conditions import Conditions
     rec = Conditions(point="x", vdd=1.8, temp_c=25.0, constraint_load=(("Q", 0.5e-15),), window=4e-9,
                      pushout=limits.PUSHOUT, rail_fraction=limits.RAIL_FRACTION, bisection_tolerance=1e-12,

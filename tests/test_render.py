@@ -1,6 +1,6 @@
 import pytest
 
-from cellar_watch.render import TemplateError, render, render_text, write_run
+from cellar_watch.decks.render import TemplateError, render, render_text, write_run
 
 
 def test_undefined_parameter_is_an_error():

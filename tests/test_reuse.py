@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from cellar_watch import characterise as ch
+from cellar_watch.runs import jobs as ch
 
 
 @pytest.fixture
@@ -13,12 +13,13 @@ def fake(tmp_path, monkeypatch):
     """A package copy (code and templates) the key is computed from, a netlist, a model file,
     and a worker that only counts its runs."""
     pkg = tmp_path / "pkg"
-    (pkg / "templates").mkdir(parents=True)
+    (pkg / ch.TEMPLATE_DIR).mkdir(parents=True)
     for name in ch.WORKER_CODE:
+        (pkg / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ch.PACKAGE_DIR / name, pkg / name)
     for names in ch.WORKER_TEMPLATES.values():
         for name in names:
-            shutil.copy(ch.PACKAGE_DIR / "templates" / name, pkg / "templates" / name)
+            shutil.copy(ch.PACKAGE_DIR / ch.TEMPLATE_DIR / name, pkg / ch.TEMPLATE_DIR / name)
     monkeypatch.setattr(ch, "PACKAGE_DIR", pkg)
     runs = []
 
@@ -50,13 +51,13 @@ def test_a_changed_input_reruns_the_job(fake, what):
     job = fake["job"]
     ch.run_jobs({"a": job}, fake["root"])
     if what == "template":
-        (fake["pkg"] / "templates" / "constraint.sp").write_text("* changed\n")
+        (fake["pkg"] / ch.TEMPLATE_DIR / "constraint.sp").write_text("* changed\n")
     elif what == "worker code":
-        (fake["pkg"] / "worker.py").write_text("# changed\n")
+        (fake["pkg"] / "runs" / "worker.py").write_text("# changed\n")
     elif what == "measurement code":
-        (fake["pkg"] / "bisect.py").write_text("# changed\n")
+        (fake["pkg"] / "runs" / "bisect.py").write_text("# changed\n")
     elif what == "stimulus code":
-        (fake["pkg"] / "stimulus.py").write_text("# changed\n")
+        (fake["pkg"] / "decks" / "stimulus.py").write_text("# changed\n")
     elif what == "netlist":
         fake["net"].write_text(".subckt cell a b\nR1 a b 1k\n.ends\n")
     elif what == "models":
@@ -69,7 +70,7 @@ def test_a_changed_input_reruns_the_job(fake, what):
 
 def test_an_unused_template_does_not_rerun(fake):
     ch.run_jobs({"a": fake["job"]}, fake["root"])
-    (fake["pkg"] / "templates" / "clk2q.sp").write_text("* changed\n")     # a clk2q template
+    (fake["pkg"] / ch.TEMPLATE_DIR / "clk2q.sp").write_text("* changed\n")     # a clk2q template
     ch.run_jobs({"a": fake["job"]}, fake["root"])
     assert fake["runs"] == ["a"]
 

@@ -9,7 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from cellar_watch import report, signoff, unmet
+from cellar_watch import report
+
+from cellar_watch import signoff
+
+from cellar_watch.signoff import unmet
 
 ROOT = Path(__file__).resolve().parents[1]
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from cellar_watch.sta import StaError, sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
-from cellar_watch.synth import YosysError, yosys_map
+from cellar_watch.signoff.sta import StaError, sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
+from cellar_watch.signoff.synth import YosysError, yosys_map
 
 CASES = Path(__file__).parent / "cases" / "sta"
 LIB = CASES / "synth_dfxtp.lib"

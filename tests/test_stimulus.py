@@ -1,7 +1,7 @@
 """The stimulus follows the header: full ramp = slew / (upper - lower); events at the threshold crossing."""
 import pytest
 
-from cellar_watch.stimulus import Edge, Thresholds, pwl
+from cellar_watch.decks.stimulus import Edge, Thresholds, pwl
 
 TH = Thresholds(0.5, 0.5, 0.5, 0.5, 0.2, 0.8, 0.2, 0.8, 1.0)
 

@@ -2,8 +2,8 @@
 judged against it."""
 import pytest
 
-from cellar_watch import unmet
-from cellar_watch.gates import Gate
+from cellar_watch.signoff import unmet
+from cellar_watch.signoff.gates import Gate
 
 TABLE = """# Figures not yet met
 

@@ -7,8 +7,10 @@ import textwrap
 
 import pytest
 
-from cellar_watch import ngspice, worker
-from cellar_watch.stimulus import Edge
+from cellar_watch.runs import ngspice
+
+from cellar_watch.runs import worker
+from cellar_watch.decks.stimulus import Edge
 
 TH = dict(input_rise=.5, input_fall=.5, output_rise=.5, output_fall=.5, slew_lower_rise=.2,
           slew_upper_rise=.8, slew_lower_fall=.2, slew_upper_fall=.8, slew_derate=1.0)
@@ -75,7 +77,7 @@ def test_session_measures_and_a_failed_measurement_is_none(tmp_path):
     code = textwrap.dedent(f"""
         import json
         from pathlib import Path
-        from cellar_watch import ngspice
+        from cellar_watch.runs import ngspice
         s = ngspice.session()
         s.load(Path({str(tmp_path / 'rc.sp')!r}))
         s.tran(1e-11, 10e-9, 1e-11)

@@ -16,9 +16,9 @@ import json
 import re
 from pathlib import Path
 
-from .characterise import Netlist
-from .kit import Kit
-from .layout import Extracted, LayoutError, extract, lvs
+from cellar_watch.runs.jobs import Netlist
+from cellar_watch.kit import Kit
+from cellar_watch.kit.layout import Extracted, LayoutError, extract, lvs
 
 # sky130 single-finger diffusion: 0.29 um from the gate edge to the diffusion end
 # (the default the kit's xschem symbols use for ad/as/pd/ps)

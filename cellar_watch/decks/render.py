@@ -9,7 +9,6 @@ from __future__ import annotations
 
 import json
 import re
-from importlib import resources
 from pathlib import Path
 
 _PARAM = re.compile(r"@([A-Za-z_][A-Za-z0-9_]*)@")
@@ -19,8 +18,12 @@ class TemplateError(ValueError):
     pass
 
 
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
 def template_path(name: str) -> Path:
-    return Path(str(resources.files("cellar_watch") / "templates" / name))
+    """A characterisation deck template by file name (cellar_watch/decks/templates)."""
+    return TEMPLATES / name
 
 
 def render_text(text: str, params: dict, source: str = "<template>") -> str:

@@ -30,11 +30,11 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import Kit, NoKitError
-from .render import write_run
+from cellar_watch.kit import Kit, NoKitError
+from cellar_watch.decks.render import write_run
 
-EXTRACT_TEMPLATE = "layout_extract.tcl"
-LVS_TEMPLATE = "layout_lvs.tcl"
+EXTRACT_TEMPLATE = Path(__file__).resolve().parent / "templates" / "layout_extract.tcl"
+LVS_TEMPLATE = Path(__file__).resolve().parent / "templates" / "layout_lvs.tcl"
 
 # Magic log lines that mean the layout was not read or not extracted.
 _MAGIC_FAULTS = re.compile(

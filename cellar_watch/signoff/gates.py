@@ -8,7 +8,7 @@ from __future__ import annotations
 import statistics
 from dataclasses import dataclass, field
 
-from . import limits
+from cellar_watch import limits
 
 
 @dataclass

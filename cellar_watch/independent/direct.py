@@ -149,7 +149,7 @@ def _check_inputs(netlist: Path, subckt: str, models: Path | None, vdd: float) -
     if not pat.search(netlist.read_text(errors="replace")):
         raise DirectError(f"subckt {subckt} not in {netlist}")
     if models is None:
-        from .kit import find_kit
+        from cellar_watch.kit import find_kit
         models = find_kit().models
     models = Path(models)
     if not models.is_file():

@@ -2,7 +2,7 @@
 
 Every figure a gate compares comes from the project's own runs: the written
 Liberty is read back from its file (not taken from memory), OpenSTA computes
-the delay or constraint from it, and an independent deck (cellar_watch.direct and
+the delay or constraint from it, and an independent deck (cellar_watch.independent.direct and
 cellar_watch.direct_arc: their own templates, stimulus, measurements and search) gives
 the reference, under the conditions record the file itself states (cellar_watch.conditions).
 """
@@ -14,14 +14,22 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import conditions, direct, direct_arc, gates, limits
-from . import liberty as lib
-from .characterise import Netlist
-from .characterise import n_jobs as ch_n_jobs
-from .flow import Characterisation, Context, characterise, cell_library
-from .points import P1, P2, SHIPPED_REFERENCE, Point
-from .sta import StaError, sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
-from .synth import yosys_map
+from cellar_watch import conditions
+
+from cellar_watch.independent import direct
+
+from cellar_watch.independent import direct_arc
+
+from cellar_watch.signoff import gates
+
+from cellar_watch import limits
+from cellar_watch import liberty as lib
+from cellar_watch.runs.jobs import Netlist
+from cellar_watch.runs.jobs import n_jobs as ch_n_jobs
+from cellar_watch.flow import Characterisation, Context, characterise, cell_library
+from cellar_watch.kit.points import P1, P2, SHIPPED_REFERENCE, Point
+from cellar_watch.signoff.sta import StaError, sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
+from cellar_watch.signoff.synth import yosys_map
 
 NS, FF, PS = 1e-9, 1e-15, 1e-12
 
@@ -489,7 +497,7 @@ def run(build: Path, cell: str = "dfxtp_1", points=(P1, P2)) -> Signoff:
     net = ctx.netlist(cell, "extracted")
     lvs_result = ctx.lvs(cell)
     so.data["lvs"] = {"ok": lvs_result.ok, "summary": lvs_result.summary}
-    from .layout import mag_area_um2
+    from cellar_watch.kit.layout import mag_area_um2
     area = mag_area_um2(ctx.kit.mag(cell), ctx.kit.root / "libs.tech" / "magic" / f"{ctx.kit.name}.tech")
     # every characterisation the sign-off needs, side by side (each is a pool of ngspice workers):
     # the points on the extracted netlist, and at P1 the plain netlist (G3 plain, on the shipped
@@ -587,7 +595,7 @@ HISTORY_ITEM = ("setup_rising", "fall", -1, -1)   # kind, edge, clk slew index, 
 
 def history_study(ctx: Context, cell: str, c: Characterisation) -> list[dict]:
     """The same bisection with the stated window (and so the half period) multiplied."""
-    from . import characterise as chz
+    from cellar_watch.runs import jobs as chz
     kind, rf, i, j = HISTORY_ITEM
     item = {"timing_type": kind, "rf": rf, "clk_slew": c.grid.clk_slews[i], "d_slew": c.grid.d_slews[j]}
     jobs = {}

@@ -1,6 +1,6 @@
 """One worker: one run folder, one deck, one ngspice process, many probes.
 
-Run as ``python -m cellar_watch.worker RUN_DIR``; RUN_DIR/job.json holds the
+Run as ``python -m cellar_watch.runs.worker RUN_DIR``; RUN_DIR/job.json holds the
 job, the deck and its parameters are written beside it, and the results (with
 the trail of every transient) go to RUN_DIR/results.json.
 """
@@ -12,10 +12,10 @@ import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import ngspice
-from .bisect import ProbeResult, bisect
-from .render import write_run
-from .stimulus import Edge, Thresholds, pwl, pwl_text
+from cellar_watch.runs import ngspice
+from cellar_watch.runs.bisect import ProbeResult, bisect
+from cellar_watch.decks.render import write_run
+from cellar_watch.decks.stimulus import Edge, Thresholds, pwl, pwl_text
 
 # limits by count, never by seconds
 SETTLE_DOUBLINGS = 6        # times the settle window may double before a probe is a failure
@@ -335,7 +335,7 @@ def run_job(run_dir: Path) -> dict:
 def main(argv=None) -> int:
     argv = argv if argv is not None else sys.argv[1:]
     if len(argv) != 1:
-        print("usage: python -m cellar_watch.worker RUN_DIR", file=sys.stderr)
+        print("usage: python -m cellar_watch.runs.worker RUN_DIR", file=sys.stderr)
         return 2
     run_job(Path(argv[0]))
     return 0

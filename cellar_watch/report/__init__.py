@@ -36,7 +36,7 @@ def _row_text(r: dict) -> str:
 
 
 def write(so, out: Path) -> Path:
-    from . import unmet
+    from cellar_watch.signoff import unmet
     d = so.data
     listed = unmet.rows()
     j = unmet.judge(so.gates, listed)

@@ -15,10 +15,16 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .tools import ToolError
-from .render import template_path, write_run
+from cellar_watch.tools import ToolError
+from cellar_watch.decks.render import write_run
 
 YOSYS = "yosys"
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
+def _template(name: str) -> Path:
+    return TEMPLATES / name
 
 
 class YosysError(ToolError):
@@ -62,7 +68,7 @@ def yosys_map(liberty_path, run_dir, width: int = 4,
         raise YosysError(f"Yosys ({YOSYS!r}) is not on PATH")
     top = "cw_reg"
     (run_dir / "reg.v").write_text(register_verilog(top, width))
-    script = write_run(run_dir, "yosys_map.ys", template_path("yosys_map.ys"), {
+    script = write_run(run_dir, "yosys_map.ys", _template("yosys_map.ys"), {
         "liberty": _ys_word(lib),
         "verilog": "reg.v",
         "top": top,

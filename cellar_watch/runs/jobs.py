@@ -1,7 +1,7 @@
 """Characterise one cell at one point: jobs for the workers, tables from their results.
 
 Job control is thin: each job is a run folder with job.json; joblib runs one
-``python -m cellar_watch.worker RUN_DIR`` per job (one ngspice process each,
+``python -m cellar_watch.runs.worker RUN_DIR`` per job (one ngspice process each,
 one thread each), and a job whose job.json is unchanged and whose results.json
 exists is not run again.
 """
@@ -18,11 +18,11 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
-from . import limits
-from .conditions import Conditions
-from .kit import Kit
-from .points import Point
-from .stimulus import Thresholds
+from cellar_watch import limits
+from cellar_watch.conditions import Conditions
+from cellar_watch.kit import Kit
+from cellar_watch.kit.points import Point
+from cellar_watch.decks.stimulus import Thresholds
 
 PS = 1e-12
 
@@ -157,7 +157,7 @@ def _run_one(run_dir: Path) -> dict:
     res = run_dir / "results.json"
     log = run_dir / "worker.out"
     with open(log, "w") as f:
-        proc = subprocess.run([sys.executable, "-m", "cellar_watch.worker", str(run_dir)],
+        proc = subprocess.run([sys.executable, "-m", "cellar_watch.runs.worker", str(run_dir)],
                               stdout=f, stderr=subprocess.STDOUT)
     if proc.returncode != 0 or not res.exists():
         tail = log.read_text().strip().splitlines()[-3:]
@@ -167,8 +167,9 @@ def _run_one(run_dir: Path) -> dict:
 
 # What a worker's result depends on besides its job: its code, its deck templates, the netlist's
 # content and the model file.  A run folder is reused only when all of them are unchanged.
-PACKAGE_DIR = Path(__file__).resolve().parent
-WORKER_CODE = ("worker.py", "bisect.py", "stimulus.py", "ngspice.py", "render.py")
+PACKAGE_DIR = Path(__file__).resolve().parent.parent
+WORKER_CODE = ("runs/worker.py", "runs/bisect.py", "decks/stimulus.py", "runs/ngspice.py", "decks/render.py")
+TEMPLATE_DIR = "decks/templates"
 WORKER_TEMPLATES = {"clk2q": ("clk2q.sp",), "constraint": ("constraint.sp",), "pincap": ("constraint.sp",)}
 
 
@@ -182,7 +183,7 @@ def inputs_key(job: dict) -> dict:
     for name in WORKER_CODE:
         parts[f"code/{name}"] = _sha((PACKAGE_DIR / name).read_bytes())
     for name in WORKER_TEMPLATES[job["kind"]]:
-        parts[f"templates/{name}"] = _sha((PACKAGE_DIR / "templates" / name).read_bytes())
+        parts[f"templates/{name}"] = _sha((PACKAGE_DIR / TEMPLATE_DIR / name).read_bytes())
     net = Path(job["netlist"])
     try:
         parts["netlist"] = _sha(net.read_bytes())

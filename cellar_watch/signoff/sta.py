@@ -32,13 +32,19 @@ import subprocess
 from collections.abc import Iterable
 from pathlib import Path
 
-from .tools import ToolError
-from .render import template_path, write_run
+from cellar_watch.tools import ToolError
+from cellar_watch.decks.render import write_run
 
 STA = "sta"
 
 _BAD_LINE = re.compile(r"^\s*(Warning|Error)\b[^:]*:")
 _NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
+def _template(name: str) -> Path:
+    return TEMPLATES / name
 
 
 class StaError(ToolError):
@@ -118,8 +124,8 @@ def _run_sta(run_dir: Path, name: str, template: str, params: dict, design: dict
     if exe is None:
         raise StaError(f"OpenSTA ({STA!r}) is not on PATH")
     if design is not None:
-        write_run(run_dir, "sta_design.tcl", template_path("sta_design.tcl"), design)
-    script = write_run(run_dir, name, template_path(template), params)
+        write_run(run_dir, "sta_design.tcl", _template("sta_design.tcl"), design)
+    script = write_run(run_dir, name, _template(template), params)
     log = script.with_suffix(".log")
     proc = subprocess.run([exe, "-no_init", "-no_splash", "-exit", script.name], cwd=run_dir,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)

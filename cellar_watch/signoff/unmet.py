@@ -34,7 +34,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 UNMET = ROOT / "UNMET.md"
 
 UNITS = {"%": 0.01, "ps": 1e-12, "fF": 1e-15}

@@ -32,7 +32,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from .direct import (DirectError, _check_inputs, _dut_nodes, _prepare, _ramps, _run_failure,
+from cellar_watch.independent.direct import (DirectError, _check_inputs, _dut_nodes, _prepare, _ramps, _run_failure,
                      _sections, _slow_factor, _values, render)
 
 RISING, FALLING = "rising_edge", "falling_edge"
