@@ -13,6 +13,7 @@ from cellar_watch.kit import Kit, find_kit
 from cellar_watch.conditions import Conditions, window_for
 from cellar_watch.limits import BISECTION_TOLERANCE_S, RAIL_FRACTION
 from cellar_watch.kit.points import SHIPPED_REFERENCE, Point
+from cellar_watch.kit.cellmodel import CellModel, cell_model
 from cellar_watch.decks.stimulus import Thresholds
 
 
@@ -38,23 +39,40 @@ class Context:
     def thresholds(self) -> Thresholds:
         return Thresholds.from_header(self.header())
 
+    def model(self, cell: str) -> CellModel:
+        """The cell as the kit describes it (pins, ff group, functions, arcs) on its subckt's ports."""
+        with self._lock:
+            if ("model", cell) not in self._netlists:
+                ports = netlists.subckt_ports(self.kit, cell)
+                self._netlists[("model", cell)] = cell_model(self.conventions(cell), ports,
+                                                             str(self.kit.liberty(SHIPPED_REFERENCE)))
+            return self._netlists[("model", cell)]
+
     def grid(self, cell: str, delay: str = "full", constraint: str = "dense") -> ch.Grid:
-        return ch.grid_from_conventions(self.conventions(cell), delay, constraint)
+        return ch.grid_for(self.model(cell), delay, constraint)
 
     def conditions(self, cell: str, point: Point) -> Conditions:
         """The stated characterisation conditions of one cell at one point (see conditions.py):
-        outputs loaded with the smallest load of the delay index while constraints are searched,
-        the pushout criterion from the header, pin capacitance at the middle slew of the index."""
-        g = self.grid(cell)
+        each output loaded with the smallest load of its delay index while constraints are
+        searched, the pushout criterion from the header, pin capacitance at the middle slew of
+        the delay index, the other inputs' edges at its first slew."""
+        m = self.model(cell)
         header = self.header()
         if header.violation_delay_degrade_pct is None:
             raise lib.LibertyError(f"{self.kit.liberty(SHIPPED_REFERENCE)}: no violation_delay_degrade_pct")
-        outputs = [p.name for p in self.conventions(cell).pins if p.direction == "output"]
+        delays = [a for a in m.arcs() if not a.timing_type.is_constraint]
+        loads = []
+        for o in m.outputs:
+            arc = next((a for a in delays if a.pin == o and a.index_2), None)
+            if arc is None:
+                raise lib.LibertyError(f"{self.kit.liberty(SHIPPED_REFERENCE)}: output {o} of {cell} has no delay arc")
+            loads.append((o, arc.index_2[0]))
+        first = delays[0]
         return Conditions(point=point.name, vdd=point.vdd, temp_c=point.temp_c,
-                          constraint_load=tuple((o, g.loads[0]) for o in outputs),
+                          constraint_load=tuple(loads),
                           window=window_for(point.vdd), pushout=header.violation_delay_degrade_pct / 100,
                           rail_fraction=RAIL_FRACTION, bisection_tolerance=BISECTION_TOLERANCE_S,
-                          pincap_slew=g.slews[len(g.slews) // 2], clk2q_d_slew=g.slews[0])
+                          pincap_slew=first.index_1[len(first.index_1) // 2], clk2q_d_slew=first.index_1[0])
 
     def netlist(self, cell: str, kind: str) -> ch.Netlist:
         """The netlist of one kind, made once per context (extraction and LVS run once)."""
@@ -78,8 +96,10 @@ class Context:
             return netlists.kit_plain(self.kit, cell, d)
         if kind == "kit+junctions":
             return netlists.kit_with_junctions(self.kit, cell, d)
-        if kind == "fault:nfet_q_l2x":
-            return netlists.output_nfet_long(self.netlist(cell, "extracted"), d, 2.0)
+        if kind.startswith("fault:nfet_") and kind.endswith("_l2x"):
+            out = next(o for o in self.model(cell).outputs if o.lower() == kind[len("fault:nfet_"):-len("_l2x")])
+            ground = next(g for g, t in self.model(cell).power.items() if t == "primary_ground")
+            return netlists.output_nfet_long(self.netlist(cell, "extracted"), d, out, ground, 2.0)
         raise ValueError(f"unknown netlist kind {kind!r}")
 
     def run_root(self, cell: str, point: Point, kind: str) -> Path:
@@ -92,45 +112,42 @@ class Characterisation:
     point: Point
     netlist: ch.Netlist
     grid: ch.Grid
-    clk2q: dict
-    constraints: dict
+    arcs: dict                  # arc key (<pin>_<related_pin>_<timing_type>) -> runs.jobs.ArcResult
     wall: dict
     conditions: Conditions
     pincap: dict = field(default_factory=dict)
 
-    @property
-    def constraint_load(self) -> float:
-        return self.conditions.load("Q")
+    def arc(self, pin: str, related_pin: str, timing_type: str) -> ch.ArcResult:
+        return self.arcs[f"{pin}_{related_pin}_{timing_type}"]
+
+    def of_type(self, *timing_types: str) -> list:
+        return [a for a in self.arcs.values() if a.arc.timing_type.value in timing_types]
 
 
-def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
-                 what=("clk2q", "constraint", "pincap"), grid: ch.Grid | None = None) -> Characterisation:
-    """``grid`` defaults to the full shipped delay index and the dense constraint index."""
+def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted", timing_types=None,
+                 grid: ch.Grid | None = None, pincap: bool = True) -> Characterisation:
+    """Every shipped arc of the cell (or those of ``timing_types``) on ``grid`` (default: the full
+    delay index and the dense constraint index), and the input pin capacitances."""
     grid = ctx.grid(cell) if grid is None else grid
+    m = ctx.model(cell)
     net = ctx.netlist(cell, kind)
     cond = ctx.conditions(cell, point)
-    base = ch.base_job(ctx.kit, net, point, ctx.thresholds(), cond)
+    base = ch.base_job(ctx.kit, net, point, ctx.thresholds(), cond, m)
+    arcs = [a for a in m.arcs() if timing_types is None or a.timing_type.value in timing_types]
     jobs = {}
-    if "clk2q" in what:
-        jobs.update(ch.clk2q_jobs(base, grid))
-    if "constraint" in what:
-        jobs.update(ch.constraint_jobs(base, grid))
-    if "pincap" in what:
-        jobs.update(ch.pincap_jobs(base))
+    for a in arcs:
+        jobs.update(ch.arc_jobs(base, m, a, grid))
+    if pincap:
+        jobs.update(ch.pincap_jobs(base, m))
     t0 = time.time()
     results = ch.run_jobs(jobs, ctx.run_root(cell, point, kind))
-    wall = {"clk2q": ch.wall_seconds(results, "clk2q"), "constraint": ch.wall_seconds(results, "constraint"),
-            "elapsed": time.time() - t0}
-    return Characterisation(cell, point, net, grid,
-                            ch.clk2q_tables(results, grid) if "clk2q" in what else {},
-                            ch.constraint_tables(results, grid) if "constraint" in what else {},
-                            wall, cond, ch.pincap_values(results))
+    by = {ch.arc_key(a): ch.arc_result(results, m, a, grid) for a in arcs}
+    wall = {k: ch.wall_seconds(results, k) for k in ("edge_delay", "async_delay", "constraint", "pulse_width")}
+    wall["elapsed"] = time.time() - t0
+    return Characterisation(cell, point, net, grid, by, wall, cond, ch.pincap_values(results))
 
 
-# ---- Liberty -------------------------------------------------------------------------
-
-CLK2Q_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
-CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+# ---- Liberty ----------------------------------------------------------------------------
 
 
 class FindingError(RuntimeError):
@@ -138,44 +155,41 @@ class FindingError(RuntimeError):
 
 
 def _complete(rows, what: str):
-    if any(v is None for row in rows for v in row):
+    flat = [v for row in rows for v in (row if isinstance(row, (list, tuple)) else [row])]
+    if any(v is None for v in flat):
         raise FindingError(f"{what}: table has points without a value (see findings)")
     return rows
 
 
 def cell_library(ctx: Context, c: Characterisation, area_um2: float) -> lib.Library:
-    """One Liberty per cell and point, from the characterisation only (plus the header's conventions)."""
+    """One Liberty per cell and point, from the characterisation only (plus the header's
+    conventions): every characterised arc in the kit's order, on its own index."""
     header = ctx.header()
     conv = ctx.conventions(c.cell)
-    g = c.grid
-    t_del = lib.template_for(CLK2Q_VARIABLES, g.slews, g.loads)
-    t_vio = lib.template_for(CONSTRAINT_VARIABLES, g.clk_slews, g.d_slews)
     pct = header.violation_delay_degrade_pct
-    q_tables = tuple(
-        lib.Table(lib.TableKind(kind), t_del.name, g.slews, g.loads, _complete(c.clk2q["tables"][kind], kind))
-        for rf in ("rise", "fall") for kind in (f"cell_{rf}", f"{rf}_transition"))
-    timings_d = []
-    for kind in ("setup_rising", "hold_rising"):
-        tables = tuple(lib.Table(lib.TableKind(f"{rf}_constraint"), t_vio.name, g.clk_slews, g.d_slews,
-                                 _complete(c.constraints["tables"][(kind, f"{rf}_constraint")], f"{kind} {rf}"))
-                       for rf in ("rise", "fall"))
-        timings_d.append(lib.Timing("CLK", lib.TimingType(kind), None, tables, pct))
+    templates: dict[str, lib.Template] = {}
+    timings: dict[str, list] = {}
+    for key, r in c.arcs.items():
+        a = r.arc
+        t = lib.template_for(a.variables, r.index_1, r.index_2)
+        if templates.setdefault(t.name, t) != t:
+            raise lib.LibertyError(f"{c.cell} at {c.point.name}: template {t.name} with two indices")
+        tables = tuple(lib.Table(kind, t.name, r.index_1, r.index_2,
+                                 _complete(r.tables[kind.value], f"{c.cell} {key} {kind.value}"))
+                       for kind in a.table_kinds)
+        timings.setdefault(a.pin, []).append(lib.Timing(
+            a.related_pin, a.timing_type, a.timing_sense, tables,
+            pct if a.timing_type.is_constraint else None, related_output_pin=a.related_output_pin))
     pins = []
-    caps = {}
-    for name in ("CLK", "D"):
-        rise, fall = c.pincap.get((name, "rise_capacitance")), c.pincap.get((name, "fall_capacitance"))
-        if rise is None or fall is None:
-            raise FindingError(f"{c.cell} at {c.point.name}: {name} pin capacitance not measured")
-        # capacitance is the mean of the two edges, as in the kit's convention
-        caps[name] = {"capacitance": 0.5 * (rise + fall), "rise_capacitance": rise, "fall_capacitance": fall}
     for p in conv.pins:
-        if p.name == "Q":
-            pins.append(p.to_pin(None, [lib.Timing("CLK", lib.TimingType("rising_edge"),
-                                                   lib.TimingSense("non_unate"), q_tables)]))
-        elif p.name == "D":
-            pins.append(replace(p.to_pin(None, timings_d), **caps["D"]))
-        else:
-            pins.append(replace(p.to_pin(None, []), **caps.get(p.name, {})))
+        caps = {}
+        if p.direction == "input":
+            rise, fall = c.pincap.get((p.name, "rise_capacitance")), c.pincap.get((p.name, "fall_capacitance"))
+            if rise is None or fall is None:
+                raise FindingError(f"{c.cell} at {c.point.name}: {p.name} pin capacitance not measured")
+            # capacitance is the mean of the two edges, as in the kit's convention
+            caps = {"capacitance": 0.5 * (rise + fall), "rise_capacitance": rise, "fall_capacitance": fall}
+        pins.append(replace(p.to_pin(None, timings.get(p.name, [])), **caps))
     cell = lib.Cell(ctx.kit.cell_name(c.cell), area_um2, conv.footprint, conv.sequential, conv.pg_pins, pins)
     vdd = c.point.vdd
     vmap = {}
@@ -184,7 +198,7 @@ def cell_library(ctx: Context, c: Characterisation, area_um2: float) -> lib.Libr
     hdr = _header_at(header, c.point)
     oc = lib.OperatingConditions(c.point.name, 1.0, vdd, c.point.temp_c)
     return lib.Library(f"cellar_watch__{c.cell}__{c.point.name}", hdr, oc, tuple(sorted(vmap.items())),
-                       (t_del, t_vio), (cell,), (tuple(c.conditions.lines()),))
+                       tuple(sorted(templates.values(), key=lambda x: x.name)), (cell,), (tuple(c.conditions.lines()),))
 
 
 def _header_at(header: lib.Header, point: Point) -> lib.Header:

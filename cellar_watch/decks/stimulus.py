@@ -54,11 +54,15 @@ class Edge:
     slew: float   # Liberty slew (between the slew thresholds)
 
 
-def pwl(edges: list[Edge], vdd: float, initial: float, th: Thresholds, shift: float = 0.0) -> list[tuple[float, float]]:
+def pwl(edges: list[Edge], vdd: float, initial: float, th: Thresholds, shift: float = 0.0,
+        narrow_pulses: bool = False) -> list[tuple[float, float]]:
     """Piecewise-linear points for a waveform starting at ``initial`` volts.
 
     ``shift`` moves every corner by the same amount (used to step past a
-    'Timestep too small' without changing any offset between inputs)."""
+    'Timestep too small' without changing any offset between inputs).  With
+    ``narrow_pulses``, an edge that starts before the previous ramp has ended meets it
+    in a triangle (a pulse shorter than the full ramp keeps its threshold crossings
+    where the edges put them); otherwise overlapping ramps are an error."""
     points = [(0.0, initial)]
     level = initial
     for e in sorted(edges, key=lambda e: e.t):
@@ -69,8 +73,18 @@ def pwl(edges: list[Edge], vdd: float, initial: float, th: Thresholds, shift: fl
         frac_before = th.input(e.rf) if e.rf == "rise" else 1.0 - th.input(e.rf)
         t0 = e.t - frac_before * full + shift
         if t0 <= points[-1][0]:
-            raise ValueError(f"edge at {e.t:.4e} s starts ({t0:.4e} s) before the previous corner {points[-1][0]:.4e} s")
-        points += [(t0, level), (t0 + full, target)]
+            (ta, va), (tb, vb) = (points[-2], points[-1]) if len(points) >= 2 else (points[-1], points[-1])
+            if not narrow_pulses or len(points) < 3 or t0 <= ta:
+                raise ValueError(f"edge at {e.t:.4e} s starts ({t0:.4e} s) before the previous corner {points[-1][0]:.4e} s")
+            # the previous ramp (ta, va) -> (tb, vb) and this one (t0, level) -> (t0 + full, target) meet
+            s1 = (vb - va) / (tb - ta)
+            s2 = (target - level) / full
+            tx = (level - va + s1 * ta - s2 * t0) / (s1 - s2)
+            vx = va + s1 * (tx - ta)
+            points[-1] = (tx, vx)
+            points.append((tx + (target - vx) / s2, target))
+        else:
+            points += [(t0, level), (t0 + full, target)]
         level = target
     return points
 

@@ -37,6 +37,11 @@ def _ports(text: str, subckt: str, source: Path) -> tuple[str, ...]:
     raise NetlistError(f"{source}: no .subckt {subckt}")
 
 
+def subckt_ports(kit: Kit, cell: str) -> tuple[str, ...]:
+    """The port order of the kit's subckt of one cell."""
+    return _ports(kit.cell_subckt(cell), kit.cell_name(cell), kit.spice_netlist)
+
+
 def _extraction_key(kit: Kit, cell: str) -> str:
     """What the extracted netlist depends on: the cell's layout, the tech and rc files, and the
     extraction code and script."""
@@ -115,21 +120,24 @@ def kit_with_junctions(kit: Kit, cell: str, outdir: Path) -> Netlist:
     return Netlist("kit+junctions", path, name, _ports(path.read_text(), name, path))
 
 
-def output_nfet_long(base: Netlist, outdir: Path, factor: float = 2.0) -> Netlist:
-    """G5 fault: the output-stage nfet (drain or source on Q, the other on VGND) with its length x factor."""
+def output_nfet_long(base: Netlist, outdir: Path, output: str, ground: str, factor: float = 2.0) -> Netlist:
+    """G5 fault: the output's pull-down nfets (drain or source on the output, the other on the
+    ground pin; every finger) with their length x factor."""
     outdir.mkdir(parents=True, exist_ok=True)
     text = base.path.read_text()
     out, hits = [], 0
     for line in text.splitlines():
         f = line.split()
-        if f and f[0][:1].upper() == "X" and len(f) >= 6 and "nfet" in f[5] and {f[1], f[3]} == {"Q", "VGND"}:
+        if f and f[0][:1].upper() == "X" and len(f) >= 6 and "nfet" in f[5] and {f[1], f[3]} == {output, ground}:
             new = re.sub(r"\bl=([0-9.eE+-]+)", lambda m: f"l={float(m.group(1)) * factor:.6g}", line)
             if new == line:
                 raise NetlistError(f"{base.path}: output nfet has no l=: {line}")
             line, hits = new, hits + 1
         out.append(line)
-    if hits != 1:
-        raise NetlistError(f"{base.path}: expected one nfet from Q to VGND, found {hits}")
-    path = outdir / f"{base.subckt}.nfet_q_l{factor:g}x.spice"
-    path.write_text(f"* planted fault: output nfet (Q-VGND) length x{factor:g} in {base.path}\n" + "\n".join(out) + "\n")
-    return Netlist(f"fault:nfet_q_l{factor:g}x", path, base.subckt, base.ports)
+    if hits < 1:
+        raise NetlistError(f"{base.path}: no nfet from {output} to {ground}")
+    tag = f"nfet_{output.lower()}_l{factor:g}x"
+    path = outdir / f"{base.subckt}.{tag}.spice"
+    path.write_text(f"* planted fault: the {hits} pull-down nfet(s) of {output} ({output}-{ground}) with length "
+                    f"x{factor:g} in {base.path}\n" + "\n".join(out) + "\n")
+    return Netlist(f"fault:{tag}", path, base.subckt, base.ports)

@@ -41,10 +41,37 @@ class Netlist:
 
 @dataclass(frozen=True)
 class Grid:
-    slews: tuple[float, ...]          # CLK->Q index_1 (s)
-    loads: tuple[float, ...]          # CLK->Q index_2 (F)
-    clk_slews: tuple[float, ...]      # constraint index_1 (s)
-    d_slews: tuple[float, ...]        # constraint index_2 (s)
+    """The index policy of one characterisation: which points of each shipped arc's index are run.
+
+    delay: 'full' is the shipped 7x7 index (slews x loads up to the pin's max_capacitance),
+    'subset3' its first, middle and last points (studies that only report).
+    constraint: 'shipped' is the shipped 3x3 index; 'dense' adds to both axes the delay
+    index's middle slew (0.1224745 ns) and the geometric middle of the shipped 0.5-1.5 ns
+    interval (0.8660254 ns): on the shipped axes OpenSTA's interpolation missed the
+    independent search by 16 ps at (0.25, 0.1) ns at 1.80 V, and with only the first added,
+    by 18 ps at (1.0, 0.75) ns at 0.90 V.  min_pulse_width keeps its shipped 1-D index."""
+    delay: str = "full"
+    constraint: str = "dense"
+    mid_slew: float = 0.0            # the middle of the cell's delay slew index (s)
+
+    def __post_init__(self):
+        if self.delay not in ("full", "subset3"):
+            raise ValueError(f"delay grid {self.delay!r}")
+        if self.constraint not in ("dense", "shipped"):
+            raise ValueError(f"constraint grid {self.constraint!r}")
+
+    def index(self, arc) -> tuple[tuple[float, ...], tuple[float, ...] | None]:
+        """(index_1, index_2) of one arc (SI)."""
+        i1, i2 = tuple(arc.index_1), (None if arc.index_2 is None else tuple(arc.index_2))
+        if not arc.timing_type.is_constraint:
+            return (i1, i2) if self.delay == "full" else (subset3(i1), subset3(i2))
+        if i2 is None or self.constraint == "shipped":
+            return i1, i2
+
+        def dense(ix):
+            upper = round(math.sqrt(ix[-2] * ix[-1]) * 1e9, 7) * 1e-9    # geometric middle, 7 digits in ns
+            return _axis(ix, (self.mid_slew, upper))
+        return dense(i1), dense(i2)
 
 
 def subset3(index) -> tuple[float, ...]:
@@ -57,35 +84,10 @@ def _axis(*indices) -> tuple[float, ...]:
     return tuple(sorted({float(x) for ix in indices for x in ix}))
 
 
-def grid_from_conventions(conv, delay: str = "full", constraint: str = "dense") -> Grid:
-    """The characterisation grid from the shipped arcs.
-
-    delay: 'full' is the shipped 7x7 index (slews x loads up to the pin's max_capacitance),
-    'subset3' its first, middle and last points (studies that only report).
-    constraint: 'shipped' is the shipped 3x3 index; 'dense' adds to both axes the delay
-    index's middle slew (0.1224745 ns) and the geometric middle of the shipped 0.5-1.5 ns
-    interval (0.8660254 ns): on the shipped axes OpenSTA's interpolation missed the
-    independent search by 16 ps at (0.25, 0.1) ns at 1.80 V, and with only the first added,
-    by 18 ps at (1.0, 0.75) ns at 0.90 V."""
-    clk_q = next(a for a in conv.arcs if a.pin == "Q" and a.timing_type == "rising_edge")
-    setup = next(a for a in conv.arcs if a.pin == "D" and a.timing_type == "setup_rising")
-    if delay == "full":
-        slews, loads = tuple(clk_q.index_1), tuple(clk_q.index_2)
-    elif delay == "subset3":
-        slews, loads = subset3(clk_q.index_1), subset3(clk_q.index_2)
-    else:
-        raise ValueError(f"delay grid {delay!r}")
-    if constraint == "shipped":
-        cs, ds = tuple(setup.index_1), tuple(setup.index_2)
-    elif constraint == "dense":
-        def dense(ix):
-            mid = clk_q.index_1[len(clk_q.index_1) // 2]
-            upper = round(math.sqrt(ix[-2] * ix[-1]) * 1e9, 7) * 1e-9    # geometric middle, 7 digits in ns
-            return _axis(ix, (mid, upper))
-        cs, ds = dense(setup.index_1), dense(setup.index_2)
-    else:
-        raise ValueError(f"constraint grid {constraint!r}")
-    return Grid(slews, loads, cs, ds)
+def grid_for(model, delay: str = "full", constraint: str = "dense") -> Grid:
+    first = next((a for a in model.arcs() if not a.timing_type.is_constraint), None)
+    mid = first.index_1[len(first.index_1) // 2] if first is not None else 0.0
+    return Grid(delay, constraint, mid)
 
 
 def n_jobs() -> int:
@@ -95,14 +97,15 @@ def n_jobs() -> int:
     return len(os.sched_getaffinity(0)) or 1
 
 
-def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds, cond: Conditions) -> dict:
-    """What every job of one netlist and point shares: the stated conditions, the first response
-    window (CLK->Q doubles it by count until Q settles; constraints keep it) and the first tmax
-    (re-tied by the worker to the measured Q transition)."""
+def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds, cond: Conditions, model) -> dict:
+    """What every job of one netlist and point shares: the cell's description, the stated
+    conditions, the first response window (delays double it by count until the output settles;
+    constraints keep it) and the first tmax (re-tied by the worker to the measured transition)."""
     return {
         "subckt": netlist.subckt, "netlist": str(netlist.path), "netlist_kind": netlist.kind,
         "ports": list(netlist.ports), "point": point.as_dict(), "models": str(kit.models),
-        "thresholds": th.__dict__, "conditions": cond.as_dict(),
+        "thresholds": th.__dict__, "conditions": cond.as_dict(), "cell": model.as_plain(),
+        "loads": [list(x) for x in cond.constraint_load], "quiescent": model.quiescent(),
         "settle": cond.window, "tmax": cond.window / 200,
         # constraint probes measure a 50 % crossing: tmax = Q transition / 5 gave the same
         # setup to 0.01 ps as / 20 (tests/test_worker.py keeps that check)
@@ -110,44 +113,59 @@ def base_job(kit: Kit, netlist: Netlist, point: Point, th: Thresholds, cond: Con
     }
 
 
-def clk2q_jobs(base: dict, grid: Grid, slews=None, loads=None) -> dict[str, dict]:
-    slews = grid.slews if slews is None else slews
-    loads = grid.loads if loads is None else loads
+def arc_key(arc) -> str:
+    """A run-folder name for one arc: <pin>_<related_pin>_<timing_type>."""
+    return f"{arc.pin}_{arc.related_pin}_{arc.timing_type.value}"
+
+
+def arc_jobs(base: dict, model, arc, grid: Grid) -> dict[str, dict]:
+    """The jobs of one arc (one per slew for delays, one per table for constraints and pulses)."""
+    from cellar_watch.measure import scenario
+    i1, i2 = grid.index(arc)
+    tt = arc.timing_type.value
+    key = arc_key(arc)
     jobs = {}
-    for i, s in enumerate(slews):
-        job = dict(base, kind="clk2q", d_slew=base["conditions"]["clk2q_d_slew"],
-                   items=[{"slew": s, "load": c} for c in sorted(loads)])
-        jobs[f"clk2q_{i}"] = job
+    if tt in ("rising_edge",):
+        sc = scenario.edge_delay(model, arc)
+        for i, s in enumerate(i1):
+            jobs[f"{key}_{i}"] = dict(base, kind="edge_delay", arc=key, scenario=sc,
+                                      items=[{"slew": s, "load": c} for c in sorted(i2)])
+    elif tt in ("clear", "preset"):
+        for kind in arc.table_kinds:
+            if not kind.value.startswith("cell_"):
+                continue
+            rf = kind.rf
+            sc = scenario.async_delay(model, arc, rf)
+            for i, s in enumerate(i1):
+                jobs[f"{key}_{rf}_{i}"] = dict(base, kind="async_delay", arc=key,
+                                               items=[{"slew": s, "load": c, "scenario": sc} for c in sorted(i2)])
+    elif tt in scenario.CONSTRAINT_TYPES:
+        for kind in arc.table_kinds:
+            sc = scenario.constraint(model, arc, kind.rf)
+            jobs[f"{key}_{kind.value}"] = dict(base, kind="constraint", arc=key,
+                                               items=[{"timing_type": tt, "rf": kind.rf, "clk_slew": a, "d_slew": b,
+                                                       "scenario": sc} for a in i1 for b in i2])
+    elif tt == "min_pulse_width":
+        for kind in arc.table_kinds:
+            sc = scenario.pulse_width(model, arc, kind.rf)
+            jobs[f"{key}_{kind.value}"] = dict(base, kind="pulse_width", arc=key,
+                                               items=[{"slew": s, "table": kind.value, "scenario": sc} for s in i1])
+    else:
+        raise CharacterisationError(f"{model.cell}: no measurement for timing_type {tt}")
     return jobs
 
 
-def constraint_jobs(base: dict, grid: Grid) -> dict[str, dict]:
-    jobs = {}
-    for kind in ("setup_rising", "hold_rising"):
-        for rf in ("rise", "fall"):
-            items = [{"timing_type": kind, "rf": rf, "clk_slew": c, "d_slew": d}
-                     for c in grid.clk_slews for d in grid.d_slews]
-            jobs[f"{kind}_{rf}_constraint"] = dict(base, kind="constraint",
-                                                   constraint_load=_q_load(base), items=items)
-    return jobs
-
-
-def _q_load(base: dict) -> float:
-    return dict(base["conditions"]["constraint_load"])["Q"]
-
-
-def pincap_jobs(base: dict) -> dict[str, dict]:
-    """Input pin capacitance of CLK and D at the stated slew (the middle of the CLK->Q index)."""
-    items = [{"pin": pin, "rf": rf} for pin in ("CLK", "D") for rf in ("rise", "fall")]
-    return {"pin_capacitance": dict(base, kind="pincap", constraint_load=_q_load(base), items=items,
-                                    pincap_slew=base["conditions"]["pincap_slew"])}
+def pincap_jobs(base: dict, model) -> dict[str, dict]:
+    """Input pin capacitance of every input at the stated slew."""
+    items = [{"pin": pin, "rf": rf} for pin in model.inputs for rf in ("rise", "fall")]
+    return {"pin_capacitance": dict(base, kind="pin_capacitance", items=items)}
 
 
 def pincap_values(results: dict[str, dict]) -> dict:
     """{(pin, 'rise_capacitance'|'fall_capacitance'): F}; None where the measurement failed."""
     out = {}
     for res in results.values():
-        if res["job"]["kind"] == "pincap":
+        if res["job"]["kind"] == "pin_capacitance":
             for r in res["results"]:
                 out[(r["pin"], f"{r['rf']}_capacitance")] = r["value"]
     return out
@@ -168,9 +186,14 @@ def _run_one(run_dir: Path) -> dict:
 # What a worker's result depends on besides its job: its code, its deck templates, the netlist's
 # content and the model file.  A run folder is reused only when all of them are unchanged.
 PACKAGE_DIR = Path(__file__).resolve().parent.parent
-WORKER_CODE = ("runs/worker.py", "runs/bisect.py", "decks/stimulus.py", "runs/ngspice.py", "decks/render.py")
+WORKER_CODE = ("runs/worker.py", "runs/bisect.py", "decks/stimulus.py", "runs/ngspice.py", "decks/render.py",
+               "measure/__init__.py", "measure/common.py")
+MEASURE_CODE = {"edge_delay": "measure/edge_delay.py", "async_delay": "measure/async_delay.py",
+                "constraint": "measure/constraint.py", "pulse_width": "measure/pulse_width.py",
+                "pin_capacitance": "measure/pin_capacitance.py"}
 TEMPLATE_DIR = "decks/templates"
-WORKER_TEMPLATES = {"clk2q": ("clk2q.sp",), "constraint": ("constraint.sp",), "pincap": ("constraint.sp",)}
+WORKER_TEMPLATES = {"edge_delay": ("delay.sp",), "async_delay": ("delay.sp",), "constraint": ("constraint.sp",),
+                    "pulse_width": ("constraint.sp",), "pin_capacitance": ("constraint.sp",)}
 
 
 def _sha(data: bytes) -> str:
@@ -182,6 +205,7 @@ def inputs_key(job: dict) -> dict:
     parts = {"job": _sha(json.dumps(job, sort_keys=True).encode())}
     for name in WORKER_CODE:
         parts[f"code/{name}"] = _sha((PACKAGE_DIR / name).read_bytes())
+    parts[f"code/{MEASURE_CODE[job['kind']]}"] = _sha((PACKAGE_DIR / MEASURE_CODE[job["kind"]]).read_bytes())
     for name in WORKER_TEMPLATES[job["kind"]]:
         parts[f"templates/{name}"] = _sha((PACKAGE_DIR / TEMPLATE_DIR / name).read_bytes())
     net = Path(job["netlist"])
@@ -212,8 +236,8 @@ def run_jobs(jobs: dict[str, dict], root: Path) -> dict[str, dict]:
                 stale.unlink()
         jpath.write_text(json.dumps(job, indent=1, sort_keys=True))
         todo.append((name, key))
-    # longest first: constraint jobs before clk2q jobs
-    todo.sort(key=lambda nk: (jobs[nk[0]]["kind"] != "constraint", nk[0]))
+    # longest first: searches (constraints, pulses) before delays
+    todo.sort(key=lambda nk: (jobs[nk[0]]["kind"] not in ("constraint", "pulse_width"), nk[0]))
     outs = Parallel(n_jobs=min(n_jobs(), max(1, len(todo))), prefer="threads")(
         delayed(_run_one)(root / name) for name, _ in todo)
     for (name, key), out in zip(todo, outs):
@@ -224,63 +248,57 @@ def run_jobs(jobs: dict[str, dict], root: Path) -> dict[str, dict]:
 
 # ---- tables from results -------------------------------------------------------------
 
-def clk2q_tables(results: dict[str, dict], grid: Grid) -> dict:
-    """{'cell_rise': 2-D list [slew][load], ...}, None entries where a point failed, plus the trail."""
-    by = {}
-    for out in results.values():
-        if out["job"]["kind"] != "clk2q":
-            continue
-        for r in out["results"]:
-            by[(r["slew"], r["load"])] = r
-    tables, findings, transients = {}, [], 0
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        rows = []
-        for s in grid.slews:
-            row = []
-            for c in grid.loads:
-                r = by.get((s, c))
-                if r is None:
-                    raise CharacterisationError(f"no CLK->Q result at slew {s} load {c}")
-                row.append(None if r["values"] is None else r["values"][kind])
-            rows.append(row)
-        tables[kind] = rows
-    for r in by.values():
-        transients += r["transients"]
-        if r["values"] is None:
-            findings.append(f"CLK->Q at {r['slew'] / 1e-9:.4g} ns, {r['load'] / 1e-15:.4g} fF: {r['finding']}")
-    return {"tables": tables, "findings": findings, "transients": transients}
+@dataclass
+class ArcResult:
+    """One arc's tables on its index (SI; None where a point became a finding)."""
+    arc: object                      # liberty.Arc (the shipped arc: pin, related_pin, timing_type, ...)
+    index_1: tuple
+    index_2: tuple | None
+    tables: dict                     # table kind (Liberty name) -> rows (2-D) or values (1-D)
+    findings: list
+    transients: int
+    wall: float                      # worker seconds
 
 
-def constraint_tables(results: dict[str, dict], grid: Grid) -> dict:
-    """{('setup_rising','rise_constraint'): [clk][d], ...}; None where a finding replaced a value."""
-    by, wall = {}, {}
-    for out in results.values():
-        if out["job"]["kind"] != "constraint":
-            continue
-        for r in out["results"]:
-            by[(r["timing_type"], r["rf"], r["clk_slew"], r["d_slew"])] = r
-            key = (r["timing_type"], f"{r['rf']}_constraint")
-        wall[key] = wall.get(key, 0.0) + out["wall_seconds"]     # one job per arc and edge
-    tables, findings, transients = {}, [], {}
-    for kind in ("setup_rising", "hold_rising"):
-        for rf in ("rise", "fall"):
-            rows = []
-            n = 0
-            for c in grid.clk_slews:
-                row = []
-                for d in grid.d_slews:
-                    r = by.get((kind, rf, c, d))
-                    if r is None:
-                        raise CharacterisationError(f"no {kind} {rf}_constraint result at {c}, {d}")
-                    row.append(r["value"])
-                    n += r["transients"]
-                    if r["value"] is None:
-                        findings.append(f"{kind} {rf}_constraint at CLK {c / 1e-9:.4g} ns, D {d / 1e-9:.4g} ns: "
-                                        f"{r['finding']}")
-                rows.append(row)
-            tables[(kind, f"{rf}_constraint")] = rows
-            transients[(kind, f"{rf}_constraint")] = n
-    return {"tables": tables, "findings": findings, "transients": transients, "wall": wall}
+def arc_result(results: dict[str, dict], model, arc, grid: Grid) -> ArcResult:
+    key = arc_key(arc)
+    i1, i2 = grid.index(arc)
+    mine = [o for o in results.values() if o["job"].get("arc") == key]
+    if not mine:
+        raise CharacterisationError(f"{model.cell}: no results for arc {key}")
+    by, findings, transients = {}, [], 0
+    for o in mine:
+        for r in o["results"]:
+            transients += r.get("transients", 0)
+            kind = o["job"]["kind"]
+            if kind == "edge_delay":
+                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    by[(k, r["slew"], r["load"])] = None if r["values"] is None else r["values"][k]
+                where = f"at {r['slew'] / 1e-9:.4g} ns, {r['load'] / 1e-15:.4g} fF"
+            elif kind == "async_delay":
+                for k in (f"cell_{r['rf']}", f"{r['rf']}_transition"):
+                    by[(k, r["slew"], r["load"])] = None if r["values"] is None else r["values"][k]
+                where = f"{r['rf']} at {r['slew'] / 1e-9:.4g} ns, {r['load'] / 1e-15:.4g} fF"
+            elif kind == "constraint":
+                by[(f"{r['rf']}_constraint", r["clk_slew"], r["d_slew"])] = r["value"]
+                where = f"{r['rf']}_constraint at {r['clk_slew'] / 1e-9:.4g} ns, {r['d_slew'] / 1e-9:.4g} ns"
+            else:
+                by[(r["table"], r["slew"], None)] = r["value"]
+                where = f"{r['table']} at {r['slew'] / 1e-9:.4g} ns"
+            if r.get("finding"):
+                findings.append(f"{key} {where}: {r['finding']}")
+    tables = {}
+    for kind in arc.table_kinds:
+        k = kind.value
+        if i2 is None:
+            vals = [by.get((k, a, None), "missing") for a in i1]
+        else:
+            vals = [[by.get((k, a, b), "missing") for b in i2] for a in i1]
+        flat = vals if i2 is None else [x for row in vals for x in row]
+        if "missing" in flat:
+            raise CharacterisationError(f"{model.cell}: arc {key} {k}: points without a result")
+        tables[k] = vals
+    return ArcResult(arc, i1, i2, tables, findings, transients, sum(o["wall_seconds"] for o in mine))
 
 
 def wall_seconds(results: dict[str, dict], kind: str) -> float:

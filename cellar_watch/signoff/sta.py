@@ -13,7 +13,10 @@ How values are read back (and why):
 
 * CLK->Q (``sta_clk_to_q``): ``find_timing_paths -from [get_clocks clk] -rise_to|-fall_to
   [get_ports q] -unconstrained -path_delay max``; the delay is the ``arrival`` property of the
-  path's last point and the transition the ``slew_max_rise|fall`` property of the Q pin.  The
+  path's last point and the transition the ``Slew =`` of ``report_dcalc`` for the CLK->Q arc
+  (Q's ``slew_max_rise|fall`` property is the worst over every arc into Q: on a flop with an
+  open RESET_B it was the clear arc's, e.g. 51.519 ps against CLK->Q's 47.407 ps on the
+  kit's dfrtp_4).  The
   clock rises at 0 and falls at half the period, so the arrival is the delay from the RISING edge:
   a ``falling_edge`` arc reads half a period later, and an edge with no path is None.  The
   properties print 6 decimals of ns (1e-15 s); ``report_checks -format json`` was not used since
@@ -22,6 +25,27 @@ How values are read back (and why):
   -rise_to|-fall_to <D pin> -format full -digits 6``, parsing the ``library setup time`` /
   ``library hold time`` line and the capture clock edge: the check OpenSTA really applies, and a
   check against the falling clock edge is not a ``*_rising`` value (None).
+
+Asynchronous pins (clear/preset), measured on OpenSTA 3.1:
+
+* clear/preset arcs (``sta_async_delay``) are timed only with ``sta_preset_clear_arcs_enabled``
+  (set in sta_design.tcl).  OpenSTA follows the arc's timing_sense: a clear arc RESET_B->Q
+  written positive_unate is timed RESET_B fall -> Q fall; written negative_unate it is timed
+  RESET_B RISE -> Q fall instead, and no path RESET_B fall -> Q is left.  Which (related edge,
+  pin edge) pairs OpenSTA times is returned beside the values.  The output transition is read
+  from ``report_dcalc`` of the arc: the pin's slew_max_* property is the worst over every arc
+  into the pin, so on a flop it would be CLK->Q's whenever that is slower.
+* recovery/removal (``sta_recovery_removal``): ``report_checks`` shows them only with
+  ``sta_recovery_removal_checks_enabled``; the ``library recovery|removal time`` line is read
+  as for setup/hold.
+* min_pulse_width (``sta_min_pulse_width``): OpenSTA checks a pulse width only on a pin a clock
+  arrives at; on an asynchronous pin driven as data it checks nothing and says nothing.  The
+  function therefore puts the clock on the pin under test and reads ``report_check_types
+  -min_pulse_width -verbose``: ``required pulse width (high)`` is the rise_constraint table at
+  the pin's transition, ``(low)`` the fall_constraint.
+* non_seq_setup_rising / non_seq_hold_rising (``sta_non_seq``): read and checked by OpenSTA
+  when a clock arrives at the related pin; ``report_checks`` prints ``library non-sequential
+  setup|hold time``.
 """
 from __future__ import annotations
 
@@ -41,6 +65,10 @@ _BAD_LINE = re.compile(r"^\s*(Warning|Error)\b[^:]*:")
 _NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+# checks whose ``library ... time`` line ReportPath prints negated (max / setup-like)
+_MAX_CHECKS = ("setup", "recovery", "non-sequential setup")
+_EDGES = ("rise", "fall")
 
 
 def _template(name: str) -> Path:
@@ -171,7 +199,8 @@ def _values(lines: list[str]) -> dict[str, float | None]:
 def parse_check(lines: list[str]) -> dict | None:
     """One ``report_checks -format full`` path (ns) -> dict in seconds, or None if no path.
 
-    Keys: arrival, required, slack, check ('setup'|'hold'|...), library_time (the check's
+    Keys: arrival, required, slack, check ('setup'|'hold'|'recovery'|'removal'|
+    'non-sequential setup'|'non-sequential hold', as OpenSTA words it), library_time (the check's
     table value as in the Liberty: setup time positive when D must come early, hold time with
     its own sign), launch_edge and capture_edge ('rise'|'fall'), data_edge ('rise'|'fall'),
     endpoint (pin name).
@@ -189,11 +218,11 @@ def parse_check(lines: list[str]) -> dict | None:
     arrival_m = first(rf"^\s*{_NUM}\s+data arrival time\s*$")
     required = float(first(rf"^\s*{_NUM}\s+data required time\s*$").group(1))
     slack = float(first(rf"^\s*{_NUM}\s+slack \((?:MET|VIOLATED)\)").group(1))
-    lib_m = first(rf"^\s*{_NUM}\s+{_NUM}\s+library (\S+) time\s*$")
+    lib_m = first(rf"^\s*{_NUM}\s+{_NUM}\s+library ([a-z][a-z -]*?) time\s*$")
     check = lib_m.group(3)
     shown = float(lib_m.group(1))
     # ReportPath shows -margin for max (setup-like) checks and +margin for min (hold-like).
-    library_time = -shown if check in ("setup", "recovery") else shown
+    library_time = -shown if check in _MAX_CHECKS else shown
     before, after = text[:arrival_m.start()], text[arrival_m.end():]
     edges_before = re.findall(r"clock \S+ \((rise|fall) edge\)", before)
     edges_after = re.findall(r"clock \S+ \((rise|fall) edge\)", after)
@@ -211,6 +240,34 @@ def parse_check(lines: list[str]) -> dict | None:
         "data_edge": "rise" if data[-1][-2] == "^" else "fall",
         "endpoint": data[-1][-1],
     }
+
+
+_DCALC_ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$")
+
+
+def parse_dcalc(lines: list[str]) -> dict[tuple[str, str], dict[str, float]]:
+    """``report_dcalc`` text -> {(from edge, to edge): {'delay': s, 'transition': s}}.
+
+    Several arcs for one edge pair (``when`` conditions) keep the largest of each, as
+    OpenSTA's max analysis does.
+    """
+    out: dict[tuple[str, str], dict[str, float]] = {}
+    key = None
+    for line in lines:
+        m = _DCALC_ARC.match(line)
+        if m:
+            key = ("rise" if m.group(2) == "^" else "fall", "rise" if m.group(4) == "^" else "fall")
+            out.setdefault(key, {})
+            continue
+        m = re.match(rf"^(Delay|Slew) = {_NUM}\s*$", line)
+        if m and key is not None:
+            name = "delay" if m.group(1) == "Delay" else "transition"
+            value = float(m.group(2)) * 1e-9
+            out[key][name] = max(value, out[key].get(name, value))
+    bad = [k for k, v in out.items() if set(v) != {"delay", "transition"}]
+    if bad:
+        raise StaError(f"report_dcalc gave no Delay or Slew for arcs {bad}", lines[:40])
+    return out
 
 
 # --------------------------------------------------------------------------- API
@@ -276,20 +333,32 @@ def sta_clk_to_q(liberty_path, cell: str, clk_slew_s: float, load_f: float, run_
     """CLK->Q of one cell from OpenSTA's delay calculation, in seconds.
 
     Keys cell_rise, cell_fall (Q arrival after the RISING clock edge at 0), rise_transition,
-    fall_transition (Q slew); None where OpenSTA has no path for that Q edge.
+    fall_transition (the CLK->Q arc's output transition, from report_dcalc: Q's own slew
+    property would be the worst over every arc into Q, a clear arc from an open RESET_B
+    included); None where OpenSTA has no path for that Q edge.
     """
     lines = _one_cell(liberty_path, cell, run_dir, period_s, clk_slew_s, "cw_clk_to_q", "clk_to_q",
                       [("input", "clk"), ("output", "q")], {clk_pin: "clk", q_pin: "q"}, {
                           "load_pf": _pf(_positive("load_f", load_f)),
+                          "clk_pin": _verilog_ident(clk_pin),
                           "q_pin": _verilog_ident(q_pin)})
     run_dir = Path(run_dir)
+    script, log = run_dir / "sta_clk_to_q.tcl", run_dir / "sta_clk_to_q.log"
     values = _values(lines)
-    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-    missing = [k for k in keys if k not in values]
+    missing = [k for k in ("cell_rise", "cell_fall") if k not in values]
     if missing:
-        raise StaError(f"OpenSTA printed no value for {missing}", lines[-10:],
-                       run_dir / "sta_clk_to_q.tcl", run_dir / "sta_clk_to_q.log")
-    return {k: values[k] for k in keys}
+        raise StaError(f"OpenSTA printed no value for {missing}", lines[-10:], script, log)
+    arcs = parse_dcalc(_blocks(lines).get("dcalc", []))
+    out = {}
+    for rf in _EDGES:
+        delay = values[f"cell_{rf}"]
+        slews = [arc["transition"] for (_, to_rf), arc in arcs.items() if to_rf == rf]
+        if delay is not None and not slews:
+            raise StaError(f"OpenSTA times Q {rf} but report_dcalc shows no {clk_pin} -> {q_pin} {rf} arc",
+                           lines[-20:], script, log)
+        out[f"cell_{rf}"] = delay
+        out[f"{rf}_transition"] = max(slews) if delay is not None else None
+    return {k: out[k] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
 def sta_constraints(liberty_path, cell: str, clk_slew_s: float, d_slew_s: float, run_dir,
@@ -314,3 +383,236 @@ def sta_constraints(liberty_path, cell: str, clk_slew_s: float, d_slew_s: float,
                   and rep["capture_edge"] == "rise" and rep["data_edge"] == want_edge)
             out[(check, constraint)] = rep["library_time"] if ok else None
     return out
+
+
+# --------------------------------------------------------------------------- asynchronous pins
+
+_MPW_REQUIRED = re.compile(rf"^\s*{_NUM}\s+required pulse width \((high|low)\)\s*$")
+
+
+def _path_reports(lines: list[str]) -> list[list[str]]:
+    """The ``report_checks -format full`` paths of one block, one list of lines each."""
+    paths: list[list[str]] = []
+    for line in lines:
+        if line.startswith("Startpoint:"):
+            paths.append([])
+        if paths:
+            paths[-1].append(line)
+    return paths
+
+
+def _check_of(lines: list[str], check: str, capture_edge: str, data_edge: str) -> dict | None:
+    """The one path of the block whose check is ``check`` (OpenSTA's wording) against the
+    ``capture_edge`` of the clock with the data pin moving ``data_edge``; None if there is none."""
+    found = [rep for rep in (parse_check(p) for p in _path_reports(lines))
+             if rep is not None and rep["check"] == check
+             and rep["capture_edge"] == capture_edge and rep["data_edge"] == data_edge]
+    if len(found) > 1:
+        raise StaError(f"OpenSTA reported {len(found)} {check} checks where one was expected", lines[:40])
+    return found[0] if found else None
+
+
+def parse_min_pulse_width(lines: list[str]) -> dict[str, dict[str, float]]:
+    """``report_check_types -min_pulse_width -verbose`` -> {pin: {'high'|'low': required s}}."""
+    out: dict[str, dict[str, float]] = {}
+    pin = None
+    for line in lines:
+        if line.startswith("Pin: "):
+            pin = line[len("Pin: "):].strip()
+            continue
+        m = _MPW_REQUIRED.match(line)
+        if m:
+            if pin is None:
+                raise StaError("a required pulse width without its pin", lines[:40])
+            if m.group(2) in out.setdefault(pin, {}):
+                raise StaError(f"two {m.group(2)} pulse width checks on {pin}", lines[:40])
+            out[pin][m.group(2)] = float(m.group(1)) * 1e-9
+    return out
+
+
+def _width_by_table(checks: dict[str, dict[str, float]], inst_pin: str) -> dict:
+    """{rise_constraint: high pulse, fall_constraint: low pulse} of one pin; None if unchecked."""
+    got = checks.get(inst_pin, {})
+    return {"rise_constraint": got.get("high"), "fall_constraint": got.get("low")}
+
+
+def _edge(name: str, value: str) -> str:
+    if value not in _EDGES:
+        raise ValueError(f"{name} must be 'rise' or 'fall', got {value!r}")
+    return value
+
+
+def sta_async_delay(liberty_path, cell: str, related_pin: str, pin: str, slew_s: float, load_f: float,
+                    run_dir, *, period_s: float = 100e-9) -> dict:
+    """A clear/preset arc ``related_pin`` -> ``pin`` of one cell from OpenSTA, in seconds.
+
+    ``slew_s`` is the transition at ``related_pin`` and ``load_f`` the load on ``pin``.
+    Returns:
+
+    * ``cell_rise``, ``cell_fall``: the delay to ``pin`` rising/falling over the edges of
+      ``related_pin`` that OpenSTA times (the larger if both do); None when OpenSTA times no
+      path to that edge of ``pin``.
+    * ``rise_transition``, ``fall_transition``: that arc's output transition (from
+      report_dcalc of the arc, not the pin's worst slew); None likewise.
+    * ``timed``: {(related_pin edge, pin edge): bool} for the four pairs: whether OpenSTA
+      times the path at all.  A clear arc written with the wrong timing_sense shows here as
+      ``timed[('fall', 'fall')] is False`` and ``timed[('rise', 'fall')] is True``, with no
+      exception: an exception is an OpenSTA failure, never a missing path.
+    * ``paths``: {(related edge, pin edge): {'delay': s, 'transition': s} or None}.
+    """
+    run_dir = Path(run_dir)
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, _positive("slew_s", slew_s),
+                      "cw_async_delay", "async_delay",
+                      [("input", "clk"), ("input", "a"), ("output", "y")],
+                      {_verilog_ident(related_pin): "a", _verilog_ident(pin): "y"}, {
+                          "related_pin": related_pin, "pin": pin,
+                          "slew_ns": _ns(slew_s),
+                          "load_pf": _pf(_positive("load_f", load_f))})
+    script, log = run_dir / "sta_async_delay.tcl", run_dir / "sta_async_delay.log"
+    values = _values(lines)
+    arcs = parse_dcalc(_blocks(lines).get("dcalc", []))
+    paths: dict[tuple[str, str], dict | None] = {}
+    for rel in _EDGES:
+        for out_rf in _EDGES:
+            key = f"delay_{rel}_{out_rf}"
+            if key not in values:
+                raise StaError(f"OpenSTA printed no value for {key}", lines[-10:], script, log)
+            delay = values[key]
+            if delay is None:
+                paths[(rel, out_rf)] = None
+                continue
+            arc = arcs.get((rel, out_rf))
+            # the path is a port with an ideal wire into the arc: its arrival is the arc's delay
+            if arc is None or abs(arc["delay"] - delay) > 2e-15:
+                raise StaError(f"OpenSTA times {related_pin} {rel} -> {pin} {out_rf} at {delay!r} s but "
+                               f"report_dcalc gives {arc!r}", lines[-20:], script, log)
+            paths[(rel, out_rf)] = {"delay": delay, "transition": arc["transition"]}
+    out: dict = {"timed": {k: v is not None for k, v in paths.items()}, "paths": paths}
+    for out_rf in _EDGES:
+        timed = [paths[(rel, out_rf)] for rel in _EDGES if paths[(rel, out_rf)] is not None]
+        out[f"cell_{out_rf}"] = max((p["delay"] for p in timed), default=None)
+        out[f"{out_rf}_transition"] = max((p["transition"] for p in timed), default=None)
+    return out
+
+
+def sta_recovery_removal(liberty_path, cell: str, pin: str, clk_slew_s: float, pin_slew_s: float, run_dir,
+                         *, clk_pin: str, pin_edge: str = "rise", period_s: float = 100e-9) -> dict:
+    """The library recovery and removal times OpenSTA applies to asynchronous ``pin`` against
+    the rising edge of ``clk_pin``, at these transitions, in seconds.
+
+    ``pin_edge`` is the edge of ``pin`` the check is on (its release: 'rise' for an active-low
+    pin, the table's rise_constraint).  Returns {'recovery_rising': s, 'removal_rising': s},
+    each None when OpenSTA has no such check (no table, or a check against the falling clock
+    edge).  The value is the Liberty table value, read back from the ``library recovery|
+    removal time`` line of the check OpenSTA really applies.
+    """
+    pin_edge = _edge("pin_edge", pin_edge)
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, clk_slew_s, "cw_recovery_removal",
+                      "recovery_removal", [("input", "clk"), ("input", "a")],
+                      {_verilog_ident(clk_pin): "clk", _verilog_ident(pin): "a"}, {
+                          "clk_pin": clk_pin, "pin": pin,
+                          "pin_slew_ns": _ns(_positive("pin_slew_s", pin_slew_s))})
+    blocks = _blocks(lines)
+    out = {}
+    for check in ("recovery", "removal"):
+        rep = _check_of(blocks.get(f"{check} {pin_edge}", []), check, "rise", pin_edge)
+        out[f"{check}_rising"] = rep["library_time"] if rep else None
+    return out
+
+
+def sta_min_pulse_width(liberty_path, cell: str, pin: str, slew_s: float, run_dir,
+                        *, period_s: float = 100e-9) -> dict:
+    """The minimum pulse widths OpenSTA requires on ``pin`` at transition ``slew_s``, in seconds.
+
+    Returns {'rise_constraint': s (high pulse), 'fall_constraint': s (low pulse)}, each None
+    where OpenSTA makes no such check (no width table for that pulse).  OpenSTA checks pulse
+    widths only on pins a clock arrives at, so the run's clock drives ``pin`` itself, an
+    asynchronous pin included (see the module's notes).
+    """
+    run_dir = Path(run_dir)
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, _positive("slew_s", slew_s),
+                      "cw_min_pulse_width", "min_pulse_width", [("input", "clk")],
+                      {_verilog_ident(pin): "clk"}, {"pin": pin})
+    checks = parse_min_pulse_width(_blocks(lines).get("mpw", []))
+    other = sorted(set(checks) - {f"ff/{pin}"})
+    if other:
+        raise StaError(f"pulse width checks on pins other than ff/{pin}: {other}", lines[-20:],
+                       run_dir / "sta_min_pulse_width.tcl", run_dir / "sta_min_pulse_width.log")
+    return _width_by_table(checks, f"ff/{pin}")
+
+
+def sta_non_seq(liberty_path, cell: str, pin: str, related_pin: str, related_slew_s: float,
+                pin_slew_s: float, run_dir, *, period_s: float = 100e-9) -> dict:
+    """The non-sequential setup/hold times OpenSTA applies to ``pin`` against ``related_pin``
+    rising, at these transitions, in seconds.
+
+    Keys ('non_seq_setup_rising'|'non_seq_hold_rising', 'rise_constraint'|'fall_constraint')
+    (the constraint names ``pin``'s edge); the value is the Liberty table value, or None when
+    OpenSTA has no such check.  OpenSTA times a non_seq check only when a clock arrives at the
+    related pin, so the run's clock drives ``related_pin``.
+    """
+    lines = _one_cell(liberty_path, cell, run_dir, period_s, related_slew_s, "cw_non_seq", "non_seq",
+                      [("input", "clk"), ("input", "a")],
+                      {_verilog_ident(related_pin): "clk", _verilog_ident(pin): "a"}, {
+                          "related_pin": related_pin, "pin": pin,
+                          "pin_slew_ns": _ns(_positive("pin_slew_s", pin_slew_s))})
+    blocks = _blocks(lines)
+    out = {}
+    for check, wording in (("non_seq_setup_rising", "non-sequential setup"),
+                           ("non_seq_hold_rising", "non-sequential hold")):
+        for constraint, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            rep = _check_of(blocks.get(f"{check} {constraint}", []), wording, "rise", edge)
+            out[(check, constraint)] = rep["library_time"] if rep else None
+    return out
+
+
+def sta_async_checks(liberty_paths, cell: str, run_dir, *, clk_pin: str, d_pin: str, async_pin: str,
+                     q_pin: str, async_edge: str = "rise", period_s: float = 100e-9,
+                     clk_slew_s: float = 100e-12, in_slew_s: float = 100e-12,
+                     out_load_f: float = 1e-15) -> dict:
+    """G1 (asynchronous pin): what OpenSTA reports on one cell in a small design.
+
+    clk -> ``clk_pin``, din -> ``d_pin``, arst -> ``async_pin`` (data launched by the clock, as
+    a reset is in a design), ``q_pin`` -> dout; any other pin of the cell is left open.
+    Returns (seconds; None where OpenSTA reports nothing):
+
+    * ``async_delay``: {(arst edge, dout edge): arrival at dout of the arst -> dout path
+      (the clear/preset arc; input delay 0)}, None where OpenSTA times no such path.
+    * ``recovery``, ``removal``: parse_check() of the check on ``async_pin`` for its
+      ``async_edge`` against the rising clock (library_time is the table value).
+    * ``min_pulse_width``: {pin: {'rise_constraint': high, 'fall_constraint': low}} for
+      ``clk_pin`` and ``async_pin``, the required widths of the checks OpenSTA makes.  OpenSTA
+      checks pulse widths only where a clock arrives, so ``async_pin`` has None here whatever
+      its tables (``sta_min_pulse_width`` puts a clock on it).
+    * ``log``: the OpenSTA log.
+    """
+    async_edge = _edge("async_edge", async_edge)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    libs = _libs(liberty_paths)
+    top = "cw_async_checks"
+    verilog = _write_netlist(
+        run_dir, "async_checks.v", top,
+        [("input", "clk"), ("input", "din"), ("input", "arst"), ("output", "dout")],
+        [(cell, "ff", {_verilog_ident(clk_pin): "clk", _verilog_ident(d_pin): "din",
+                       _verilog_ident(async_pin): "arst", _verilog_ident(q_pin): "dout"})])
+    lines = _run_sta(run_dir, "sta_async_checks.tcl", "sta_async_checks.tcl", {
+        "cell": cell, "clk_pin": clk_pin, "d_pin": d_pin, "async_pin": async_pin, "q_pin": q_pin,
+        "in_slew_ns": _ns(_positive("in_slew_s", in_slew_s)),
+        "out_load_pf": _pf(_positive("out_load_f", out_load_f)),
+    }, _design(libs, verilog, top, period_s, clk_slew_s))
+    script, log = run_dir / "sta_async_checks.tcl", run_dir / "sta_async_checks.log"
+    values = _values(lines)
+    pairs = [(a, q) for a in _EDGES for q in _EDGES]
+    missing = [f"async_delay_{a}_{q}" for a, q in pairs if f"async_delay_{a}_{q}" not in values]
+    if missing:
+        raise StaError(f"OpenSTA printed no value for {missing}", lines[-10:], script, log)
+    blocks = _blocks(lines)
+    widths = parse_min_pulse_width(blocks.get("mpw", []))
+    return {
+        "async_delay": {(a, q): values[f"async_delay_{a}_{q}"] for a, q in pairs},
+        "recovery": _check_of(blocks.get("recovery", []), "recovery", "rise", async_edge),
+        "removal": _check_of(blocks.get("removal", []), "removal", "rise", async_edge),
+        "min_pulse_width": {p: _width_by_table(widths, f"ff/{p}") for p in (clk_pin, async_pin)},
+        "log": log,
+    }

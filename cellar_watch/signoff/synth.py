@@ -5,6 +5,17 @@ folder, renders ``templates/yosys_map.ys`` there and runs Yosys with TMPDIR=/tmp
 on a long TMPDIR where TERM is unset; the script runs no abc since the register has no logic).
 The script reads the Liberty with ``read_liberty -lib``, runs ``dfflibmap -liberty``, then
 ``check -assert`` and ``select -assert-none t:$*`` (no generic cell such as $_DFF_P_ left).
+
+``yosys_map_async`` does the same for a register with an asynchronous active-low reset
+(``always @(posedge clk or negedge rst_n)``: Yosys's $_DFF_PN0_) or with asynchronous
+active-low set and reset (``always @(posedge clk or negedge rst_n or negedge set_n)``, reset
+first: $_DFFSR_PNN_), rendered from ``templates/yosys_map_async.ys``.  The set-and-reset
+register cannot map onto flops alone: Yosys's proc turns the if/else priority into
+SET = rst_n & !set_n (Yosys 0.69 prints ``Complex async reset``), and that gate stays as
+generic logic (one $_MUX_ and two $_NOT_ with Yosys 0.69, shared by every bit) since a
+Liberty of flops has no gate for it; the reset pins get rst_n itself.  The script asserts
+that no generic storage cell is left; the generic logic is returned as ``logic`` (none is
+allowed for the reset-only register).
 """
 from __future__ import annotations
 
@@ -49,15 +60,42 @@ def register_verilog(top: str, width: int) -> str:
             f"endmodule\n")
 
 
-def yosys_map(liberty_path, run_dir, width: int = 4,
-              expect_cell: str = "sky130_fd_sc_hd__dfxtp_1") -> dict:
-    """Map a ``width``-bit register with the Liberty's flops.
+def async_register_verilog(top: str, width: int, kind: str) -> str:
+    """A ``width``-bit register with an asynchronous active-low reset (``kind='reset'``) or
+    active-low set and reset (``kind='set_reset'``, reset first)."""
+    if kind == "reset":
+        ports, sens = "clk, rst_n, d, q", "posedge clk or negedge rst_n"
+        body = (f"    if (!rst_n) q <= {{{width}{{1'b0}}}};\n"
+                f"    else q <= d;\n")
+        inputs = "  input rst_n;\n"
+    elif kind == "set_reset":
+        ports, sens = "clk, rst_n, set_n, d, q", "posedge clk or negedge rst_n or negedge set_n"
+        body = (f"    if (!rst_n) q <= {{{width}{{1'b0}}}};\n"
+                f"    else if (!set_n) q <= {{{width}{{1'b1}}}};\n"
+                f"    else q <= d;\n")
+        inputs = "  input rst_n;\n  input set_n;\n"
+    else:
+        raise ValueError(f"kind must be 'reset' or 'set_reset', got {kind!r}")
+    return (f"module {top} ({ports});\n"
+            f"  input clk;\n"
+            f"{inputs}"
+            f"  input [{width - 1}:0] d;\n"
+            f"  output reg [{width - 1}:0] q;\n"
+            f"  always @({sens})\n"
+            f"{body}"
+            f"endmodule\n")
 
-    Returns {'count': number of ``expect_cell`` instances, 'cells': {type: count},
-    'warnings': Yosys warning lines, 'netlist': Path, 'log': Path}.
-    """
-    if not isinstance(width, int) or width < 1:
+
+def _width(width) -> int:
+    if not isinstance(width, int) or isinstance(width, bool) or width < 1:
         raise ValueError(f"width must be a positive int, got {width!r}")
+    return width
+
+
+def _run_yosys(liberty_path, run_dir, width: int, top: str, verilog: str, template: str,
+               extra: dict) -> tuple[dict[str, int], list[str], Path, Path]:
+    """Write the register, render ``template`` into the run folder, run Yosys; return the
+    mapped cell counts by type, the warning lines, the script and the log."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     lib = Path(liberty_path).resolve()
@@ -66,9 +104,8 @@ def yosys_map(liberty_path, run_dir, width: int = 4,
     exe = shutil.which(YOSYS)
     if exe is None:
         raise YosysError(f"Yosys ({YOSYS!r}) is not on PATH")
-    top = "cw_reg"
-    (run_dir / "reg.v").write_text(register_verilog(top, width))
-    script = write_run(run_dir, "yosys_map.ys", _template("yosys_map.ys"), {
+    (run_dir / "reg.v").write_text(verilog)
+    script = write_run(run_dir, template, _template(template), {
         "liberty": _ys_word(lib),
         "verilog": "reg.v",
         "top": top,
@@ -76,8 +113,9 @@ def yosys_map(liberty_path, run_dir, width: int = 4,
         "stat": "yosys_stat.txt",
         "json": "mapped.json",
         "netlist": "mapped.v",
+        **extra,
     })
-    log = run_dir / "yosys_map.log"
+    log = script.with_suffix(".log")
     env = dict(os.environ, TMPDIR="/tmp")
     proc = subprocess.run([exe, "-s", script.name], cwd=run_dir, env=env,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -91,8 +129,44 @@ def yosys_map(liberty_path, run_dir, width: int = 4,
     cells: dict[str, int] = {}
     for cell in design["modules"][top]["cells"].values():
         cells[cell["type"]] = cells.get(cell["type"], 0) + 1
+    return cells, warnings, script, log
+
+
+def yosys_map(liberty_path, run_dir, width: int = 4,
+              expect_cell: str = "sky130_fd_sc_hd__dfxtp_1") -> dict:
+    """Map a ``width``-bit register with the Liberty's flops.
+
+    Returns {'count': number of ``expect_cell`` instances, 'cells': {type: count},
+    'warnings': Yosys warning lines, 'netlist': Path, 'log': Path}.
+    """
+    top = "cw_reg"
+    width = _width(width)
+    cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top, register_verilog(top, width),
+                                              "yosys_map.ys", {})
     generic = sorted(t for t in cells if t.startswith("$"))
     if generic:
         raise YosysError(f"unmapped generic cells {generic}", [], script, log)
     return {"count": cells.get(expect_cell, 0), "cells": cells, "warnings": warnings,
-            "netlist": run_dir / "mapped.v", "log": log}
+            "netlist": Path(run_dir) / "mapped.v", "log": log}
+
+
+def yosys_map_async(liberty_path, run_dir, kind: str, *, expect_cell: str, width: int = 4) -> dict:
+    """G2 (asynchronous): map a ``width``-bit register with an asynchronous active-low reset
+    (``kind='reset'``) or active-low set and reset (``kind='set_reset'``) onto the Liberty.
+
+    Returns {'count': number of ``expect_cell`` instances, 'cells': {type: count}, 'logic':
+    {generic type: count} (the priority gate of a set-and-reset register, see the module's
+    notes; a reset-only register with any is a YosysError), 'warnings': Yosys warning
+    lines, 'netlist': Path, 'log': Path}.  A generic flop left unmapped fails the script's
+    assertion (YosysError).
+    """
+    top = "cw_areg"
+    verilog = async_register_verilog(top, _width(width), kind)
+    what = {"reset": "active-low reset", "set_reset": "active-low set and reset"}[kind]
+    cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top, verilog,
+                                              "yosys_map_async.ys", {"what": what})
+    logic = {t: n for t, n in sorted(cells.items()) if t.startswith("$")}
+    if kind == "reset" and logic:
+        raise YosysError(f"generic cells left beside the flops {sorted(logic)}", [], script, log)
+    return {"count": cells.get(expect_cell, 0), "cells": cells, "logic": logic, "warnings": warnings,
+            "netlist": Path(run_dir) / "mapped.v", "log": log}

@@ -1,6 +1,6 @@
-# cellar-watch: the design a timing script of this run starts from (sourced by
-# sta_clk_to_q.tcl, sta_constraints.tcl and sta_flop_pair.tcl).  Times are ns and
-# capacitances pF in these scripts, whatever the Liberty's units.
+# cellar-watch: the design a timing script of this run starts from (sourced by every
+# sta_*.tcl but sta_read.tcl).  Times are ns and capacitances pF in these scripts,
+# whatever the Liberty's units.
 set sta_preset_clear_arcs_enabled 1
 foreach lib_file [list @liberty_files@] {
   read_liberty $lib_file

@@ -1,4 +1,4 @@
-# tests/cases/sta — synthetic Liberty for tests/test_sta.py
+# tests/cases/sta — synthetic Liberty for tests/test_sta.py and tests/test_sta_async.py
 
 Hand-written, made-up round numbers (ns, pF); nothing here comes from the kit.
 
@@ -11,3 +11,9 @@ Hand-written, made-up round numbers (ns, pF); nothing here comes from the kit.
 | synth_dfxtp_bad_template.lib | fault: table template that does not exist (OpenSTA Warning 1253) |
 | synth_dfxtp_bad_function.lib | fault: `function` names an unknown pin (OpenSTA warns, then segfaults) |
 | synth_noflop.lib | an inverter only: Yosys cannot map a register |
+| synth_dfrtp.lib | `sky130_fd_sc_hd__dfrtp_4`-like flop, clear "!RESET_B": 3x3 CLK->Q and RESET_B->Q (clear, positive_unate) tables, recovery/removal_rising on RESET_B, 1-D min_pulse_width on CLK (high, low) and RESET_B (low only); CLK->Q fall_transition >= 0.90 ns so a clear arc's transition cannot be mistaken for Q's worst slew |
+| synth_dfrtp_clear_negative.lib | fault: the clear arc says timing_sense negative_unate (OpenSTA times RESET_B rise -> Q fall, no RESET_B fall path) |
+| synth_dfrtp_recovery_falling.lib | fault: the recovery check on RESET_B is `recovery_falling` (no recovery_rising value) |
+| synth_dfrtp_no_width.lib | fault: RESET_B has no min_pulse_width table (no pulse width check: None) |
+| synth_dfbbp.lib | `sky130_fd_sc_hd__dfbbp_1`-like flop, clear "!RESET_B", preset "!SET_B" (var1 H, var2 L): clear/preset arcs on Q and Q_N, recovery/removal_rising, min_pulse_width, non_seq_setup/hold_rising between RESET_B and SET_B |
+| synth_dfbbp_non_seq_falling.lib | fault: the non_seq_setup check on RESET_B (related SET_B) is `non_seq_setup_falling` |

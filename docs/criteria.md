@@ -1,0 +1,79 @@
+# Stated criteria of every measurement kind (issue 6)
+
+Both the characterisation (cellar_watch/measure) and the independent decks
+(cellar_watch/independent) implement this text with their own code.  Times SI; a slew S is the
+20-80 % time, the full linear ramp is S / (upper - lower) x slew_derate (S / 0.6 on hd); an
+event's time is its 50 % crossing.  W = the stated window of the point (conditions record),
+p = pushout (10 %), r = rail_fraction (10 %) of the supply.
+
+## Roles read from the cell's description (Liberty ff group and pin functions)
+- clock pin: the pin of `clocked_on` ("CLK": rising edge).
+- asynchronous pins: the pins of `clear` and `preset` with their active level
+  ("!RESET_B": RESET_B active low).  Both active: IQ = clear_preset_var1, IQ_N = clear_preset_var2
+  (H = 1, L = 0).  Clear alone: IQ = 0; preset alone: IQ = 1; else a clock edge loads next_state.
+- outputs: their `function` of IQ / IQ_N.  Side inputs: asynchronous pins inactive; other data
+  pins at values that make next_state equal to the measured data pin.
+- Every pin that is not driven by a measurement sits at its quiescent level from the DC point:
+  asynchronous pins inactive, the clock low, data low.  Outputs that are not the measured one
+  carry their constraint_load.
+
+## Common schedule
+H = W + full(related-pin ramp) + 2 x full(constrained/other ramp); t0 = full(related) + full(other)
++ H/4; E0 = t0 (precondition rising clock edge), E0f = E0 + H (clock falls), E1 = E0 + 2H (the
+measured instant).  Edges other than the measured pin's use clk2q_d_slew.
+
+## Edge delay (rising_edge, any output O)  [unchanged from dfxtp_1]
+D rises H/2 after E0 and falls H/2 after E1; CLK rises at E0, E1, E2 (= E0 + 4H), falls H after
+each.  E1 captures 1, E2 captures 0; O's cell_rise/cell_fall/transitions are read at the edge where
+O moves that way.  O carries the index load.  The window doubles (by count) until O settles.
+
+## Async delay (clear / preset on output O from pin R; one run per table rf)
+The scenario is found from the roles: R moves in direction dR (positive_unate: dR = rf;
+negative_unate: the other) and the other asynchronous pin sits at a constant level L from the DC
+point (inactive preferred), the state before is IQ0 (loaded by the clock edge at E0 with D = IQ0
+from the DC point; CLK falls at E0f), such that O is at not-rf before and at rf after R's move.
+R sits at its pre-move level from the DC point and moves at E1 at the index slew.  O carries the
+index load.  cell_rf: R 50 % -> O 50 %; rf_transition: O 20-80 %.  Settled: O within r of the
+opposite rail just before E1 - full(R) and within r/10 of its rail at the run's end (the window
+doubles, by count, until it settles).
+Example, dfbbp_1 Q from SET_B preset cell_fall: RESET_B and SET_B low from the DC point (both
+active: Q = H), SET_B rises at E1, Q falls.
+
+## Constraints (setup/hold/recovery/removal/non_seq_setup/non_seq_hold, *_rising)
+Constrained pin C (the pin of the timing group), related pin R (related_pin) whose rising edge is
+at E1; C moves in the table's direction (rise_constraint: C rises).  Setup-like kinds (setup,
+recovery, non_seq_setup): C moves at E1 - x.  Hold-like kinds (hold, removal, non_seq_hold): C
+moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: x = -H/2.
+- setup (C data): C holds its previous value from the DC point.  hold (C data): C starts at its
+  final value, takes the value to capture at E0f and leaves it at E1 + x.  CLK rises at E0, E1.
+- recovery / removal (C asynchronous, its move is the release): C active from the DC point; D at
+  the value opposite to C's forced state; CLK rises at E0 (ignored: C active) and E1.
+- non_seq (C and R both asynchronous): both active from the DC point; R released at E1; no clock
+  edge (CLK low), D low.
+- Observed output O: the first output (in Liberty order) whose value after the run differs between
+  the relaxed and the wrong-side order of the two events, by the roles.
+- Pass: (a) O within r of the relaxed outcome's rail at the run's end (E1 + H - 1 ps);
+  (b) if in the relaxed case O changes at R's edge: O within r of the opposite rail before
+  E1 - full(R), and the delay R 50 % -> O 50 % at most (1 + p) x the relaxed run's;
+  (c) otherwise O stays within r of the outcome rail from E1 - full(R) to the end.
+  The relaxed run must pass with a delay under W/2, the wrong side must fail; bisection to the
+  stated tolerance (1 ps) reports the smallest passing x.
+
+## min_pulse_width (pin P, rise_constraint = high pulse, fall_constraint = low pulse)
+The pulse's 50 % crossings are w apart; its edges have the index slew; where w is shorter than the
+full ramp the two ramps meet in a triangle whose 50 % crossings are still w apart.  O =
+related_output_pin.
+- clock high pulse: D = IQ0 from the DC point, CLK rises at E0 (loads IQ0), falls at E0f, D moves
+  to not-IQ0 at E0 + H/2; the pulse rises at E1 and falls at E1 + w.  Active edge: E1.
+- clock low pulse: as above, but CLK stays high from E0 and the pulse falls at E1 - w and rises at
+  E1.  Active edge: E1 (the rising one).
+- asynchronous low pulse: D = not-forced from the DC point, CLK rises at E0 (loads it), falls at
+  E0f; the pin falls at E1 and rises at E1 + w.  Active edge: E1.
+- The run ends at E1 + max(w, 0) + H.  Pass: O within r of the opposite rail before the active
+  edge, within r of the acted value at the end (the cell completed and retained its action), and
+  delay active edge 50 % -> O 50 % at most (1 + p) x the wide pulse's (w = H).  Fail side: w =
+  1 ps; bisection to the stated tolerance reports the smallest passing w.
+
+## Pin capacitance (every input pin)
+Charge of the pin's source over its own 0-100 % ramp at pincap_slew, divided by the supply; the
+other inputs at their quiescent levels; outputs at constraint_load.
