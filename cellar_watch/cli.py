@@ -43,7 +43,9 @@ def _signoff(args) -> int:
     from cellar_watch import signoff
     from cellar_watch import report
     build = Path(args.build).resolve()
-    so = signoff.run(build, args.cell)
+    from cellar_watch.kit.points import CELLS, CI_SAMPLE_CELLS
+    cells = CI_SAMPLE_CELLS if args.sample else (tuple(args.cell) if args.cell else CELLS)
+    so = signoff.run(build, cells, sample=args.sample)
     report.write(so, build / "report.md")
     (build / "gates.json").write_text(json.dumps(
         {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
@@ -76,7 +78,8 @@ def main(argv=None) -> int:
     m.add_argument("inputs", nargs="+")
     m.set_defaults(fn=_merge)
     s = sub.add_parser("signoff", help="run the gates G1-G7 and write the report")
-    s.add_argument("--cell", default="dfxtp_1")
+    s.add_argument("--cell", action="append", help="a cell (repeatable); default: every cell in scope")
+    s.add_argument("--sample", action="store_true", help="the fixed CI sample (every arc kind once)")
     s.add_argument("--build", default="build")
     s.set_defaults(fn=_signoff)
     args = ap.parse_args(argv)

@@ -12,7 +12,7 @@ from cellar_watch import liberty as lib
 from cellar_watch.kit import Kit, find_kit
 from cellar_watch.conditions import Conditions, window_for
 from cellar_watch.limits import BISECTION_TOLERANCE_S, RAIL_FRACTION
-from cellar_watch.kit.points import SHIPPED_REFERENCE, Point
+from cellar_watch.kit.points import CONSTRAINT_GRID, SHIPPED_REFERENCE, Point
 from cellar_watch.kit.cellmodel import CellModel, cell_model
 from cellar_watch.decks.stimulus import Thresholds
 
@@ -48,8 +48,10 @@ class Context:
                                                              str(self.kit.liberty(SHIPPED_REFERENCE)))
             return self._netlists[("model", cell)]
 
-    def grid(self, cell: str, delay: str = "full", constraint: str = "dense") -> ch.Grid:
-        return ch.grid_for(self.model(cell), delay, constraint)
+    def grid(self, cell: str, delay: str = "full", constraint: str | None = None) -> ch.Grid:
+        """The cell's index policy; the constraint index is the cell's stated one (points.CONSTRAINT_GRID)
+        unless given."""
+        return ch.grid_for(self.model(cell), delay, constraint or CONSTRAINT_GRID.get(cell, "shipped"))
 
     def conditions(self, cell: str, point: Point) -> Conditions:
         """The stated characterisation conditions of one cell at one point (see conditions.py):
@@ -116,6 +118,7 @@ class Characterisation:
     wall: dict
     conditions: Conditions
     pincap: dict = field(default_factory=dict)
+    sample: bool = False
 
     def arc(self, pin: str, related_pin: str, timing_type: str) -> ch.ArcResult:
         return self.arcs[f"{pin}_{related_pin}_{timing_type}"]
@@ -124,16 +127,37 @@ class Characterisation:
         return [a for a in self.arcs.values() if a.arc.timing_type.value in timing_types]
 
 
+def sample_arcs(m: CellModel) -> list:
+    """The fixed sample CI runs (every arc kind at least once): the first arc of each timing_type
+    for each role of its pin (clock, asynchronous, data, output); of a 2-D constraint arc only its
+    first table, of delay and pulse-width arcs every table."""
+    def role(pin):
+        return "clock" if pin == m.clock else "async" if pin in m.async_pins else \
+            "output" if pin in m.outputs else "data"
+    seen, out = set(), []
+    for a in m.arcs():
+        key = (a.timing_type.value, role(a.pin))
+        if key in seen:
+            continue
+        seen.add(key)
+        if a.timing_type.is_constraint and a.index_2 is not None:
+            a = replace(a, table_kinds=a.table_kinds[:1])
+        out.append(a)
+    return out
+
+
 def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted", timing_types=None,
-                 grid: ch.Grid | None = None, pincap: bool = True) -> Characterisation:
-    """Every shipped arc of the cell (or those of ``timing_types``) on ``grid`` (default: the full
-    delay index and the dense constraint index), and the input pin capacitances."""
+                 grid: ch.Grid | None = None, pincap: bool = True, sample: bool = False) -> Characterisation:
+    """Every shipped arc of the cell (or those of ``timing_types``; with ``sample`` the CI sample,
+    see sample_arcs) on ``grid`` (default: the full delay index and the cell's constraint index),
+    and the input pin capacitances."""
     grid = ctx.grid(cell) if grid is None else grid
     m = ctx.model(cell)
     net = ctx.netlist(cell, kind)
     cond = ctx.conditions(cell, point)
     base = ch.base_job(ctx.kit, net, point, ctx.thresholds(), cond, m)
-    arcs = [a for a in m.arcs() if timing_types is None or a.timing_type.value in timing_types]
+    arcs = [a for a in (sample_arcs(m) if sample else m.arcs())
+            if timing_types is None or a.timing_type.value in timing_types]
     jobs = {}
     for a in arcs:
         jobs.update(ch.arc_jobs(base, m, a, grid))
@@ -144,7 +168,7 @@ def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
     by = {ch.arc_key(a): ch.arc_result(results, m, a, grid) for a in arcs}
     wall = {k: ch.wall_seconds(results, k) for k in ("edge_delay", "async_delay", "constraint", "pulse_width")}
     wall["elapsed"] = time.time() - t0
-    return Characterisation(cell, point, net, grid, by, wall, cond, ch.pincap_values(results))
+    return Characterisation(cell, point, net, grid, by, wall, cond, ch.pincap_values(results), sample)
 
 
 # ---- Liberty ----------------------------------------------------------------------------

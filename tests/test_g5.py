@@ -50,14 +50,35 @@ def test_string_rows_timing_sense():
     assert judge_fault(good, good)["caught"] == []
 
 
-def test_arc_rows_compare_the_written_arc_with_the_observed_one():
+def test_arc_kind_rows_compare_the_written_arc_with_the_observed_one():
     from cellar_watch import liberty as lib
-    from cellar_watch.signoff import arc_rows
+    from cellar_watch.signoff import arc_kind_rows
+
+    class Arc:
+        pin, related_pin, timing_type = "Q", "CLK", lib.TimingType("rising_edge")
+
+    class R:
+        arc, index_1, index_2 = Arc, (1e-11,), (5e-16,)
+
+    class C:
+        cell, arcs = "x", {"Q_CLK_rising_edge": R}
+
+        class point:
+            name = "p"
+
+    class Ind:
+        def __init__(self, seen):
+            self.seen = seen
+
+        def arc_kind(self, arc, slew=None, load=None):
+            return self.seen
+
     t = lib.Timing("CLK", lib.TimingType("rising_edge"), lib.TimingSense("non_unate"), ())
+    cell = lib.Cell("x", 1.0, None, None, (), (lib.Pin("Q", "output", timings=(t,)),))
     seen = {"timing_type": "rising_edge", "timing_sense": "non_unate"}
-    assert all(r["ok"] for r in arc_rows(t, "p", seen))
+    assert all(r["ok"] for r in arc_kind_rows(None, cell, C, Ind(seen)))
     for key, other in (("timing_type", "falling_edge"), ("timing_sense", "positive_unate")):
-        rows = {r["kind"]: r for r in arc_rows(t, "p", dict(seen, **{key: other}))}
+        rows = {r["kind"].split()[-1]: r for r in arc_kind_rows(None, cell, C, Ind(dict(seen, **{key: other})))}
         assert not rows[key]["ok"] and rows[key]["direct"] == other
     # nothing observed (an unsettled run) never agrees
-    assert not any(r["ok"] for r in arc_rows(t, "p", {"timing_type": None, "timing_sense": None}))
+    assert not any(r["ok"] for r in arc_kind_rows(None, cell, C, Ind({"timing_type": None, "timing_sense": None})))

@@ -27,16 +27,16 @@ def test_stated_conditions_carry_the_limits_and_the_header(tmp_path):
     from cellar_watch.flow import Context
     from cellar_watch.kit.points import P1, P2
     ctx = Context(tmp_path)
-    g = ctx.grid("dfxtp_1")
+    arc = next(a for a in ctx.model("dfxtp_1").arcs("rising_edge"))
     for p in (P1, P2):
         c = ctx.conditions("dfxtp_1", p)
         assert (c.vdd, c.temp_c, c.point) == (p.vdd, p.temp_c, p.name)
         assert c.pushout == limits.PUSHOUT
         assert c.rail_fraction == limits.RAIL_FRACTION
         assert abs(c.bisection_tolerance - limits.BISECTION_TOLERANCE_S) < 1e-20
-        assert c.constraint_load == (("Q", g.loads[0]),) and abs(g.loads[0] - 0.5e-15) < 1e-21
-        assert abs(c.pincap_slew - g.slews[len(g.slews) // 2]) < 1e-20
-        assert abs(c.clk2q_d_slew - g.slews[0]) < 1e-20
+        assert c.constraint_load == (("Q", arc.index_2[0]),) and abs(arc.index_2[0] - 0.5e-15) < 1e-21
+        assert abs(c.pincap_slew - arc.index_1[len(arc.index_1) // 2]) < 1e-20
+        assert abs(c.clk2q_d_slew - arc.index_1[0]) < 1e-20
 
 
 def test_the_independent_decks_take_the_record_not_constants():

@@ -14,13 +14,14 @@ def test_unused_parameter_is_an_error():
 
 
 def test_every_package_template_renders_only_with_its_parameters():
-    text = render("clk2q.sp", {k: "x" for k in ("subckt", "point", "netlist_kind", "models", "corner", "netlist",
-                                                "temp_c", "vdd", "clk_pwl", "d_pwl", "dut_nets", "load_f")})
-    assert "@" not in text
+    keys = ("subckt", "point", "netlist_kind", "models", "corner", "netlist", "temp_c", "supplies", "sources",
+            "loads", "dut_nets")
+    for name in ("delay.sp", "constraint.sp"):
+        assert "@" not in render(name, {k: "x" for k in keys})
 
 
 def test_run_folder_keeps_deck_and_parameters(tmp_path):
     p = write_run(tmp_path / "run", "deck.sp", "constraint.sp",
                   {k: "x" for k in ("subckt", "point", "netlist_kind", "models", "corner", "netlist",
-                                    "temp_c", "vdd", "clk_pwl", "d_pwl", "dut_nets", "constraint_load_f")})
+                                    "temp_c", "supplies", "sources", "loads", "dut_nets")})
     assert p.exists() and (tmp_path / "run" / "deck.sp.params.json").exists()

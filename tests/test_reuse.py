@@ -14,7 +14,7 @@ def fake(tmp_path, monkeypatch):
     and a worker that only counts its runs."""
     pkg = tmp_path / "pkg"
     (pkg / ch.TEMPLATE_DIR).mkdir(parents=True)
-    for name in ch.WORKER_CODE:
+    for name in ch.WORKER_CODE + tuple(ch.MEASURE_CODE.values()):
         (pkg / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ch.PACKAGE_DIR / name, pkg / name)
     for names in ch.WORKER_TEMPLATES.values():
@@ -45,7 +45,7 @@ def test_unchanged_inputs_reuse_the_run(fake):
     assert json.loads((fake["root"] / "a" / "inputs.json").read_text())["parts"]["templates/constraint.sp"]
 
 
-@pytest.mark.parametrize("what", ["template", "worker code", "measurement code", "stimulus code",
+@pytest.mark.parametrize("what", ["template", "worker code", "measurement code", "bisection code", "stimulus code",
                                   "netlist", "models", "job"])
 def test_a_changed_input_reruns_the_job(fake, what):
     job = fake["job"]
@@ -55,6 +55,8 @@ def test_a_changed_input_reruns_the_job(fake, what):
     elif what == "worker code":
         (fake["pkg"] / "runs" / "worker.py").write_text("# changed\n")
     elif what == "measurement code":
+        (fake["pkg"] / "measure" / "constraint.py").write_text("# changed\n")
+    elif what == "bisection code":
         (fake["pkg"] / "runs" / "bisect.py").write_text("# changed\n")
     elif what == "stimulus code":
         (fake["pkg"] / "decks" / "stimulus.py").write_text("# changed\n")
@@ -70,7 +72,7 @@ def test_a_changed_input_reruns_the_job(fake, what):
 
 def test_an_unused_template_does_not_rerun(fake):
     ch.run_jobs({"a": fake["job"]}, fake["root"])
-    (fake["pkg"] / ch.TEMPLATE_DIR / "clk2q.sp").write_text("* changed\n")     # a clk2q template
+    (fake["pkg"] / ch.TEMPLATE_DIR / "delay.sp").write_text("* changed\n")     # a delay template
     ch.run_jobs({"a": fake["job"]}, fake["root"])
     assert fake["runs"] == ["a"]
 

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from cellar_watch.signoff.sta import (StaError, sta_async_checks, sta_async_delay, sta_min_pulse_width,
-                                      sta_non_seq, sta_recovery_removal)
+from cellar_watch.signoff.sta import (StaError, sta_async_checks, sta_async_delay, sta_clk_to_q,
+                                      sta_min_pulse_width, sta_non_seq, sta_recovery_removal)
 from cellar_watch.signoff.synth import YosysError, yosys_map_async
 
 CASES = Path(__file__).parent / "cases" / "sta"
@@ -45,6 +45,15 @@ ARCS = {
 }
 # CLK->Q fall_transition of both cells: 0.90 ns and more, far above every clear/preset transition
 CLK_Q_FALL_TRANSITION_MIN = 0.90
+DFRTP_CLK_Q = {
+    "cell_rise": ((0.31, 0.41, 1.01), (0.41, 0.51, 1.21), (0.51, 0.71, 1.51)),
+    "cell_fall": ((0.36, 0.46, 1.11), (0.46, 0.61, 1.31), (0.61, 0.81, 1.71)),
+    "rise_transition": ((0.06, 0.11, 0.81), (0.11, 0.21, 0.91), (0.21, 0.31, 1.01)),
+    "fall_transition": ((0.90, 0.92, 0.94), (0.91, 0.93, 0.95), (0.92, 0.94, 0.96)),
+}
+# synth_dfrtp_slow_clear.lib: the clear arc's fall_transition, 1.5 ns more than synth_dfrtp.lib's
+SLOW_CLEAR_FALL_TRANSITION = tuple(tuple(v + 1.5 for v in row)
+                                   for row in ARCS[(DFRTP, "RESET_B", "Q")]["fall_transition"])
 
 # recovery_rising / removal_rising (related CLK, rise_constraint)
 RECOVERY = {
@@ -143,6 +152,23 @@ def test_async_delay_unknown_pin_is_an_error(tmp_path):
     with pytest.raises(StaError, match="OpenSTA warned or failed") as err:
         sta_async_delay(DFRTP_LIB, DFRTP, "SET_B", "Q", 0.3 * NS, 0.05 * PF, tmp_path)
     assert any("SET_B" in line for line in err.value.lines)
+
+
+@pytest.mark.parametrize("lib", ["synth_dfrtp.lib", "synth_dfrtp_slow_clear.lib"], ids=["fast_clear", "slow_clear"])
+def test_clk_to_q_of_async_flop_is_the_clock_arc(tmp_path, lib):
+    # Q's worst fall slew is the clear arc's in slow_clear (RESET_B open, slew 0: 1.54 ns and
+    # more); sta_clk_to_q must give CLK->Q's own transition all the same
+    got = sta_clk_to_q(CASES / lib, DFRTP, 0.3 * NS, 0.05 * PF, tmp_path, clk_pin="CLK", q_pin="Q")
+    for key, table in DFRTP_CLK_Q.items():
+        assert got[key] == pytest.approx(bilinear(SLEW, CAP, table, 0.3, 0.05) * NS, abs=TOL), key
+
+
+def test_async_delay_slow_clear_transition(tmp_path):
+    # and the other way round: the clear arc's transition, above CLK->Q's
+    got = sta_async_delay(CASES / "synth_dfrtp_slow_clear.lib", DFRTP, "RESET_B", "Q", 0.3 * NS, 0.05 * PF,
+                          tmp_path)
+    assert got["fall_transition"] == pytest.approx(
+        bilinear(SLEW, CAP, SLOW_CLEAR_FALL_TRANSITION, 0.3, 0.05) * NS, abs=TOL)
 
 
 # --------------------------------------------------------------------------- recovery / removal

@@ -10,6 +10,7 @@ import pytest
 from cellar_watch.runs import ngspice
 
 from cellar_watch.runs import worker
+from cellar_watch.measure import common
 from cellar_watch.decks.stimulus import Edge
 
 TH = dict(input_rise=.5, input_fall=.5, output_rise=.5, output_fall=.5, slew_lower_rise=.2,
@@ -39,28 +40,28 @@ class FakeSession:
 def bench(monkeypatch, fail_times):
     fake = FakeSession(fail_times)
     monkeypatch.setattr(ngspice, "session", lambda: fake)
-    job = {"thresholds": TH, "point": {"vdd": 1.8}}
+    job = {"thresholds": TH, "point": {"vdd": 1.8}, "cell": {}}
     return worker.Bench(job), fake
 
 
-CLK = (0.0, [Edge(1e-9, "rise", 1e-11)])
-D = (0.0, [Edge(0.5e-9, "rise", 1e-11)])
+def waves():
+    return {"CLK": worker.Wave(0.0, [Edge(1e-9, "rise", 1e-11)]), "D": worker.Wave(0.0, [Edge(0.5e-9, "rise", 1e-11)])}
 
 
 def test_timestep_too_small_is_retried_with_the_d_corners_shifted(monkeypatch):
     b, fake = bench(monkeypatch, fail_times=2)
-    r = b.run(CLK, D, None, 3e-9, 1e-12, {"x": "..."})
+    r = b.run(waves(), 3e-9, 1e-12, {"x": "..."}, moving="D")
     assert r.shift == pytest.approx(2 * worker.RETRY_SHIFT_S)
-    d_alters = [c for c in fake.commands if c.startswith("alter @vd")]
+    d_alters = [c for c in fake.commands if c.startswith("alter @vd[")]
     assert len(d_alters) == 3 and len(set(d_alters)) == 3      # each retry moved the corners
-    assert len([c for c in fake.commands if c.startswith("alter @vclk")]) == 1
+    assert len([c for c in fake.commands if c.startswith("alter @vclk[")]) == 1
     assert b.transients == 3
 
 
 def test_a_run_that_keeps_failing_is_an_error_never_a_value(monkeypatch):
     b, _ = bench(monkeypatch, fail_times=99)
     with pytest.raises(ngspice.SimulationFailed, match="retries"):
-        b.run(CLK, D, None, 3e-9, 1e-12, {"x": "..."})
+        b.run(waves(), 3e-9, 1e-12, {"x": "..."}, moving="D")
     assert b.transients == worker.TIMESTEP_RETRIES + 1
 
 
@@ -93,5 +94,5 @@ def test_session_measures_and_a_failed_measurement_is_none(tmp_path):
 def test_half_period_keeps_ramps_apart():
     # the hold probe's two D edges are at least half a period apart at the fail end of the bracket
     for clk_full, d_full in ((1e-11, 2.5e-9), (2.5e-9, 1e-11), (2.5e-9, 2.5e-9)):
-        s = worker._half_period(1e-9, clk_full, d_full)
+        s = common.half_period(1e-9, clk_full, d_full)
         assert s / 2 >= d_full and s >= clk_full

@@ -621,6 +621,7 @@ def direct_async_delay(netlist: Path, subckt: str, cell: dict, record, arc: dict
             raise DirectError(f"{subckt}: no reachable state makes {output} {rf} at a move of {related} "
                               f"({sense}); table(s) {[t for t in tables if TABLES[t] == rf]}")
         scenarios[rf] = sc
+    _loads(roles, record, output, 0.0)          # every other output has its constraint_load
     points = _check_points(points)
     run_dir = _prepare(run_dir)
     _write_json(run_dir / "params.json", dict(
@@ -676,6 +677,7 @@ def direct_edge_delay(netlist: Path, subckt: str, cell: dict, record, output: st
     o_of = {v: roles.output(output, lv, (v, 1 - v)) for v, lv in ((0, lv0), (1, lv1))}
     if o_of[0] is None or o_of[0] == o_of[1]:
         raise DirectError(f"{output} ({roles.outputs[output].text}) does not follow the captured state")
+    _loads(roles, record, output, 0.0)          # every other output has its constraint_load
     points = _check_points(points)
     run_dir = _prepare(run_dir)
     _write_json(run_dir / "params.json", dict(
@@ -800,6 +802,7 @@ def direct_async_sense(netlist: Path, subckt: str, cell: dict, record, arc: dict
     if related not in roles.asyncs:
         raise DirectError(f"related_pin {related!r} is not an asynchronous pin of {subckt} "
                           f"(clear / preset pins: {sorted(roles.asyncs)})")
+    _loads(roles, record)
     run_dir = _prepare(run_dir)
     others = [p for p in roles.asyncs if p != related]
     cases = []

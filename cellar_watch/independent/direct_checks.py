@@ -373,7 +373,8 @@ def _lvl_text(levels: dict) -> dict:
 def constraint_scenario(roles: Roles, arc: dict) -> dict:
     """The scenario of one asynchronous constraint arc, derived from the roles (criteria
     "Constraints"): start levels, the related pin's edges, the constrained pin's move, the
-    observed output O, the relaxed outcome and the pass branch ('b': O moves at R's edge in
+    observed output O, the relaxed outcome and the pass branch ('a': O moved at C's own edge before
+    R's, only the final state counts; 'b': O moves at R's edge in
     the relaxed run, 'c': it does not)."""
     try:
         kind, c, r, table = arc["timing_type"], arc["pin"], arc["related_pin"], arc["table"]
@@ -445,10 +446,15 @@ def _observe(roles: Roles, sc: dict, sch: _Schedule, relaxed_x: float, wrong_x: 
              if pin == sc["related"] and t is not None and abs(t - sch.E1) < 1e-18)
     before, after = hist[k - 1][2][o], hist[k][2][o]
     branch = "b" if before != after else "c"
+    # did O move at the constrained pin's own edge (before R's, in a setup-like order)?  Then the
+    # order of the two releases shows only in the final state: criterion (a) alone
+    kc = max(j for j, (t, pin, _) in enumerate(hist) if j > 0 and pin == sc["constrained"])
+    if branch == "c" and kc < k and hist[kc - 1][2][o] != hist[kc][2][o]:
+        branch = "a"
     if branch == "b" and (before is None or before != 1 - outcome or after != outcome):
         raise DirectError(f"{sc['kind']}: {o} moves {before}->{after} at {sc['related']}'s edge but the relaxed "
                           f"outcome is {outcome}; the criteria's branch (b) does not apply")
-    if branch == "c" and before != outcome:
+    if branch in ("a", "c") and before != outcome:
         raise DirectError(f"{sc['kind']}: {o} is {before} before {sc['related']}'s edge, not the outcome {outcome}")
     return dict(observed=o, outcome=outcome, branch=branch,
                 model={k: [(t, p, dict(v)) for t, p, v in h] for k, h in runs.items()})
@@ -554,6 +560,7 @@ class _ConstraintSearch:
         self.rail = record.rail_fraction * record.vdd
         self.degrade = 1.0 + record.pushout
         self.r_ramp, self.c_ramp = _full(related_slew), _full(constrained_slew)
+        self.o_ramp = _full(record.clk2q_d_slew)
         self.sch = _Schedule(record.window, self.r_ramp, self.c_ramp)
         H = self.sch.H
         self.relaxed_x = H if sc["setup_like"] else H / 2
@@ -574,8 +581,10 @@ class _ConstraintSearch:
                 for t, lvl in edges.get(p, []):
                     if p == sc["constrained"]:
                         es.append((t + shift, self.c_ramp, lvl * vdd))
-                    else:
+                    elif p == sc["related"]:
                         es.append((t, self.r_ramp, lvl * vdd))
+                    else:                                  # criteria: other edges at clk2q_d_slew
+                        es.append((t, self.o_ramp, lvl * vdd))
                 waves[p] = _wave(sc["start"][p] * vdd, es, self.tstop + 1e-9)
             o = self.obs["observed"]
             return waves, dict(tstop=self.tstop, t_before=sch.E1 - self.r_ramp, t_end=self.tstop - EPS_S,
@@ -597,6 +606,8 @@ class _ConstraintSearch:
                 return False, f"(b) no delay ({d})"
             if self.relaxed_delay is not None and d > self.degrade * self.relaxed_delay:
                 return False, f"(b) delay {d:.4g} > (1 + p) x relaxed {self.relaxed_delay:.4g}"
+            return True, ""
+        if self.obs["branch"] == "a":
             return True, ""
         lo, hi = rec["o_min"], rec["o_max"]
         if lo is None or hi is None or lo < out_v - self.rail or hi > out_v + self.rail:

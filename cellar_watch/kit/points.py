@@ -36,4 +36,14 @@ P1 = Point("tt", 25.0, 1.80)
 P2 = Point("tt", 25.0, 0.90)
 SHIPPED_REFERENCE = "tt_025C_1v80"   # the kit's Liberty read for the header and the comparison
 
-CELLS = ("dfxtp_1",)
+CELLS = ("dfxtp_1", "dfrtp_4", "dfbbp_1")
+
+#: the constraint index of each cell: dfxtp_1 adds 0.1224745 and 0.8660254 ns to the shipped
+#: 0.01/0.5/1.5 ns on both axes (interpolation on the shipped 3x3 missed by 16-18 ps, issue 5);
+#: the others use the shipped index
+CONSTRAINT_GRID = {"dfxtp_1": "dense"}
+
+#: the fixed sample CI runs (make runs every cell and arc): dfbbp_1 carries every arc kind of the
+#: three flops (rising_edge, clear, preset, setup/hold, recovery/removal, non_seq, min_pulse_width
+#: of the clock and of an asynchronous pin); flow.sample_arcs picks one arc per kind and role
+CI_SAMPLE_CELLS = ("dfbbp_1",)

@@ -70,6 +70,8 @@ def item(b: Bench, item: dict, state: dict) -> dict:
             if "delay" in relaxed and d > (1 + pushout) * relaxed["delay"]:
                 return ProbeResult(False, x, d, v["o_end"], f"pushout {d / relaxed['delay'] - 1:.1%}")
             return ProbeResult(True, x, d, v["o_end"], "")
+        if sc.get("moves_at_c"):          # criterion (a) alone: the order shows in the final state
+            return ProbeResult(end_ok, x, None, v["o_end"], "" if end_ok else f"{out} did not end at the outcome")
         worst = v["o_min"] if outcome else v["o_max"]
         if worst is None or abs(worst - target) >= rail or not end_ok:
             return ProbeResult(False, x, None, v["o_end"], f"{out} left its rail after the edge ({worst})")

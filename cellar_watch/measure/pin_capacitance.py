@@ -1,6 +1,7 @@
 """Input pin capacitance: {rf}_capacitance of one input, the charge its source delivers over its
-own 0-100 % ramp at the stated slew divided by the supply; the other inputs at their quiescent
-levels (asynchronous pins inactive, clock and data low), the outputs at their constraint load."""
+own 0-100 % ramp at the stated slew divided by the supply.  The pin ramps away from its quiescent
+level and then back; the other inputs at their quiescent levels (asynchronous pins inactive,
+clock and data low), the outputs at their constraint load."""
 from __future__ import annotations
 
 from cellar_watch.runs.worker import Bench, Wave
@@ -13,16 +14,20 @@ def item(b: Bench, item: dict, state: dict) -> dict:
     slew = float(b.job["conditions"]["pincap_slew"])
     full = b.th.full_ramp(slew, rf)
     response = float(b.job["settle"])
-    t1 = full + response                       # precondition rise (for a falling measurement)
-    t2 = t1 + full + response                  # the measured edge
+    quiet = int(b.job["quiescent"][pin])
+    # the pin ramps away from its quiescent level at t1 and back at t2; the edge of direction rf is measured
+    t1 = full + response
+    t2 = t1 + full + response
     tstop = t2 + full / 2 + response
-    edges = [Edge(t2, "rise", slew)] if rf == "rise" else [Edge(t1, "rise", slew), Edge(t2, "fall", slew)]
+    away = "fall" if quiet else "rise"
+    back = "rise" if quiet else "fall"
+    t_meas = t1 if rf == away else t2
     waves = {p: Wave(b.level(v), []) for p, v in b.job["quiescent"].items() if p != pin}
-    waves[pin] = Wave(0.0, edges)
+    waves[pin] = Wave(b.level(quiet), [Edge(t1, away, slew), Edge(t2, back, slew)])
     tmax = max(min(full / 20, float(b.job["tmax"])), TMAX_FLOOR_S)
     # the charge over the input ramp itself (its threshold crossing at t2, as the stimulus places it)
     frac = b.th.input(rf) if rf == "rise" else 1.0 - b.th.input(rf)
-    start, end = t2 - frac * full, t2 + (1.0 - frac) * full
+    start, end = t_meas - frac * full, t_meas + (1.0 - frac) * full
     r = b.run(waves, tstop, tmax, {"charge": f"integ i(v{b.node(pin)}) from={start:.6e} to={end:.6e}"})
     q = r.values["charge"]
     value = None if q is None else abs(q) / b.vdd

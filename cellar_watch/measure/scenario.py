@@ -141,11 +141,14 @@ def constraint(m: CellModel, arc, table_rf: str) -> dict:
                 moves = m.output(out, s_edge) != o_before
                 if moves and m.output(out, s_edge) != o_rel:
                     continue
+                # setup-like: did O move at C's own edge, before R's?  Then only the final state
+                # shows the order of the two events (criterion (a) alone)
+                moves_at_c = (not hold_like and m.output(out, _play(m, lv, s0, pre)) != o_before)
                 return {"timing_type": tt, "constrained": c, "related": r, "related_is_clock": r_is_clock,
                         "hold_like": hold_like, "c_initial": c_initial, "c_pre": c_pre, "c_rf": table_rf,
                         "related_initial": r_before, "clock": m.clock,
                         "static": {p: v for p, v in lv.items() if p not in (c, r) and not (r_is_clock and p == m.clock)},
-                        "output": out, "outcome": o_rel, "moves": moves}
+                        "output": out, "outcome": o_rel, "moves": moves, "moves_at_c": moves_at_c}
     raise ScenarioError(f"{m.cell}: no levels make the order of {c} and {r} matter for any output ({tt} {table_rf})")
 
 

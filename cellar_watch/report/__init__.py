@@ -35,17 +35,39 @@ def _row_text(r: dict) -> str:
     return f"{r['row']} {v} vs {x}"
 
 
+def _fmt(r: dict, x) -> str:
+    if x is None:
+        return "n/a"
+    if isinstance(x, str):
+        return x
+    return f"{x / FF:.4g} fF" if r.get("pin_cap") else f"{x / PS:.4g} ps"
+
+
+def _diff_stats(rows: list[dict]) -> str:
+    d = [r["value"] - r["direct"] for r in rows if isinstance(r["value"], float) and isinstance(r["direct"], float)]
+    if not d:
+        return "n/a"
+    w = max(d, key=abs)
+    rel = [(r["value"] - r["direct"]) / abs(r["direct"]) for r in rows
+           if isinstance(r["value"], float) and isinstance(r["direct"], float) and r["direct"]]
+    return f"worst {w / PS:+.2f} ps ({max(rel, key=abs):+.1%})" if rel else f"worst {w / PS:+.2f} ps"
+
+
 def write(so, out: Path) -> Path:
     from cellar_watch.signoff import unmet
     d = so.data
     listed = unmet.rows()
     j = unmet.judge(so.gates, listed)
-    L = ["# cellar-watch report: sky130_fd_sc_hd__dfxtp_1", ""]
+    cells = list(d.get("lvs", {}))
+    L = [f"# cellar-watch report: {', '.join(cells)}", ""]
     L.append(f"Verdict: {len(j['passed'])} gates pass, {len(j['listed'])} fail as listed in UNMET.md (figures not "
              f"yet met, each with its reason), {len(j['wrong'])} fail unexplained; wall {d.get('wall_seconds', 0):.0f} s.")
     for g, why in j["wrong"]:
         L.append(f"- UNEXPLAINED: {g.name}: {why}")
-    L += ["", f"LVS (extracted vs kit spice/): {d['lvs']['summary']}", ""]
+    L += [""] + [f"LVS of {c} (extracted vs kit spice/): {v['summary']}" for c, v in d.get("lvs", {}).items()] + [""]
+    L += ["The stated criteria of every measurement kind (edge delay, asynchronous delay, setup/hold, recovery/"
+          "removal, non_seq_setup/non_seq_hold, min_pulse_width, pin capacitance) are docs/criteria.md; both the "
+          "characterisation and the independent decks implement that text with their own code.", ""]
     L += ["## Gates", "", "| gate | verdict | measured | limit | detail |", "|---|---|---|---|---|"]
     for g in so.gates:
         m = g.measured
@@ -54,80 +76,63 @@ def write(so, out: Path) -> Path:
         verdict = "pass" if g.passed else ("FAIL (UNMET.md)" if g.name in listed else "FAIL")
         L.append(f"| {g.name} | {verdict} | {m} | {g.limit} | {g.detail} |")
 
-    L += ["", "## Against the kit's shipped tt_025C_1v80 tables (P1, same index points; P2 has no shipped corner)", "",
-          "| table type | netlist | median | worst |", "|---|---|---|---|"]
-    for g in so.gates:
-        if g.name.startswith("G3 "):
-            _, label, *kind = g.name.split(" ")
-            parts = g.detail.split(", worst ")
-            med = parts[0].split(" ")[1] if parts and parts[0].startswith("median") else "n/a"
-            worst = parts[1] if len(parts) > 1 else "n/a"
-            L.append(f"| {' '.join(kind)} | {label} | {med} | {worst} |")
+    L += ["", "## Per cell, point and table type", "",
+          "G3: against the kit's shipped tt_025C_1v80 tables at the kit's index points (P1 only; P2 has no shipped "
+          "corner). G4: OpenSTA on the written file off the grid against the independent decks. G7: the written "
+          "values on the grid against the independent decks. Transients and worker wall time of the characterisation.",
+          "", "| cell | point | arc | table | G3 extracted | G4 | G7 | transients | wall s |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    g3 = {g.name: g for g in so.gates if g.name.startswith("G3 extracted ")}
+    for key, c in d.get("characterisation", {}).items():
+        cell, pname = key.split(" ")
+        for akey, a in c["arcs"].items():
+            for table in a["tables"]:
+                rows4 = [r for r in d["g4"].get(key, []) if r["kind"].endswith(f" {table}") and r.get("arc")
+                         and akey == _akey(r["arc"])]
+                rows7 = [r for r in d["g7"].get(key, []) if r["kind"].endswith(f" {table}") and r.get("arc")
+                         and akey == _akey(r["arc"])]
+                arc = rows7[0]["arc"] if rows7 else akey
+                gg = g3.get(f"G3 extracted {cell} {arc} {table}")
+                L.append(f"| {cell} | {pname} | {arc} | {table} | {gg.detail if gg else 'n/a'} | {_diff_stats(rows4)} | "
+                         f"{_diff_stats(rows7)} | {a['transients']} | {a['wall']:.0f} |")
 
     L += ["", "## Stated characterisation conditions (the comment block at the top of each Liberty file)", ""]
-    for pname, lines in d.get("conditions", {}).items():
-        L += [f"### {pname}", ""] + [f"    {ln}" for ln in lines] + [""]
+    for key, lines in d.get("conditions", {}).items():
+        L += [f"### {key}", ""] + [f"    {ln}" for ln in lines] + [""]
 
-    L += ["", "## Against independent direct runs (G4: OpenSTA on the written Liberty off the grid; "
-          "G7: the written values on the grid)", "",
-          "| point | table type | G4 median | G4 worst | G7 median | G7 worst |", "|---|---|---|---|---|---|"]
-    for pname in d.get("g4", {}):
-        g4r, g7r = d["g4"][pname], d["g7"][pname]
-        kinds = sorted({r["kind"] for r in g4r["clk2q"]})
-        for k in kinds:
-            a = _err_stats([r for r in g4r["clk2q"] if r["kind"] == k])
-            b = _err_stats([r for r in g7r["clk2q"] if r["kind"] == k])
-            L.append(f"| {pname} | {k} | {_pct(a[0])} | {_pct(a[1])} | {_pct(b[0])} | {_pct(b[1])} |")
-        for k in sorted({r["kind"] for r in g4r["constraints"]}):
-            a = _abs_stats([r for r in g4r["constraints"] if r["kind"] == k])
-            b = _abs_stats([r for r in g7r["constraints"] if r["kind"] == k])
-            f = lambda x: "n/a" if x is None else f"{x / PS:+.1f} ps"
-            L.append(f"| {pname} | {k} | {f(a[0])} | {f(a[1])} | {f(b[0])} | {f(b[1])} |")
-
-    L += ["", "## Input pin capacitance (charge over the ramp: written vs the independent charge deck)", "",
-          "| point | pin and kind | written fF | independent fF | difference |", "|---|---|---|---|---|"]
-    for pname, g7r in d.get("g7", {}).items():
-        for r in g7r["pin_caps"]:
-            v, x = r["value"], r["direct"]
-            diff = "n/a" if v is None or not x else f"{(v - x) / x:+.2%}"
-            fv = lambda y: "n/a" if y is None else f"{y / FF:.4f}"
-            L.append(f"| {pname} | {r['kind']} | {fv(v)} | {fv(x)} | {diff} |")
-
-    L += ["", "## Timing type and sense (written vs observed by the independent deck)", ""]
-    for pname, g7r in d.get("g7", {}).items():
-        for r in g7r["arc"]:
-            L.append(f"- {pname} {r['row']}: written {r['value']}, observed {r['direct']} "
-                     f"({'agree' if r['ok'] else 'DIFFER'})")
-
-    L += ["", "## Effort per arc", "", "| point | arc | transients | wall s |", "|---|---|---|---|"]
-    for pname, c in d.get("characterisation", {}).items():
-        L.append(f"| {pname} | CLK->Q (4 tables) | {c['clk2q']['transients']} | {c['wall']['clk2q']:.0f} |")
-        for k, n in c["constraint_transients"].items():
-            L.append(f"| {pname} | {k} | {n} | {c.get('constraint_wall', {}).get(k, float('nan')):.0f} |")
+    L += ["", "## Input pin capacitance and arc kinds (written vs the independent decks)", ""]
+    for key, rows in d.get("g7", {}).items():
+        for r in rows:
+            if r.get("pin_cap") or r.get("arc_kind"):
+                L.append(f"- {key} {r['row']}: written {_fmt(r, r['value'])}, independent {_fmt(r, r['direct'])} "
+                         f"({'agree' if r['ok'] else 'DIFFER'})")
 
     L += ["", "## Planted faults (G5)", "",
-          "Each fault runs through the same rows as the good library (OpenSTA's CLK->Q and setup/hold at "
-          "on-grid points, the pin capacitances, the arc's kind and sense, each against the independent "
-          "runs); it is caught only by a row that passes on the good library (the control) and fails by a "
-          "value on the faulted one. OpenSTA ignores timing_sense on rising_edge arcs, so no STA value can "
-          "catch the wrong sense on CLK->Q: it is caught by the sense the independent deck observes "
-          "(UNMET.md keeps the STA-value row for a clear arc).", ""]
-    for pname, f5 in d.get("g5", {}).items():
+          "Each fault runs through the same rows as the good library (OpenSTA at on-grid points of every arc, "
+          "whether OpenSTA times each asynchronous edge pair the independent deck observes, the pin capacitances, "
+          "the delay arcs' kind and sense, each against the independent runs); it is caught only by a row that "
+          "passes on the good library (the control) and fails by a value on the faulted one. OpenSTA ignores "
+          "timing_sense on edge arcs, so a wrong sense on CLK->Q is caught by the sense the independent deck "
+          "observes; on a clear arc OpenSTA follows the sense, and the wrong one leaves the observed edge pair "
+          "untimed.", ""]
+    for key, f5 in d.get("g5", {}).items():
         ctl = f5["control"]
-        L.append(f"### {pname}: control {sum(r['ok'] for r in ctl)}/{len(ctl)} rows pass on the good library")
+        L.append(f"### {key}: control {sum(r['ok'] for r in ctl)}/{len(ctl)} rows pass on the good library")
         L.append("")
-        L.append("Control rows (good library against the independent runs): "
-                 + "; ".join(f"{_row_text(r)}{'' if r['ok'] else ' FAILS'}" for r in ctl) + ".")
-        L.append("")
+        bad = [r for r in ctl if not r["ok"]]
+        if bad:
+            L.append("Control rows that fail: " + "; ".join(_row_text(r) for r in bad) + ".")
+            L.append("")
         for fault, v in f5["faults"].items():
             caught = v["caught"]
             L.append(f"- {fault}: {len(caught)} of {v['control_rows']} control rows fail by a value"
                      + (f" ({len(v['lost'])} more lose their value)" if v["lost"] else "")
-                     + (": " + "; ".join(_row_text(r) for r in caught) if caught else ""))
+                     + (": " + "; ".join(_row_text(r) for r in caught[:6]) + (" ..." if len(caught) > 6 else "")
+                        if caught else ""))
         e = f5.get("nfet_effect")
         if e:
-            L.append(f"- output nfet length x2 moves Q-fall clk-to-q by at most {e['max_cell_fall_on_grid']:+.1%} "
-                     f"on the 3x3 subset of the index")
+            L.append(f"- {e['output']} pull-down nfet length x2: largest cell_fall change on the 3x3 subset of the index: "
+                     + ", ".join(f"{k} {v:+.1%}" for k, v in e["max_cell_fall_on_grid"].items()))
         L.append("")
 
     L += ["", "## Findings", ""]
@@ -135,3 +140,9 @@ def write(so, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     return out
+
+
+def _akey(arc_name: str) -> str:
+    """'Q clear from RESET_B' -> 'Q_RESET_B_clear' (the characterisation's arc key)."""
+    pin, tt, _, related = arc_name.split(" ")
+    return f"{pin}_{related}_{tt}"

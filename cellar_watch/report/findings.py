@@ -1,0 +1,87 @@
+"""Findings in sentences with numbers, from the characterisations and the gates' data."""
+from __future__ import annotations
+
+NS, FF, PS = 1e-9, 1e-15, 1e-12
+
+
+def _mid(r):
+    return len(r.index_1) // 2, (None if r.index_2 is None else len(r.index_2) // 2)
+
+
+def _at(r, kind, i, j):
+    t = r.tables[kind]
+    return t[i] if j is None else t[i][j]
+
+
+def findings(ctx, chars: dict, so, points) -> list[str]:
+    from cellar_watch.signoff import arcs as A
+    from cellar_watch.signoff import G5_NFET_POINTS
+    out = []
+    cells = list(dict.fromkeys(c for c, _ in chars))
+    pnames = [p.name for p in points]
+    for cell in cells:
+        for p in points:
+            c = chars[(cell, p.name)]
+            for r in c.arcs.values():
+                a = r.arc
+                if A.family(a) == "delay":
+                    i, j = _mid(r)
+                    parts = [f"{k} {_at(r, k, i, j) / NS:.3g} ns" for k in r.tables]
+                    out.append(f"{cell} at {p.vdd:.2f} V: {A.arc_name(a)}: " + ", ".join(parts)
+                               + f" at {r.index_1[i] / NS:.3g} ns, {r.index_2[j] / FF:.3g} fF.")
+                else:
+                    for k, t in r.tables.items():
+                        vals = [v for row in t for v in (row if isinstance(row, list) else [row]) if v is not None]
+                        if vals:
+                            out.append(f"{cell} at {p.vdd:.2f} V: {A.arc_name(a)} {k} spans {min(vals) / PS:.0f} to "
+                                       f"{max(vals) / PS:.0f} ps over the index.")
+                out.extend(f"{cell} at {p.vdd:.2f} V: {f}" for f in r.findings)
+        if len(pnames) >= 2:
+            c1, c2 = chars[(cell, pnames[0])], chars[(cell, pnames[-1])]
+            v1, v2 = c1.point.vdd, c2.point.vdd
+            ratios = {}
+            for key, r1 in c1.arcs.items():
+                r2 = c2.arcs[key]
+                a = r1.arc
+                if A.family(a) == "delay":
+                    i, j = _mid(r1)
+                    for k in r1.tables:
+                        if k.startswith("cell_"):
+                            ratios[f"{A.arc_name(a)} {k}"] = _at(r2, k, i, j) / _at(r1, k, i, j)
+            if ratios:
+                lo, hi = min(ratios.items(), key=lambda kv: kv[1]), max(ratios.items(), key=lambda kv: kv[1])
+                out.append(f"{cell}: from {v1:.2f} V to {v2:.2f} V the delays slow by {lo[1]:.1f}x ({lo[0]}) to "
+                           f"{hi[1]:.1f}x ({hi[0]}) at the middle of their grids: one flat derate misstates them.")
+            for key, r1 in c1.arcs.items():
+                a = r1.arc
+                if a.timing_type.value in ("recovery_rising", "removal_rising", "non_seq_setup_rising",
+                                           "non_seq_hold_rising", "min_pulse_width"):
+                    r2 = c2.arcs[key]
+                    for k in r1.tables:
+                        x1, x2 = _at(r1, k, 0, None if r1.index_2 is None else 0), _at(r2, k, 0, None if r2.index_2 is None else 0)
+                        if x1 is not None and x2 is not None:
+                            out.append(f"{cell}: {A.arc_name(a)} {k} at the first index point moves from {x1 / PS:.0f} ps "
+                                       f"at {v1:.2f} V to {x2 / PS:.0f} ps at {v2:.2f} V ({(x2 - x1) / PS:+.0f} ps).")
+    th = ctx.thresholds()
+    for f in so.data.get("g3_floors", []):
+        ours = f["ours"]
+        out.append(f"{f['cell']} {f['arc']} {f['table']}: the kit's value at {f['slew'] / NS:g} ns slew is "
+                   f"{f['kit'] / NS:.7g} ns, exactly the library's full ramp slew/{th.full_ramp(1.0, 'rise') ** -1:.1f} "
+                   f"(a floor, not a measurement); cellar-watch measures "
+                   + (f"{ours / NS:.4g} ns" if ours is not None else "no value") + " there.")
+    for key, f5 in so.data.get("g5", {}).items():
+        e = f5.get("nfet_effect")
+        cell, pname = key.split(" ")
+        if e and pname not in G5_NFET_POINTS:
+            worst = max(e["max_cell_fall_on_grid"].values(), default=0.0)
+            out.append(f"{cell} at {pname}: {e['output']}'s pull-down nfets with their length doubled move its "
+                       f"cell_fall by at most {worst:+.1%} on the 3x3 subset of the index (not gated at this supply).")
+    for cell, hist in (so.data.get("history") or {}).items():
+        if hist and all(h["value"] is not None for h in hist):
+            h0, h1 = hist[0], hist[-1]
+            out.append(f"{cell}: {h0['kind']} at {h0['clk_slew'] / NS:g} ns, {h0['d_slew'] / NS:g} ns depends on how long "
+                       f"the data pin held its previous value: " + ", ".join(
+                           f"{h['value'] / PS:.0f} ps after {h['half_period'] / NS:.0f} ns" for h in hist)
+                       + f" ({(h1['value'] - h0['value']) / PS:+.0f} ps): a low-voltage constraint is only defined with its "
+                         f"clock period.")
+    return out

@@ -1,0 +1,117 @@
+"""G5: planted faults, each a copy of a written Liberty (or of a netlist) with one thing wrong.
+
+A fault counts as caught only by a row that passes on the good file (the control) and fails by
+a value on the faulted one; a null fault (an unchanged copy) must not be caught.  The faults
+are defined on arc kinds, never on names: each applies to the first arc of its kind in a cell,
+and a cell without such an arc gets no such fault.
+"""
+from __future__ import annotations
+
+from dataclasses import replace
+
+from cellar_watch import liberty as lib
+
+NULL_FAULT = "null fault (an unchanged copy)"
+SWAP = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+        "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
+FLIP = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+
+
+def _first(cell: lib.Cell, pred) -> tuple[str, lib.Timing] | None:
+    for p in cell.pins:
+        for t in p.timings:
+            if pred(t):
+                return p.name, t
+    return None
+
+
+def _replace_timing(library: lib.Library, pin: str, old: lib.Timing, new: lib.Timing) -> lib.Library:
+    cells = []
+    for cell in library.cells:
+        pins = [replace(p, timings=tuple(new if (p.name == pin and t is old) else t for t in p.timings))
+                for p in cell.pins]
+        cells.append(replace(cell, pins=tuple(pins)))
+    return replace(library, cells=tuple(cells))
+
+
+def _name(pin: str, t: lib.Timing) -> str:
+    return f"{pin} {t.timing_type.value} from {t.related_pin}"
+
+
+def _swap_tables(t: lib.Timing) -> lib.Timing:
+    return replace(t, tables=tuple(replace(tb, kind=lib.TableKind(SWAP.get(tb.kind.value, tb.kind.value)))
+                                   for tb in t.tables))
+
+
+def _swap_pin_caps(library: lib.Library) -> lib.Library:
+    cells = []
+    for cell in library.cells:
+        pins = [replace(p, rise_capacitance=p.fall_capacitance, fall_capacitance=p.rise_capacitance)
+                if p.rise_capacitance is not None else p for p in cell.pins]
+        cells.append(replace(cell, pins=tuple(pins)))
+    return replace(library, cells=tuple(cells))
+
+
+def liberty_faults(library: lib.Library) -> dict[str, str]:
+    """{fault name: Liberty text} for the one cell of a per-cell library."""
+    good = lib.write_liberty(library)
+    unit_line = 'time_unit : "1ns";'
+    if unit_line not in good:
+        raise RuntimeError("the writer no longer writes time_unit as expected")
+    cell = library.cells[0]
+    out = {NULL_FAULT: good, "time unit off by 1000 (1ps for ns values)": good.replace(unit_line, 'time_unit : "1ps";')}
+    edge = _first(cell, lambda t: t.timing_type.value == "rising_edge")
+    if edge:
+        pin, t = edge
+        out[f"rise/fall tables swapped on {_name(pin, t)}"] = lib.write_liberty(
+            _replace_timing(library, pin, t, _swap_tables(t)))
+        out[f"timing_type falling_edge on {_name(pin, t)}"] = lib.write_liberty(
+            _replace_timing(library, pin, t, replace(t, timing_type=lib.TimingType("falling_edge"))))
+        out[f"timing_sense positive_unate on {_name(pin, t)}"] = lib.write_liberty(
+            _replace_timing(library, pin, t, replace(t, timing_sense=lib.TimingSense("positive_unate"))))
+    # an asynchronous arc with both edges' tables: rise and fall swapped
+    both = _first(cell, lambda t: t.timing_type.value == "preset"
+                  and {tb.kind.value for tb in t.tables} >= {"cell_rise", "cell_fall"})
+    if both:
+        pin, t = both
+        out[f"rise/fall tables swapped on {_name(pin, t)}"] = lib.write_liberty(
+            _replace_timing(library, pin, t, _swap_tables(t)))
+    clear = _first(cell, lambda t: t.timing_type.value == "clear" and t.timing_sense is not None
+                   and t.timing_sense.value in FLIP)
+    if clear:
+        pin, t = clear
+        flipped = FLIP[t.timing_sense.value]
+        out[f"timing_sense {flipped} on {_name(pin, t)}"] = lib.write_liberty(
+            _replace_timing(library, pin, t, replace(t, timing_sense=lib.TimingSense(flipped))))
+    if any(p.rise_capacitance is not None for p in cell.pins):
+        out["rise_capacitance and fall_capacitance swapped"] = lib.write_liberty(_swap_pin_caps(library))
+    return out
+
+
+def judge_fault(control: list[dict], faulted: list[dict]) -> dict:
+    """A fault is caught only by a row that passes on the good library (the control) and fails by
+    a value on the faulted one (both the value and its reference are there).  Pure function."""
+    good = {r["row"]: r for r in control if r["ok"]}
+    caught = [r for r in faulted if r["row"] in good and not r["ok"]
+              and r["value"] is not None and r["direct"] is not None]
+    lost = [r for r in faulted if r["row"] in good and not r["ok"] and (r["value"] is None or r["direct"] is None)]
+    return {"caught": caught, "lost": lost, "control_rows": len(good), "rows": len(faulted)}
+
+
+def tables_replaced(good: lib.Library, mutant_arcs: dict) -> lib.Library:
+    """The good library with the tables of ``mutant_arcs`` ({(pin, related_pin, timing_type):
+    ArcResult}) replaced by the mutant's, on the mutant's index."""
+    templates = {t.name: t for t in good.templates}
+    lib_ = good
+    cell = good.cells[0]
+    for p in cell.pins:
+        for t in p.timings:
+            r = mutant_arcs.get((p.name, t.related_pin, t.timing_type.value))
+            if r is None:
+                continue
+            tmpl = lib.template_for(r.arc.variables, r.index_1, r.index_2)
+            templates.setdefault(tmpl.name, tmpl)
+            new = replace(t, tables=tuple(lib.Table(tb.kind, tmpl.name, r.index_1, r.index_2, r.tables[tb.kind.value])
+                                          for tb in t.tables))
+            lib_ = _replace_timing(lib_, p.name, t, new)
+    return replace(lib_, templates=tuple(sorted(templates.values(), key=lambda x: x.name)))

@@ -55,7 +55,12 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
 - Pass: (a) O within r of the relaxed outcome's rail at the run's end (E1 + H - 1 ps);
   (b) if in the relaxed case O changes at R's edge: O within r of the opposite rail before
   E1 - full(R), and the delay R 50 % -> O 50 % at most (1 + p) x the relaxed run's;
-  (c) otherwise O stays within r of the outcome rail from E1 - full(R) to the end.
+  (c) otherwise, if O moved at C's own edge before R's (a setup-like order that already moved it,
+  e.g. dfbbp_1 SET_B released while RESET_B holds the cell): (a) alone, since the order of the two
+  events shows only in the final state (measured: requiring O at its rail by E1 - full(R) instead
+  gave 232.5 ps for SET_B non_seq_setup against RESET_B, where the same event pair read as
+  RESET_B non_seq_hold against SET_B gives 131.1 ps; the kit states 137.5 ps for both);
+  (d) otherwise O stays within r of the outcome rail from E1 - full(R) to the end (no glitch).
   The relaxed run must pass with a delay under W/2, the wrong side must fail; bisection to the
   stated tolerance (1 ps) reports the smallest passing x.
 
@@ -75,5 +80,8 @@ related_output_pin.
   1 ps; bisection to the stated tolerance reports the smallest passing w.
 
 ## Pin capacitance (every input pin)
-Charge of the pin's source over its own 0-100 % ramp at pincap_slew, divided by the supply; the
-other inputs at their quiescent levels; outputs at constraint_load.
+Charge of the pin's source over its own 0-100 % ramp at pincap_slew, divided by the supply.  The
+pin ramps away from its quiescent level (window + ramps after the DC point) and back (as long again
+later); the edge of the wanted direction is measured.  The other inputs at their quiescent levels;
+outputs at constraint_load.  The state the DC point gives is part of the definition: on dfbbp_1,
+SET_B's falling ramp also sets Q (its switching charge is in SET_B's fall_capacitance).

@@ -17,3 +17,4 @@ Hand-written, made-up round numbers (ns, pF); nothing here comes from the kit.
 | synth_dfrtp_no_width.lib | fault: RESET_B has no min_pulse_width table (no pulse width check: None) |
 | synth_dfbbp.lib | `sky130_fd_sc_hd__dfbbp_1`-like flop, clear "!RESET_B", preset "!SET_B" (var1 H, var2 L): clear/preset arcs on Q and Q_N, recovery/removal_rising, min_pulse_width, non_seq_setup/hold_rising between RESET_B and SET_B |
 | synth_dfbbp_non_seq_falling.lib | fault: the non_seq_setup check on RESET_B (related SET_B) is `non_seq_setup_falling` |
+| synth_dfrtp_slow_clear.lib | control: the clear arc's fall_transition is 1.5 ns more than synth_dfrtp.lib's, slower than CLK->Q's (Q's worst fall slew is the clear arc's; sta_clk_to_q must still give CLK->Q's) |
