@@ -129,8 +129,8 @@ class Characterisation:
 
 def sample_arcs(m: CellModel) -> list:
     """The fixed sample CI runs (every arc kind at least once): the first arc of each timing_type
-    for each role of its pin (clock, asynchronous, data, output); of a 2-D constraint arc only its
-    first table, of delay and pulse-width arcs every table."""
+    for each role of its pin (clock, asynchronous, data, output); of a constraint arc only its
+    first table, of a delay arc every table."""
     def role(pin):
         return "clock" if pin == m.clock else "async" if pin in m.async_pins else \
             "output" if pin in m.outputs else "data"
@@ -140,7 +140,7 @@ def sample_arcs(m: CellModel) -> list:
         if key in seen:
             continue
         seen.add(key)
-        if a.timing_type.is_constraint and a.index_2 is not None:
+        if a.timing_type.is_constraint:
             a = replace(a, table_kinds=a.table_kinds[:1])
         out.append(a)
     return out

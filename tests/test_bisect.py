@@ -41,3 +41,23 @@ def test_bad_bracket_and_tolerance():
         bisect(probe, -1e-9, 1e-9, PS)
     with pytest.raises(BracketError):
         bisect(probe, 1e-9, -1e-9, 0.0)
+
+
+@pytest.mark.parametrize("guess", [0.37, 0.40, 0.30, 0.95, -0.45, 0.371])
+def test_a_guess_gives_the_same_answer(guess):
+    """A narrowed bracket around a guess (near or far, above or below) ends where the full
+    bisection ends, to within the tolerance."""
+    threshold = 0.3712345
+
+    def probe(x):
+        return ProbeResult(x >= threshold, x)
+    full = bisect(probe, 1.0, -0.5, 1e-3)
+    g = bisect(probe, 1.0, -0.5, 1e-3, guess=guess, spread=0.01)
+    assert abs(g.value - full.value) <= 1e-3 and g.value >= threshold
+    if abs(guess - threshold) < 0.01:
+        assert g.transients < full.transients
+
+
+def test_a_guess_never_skips_the_latch_check():
+    r = bisect(lambda x: ProbeResult(True, x), 1.0, -0.5, 1e-3, guess=0.2, spread=0.01)
+    assert r.value is None and "wrong side" in r.finding

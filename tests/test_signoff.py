@@ -24,8 +24,11 @@ def unmet_gates() -> dict[str, float | None]:
 
 @pytest.fixture(scope="session")
 def so():
+    """The fixed CI sample (kit.points.CI_SAMPLE_CELLS, flow.sample_arcs): every arc kind of the
+    three flops at both points; `make` signs off every cell and arc."""
+    from cellar_watch.kit.points import CI_SAMPLE_CELLS
     build = ROOT / "build"
-    result = signoff.run(build)
+    result = signoff.run(build, CI_SAMPLE_CELLS, sample=True)
     report.write(result, build / "report.md")
     return result
 
@@ -38,7 +41,8 @@ def check(so, prefix: str):
 
 
 def test_lvs_clean(so):
-    assert so.data["lvs"]["ok"], so.data["lvs"]["summary"]
+    for cell, v in so.data["lvs"].items():
+        assert v["ok"], (cell, v["summary"])
 
 
 def test_g1_opensta_reads_and_times(so):
@@ -64,28 +68,33 @@ def test_g5_planted_faults_caught(so):
 
 def test_g5_each_fault_is_caught_by_a_value_against_a_passing_control(so):
     """Every real fault is caught by rows that pass on the good library and fail on the faulted
-    one by a value (an STA delay or constraint, a capacitance, an observed arc attribute); the
-    null fault (an unchanged copy) is caught by none."""
-    for point, f5 in so.data["g5"].items():
+    one by a value (an STA delay or constraint, a path OpenSTA no longer times, a capacitance, an
+    observed arc attribute); the null fault (an unchanged copy) is caught by none."""
+    for key, f5 in so.data["g5"].items():
+        cell, point = key.split(" ")
         control = {r["row"]: r for r in f5["control"]}
-        assert control and all(r["ok"] for r in control.values()), point
+        assert control and all(r["ok"] for r in control.values()), key
         for fault, v in f5["faults"].items():
-            gated = any(g.name == f"G5 {point} caught: {fault}" for g in so.gates)
+            gated = any(g.name == f"G5 {point} {cell} caught: {fault}" for g in so.gates)
             if fault == signoff.NULL_FAULT:
-                assert v["caught"] == [], (point, fault)
+                assert v["caught"] == [], (key, fault)
                 continue
             if not gated:
                 continue
-            assert v["caught"], (point, fault)
+            assert v["caught"], (key, fault)
             for r in v["caught"]:
-                assert control[r["row"]]["ok"] and not r["ok"], (point, fault, r)
-                assert r["value"] is not None and r["direct"] is not None, (point, fault, r)
-    # the faults OpenSTA must see by a delay or constraint value (not only by the arc rows)
-    for point in so.data["g5"]:
-        for fault in ("rise/fall tables swapped on CLK->Q", "time unit off by 1000 (1ps for ns values)",
-                      "timing_type falling_edge on CLK->Q"):
-            caught = so.data["g5"][point]["faults"][fault]["caught"]
-            assert any(isinstance(r["value"], float) and "capacitance" not in r["kind"] for r in caught), (point, fault)
+                assert control[r["row"]]["ok"] and not r["ok"], (key, fault, r)
+                assert r["value"] is not None and r["direct"] is not None, (key, fault, r)
+        faults = f5["faults"]
+        # OpenSTA must see these by a delay or constraint value (not only by the arc rows)
+        for fault in faults:
+            if fault.startswith(("rise/fall tables swapped", "time unit", "timing_type falling_edge")):
+                assert any(isinstance(r["value"], float) and "capacitance" not in r["kind"]
+                           for r in faults[fault]["caught"]), (key, fault)
+        # a clear arc with the wrong sense: OpenSTA no longer times the observed edge pair
+        for fault in faults:
+            if fault.startswith("timing_sense") and " clear from " in fault:
+                assert any(r["value"] == "not timed" for r in faults[fault]["caught"]), (key, fault)
 
 
 def not_built_items() -> set[str]:
@@ -94,48 +103,92 @@ def not_built_items() -> set[str]:
 
 def test_every_shipped_arc_kind_is_gated_or_listed_as_not_built(kit):
     from cellar_watch import liberty as lib
-    conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name("dfxtp_1"))
-    kinds = {a.timing_type.value for a in conv.arcs}
-    assert kinds == {"rising_edge", "setup_rising", "hold_rising", "min_pulse_width"}
-    assert "arc type min_pulse_width" in not_built_items()
-    assert not {f"arc type {k}" for k in ("rising_edge", "setup_rising", "hold_rising")} & not_built_items()
+    from cellar_watch.kit.points import CELLS
+    for cell in CELLS:
+        conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
+        for k in {a.timing_type.value for a in conv.arcs}:
+            assert f"arc type {k}" not in not_built_items(), (cell, k)
 
 
-def expected_gates(kit, cell: str, points, faults) -> set[str]:
+def sample_of(conv):
+    """The CI sample by its stated rule, written here from the kit's conventions: the first arc of
+    each timing_type per role of its pin; a constraint arc keeps its first table."""
+    seq = dict(conv.sequential.attrs)
+    clock = seq["clocked_on"].strip("!")
+    asyncs = {seq[k].strip().lstrip("!") for k in ("clear", "preset") if k in seq}
+    outputs = {p.name for p in conv.pins if p.direction == "output"}
+    seen, out = set(), []
+    for a in conv.arcs:
+        role = "clock" if a.pin == clock else "async" if a.pin in asyncs else "output" if a.pin in outputs else "data"
+        if (a.timing_type.value, role) in seen:
+            continue
+        seen.add((a.timing_type.value, role))
+        kinds = a.table_kinds[:1] if a.timing_type.is_constraint else a.table_kinds
+        out.append((a, [k.value for k in kinds]))
+    return out
+
+
+def expected_gates(kit, cell: str, points, faults: dict, sample: bool) -> set[str]:
     """Every gate the sign-off must run, from the cell's shipped arcs and the gate kinds."""
     from cellar_watch import liberty as lib
     conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
-    # an arc kind the unmet list names as not built is not gated yet; every other one is
-    arcs = [a for a in conv.arcs if f"arc type {a.timing_type.value}" not in not_built_items()]
-    delay = [(a, k.value) for a in arcs if not a.timing_type.is_constraint for k in a.table_kinds]
-    cons = [(a, k.value) for a in arcs if a.timing_type.is_constraint for k in a.table_kinds]
+    arcs = sample_of(conv) if sample else [(a, [k.value for k in a.table_kinds]) for a in conv.arcs]
+    names_of = [(f"{a.pin} {a.timing_type.value} from {a.related_pin}", k, a) for a, ks in arcs for k in ks]
     inputs = [p.name for p in conv.pins if p.direction == "input"]
+    seq = dict(conv.sequential.attrs)
+    asyncs = [seq[k].strip().lstrip("!") for k in ("clear", "preset") if k in seq]
     names = set()
-    for label in ("extracted", "plain"):
-        names |= {f"G3 {label} {k}" for _, k in delay}
-        names |= {f"G3 {label} {a.timing_type.value} {k}" for a, k in cons}
+    names |= {f"G3 extracted {cell} {n} {k}" for n, k, _ in names_of}
+    # the CI sample runs the plain netlist's delay arcs only
+    names |= {f"G3 plain {cell} {n} {k}" for n, k, a in names_of if not (sample and a.timing_type.is_constraint)}
+    outputs = [p.name for p in conv.pins if p.direction == "output"]
     for p in points:
         names |= {f"G1 OpenSTA reads {cell}__{p}.lib", f"G1 OpenSTA reads cellar_watch__{p}.lib",
-                  f"G1 setup and hold checks on two {cell} at {p}", f"G2 Yosys maps 4 flops at {p}"}
-        for g in ("G4", "G7"):
-            names |= {f"{g} {p} {k}" for _, k in delay}
-            names |= {f"{g} {p} {a.timing_type.value} {k}" for a, k in cons}
-        names |= {f"G7 {p} {pin} {k}" for pin in inputs for k in ("rise_capacitance", "fall_capacitance", "capacitance")}
-        names |= {f"G7 {p} timing_type", f"G7 {p} timing_sense"}
-        names |= {f"G5 {p} control: the good library passes every G5 row",
-                  f"G5 {p} {signoff.NULL_FAULT} is not caught"}
-        names |= {f"G5 {p} caught: {f}" for f in faults if f != signoff.NULL_FAULT}
-    names.add(f"G5 {signoff.P1.name} caught: output nfet length x2")
+                  f"G1 setup and hold checks on two {cell} at {p}"}
+        recovery = [a.pin for a, ks in arcs if a.timing_type.value == "recovery_rising"]
+        for ap in [x for x in asyncs if x in recovery]:
+            names |= {f"G1 OpenSTA reports a {ap} -> {outputs[0]} path on {cell} at {p}",
+                      f"G1 OpenSTA reports a {ap} recovery check on {cell} at {p}",
+                      f"G1 OpenSTA reports a {ap} removal check on {cell} at {p}",
+                      f"G1 OpenSTA reports a {seq['clocked_on']} min_pulse_width check on {cell} at {p}"}
+        names |= {f"G7 {p} {cell} {n} {k}" for n, k, _ in names_of}
+        # OpenSTA reads only the asserting edge of a clear (to 0) or preset (to 1) arc
+        def timed_by_sta(a, k):
+            tt = a.timing_type.value
+            return tt not in ("clear", "preset") or k.startswith(("cell_fall", "fall_") if tt == "clear"
+                                                                 else ("cell_rise", "rise_"))
+        names |= {f"G4 {p} {cell} {n} {k}" for n, k, a in names_of if timed_by_sta(a, k)}
+        names |= {f"G4 {p} {cell} {n} timed" for n, k, a in names_of if a.timing_type.value in ("clear", "preset")
+                  and k.startswith("cell_") and timed_by_sta(a, k)}
+        names |= {f"G7 {p} {cell} {pin} {k}" for pin in inputs for k in ("rise_capacitance", "fall_capacitance", "capacitance")}
+        names |= {f"G7 {p} {cell} {n} {k}" for n, _, a in names_of if not a.timing_type.is_constraint
+                  for k in ("timing_type", "timing_sense")}
+        names |= {f"G5 {p} {cell} control: the good library passes every G5 row",
+                  f"G5 {p} {cell} {signoff.NULL_FAULT} is not caught"}
+        names |= {f"G5 {p} {cell} caught: {f}" for f in faults[p] if f != signoff.NULL_FAULT}
+    names.add(f"G5 {signoff.P1.name} {cell} caught: {outputs[0]} pull-down nfet length x2")
     return names
 
 
 def test_no_gate_can_vanish(so, kit):
     from cellar_watch import liberty as lib
-    good = lib.read_liberty_file(ROOT / "build" / "lib" / "cells" / "dfxtp_1__tt_025C_1v80.lib")
-    faults = list(signoff.liberty_faults(good))
-    want = expected_gates(kit, "dfxtp_1", ("tt_025C_1v80", "tt_025C_0v90"), faults)
+    from cellar_watch.signoff import faults as F
     ran = [g.name for g in so.gates]
     assert len(ran) == len(set(ran)), "a gate name is given twice"
+    want = set()
+    cells = list(so.data["lvs"])
+    points = ("tt_025C_1v80", "tt_025C_0v90")
+    for cell in cells:
+        faults = {p: list(F.liberty_faults(lib.read_liberty_file(ROOT / "build" / "lib" / "cells" / f"{cell}__{p}.lib")))
+                  for p in points}
+        want |= expected_gates(kit, cell, points, faults, so.data["sample"])
+    for p in points:
+        names = {"plain": "plain", "reset": "reset and", "set_reset": "set and reset"}
+        for cell in cells:
+            conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
+            seq = dict(conv.sequential.attrs)
+            kind = "set_reset" if "preset" in seq else "reset" if "clear" in seq else "plain"
+            want.add(f"G2 Yosys maps 4 {'plain' if kind == 'plain' else kind.replace('_', ' and ') + ' '}flops to {cell} at {p}")
     missing, extra = want - set(ran), set(ran) - want
     assert not missing, f"gates that did not run: {sorted(missing)}"
     assert not extra, f"gates the expected set does not name: {sorted(extra)}"
@@ -146,23 +199,23 @@ def test_g7_each_entry_type_against_an_independent_deck(so):
 
 
 def test_arc_kind_and_sense_are_observed_not_assumed(so):
-    for point, r7 in so.data["g7"].items():
-        sim = r7["simulated_arc"]
-        assert sim["timing_type"] == "rising_edge" and sim["timing_sense"] == "non_unate", (point, sim)
-        # Q stayed at every falling clock edge and moved both ways at rising ones
-        ev = [tuple(e) for e in sim["events"]]
-        assert ("fall", None) in ev and ("rise", "rise") in ev and ("rise", "fall") in ev, ev
-        assert not any(e[0] == "fall" and e[1] is not None for e in ev), ev
+    """The written timing_type and timing_sense of every delay arc agree with what the independent
+    decks observe, and the observation is a value (an unsettled run never agrees)."""
+    rows = [r for rows in so.data["g7"].values() for r in rows if r.get("arc_kind")]
+    assert rows
+    for r in rows:
+        assert r["direct"] is not None and r["value"] == r["direct"], r
 
 
 def test_every_liberty_states_its_conditions_and_the_independent_decks_used_them(so):
     from cellar_watch import conditions
-    for point, path in so.data["liberty"].items():
+    for key, path in so.data["liberty"].items():
+        cell, point = key.split(" ")
         rec = conditions.read_from_liberty(path)
         assert rec.point == point
-        assert so.data["conditions"][point] == rec.lines()
-        assert conditions.read_from_liberty(ROOT / "build" / "lib" / f"cellar_watch__{point}.lib") == rec
-        assert so.data["characterisation"][point]["conditions"] == rec.as_dict()
+        assert so.data["conditions"][key] == rec.lines()
+        assert conditions.read_from_liberty(ROOT / "build" / "lib" / f"cellar_watch__{point}.lib").point == point
+        assert so.data["characterisation"][key]["conditions"] == rec.as_dict()
     text = (ROOT / "build" / "report.md").read_text()
     assert text.count(conditions.BEGIN) == len(so.data["liberty"])
 
@@ -177,13 +230,13 @@ def test_every_unmet_row_names_a_gate(so):
 
 def test_report_written(so):
     text = (ROOT / "build" / "report.md").read_text()
-    assert "## Findings" in text and "clk-to-q" in text
+    assert "## Findings" in text and "slew/0.6" in text and "from 1.80 V to 0.90 V" in text
 
 
 _NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
 
 
-@pytest.mark.parametrize("name", ["cells/dfxtp_1__tt_025C_1v80.lib", "cells/dfxtp_1__tt_025C_0v90.lib",
+@pytest.mark.parametrize("name", ["cells/dfbbp_1__tt_025C_1v80.lib", "cells/dfbbp_1__tt_025C_0v90.lib",
                                   "cellar_watch__tt_025C_1v80.lib", "cellar_watch__tt_025C_0v90.lib"])
 def test_written_liberty_matches_golden_text(so, name):
     """Golden text: the same text with numbers masked, and every number within 0.5 %, or within

@@ -207,11 +207,14 @@ def test_not_built_rows_never_judged_as_gates(tmp_path):
 
 # ---- the repository's list --------------------------------------------------------------
 
+# what issue 6 built (gated in tests/test_signoff.py and by `make`): no longer an item
+BUILT = {"cell ": ["dfrtp_4", "dfbbp_1"],
+         "arc type ": ["clear", "preset", "recovery_rising", "removal_rising", "non_seq_setup_rising",
+                       "non_seq_hold_rising", "min_pulse_width"]}
+
 BRIEF = {
-    "cell ": ["dfrtp_4", "dfbbp_1", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlrtn_1", "dlclkp_4", "sdlclkp_2"],
-    "arc type ": ["falling_edge", "combinational", "clear", "preset", "setup_falling", "hold_falling",
-                  "recovery_rising", "removal_rising", "non_seq_setup_rising", "non_seq_hold_rising",
-                  "min_pulse_width"],
+    "cell ": ["sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlrtn_1", "dlclkp_4", "sdlclkp_2"],
+    "arc type ": ["falling_edge", "combinational", "setup_falling", "hold_falling"],
     "low-voltage audit: ": ["capture and retention limit", "min_pulse_width at each step",
                             "clock-gate enable setup/hold at each step", "one Liberty per cell and voltage"],
     "Monte Carlo: ": ["100 samples", "histograms", "200-sample rerun", "derates from the characterisation points",
@@ -221,8 +224,8 @@ BRIEF = {
     "peer check with CharLib on ": ["dfxtp_1", "dlxtp_1"],
     "next release: ": ["twin dfrtp_4", "twin sdfxtp_1", "twin dlrtn_1", "twin sdlclkp_2", "0 to 125 C",
                        "Idyn/Istatic"],
-    "planted faults on each new arc kind: ": ["rise/fall swap", "unit off by 1000", "timing sense on a clear arc",
-                                              "length doubled"],
+    "planted faults on the latch and clock-gate arc kinds: ": ["rise/fall swap", "unit off by 1000",
+                                                               "timing sense on a combinational arc", "length doubled"],
 }
 
 
@@ -243,7 +246,9 @@ def test_repository_list_holds_every_item_of_the_brief():
         for w in wanted:
             hits = [n for n in group if (n == prefix + w if prefix in ("cell ", "arc type ") else w in n)]
             assert len(hits) == 1, (prefix, w, hits)
-    assert len(names) == sum(len(w) for w in BRIEF.values()) == 46
+    assert len(names) == sum(len(w) for w in BRIEF.values()) == 37
+    for prefix, built in BUILT.items():
+        assert not {prefix + b for b in built} & set(names), prefix
     for r in unmet.items():
         assert r.measured is None and r.bound == pytest.approx(r.figure_value)   # gated at its figure
     assert set(unmet.rows()).isdisjoint(names)

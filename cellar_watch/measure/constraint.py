@@ -9,8 +9,8 @@ from dataclasses import asdict
 
 from cellar_watch.runs.bisect import ProbeResult, bisect
 from cellar_watch.runs.worker import Bench, Wave
-from cellar_watch.measure.common import (END_MARGIN_S, POINTS_PER_TRANSITION, PUSHOUT_STEPS, edges,
-                                         half_period, timeline, tmax_for)
+from cellar_watch.measure.common import (END_MARGIN_S, GUESS_SPREAD_REL, GUESS_SPREAD_TOLERANCES,
+                                         POINTS_PER_TRANSITION, PUSHOUT_STEPS, edges, half_period, timeline, tmax_for)
 
 
 def item(b: Bench, item: dict, state: dict) -> dict:
@@ -113,8 +113,13 @@ def item(b: Bench, item: dict, state: dict) -> dict:
     if relaxed_ok:
         if moves:
             relaxed["delay"] = ref.clk_to_q
-        res = bisect(probe, x_pass, x_fail, float(cond["bisection_tolerance"]))
+        tol = float(cond["bisection_tolerance"])
+        guess = state.get("last")
+        res = bisect(probe, x_pass, x_fail, tol, guess=guess,
+                     spread=None if guess is None else max(GUESS_SPREAD_TOLERANCES * tol, GUESS_SPREAD_REL * abs(guess)))
         state["tmax"] = tmax
+        if res.value is not None:
+            state["last"] = res.value
         return dict(out_d, value=res.value, finding=res.finding, relaxed_clk_to_q=ref.clk_to_q,
                     transients=b.transients - n0, trail=[asdict(t) for t in trail_all + res.trail])
     why = ref.why if not ref.ok else f"relaxed delay {ref.clk_to_q:.4g} s is not under window/2"

@@ -7,8 +7,8 @@ from dataclasses import asdict
 
 from cellar_watch.runs.bisect import ProbeResult, bisect
 from cellar_watch.runs.worker import Bench, Wave
-from cellar_watch.measure.common import (END_MARGIN_S, POINTS_PER_TRANSITION, PUSHOUT_STEPS, edges,
-                                         half_period, timeline, tmax_for)
+from cellar_watch.measure.common import (END_MARGIN_S, GUESS_SPREAD_REL, GUESS_SPREAD_TOLERANCES,
+                                         POINTS_PER_TRANSITION, PUSHOUT_STEPS, edges, half_period, timeline, tmax_for)
 
 #: the fail side of the bracket: a pulse this narrow must not act
 NARROWEST_S = 1e-12
@@ -91,8 +91,13 @@ def item(b: Bench, item: dict, state: dict) -> dict:
     out_d = {"pin": p, "table": item["table"], "slew": slew, "settle": h, "tmax": tmax}
     if ref.ok and ref.clk_to_q is not None and ref.clk_to_q < window / 2:
         relaxed["delay"] = ref.clk_to_q
-        res = bisect(probe, w_wide, NARROWEST_S, float(cond["bisection_tolerance"]))
+        tol = float(cond["bisection_tolerance"])
+        guess = state.get("last")
+        res = bisect(probe, w_wide, NARROWEST_S, tol, guess=guess,
+                     spread=None if guess is None else max(GUESS_SPREAD_TOLERANCES * tol, GUESS_SPREAD_REL * abs(guess)))
         state["tmax"] = tmax
+        if res.value is not None:
+            state["last"] = res.value
         return dict(out_d, value=res.value, finding=res.finding, relaxed_delay=ref.clk_to_q,
                     transients=b.transients - n0, trail=[asdict(t) for t in trail + res.trail])
     why = ref.why if not ref.ok else f"wide-pulse delay {ref.clk_to_q:.4g} s is not under window/2"

@@ -38,8 +38,13 @@ class BracketError(ValueError):
 
 
 def bisect(probe: Callable[[float], ProbeResult], x_pass: float, x_fail: float, tolerance: float,
-           max_steps: int = 64) -> Bisection:
-    """Smallest passing offset between x_fail (must fail) and x_pass (must pass)."""
+           max_steps: int = 64, guess: float | None = None, spread: float | None = None) -> Bisection:
+    """Smallest passing offset between x_fail (must fail) and x_pass (must pass).
+
+    With a ``guess`` (e.g. the neighbouring index point's value), the bracket is first narrowed
+    to guess +- spread, each side checked by a probe and widened fourfold (by count) until it
+    holds, then halved down to the tolerance: the same answer to within the tolerance, in fewer
+    probes when the guess is near."""
     if tolerance <= 0:
         raise BracketError(f"tolerance must be positive, got {tolerance}")
     if not x_fail < x_pass:
@@ -54,6 +59,34 @@ def bisect(probe: Callable[[float], ProbeResult], x_pass: float, x_fail: float, 
     if lo.ok:
         return Bisection(None, "does not latch: passes with the event on the wrong side of the edge", trail)
     a, b = x_fail, x_pass
+    steps = 0
+    if guess is not None and a < guess < b and spread and spread > 0:
+        s = spread
+        while steps < max_steps:                    # the upper side: a passing point above the guess
+            x = guess + s
+            if x >= b:
+                break
+            r = probe(x)
+            trail.append(r)
+            steps += 1
+            if r.ok:
+                b = x
+                break
+            a = x
+            s *= 4
+        s = spread
+        while steps < max_steps:                    # the lower side: a failing point below the guess
+            x = guess - s
+            if x <= a:
+                break
+            r = probe(x)
+            trail.append(r)
+            steps += 1
+            if not r.ok:
+                a = x
+                break
+            b = x
+            s *= 4
     for _ in range(max_steps):
         if b - a <= tolerance:
             return Bisection(b, None, trail)

@@ -49,7 +49,8 @@ class Grid:
     index's middle slew (0.1224745 ns) and the geometric middle of the shipped 0.5-1.5 ns
     interval (0.8660254 ns): on the shipped axes OpenSTA's interpolation missed the
     independent search by 16 ps at (0.25, 0.1) ns at 1.80 V, and with only the first added,
-    by 18 ps at (1.0, 0.75) ns at 0.90 V.  min_pulse_width keeps its shipped 1-D index."""
+    by 18 ps at (1.0, 0.75) ns at 0.90 V.  min_pulse_width's 1-D index always gets the two
+    added points (five searches a table)."""
     delay: str = "full"
     constraint: str = "dense"
     mid_slew: float = 0.0            # the middle of the cell's delay slew index (s)
@@ -65,12 +66,14 @@ class Grid:
         i1, i2 = tuple(arc.index_1), (None if arc.index_2 is None else tuple(arc.index_2))
         if not arc.timing_type.is_constraint:
             return (i1, i2) if self.delay == "full" else (subset3(i1), subset3(i2))
-        if i2 is None or self.constraint == "shipped":
-            return i1, i2
 
         def dense(ix):
             upper = round(math.sqrt(ix[-2] * ix[-1]) * 1e9, 7) * 1e-9    # geometric middle, 7 digits in ns
             return _axis(ix, (self.mid_slew, upper))
+        if i2 is None:       # min_pulse_width: one search per point; interpolation on the shipped three
+            return dense(i1), None       # missed the independent search by 18 ps at 0.25 ns (dfbbp_1 RESET_B, 1.80 V)
+        if self.constraint == "shipped":
+            return i1, i2
         return dense(i1), dense(i2)
 
 

@@ -135,20 +135,24 @@ def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, 
     rows = []
     for r in c.arcs.values():
         a = r.arc
-        pts = A.g4_points(a) if which == "g4" else A.g5_points(r.index_1, r.index_2)
-        if which == "g4" and A.family(a) == "delay":
-            pts = [p for p in pts if p[1] <= r.index_2[-1]]
-        refs = ind.values(a, pts, which if which == "g4" else "g7")
+        if which == "g4":
+            pts = g4_points_of(r)
+            refs = ind.values(a, pts, "g4")
+        else:                      # the G5 points are G7 points: their independent runs are G7's
+            g7 = A.g7_points(r.index_1, r.index_2)
+            by = dict(zip(g7, ind.values(a, g7, "g7")))
+            pts = A.g5_points(r.index_1, r.index_2)
+            refs = [by[p] for p in pts]
         for k, (pt, dv) in enumerate(zip(pts, refs)):
             sta = A.sta_value(path, cell_name, a, pt, ctx.build / "sta" / tag / A.arc_name(a).replace(" ", "_") / f"p{k}")
-            for kind in a.table_kinds:
+            for kind in A.sta_tables(a):
                 kv = kind.value
                 rows.append(_row(f"{c.cell} {A.arc_name(a)} {kv} {_pt_text(pt, A.family(a) == 'delay')}",
                                  f"{c.cell} {A.arc_name(a)} {kv}", sta.get(kv), dv.get(kv), _agrees(kv),
                                  point=c.point.name, pt=pt, arc=A.arc_name(a)))
-            if "timed" in sta or a.timing_type.value in ("clear", "preset"):
+            if a.timing_type.value in ("clear", "preset"):
                 timed = sta.get("timed")
-                for kind in a.table_kinds:
+                for kind in A.sta_tables(a):
                     if not kind.value.startswith("cell_"):
                         continue
                     edge = ind.arc_edges(a).get(kind.rf)
@@ -157,6 +161,30 @@ def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, 
                                      f"{_pt_text(pt, True)}", f"{c.cell} {A.arc_name(a)} timed", value,
                                      None if edge is None else "timed", _same, point=c.point.name, pt=pt, timed=True))
     return rows
+
+
+def g4_points_of(r) -> list[tuple]:
+    pts = A.g4_points(r.arc)
+    if A.family(r.arc) == "delay":
+        pts = [p for p in pts if p[1] <= r.index_2[-1]]
+    return pts
+
+
+def prefetch(c: Characterisation, ind: A.Independent, n: int) -> None:
+    """Every independent run the gates of one cell and point need, side by side (each is an
+    ngspice process of its own)."""
+    from concurrent.futures import ThreadPoolExecutor
+    tasks = []
+    # the slowest (constraint and pulse searches) first
+    for r in sorted(c.arcs.values(), key=lambda r: A.family(r.arc) == "delay"):
+        tasks.append(lambda r=r: ind.values(r.arc, g4_points_of(r), "g4"))
+        tasks.append(lambda r=r: ind.values(r.arc, A.g7_points(r.index_1, r.index_2), "g7"))
+        if A.family(r.arc) == "delay":
+            tasks.append(lambda r=r: ind.arc_kind(r.arc, r.index_1[0], r.index_2[0]))
+    tasks.append(ind.pin_caps)
+    with ThreadPoolExecutor(max_workers=max(1, n)) as pool:
+        for fut in [pool.submit(f) for f in tasks]:
+            fut.result()
 
 
 def written_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent) -> list[dict]:
@@ -361,7 +389,11 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
     runs = [(cell, "extracted", p, dict(sample=sample)) for cell in cells for p in points]
     if any(p.name == P1.name for p in points):
         for cell in cells:
-            runs += [(cell, "kit", P1, dict(grid=ctx.grid(cell, "full", "shipped"), sample=sample)),
+            # the CI sample runs the plain netlist's delay arcs only (its constraint searches cost as
+            # much as the extracted netlist's; make runs them all)
+            plain_types = tuple(A.DELAY_TYPES) if sample else None
+            runs += [(cell, "kit", P1, dict(grid=ctx.grid(cell, "full", "shipped"), sample=sample,
+                                            timing_types=plain_types)),
                      (cell, "kit+junctions", P1, dict(timing_types=("rising_edge",), pincap=False, sample=sample,
                                                       grid=ctx.grid(cell, "subset3", "shipped")))]
     done = Parallel(n_jobs=_threads(len(runs)), prefer="threads")(
@@ -398,7 +430,8 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
         record = conditions.read_from_liberty(path)       # the conditions the file states
         cell_lib = lib.read_liberty_file(path).cell(ctx.kit.cell_name(cell))
         ind = A.Independent(ctx.build, ctx.kit.models, nets[cell], record,
-                            A.cell_description(cell_lib, nets[cell].ports), n_jobs=2)
+                            A.cell_description(cell_lib, nets[cell].ports), n_jobs=1)
+        prefetch(c, ind, max(1, ch_n_jobs() // len(pairs)))
         r4 = sta_rows(ctx, path, c, ind, "g4", f"g4_{p.name}_{cell}")
         r7 = written_rows(ctx, path, c, ind)
         caps = pin_cap_rows(cell_lib, cell, p.name, ind.pin_caps())
@@ -447,7 +480,10 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> l
             so.data.setdefault("flop_pair", {})[f"{cell} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
             out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", ok,
                                   "reported" if ok else "missing", "setup and hold reported"))
-            for apin in m.async_pins:
+            # the asynchronous pins whose recovery the written file carries (the CI sample: the first)
+            written = {pin.name for pin in lib.read_liberty_file(paths[(cell, p.name)]).cell(cell_name).pins
+                       for t in pin.timings if t.timing_type.value == "recovery_rising"}
+            for apin in [x for x in m.async_pins if x in written]:
                 try:
                     r = sta_async_checks([merged[p.name]], cell_name, ctx.build / "sta" / "g1_async" / p.name / cell / apin,
                                          clk_pin=m.clock, d_pin=m.data_pins[0], async_pin=apin, q_pin=m.outputs[0],

@@ -44,6 +44,19 @@ def family(arc) -> str:
     raise ValueError(f"no gate family for timing_type {tt}")
 
 
+def sta_tables(arc) -> tuple:
+    """The tables of an arc OpenSTA uses.  OpenSTA 3.1 builds only the asserting edge of a clear or
+    preset arc (report_dcalc on dfbbp_1 shows 'SET_B v -> Q ^' for the preset arc, no 'SET_B ^ ->
+    Q v'): a clear drives its output to 0, a preset to 1, and the tables of the other edge (the
+    release from clear and preset both active) are never read.  G7 and G3 check those; G4 and
+    G5's OpenSTA rows cannot."""
+    tt = arc.timing_type.value
+    if tt in ("clear", "preset"):
+        rf = "fall" if tt == "clear" else "rise"
+        return tuple(k for k in arc.table_kinds if k.rf == rf)
+    return tuple(arc.table_kinds)
+
+
 def is_delay_table(kind: str) -> bool:
     return kind.startswith("cell_") or kind.endswith("_transition")
 

@@ -1,0 +1,100 @@
+"""The cell model read from the kit and the scenarios derived from its logic (docs/criteria.md):
+what each measurement drives and expects, checked against the criteria's own examples."""
+import pytest
+
+from cellar_watch.kit.cellmodel import CellModelError, Expr
+from cellar_watch.measure import scenario as S
+
+
+@pytest.fixture(scope="module")
+def ctx(tmp_path_factory):
+    from cellar_watch.flow import Context
+    return Context(tmp_path_factory.mktemp("build"))
+
+
+def arc(m, pin, related, tt):
+    return next(a for a in m.arcs(tt) if a.pin == pin and a.related_pin == related)
+
+
+@pytest.mark.parametrize("text,env,want", [
+    ("!RESET_B", {"RESET_B": 0}, 1), ("(D&!SCE) | (SCD&SCE)", {"D": 1, "SCE": 0, "SCD": 0}, 1),
+    ("(D&DE) | (IQ&!DE)", {"D": 0, "DE": 0, "IQ": 1}, 1), ("A B", {"A": 1, "B": 0}, 0), ("A'", {"A": 1}, 0),
+    ("A ^ B", {"A": 1, "B": 1}, 0), ("A + B*C", {"A": 0, "B": 1, "C": 1}, 1)])
+def test_liberty_expressions(text, env, want):
+    assert Expr(text)(env) == want
+
+
+def test_a_bad_expression_is_an_error_naming_it():
+    with pytest.raises(CellModelError, match="unbalanced"):
+        Expr("(A & B", "file.lib next_state")
+    with pytest.raises(CellModelError, match="no value"):
+        Expr("A & B")({"A": 1})
+
+
+def test_roles_come_from_the_ff_group(ctx):
+    m = ctx.model("dfbbp_1")
+    assert m.clock == "CLK" and m.clock_active == 1 and m.data_pins == ("D",)
+    assert {p: (a.role, a.active) for p, a in m.async_pins.items()} == {"RESET_B": ("clear", 0), "SET_B": ("preset", 0)}
+    assert m.quiescent() == {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 1}
+    assert m.forced({"RESET_B": 0, "SET_B": 0, "CLK": 0, "D": 0}) == (1, 0)      # var1 H, var2 L
+    assert m.outputs == ("Q", "Q_N") and m.output("Q_N", (1, 0)) == 0
+
+
+def test_side_inputs_let_the_measured_pin_through(ctx):
+    # edfxtp_1: next_state (D&DE) | (IQ&!DE): D passes only with DE = 1
+    from cellar_watch.kit.cellmodel import cell_model
+    from cellar_watch.kit.netlists import subckt_ports
+    m = cell_model(ctx.conventions("edfxtp_1"), subckt_ports(ctx.kit, "edfxtp_1"))
+    assert m.capture_levels(1, "D")["DE"] == 1
+    m = cell_model(ctx.conventions("sdfxtp_1"), subckt_ports(ctx.kit, "sdfxtp_1"))
+    assert m.capture_levels(1, "D")["SCE"] == 0 and m.capture_levels(1, "SCD")["SCE"] == 1
+
+
+def test_async_delay_scenarios_follow_the_sense(ctx):
+    m = ctx.model("dfbbp_1")
+    # the criteria's example: Q from SET_B preset cell_fall needs RESET_B active (both low), SET_B rises
+    sc = S.async_delay(m, arc(m, "Q", "SET_B", "preset"), "fall")
+    assert (sc["related_rf"], sc["static"]["RESET_B"], sc["output_rf"]) == ("rise", 0, "fall")
+    sc = S.async_delay(m, arc(m, "Q", "SET_B", "preset"), "rise")
+    assert (sc["related_rf"], sc["static"]["RESET_B"]) == ("fall", 1)
+    sc = S.async_delay(m, arc(m, "Q", "RESET_B", "clear"), "fall")
+    assert (sc["related_rf"], sc["static"]) == ("fall", {"D": 1, "SET_B": 1})
+    sc = S.async_delay(m, arc(m, "Q_N", "SET_B", "clear"), "rise")
+    assert (sc["related_rf"], sc["static"]["RESET_B"]) == ("rise", 0)
+    with pytest.raises(S.ScenarioError):          # Q never rises from RESET_B
+        S.async_delay(m, arc(m, "Q", "RESET_B", "clear"), "rise")
+
+
+@pytest.mark.parametrize("pin,related,tt,output,outcome,moves,moves_at_c", [
+    ("D", "CLK", "setup_rising", "Q", 1, True, False),
+    ("RESET_B", "CLK", "recovery_rising", "Q", 1, True, False),
+    ("RESET_B", "CLK", "removal_rising", "Q", 0, False, False),
+    ("RESET_B", "SET_B", "non_seq_setup_rising", "Q", 1, False, False),
+    ("RESET_B", "SET_B", "non_seq_hold_rising", "Q", 0, True, False),
+    ("SET_B", "RESET_B", "non_seq_setup_rising", "Q", 0, False, True),
+    ("SET_B", "RESET_B", "non_seq_hold_rising", "Q", 1, False, False),
+    ("SET_B", "CLK", "recovery_rising", "Q", 0, True, False)])
+def test_constraint_scenarios(ctx, pin, related, tt, output, outcome, moves, moves_at_c):
+    m = ctx.model("dfbbp_1")
+    a = arc(m, pin, related, tt)
+    sc = S.constraint(m, a, a.table_kinds[0].rf)
+    assert (sc["output"], sc["outcome"], sc["moves"], sc["moves_at_c"]) == (output, outcome, moves, moves_at_c)
+    assert sc["hold_like"] == (tt in S.HOLD_LIKE)
+
+
+def test_hold_keeps_the_issue_5_schedule(ctx):
+    m = ctx.model("dfxtp_1")
+    a = arc(m, "D", "CLK", "hold_rising")
+    rise = S.constraint(m, a, "rise")
+    # D starts at its final value, takes the value to capture at E0f and leaves it after the edge
+    assert (rise["c_initial"], rise["c_pre"], rise["outcome"]) == (1, True, 0)
+
+
+def test_pulse_scenarios(ctx):
+    m = ctx.model("dfbbp_1")
+    clk = arc(m, "CLK", "CLK", "min_pulse_width")
+    assert S.pulse_width(m, clk, "rise")["high"] and not S.pulse_width(m, clk, "fall")["high"]
+    sc = S.pulse_width(m, arc(m, "SET_B", "SET_B", "min_pulse_width"), "fall")
+    assert (sc["kind"], sc["output"], sc["output_before"]) == ("async", "Q", 0)
+    with pytest.raises(S.ScenarioError, match="does not assert"):
+        S.pulse_width(m, arc(m, "SET_B", "SET_B", "min_pulse_width"), "rise")

@@ -49,8 +49,6 @@ the conditions record each Liberty states (build/report.md).
 
 | gate or item | figure asked | measured | interim bound | reason |
 |---|---|---|---|---|
-| `not built: cell dfrtp_4` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised: only dfxtp_1 is; issue 6 adds dfrtp_4 and its async arcs. |
-| `not built: cell dfbbp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised: only dfxtp_1 is; issue 6 adds dfbbp_1 and its async arcs. |
 | `not built: cell sdfxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (scan/enable flop); issue 7 builds it. |
 | `not built: cell edfxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (scan/enable flop); issue 7 builds it. |
 | `not built: cell dlxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (latch); issue 7 builds it. |
@@ -59,17 +57,10 @@ the conditions record each Liberty states (build/report.md).
 | `not built: cell sdlclkp_2` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (clock gate); issue 8 builds it. |
 | `not built: arc type falling_edge` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no falling-edge deck (latches, dlrtn_1); issue 7 builds it. |
 | `not built: arc type combinational` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no combinational deck (latch D->Q, clock-gate paths); issue 7 builds it. |
-| `not built: arc type clear` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no async reset deck; issue 6 builds it. |
-| `not built: arc type preset` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no async set deck; issue 6 builds it. |
 | `not built: arc type setup_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 7 builds it. |
 | `not built: arc type hold_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 7 builds it. |
-| `not built: arc type recovery_rising` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no recovery search for async pins; issue 6 builds it. |
-| `not built: arc type removal_rising` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no removal search for async pins; issue 6 builds it. |
-| `not built: arc type non_seq_setup_rising` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no non-sequential setup search (clock-gate enable); issue 8 builds it. |
-| `not built: arc type non_seq_hold_rising` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no non-sequential hold search (clock-gate enable); issue 8 builds it. |
-| `not built: arc type min_pulse_width` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no pulse-width search; issue 6 builds it. |
 | `not built: low-voltage audit: step down from the lowest shipped supply to each cell's capture and retention limit` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Only 1.80 V and 0.90 V are run; no step-down search; a later issue builds it. |
-| `not built: low-voltage audit: min_pulse_width at each step` | worst <= 5 ps vs independent search | not built | 5 ps | No pulse-width search yet (issue 6), hence none per step; a later issue builds it. |
+| `not built: low-voltage audit: min_pulse_width at each step` | worst <= 5 ps vs independent search | not built | 5 ps | The pulse-width search runs at P1 and P2 only (issue 6); no step-down search yet; a later issue builds it. |
 | `not built: low-voltage audit: clock-gate enable setup/hold at each step` | worst <= 5 ps vs independent search | not built | 5 ps | No clock gate yet (issue 8), hence none per step; a later issue builds it. |
 | `not built: low-voltage audit: one Liberty per cell and voltage merged by make` | worst <= 5 % (floor 2 ps) vs direct | not built | 5 % | make writes and merges P1 and P2 only; a later issue builds the steps. |
 | `not built: Monte Carlo: 100 samples with the kit's mismatch models and a fixed seed, one deck per sample covering every arc` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | No mismatch runs at all; a later issue builds them. |
@@ -91,7 +82,7 @@ the conditions record each Liberty states (build/report.md).
 | `not built: next release: sky130_fd_sc_hdll twin sdlclkp_2` | median \|err\| <= 10 % vs kit | not built | 10 % | Only sky130_fd_sc_hd is known; a later issue (next release) builds it. |
 | `not built: next release: a 0 to 125 C sweep` | median \|err\| <= 10 % vs kit | not built | 10 % | Only 25 C is run; a later issue (next release) builds it. |
 | `not built: next release: per-Vt Idyn/Istatic ratios from sky130_fd_pr devices` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | No power is characterised; a later issue (next release) builds it. |
-| `not built: planted faults on each new arc kind: rise/fall swap` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | G5 plants faults on dfxtp_1's arcs only; a later issue builds it. |
-| `not built: planted faults on each new arc kind: unit off by 1000` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | As above; a later issue builds it. |
-| `not built: planted faults on each new arc kind: wrong timing sense on a clear arc` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | OpenSTA ignores timing_sense on rising_edge arcs, so on dfxtp_1 no STA value catches it; needs a clear arc (issue 6). |
-| `not built: planted faults on each new arc kind: one transistor's length doubled` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | G5's netlist fault runs on dfxtp_1 only; a later issue builds it. |
+| `not built: planted faults on the latch and clock-gate arc kinds: rise/fall swap` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | G5 plants faults on the flops' arcs (issue 6); the latch and clock-gate arcs (falling_edge, combinational, setup/hold_falling) come with issues 7 and 8. |
+| `not built: planted faults on the latch and clock-gate arc kinds: unit off by 1000` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | As above; issues 7 and 8 build it. |
+| `not built: planted faults on the latch and clock-gate arc kinds: wrong timing sense on a combinational arc` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | The latch's D->Q combinational arc comes with issue 7. |
+| `not built: planted faults on the latch and clock-gate arc kinds: one transistor's length doubled` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | G5's netlist fault runs on each flop's first output (issue 6); the latches and clock gates come with issues 7 and 8. |
