@@ -37,11 +37,13 @@ from dataclasses import asdict, dataclass
 
 NS, PF = 1e-9, 1e-12
 
-#: the response window at 1.80 V, scaled to a supply V by (1.80 / V) ** WINDOW_EXPONENT
-#: (measured: the relaxed clk-to-q of dfxtp_1 at 0.5 fF is at most 0.45 ns at 1.80 V and
-#: 7.7 ns at 0.90 V, about (1.8 / V) ** 4.1; the window is more than twice it: 2 ns, 45 ns)
+#: the response window at 1.80 V, scaled to a supply V by (1.80 / V) ** WINDOW_EXPONENT.  It must
+#: be more than twice every relaxed delay a search measures (else "does not latch").  Measured:
+#: the slowest are dfrtp_4's clear at 1.5 ns slew, 0.91 ns at 1.80 V, and dfbbp_1's SET_B -> Q
+#: rise at 1.5 ns slew, 9.65 ns at 0.90 V: 2 ns at 1.80 V and 24.25 ns at 0.90 V.  (Issue 5 used
+#: an exponent of 4.5, 45.25 ns at 0.90 V; the time a search costs grows with the window.)
 WINDOW_AT_1V80_S = 2e-9
-WINDOW_EXPONENT = 4.5
+WINDOW_EXPONENT = 3.6
 
 _UNITS = {"vdd": 1.0, "window": NS, "pushout": 0.01, "rail_fraction": 0.01, "bisection_tolerance": NS,
           "pincap_slew": NS, "clk2q_d_slew": NS}

@@ -12,7 +12,7 @@ from cellar_watch import liberty as lib
 from cellar_watch.kit import Kit, find_kit
 from cellar_watch.conditions import Conditions, window_for
 from cellar_watch.limits import BISECTION_TOLERANCE_S, RAIL_FRACTION
-from cellar_watch.kit.points import CONSTRAINT_GRID, SHIPPED_REFERENCE, Point
+from cellar_watch.kit.points import CONSTRAINT_GRID, DEFAULT_CONSTRAINT_GRID, SHIPPED_REFERENCE, Point
 from cellar_watch.kit.cellmodel import CellModel, cell_model
 from cellar_watch.decks.stimulus import Thresholds
 
@@ -51,7 +51,7 @@ class Context:
     def grid(self, cell: str, delay: str = "full", constraint: str | None = None) -> ch.Grid:
         """The cell's index policy; the constraint index is the cell's stated one (points.CONSTRAINT_GRID)
         unless given."""
-        return ch.grid_for(self.model(cell), delay, constraint or CONSTRAINT_GRID.get(cell, "shipped"))
+        return ch.grid_for(self.model(cell), delay, constraint or CONSTRAINT_GRID.get(cell, DEFAULT_CONSTRAINT_GRID))
 
     def conditions(self, cell: str, point: Point) -> Conditions:
         """The stated characterisation conditions of one cell at one point (see conditions.py):

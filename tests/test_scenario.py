@@ -95,6 +95,8 @@ def test_pulse_scenarios(ctx):
     clk = arc(m, "CLK", "CLK", "min_pulse_width")
     assert S.pulse_width(m, clk, "rise")["high"] and not S.pulse_width(m, clk, "fall")["high"]
     sc = S.pulse_width(m, arc(m, "SET_B", "SET_B", "min_pulse_width"), "fall")
-    assert (sc["kind"], sc["output"], sc["output_before"]) == ("async", "Q", 0)
+    assert (sc["kind"], sc["output"], sc["cases"]) == ("async", "Q", [{"iq0": 0, "output_before": 0}])
+    # a clock pulse is searched for both values it loads; the larger width is the value
+    assert [c["output_before"] for c in S.pulse_width(m, clk, "rise")["cases"]] == [0, 1]
     with pytest.raises(S.ScenarioError, match="does not assert"):
         S.pulse_width(m, arc(m, "SET_B", "SET_B", "min_pulse_width"), "rise")

@@ -610,8 +610,9 @@ class _ConstraintSearch:
         if self.obs["branch"] == "a":
             return True, ""
         lo, hi = rec["o_min"], rec["o_max"]
-        if lo is None or hi is None or lo < out_v - self.rail or hi > out_v + self.rail:
-            return False, f"(c) O left r of {out_v} after E1 - full(R): min {lo}, max {hi}"
+        # towards the other state only: a coupled overshoot beyond the rail is no glitch
+        if lo is None or hi is None or ((out_v - lo) if self.obs["outcome"] == 1 else (hi - out_v)) > self.rail:
+            return False, f"(c) O moved more than r from {out_v} towards the other rail after E1 - full(R): min {lo}, max {hi}"
         return True, ""
 
     def trial(self, x: float, role: str = "search") -> dict:
@@ -706,8 +707,9 @@ def _constraints_in_one_process(netlist, subckt, roles, sc, record, arc, models,
 
 # ----------------------------------------------------------------------------- min_pulse_width
 
-def pulse_scenario(roles: Roles, pin: str, table: str, output: str) -> dict:
-    """The scenario of a min_pulse_width table (criteria "min_pulse_width")."""
+def pulse_scenario(roles: Roles, pin: str, table: str, output: str, iq0: int | None = None) -> dict:
+    """The scenario of a min_pulse_width table (criteria "min_pulse_width"); a clock pulse loads
+    ``iq0`` at E0 (default: what the quiescent data give) and the other value at the pulse."""
     if pin not in roles.inputs:
         raise DirectError(f"min_pulse_width: {pin!r} is not an input pin of the cell ({roles.inputs})")
     if output not in roles.outputs:
@@ -721,7 +723,8 @@ def pulse_scenario(roles: Roles, pin: str, table: str, output: str) -> dict:
     if pin == roles.clock:
         if roles.clock_active != 1:
             raise DirectError(f"min_pulse_width of {pin}: only a rising-edge clock is modelled")
-        iq0 = bool_eval(roles.next_state, start)           # D = IQ0 from the DC point (data low)
+        if iq0 is None:
+            iq0 = bool_eval(roles.next_state, start)       # D = IQ0 from the DC point (data low)
         start.update(roles.data_for(iq0))
         flip = roles.data_for(1 - iq0)
         for p in roles.data:
@@ -863,7 +866,11 @@ def direct_min_pulse_width(netlist: Path, subckt: str, cell: dict, record, pin: 
     results.json) when the bracket fails or a simulation failed."""
     models = _check_inputs(netlist, subckt, models, record.vdd)
     roles = Roles(cell)
-    sc = pulse_scenario(roles, pin, table, output)
+    # a clock pulse is searched for both values it loads (output rising and falling); the value
+    # is the larger width (the header's default_constraint_arc_mode "worst")
+    scs = ([pulse_scenario(roles, pin, table, output, v) for v in (0, 1)] if pin == roles.clock
+           else [pulse_scenario(roles, pin, table, output)])
+    sc = scs[0]
     slews = [float(s) for s in slews]
     for s in slews:
         if not (s > 0 and math.isfinite(s)):
@@ -882,20 +889,23 @@ def direct_min_pulse_width(netlist: Path, subckt: str, cell: dict, record, pin: 
         counter = [0]
         for slew in slews:
             t0, n0 = time.monotonic(), counter[0]
-            runner = _Runner(pipe, counter, log, roles, record.vdd, record.window)
-            search = _PulseSearch(runner, roles, sc, record, slew)
-            try:
-                value, reason = search.search()
-            except _TrialFailed as e:
-                value, reason = None, f"simulation failed: {e}"
-            results.append(value)
-            summary.append(dict(slew=slew, value=value, reason=reason, before=search.obs["before"],
-                                acted=search.obs["acted"], schedule=search.sch.as_dict(),
-                                wide_delay=search.wide_delay, trials=counter[0] - n0,
-                                wall_s=time.monotonic() - t0, model=search.obs["model"]))
+            found = []
+            for one in scs:
+                runner = _Runner(pipe, counter, log, roles, record.vdd, record.window)
+                search = _PulseSearch(runner, roles, one, record, slew)
+                try:
+                    value, reason = search.search()
+                except _TrialFailed as e:
+                    value, reason = None, f"simulation failed: {e}"
+                found.append(value)
+                summary.append(dict(slew=slew, value=value, reason=reason, before=search.obs["before"],
+                                    acted=search.obs["acted"], schedule=search.sch.as_dict(),
+                                    wide_delay=search.wide_delay, trials=counter[0] - n0,
+                                    wall_s=time.monotonic() - t0, model=search.obs["model"]))
+            results.append(None if any(v is None for v in found) else max(found))
     finally:
         pipe.close()
         (run_dir / "trials.json").write_text(json.dumps(log, indent=1))
         (run_dir / "results.json").write_text(json.dumps(dict(
-            scenario=sc, points=summary, wall_s=time.monotonic() - t_start, load_s=load_s), indent=1))
+            scenario=scs, points=summary, wall_s=time.monotonic() - t_start, load_s=load_s), indent=1))
     return results

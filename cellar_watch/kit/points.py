@@ -38,10 +38,11 @@ SHIPPED_REFERENCE = "tt_025C_1v80"   # the kit's Liberty read for the header and
 
 CELLS = ("dfxtp_1", "dfrtp_4", "dfbbp_1")
 
-#: the constraint index of each cell: dfxtp_1 adds 0.1224745 and 0.8660254 ns to the shipped
-#: 0.01/0.5/1.5 ns on both axes (interpolation on the shipped 3x3 missed by 16-18 ps, issue 5);
-#: the others use the shipped index
-CONSTRAINT_GRID = {"dfxtp_1": "dense"}
+#: the constraint index of each cell: the shipped 0.01/0.5/1.5 ns plus 0.1224745 and 0.8660254 ns
+#: on both axes (5x5).  On the shipped 3x3, OpenSTA's interpolation missed the independent search
+#: by 16-18 ps on dfxtp_1 (issue 5) and by up to 19 ps on dfbbp_1 at 0.90 V (hold at (0.25, 0.1) ns)
+CONSTRAINT_GRID: dict[str, str] = {}
+DEFAULT_CONSTRAINT_GRID = "dense"
 
 #: the fixed sample CI runs (make runs every cell and arc): dfbbp_1 carries every arc kind of the
 #: three flops (rising_edge, clear, preset, setup/hold, recovery/removal, non_seq, min_pulse_width

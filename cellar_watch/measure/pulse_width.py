@@ -15,7 +15,19 @@ NARROWEST_S = 1e-12
 
 
 def item(b: Bench, item: dict, state: dict) -> dict:
+    """Each case of the scenario (a clock pulse: both values it loads) is searched; the value is
+    the larger width (the header's default_constraint_arc_mode "worst")."""
     sc = item["scenario"]
+    found = [_search(b, item, dict(sc, **case), state, k) for k, case in enumerate(sc["cases"])]
+    values = [f["value"] for f in found]
+    worst = None if any(v is None for v in values) else max(values)
+    finding = "; ".join(f"case {k}: {f['finding']}" for k, f in enumerate(found) if f.get("finding")) or None
+    return dict(found[0], value=worst, finding=None if worst is not None else finding, cases=found,
+                transients=sum(f["transients"] for f in found))
+
+
+def _search(b: Bench, item: dict, sc: dict, state: dict, case: int) -> dict:
+    state = state.setdefault(f"case{case}", {})
     slew = float(item["slew"])
     cond = b.job["conditions"]
     pushout, rail = float(cond["pushout"]), float(cond["rail_fraction"]) * b.vdd
@@ -31,7 +43,9 @@ def item(b: Bench, item: dict, state: dict) -> dict:
     high = sc["high"]
     if sc["kind"] == "clock":
         data = sc["data"]
-        static[data] = Wave(0.0, edges([(tl["E0"] + h / 2, "rise")], o_slew))       # IQ0 = 0, then 1
+        # the data pin holds the state E0 loads (IQ0) and moves to the other value H/2 later
+        iq0 = int(sc["iq0"])
+        static[data] = Wave(b.level(iq0), edges([(tl["E0"] + h / 2, "fall" if iq0 else "rise")], o_slew))
         act_rf = "rise"
     else:
         # asynchronous: asserted by the pulse's leading edge, the clock loads the other value at E0

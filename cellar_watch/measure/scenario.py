@@ -168,8 +168,11 @@ def pulse_width(m: CellModel, arc, table_rf: str) -> dict:
         if m.output(out, m.edge(dict(lv, **{data: 1}), (0, 1))) == m.output(out, m.edge(lv, (0, 1))):
             raise ScenarioError(f"{m.cell}: {out} does not follow {data}")
         static = {q: v for q, v in lv.items() if q not in (data, m.clock)}
+        # both values a clock pulse can load (the output rising and falling): the larger width is
+        # the value (the header's default_constraint_arc_mode "worst")
+        cases = [{"iq0": v, "output_before": m.output(out, (v, 1 - v))} for v in (0, 1)]
         return {"pin": p, "kind": "clock", "high": high, "data": data, "static": static, "output": out,
-                "clock": m.clock, "output_before": m.output(out, (0, 1))}
+                "clock": m.clock, "cases": cases}
     if p in m.async_pins:
         a = m.async_pins[p]
         if (a.active == 1) != high:
@@ -181,7 +184,7 @@ def pulse_width(m: CellModel, arc, table_rf: str) -> dict:
             raise ScenarioError(f"{m.cell}: asserting {p} does not move {out}")
         static = {q: v for q, v in lv.items() if q not in (p, m.clock)}
         return {"pin": p, "kind": "async", "high": high, "static": static, "output": out, "clock": m.clock,
-                "output_before": m.output(out, (iq0, 1 - iq0))}
+                "cases": [{"iq0": iq0, "output_before": m.output(out, (iq0, 1 - iq0))}]}
     raise ScenarioError(f"{m.cell}: min_pulse_width on {p}, neither the clock nor asynchronous")
 
 

@@ -114,7 +114,11 @@ def write(so, out: Path) -> Path:
           "passes on the good library (the control) and fails by a value on the faulted one. OpenSTA ignores "
           "timing_sense on edge arcs, so a wrong sense on CLK->Q is caught by the sense the independent deck "
           "observes; on a clear arc OpenSTA follows the sense, and the wrong one leaves the observed edge pair "
-          "untimed.", ""]
+          "untimed. Where each fault is gated: every Liberty fault at both points on every cell that has the "
+          "arc it plants (rise/fall swapped on the first rising_edge arc and on the first preset arc with both "
+          "edges' tables, the unit off by 1000, falling_edge and positive_unate on the first rising_edge arc, "
+          "the flipped sense on the first clear arc, the rise/fall capacitances swapped); the first output's "
+          "pull-down nfets with their length doubled at P1 only (reported at P2).", ""]
     for key, f5 in d.get("g5", {}).items():
         ctl = f5["control"]
         L.append(f"### {key}: control {sum(r['ok'] for r in ctl)}/{len(ctl)} rows pass on the good library")

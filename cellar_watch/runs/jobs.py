@@ -13,6 +13,7 @@ import math
 import os
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -174,10 +175,23 @@ def pincap_values(results: dict[str, dict]) -> dict:
     return out
 
 
+_SLOTS: list = []
+_SLOTS_LOCK = threading.Lock()
+
+
+def _slots() -> threading.BoundedSemaphore:
+    """One slot per core for the whole process: characterisations that run side by side (threads)
+    share them, so at most n_jobs() workers run at once."""
+    with _SLOTS_LOCK:
+        if not _SLOTS:
+            _SLOTS.append(threading.BoundedSemaphore(n_jobs()))
+        return _SLOTS[0]
+
+
 def _run_one(run_dir: Path) -> dict:
     res = run_dir / "results.json"
     log = run_dir / "worker.out"
-    with open(log, "w") as f:
+    with _slots(), open(log, "w") as f:
         proc = subprocess.run([sys.executable, "-m", "cellar_watch.runs.worker", str(run_dir)],
                               stdout=f, stderr=subprocess.STDOUT)
     if proc.returncode != 0 or not res.exists():

@@ -60,7 +60,9 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
   events shows only in the final state (measured: requiring O at its rail by E1 - full(R) instead
   gave 232.5 ps for SET_B non_seq_setup against RESET_B, where the same event pair read as
   RESET_B non_seq_hold against SET_B gives 131.1 ps; the kit states 137.5 ps for both);
-  (d) otherwise O stays within r of the outcome rail from E1 - full(R) to the end (no glitch).
+  (d) otherwise O moves no more than r from the outcome rail towards the other rail, from
+  E1 - full(R) to the end (no glitch; a coupled overshoot beyond the rail is none: measured on
+  dfbbp_1 at 0.90 V, Q rises to 0.99 V near the non_seq_setup boundary).
   The relaxed run must pass with a delay under W/2, the wrong side must fail; bisection to the
   stated tolerance (1 ps) reports the smallest passing x.
 
@@ -74,6 +76,10 @@ related_output_pin.
   E1.  Active edge: E1 (the rising one).
 - asynchronous low pulse: D = not-forced from the DC point, CLK rises at E0 (loads it), falls at
   E0f; the pin falls at E1 and rises at E1 + w.  Active edge: E1.
+- A clock pulse is searched twice, for each value it loads (IQ0 = 0 and 1, the data pin at IQ0 from
+  the DC point, moving to the other value at E0 + H/2): the value is the larger width (the
+  header's default_constraint_arc_mode "worst").  Measured on dfbbp_1 at 1.80 V, 0.01 ns: the high
+  pulse needs 143.6 ps to load a 1 and 203.1 ps to load a 0 (the kit states 209.3 ps).
 - The run ends at E1 + max(w, 0) + H.  Pass: O within r of the opposite rail before the active
   edge, within r of the acted value at the end (the cell completed and retained its action), and
   delay active edge 50 % -> O 50 % at most (1 + p) x the wide pulse's (w = H).  Fail side: w =
