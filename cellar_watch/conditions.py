@@ -39,11 +39,12 @@ NS, PF = 1e-9, 1e-12
 
 #: the response window at 1.80 V, scaled to a supply V by (1.80 / V) ** WINDOW_EXPONENT.  It must
 #: be more than twice every relaxed delay a search measures (else "does not latch").  Measured:
-#: the slowest are dfrtp_4's clear at 1.5 ns slew, 0.91 ns at 1.80 V, and dfbbp_1's SET_B -> Q
-#: rise at 1.5 ns slew, 9.65 ns at 0.90 V: 2 ns at 1.80 V and 24.25 ns at 0.90 V.  (Issue 5 used
-#: an exponent of 4.5, 45.25 ns at 0.90 V; the time a search costs grows with the window.)
+#: the slowest are dfrtp_4's clear at 1.5 ns slew, 0.91 ns at 1.80 V, and dfrtp_4's Q fall after
+#: a clock pulse, 13.1 ns at 0.90 V (1.5 ns slew): 2 ns at 1.80 V and 34.3 ns at 0.90 V.  (Issue 5
+#: used an exponent of 4.5, 45.25 ns at 0.90 V; 3.6 (24.25 ns) left dfrtp_4's Q fall over W/2;
+#: the time a search costs grows with the window.)
 WINDOW_AT_1V80_S = 2e-9
-WINDOW_EXPONENT = 3.6
+WINDOW_EXPONENT = 4.1
 
 _UNITS = {"vdd": 1.0, "window": NS, "pushout": 0.01, "rail_fraction": 0.01, "bisection_tolerance": NS,
           "pincap_slew": NS, "clk2q_d_slew": NS}

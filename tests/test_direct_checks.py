@@ -38,7 +38,11 @@ CELLS = {
 
 
 def netlist(cell: str) -> Path:
-    return ROOT / "build" / "netlists" / cell / "extracted" / f"sky130_fd_sc_hd__{cell}.spice"
+    """The extracted, LVS-clean netlist (extracted here once, under a lock, if `make` has not)."""
+    from cellar_watch.kit import find_kit
+    from cellar_watch.kit.netlists import extracted
+    net, _ = extracted(find_kit(), cell, ROOT / "build" / "netlists" / cell / "extracted")
+    return net.path
 
 
 def record(cell: str) -> Conditions:

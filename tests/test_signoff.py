@@ -242,7 +242,7 @@ def test_written_liberty_matches_golden_text(so, name):
     """Golden text: the same text with numbers masked, and every number within 0.5 %, or within
     2 ps where a time sits near zero (a bisection decision may flip on another CPU's libm:
     constraints sit on a 1 ps grid).  Pin capacitances get no absolute floor."""
-    golden = (ROOT / "tests" / "cases" / "liberty" / "written" / Path(name).name).read_text().splitlines()
+    golden = (ROOT / "tests" / "cases" / "liberty" / "written" / "sample" / Path(name).name).read_text().splitlines()
     text = (ROOT / "build" / "lib" / name).read_text().splitlines()
     assert [_NUM.sub("#", ln) for ln in text] == [_NUM.sub("#", ln) for ln in golden]
     for ln, gl in zip(text, golden):

@@ -11,9 +11,10 @@ from __future__ import annotations
 import itertools
 
 from cellar_watch.kit.cellmodel import CellModel, CellModelError
+from cellar_watch.liberty import TimingType as TT
 
-SETUP_LIKE = ("setup_rising", "recovery_rising", "non_seq_setup_rising")
-HOLD_LIKE = ("hold_rising", "removal_rising", "non_seq_hold_rising")
+SETUP_LIKE = (TT.SETUP_RISING, TT.RECOVERY_RISING, TT.NON_SEQ_SETUP_RISING)
+HOLD_LIKE = (TT.HOLD_RISING, TT.REMOVAL_RISING, TT.NON_SEQ_HOLD_RISING)
 CONSTRAINT_TYPES = SETUP_LIKE + HOLD_LIKE
 
 

@@ -1,5 +1,6 @@
 """Findings in sentences with numbers, from the characterisations and the gates' data."""
 from __future__ import annotations
+from cellar_watch.liberty import TimingType as TT
 
 NS, FF, PS = 1e-9, 1e-15, 1e-12
 
@@ -54,8 +55,8 @@ def findings(ctx, chars: dict, so, points) -> list[str]:
                            f"{hi[1]:.1f}x ({hi[0]}) at the middle of their grids: one flat derate misstates them.")
             for key, r1 in c1.arcs.items():
                 a = r1.arc
-                if a.timing_type.value in ("recovery_rising", "removal_rising", "non_seq_setup_rising",
-                                           "non_seq_hold_rising", "min_pulse_width"):
+                if a.timing_type.value in (TT.RECOVERY_RISING, TT.REMOVAL_RISING, TT.NON_SEQ_SETUP_RISING,
+                                           TT.NON_SEQ_HOLD_RISING, TT.MIN_PULSE_WIDTH):
                     r2 = c2.arcs[key]
                     for k in r1.tables:
                         x1, x2 = _at(r1, k, 0, None if r1.index_2 is None else 0), _at(r2, k, 0, None if r2.index_2 is None else 0)

@@ -24,6 +24,7 @@ from cellar_watch.conditions import Conditions
 from cellar_watch.kit import Kit
 from cellar_watch.kit.points import Point
 from cellar_watch.decks.stimulus import Thresholds
+from cellar_watch.liberty import TimingType as TT
 
 PS = 1e-12
 
@@ -129,12 +130,12 @@ def arc_jobs(base: dict, model, arc, grid: Grid) -> dict[str, dict]:
     tt = arc.timing_type.value
     key = arc_key(arc)
     jobs = {}
-    if tt in ("rising_edge",):
+    if tt in (TT.RISING_EDGE,):
         sc = scenario.edge_delay(model, arc)
         for i, s in enumerate(i1):
             jobs[f"{key}_{i}"] = dict(base, kind="edge_delay", arc=key, scenario=sc,
                                       items=[{"slew": s, "load": c} for c in sorted(i2)])
-    elif tt in ("clear", "preset"):
+    elif tt in (TT.CLEAR, TT.PRESET):
         for kind in arc.table_kinds:
             if not kind.value.startswith("cell_"):
                 continue
@@ -149,7 +150,7 @@ def arc_jobs(base: dict, model, arc, grid: Grid) -> dict[str, dict]:
             jobs[f"{key}_{kind.value}"] = dict(base, kind="constraint", arc=key,
                                                items=[{"timing_type": tt, "rf": kind.rf, "clk_slew": a, "d_slew": b,
                                                        "scenario": sc} for a in i1 for b in i2])
-    elif tt == "min_pulse_width":
+    elif tt == TT.MIN_PULSE_WIDTH:
         for kind in arc.table_kinds:
             sc = scenario.pulse_width(model, arc, kind.rf)
             jobs[f"{key}_{kind.value}"] = dict(base, kind="pulse_width", arc=key,

@@ -25,6 +25,7 @@ from cellar_watch.signoff import faults as F
 from cellar_watch.signoff import gates
 from cellar_watch.signoff.sta import StaError, sta_async_checks, sta_flop_pair, sta_read
 from cellar_watch.signoff.synth import yosys_map, yosys_map_async
+from cellar_watch.liberty import TimingType as TT
 
 NS, FF, PS = 1e-9, 1e-15, 1e-12
 ARC_KEYS = ("timing_type", "timing_sense")
@@ -150,7 +151,7 @@ def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, 
                 rows.append(_row(f"{c.cell} {A.arc_name(a)} {kv} {_pt_text(pt, A.family(a) == 'delay')}",
                                  f"{c.cell} {A.arc_name(a)} {kv}", sta.get(kv), dv.get(kv), _agrees(kv),
                                  point=c.point.name, pt=pt, arc=A.arc_name(a)))
-            if a.timing_type.value in ("clear", "preset"):
+            if a.timing_type.value in (TT.CLEAR, TT.PRESET):
                 timed = sta.get("timed")
                 for kind in A.sta_tables(a):
                     if not kind.value.startswith("cell_"):
@@ -394,7 +395,7 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
             plain_types = tuple(A.DELAY_TYPES) if sample else None
             runs += [(cell, "kit", P1, dict(grid=ctx.grid(cell, "full", "shipped"), sample=sample,
                                             timing_types=plain_types)),
-                     (cell, "kit+junctions", P1, dict(timing_types=("rising_edge",), pincap=False, sample=sample,
+                     (cell, "kit+junctions", P1, dict(timing_types=(TT.RISING_EDGE,), pincap=False, sample=sample,
                                                       grid=ctx.grid(cell, "subset3", "shipped")))]
     done = Parallel(n_jobs=_threads(len(runs)), prefer="threads")(
         delayed(characterise)(ctx, cell, p, kind, **kw) for cell, kind, p, kw in runs)
@@ -421,7 +422,7 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
             so.data.setdefault("plain_junctions", {})[cell] = {g.name: g.detail for g in g3(
                 ctx, junc, limits.G3_MEDIAN_REL_PLAIN, "plain+junctions")[0]}
 
-    if any(p.name == P2.name for p in points):
+    if any(p.name == P2.name for p in points) and not sample:     # a study (findings), not a gate
         so.data["history"] = {cell: history_study(ctx, chars[(cell, P2.name)]) for cell in cells}
 
     def checks(cell: str, p: Point):
@@ -482,7 +483,7 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> l
                                   "reported" if ok else "missing", "setup and hold reported"))
             # the asynchronous pins whose recovery the written file carries (the CI sample: the first)
             written = {pin.name for pin in lib.read_liberty_file(paths[(cell, p.name)]).cell(cell_name).pins
-                       for t in pin.timings if t.timing_type.value == "recovery_rising"}
+                       for t in pin.timings if t.timing_type.value == TT.RECOVERY_RISING}
             for apin in [x for x in m.async_pins if x in written]:
                 try:
                     r = sta_async_checks([merged[p.name]], cell_name, ctx.build / "sta" / "g1_async" / p.name / cell / apin,
@@ -536,7 +537,7 @@ def history_study(ctx: Context, c: Characterisation) -> list[dict]:
     stated window (and so the half period) multiplied."""
     from dataclasses import replace as _replace
     from cellar_watch.runs import jobs as chz
-    r = next((r for r in c.arcs.values() if r.arc.timing_type.value == "setup_rising"), None)
+    r = next((r for r in c.arcs.values() if r.arc.timing_type.value == TT.SETUP_RISING), None)
     if r is None:
         return []
     m = ctx.model(c.cell)

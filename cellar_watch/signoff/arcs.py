@@ -14,15 +14,16 @@ from pathlib import Path
 from cellar_watch import conditions
 from cellar_watch import liberty as lib
 from cellar_watch.independent import direct, direct_arc, direct_async, direct_checks, wrap
+from cellar_watch.liberty import TimingType as TT
 from cellar_watch.signoff.sta import (StaError, sta_async_delay, sta_clk_to_q, sta_constraints, sta_min_pulse_width,
                                       sta_non_seq, sta_recovery_removal)
 
 NS, FF, PS = 1e-9, 1e-15, 1e-12
 
-DELAY_TYPES = ("rising_edge", "falling_edge", "clear", "preset")
-SETUP_HOLD = ("setup_rising", "hold_rising")
-ASYNC_CONSTRAINTS = ("recovery_rising", "removal_rising", "non_seq_setup_rising", "non_seq_hold_rising")
-PULSE = ("min_pulse_width",)
+DELAY_TYPES = (TT.RISING_EDGE, TT.FALLING_EDGE, TT.CLEAR, TT.PRESET)
+SETUP_HOLD = (TT.SETUP_RISING, TT.HOLD_RISING)
+ASYNC_CONSTRAINTS = (TT.RECOVERY_RISING, TT.REMOVAL_RISING, TT.NON_SEQ_SETUP_RISING, TT.NON_SEQ_HOLD_RISING)
+PULSE = (TT.MIN_PULSE_WIDTH,)
 
 #: off-grid points of G4 (never on an index), per arc family
 G4_DELAY_POINTS = [(0.05 * NS, 3 * FF), (0.05 * NS, 60 * FF), (0.6 * NS, 3 * FF), (0.6 * NS, 60 * FF)]
@@ -51,8 +52,8 @@ def sta_tables(arc) -> tuple:
     release from clear and preset both active) are never read.  G7 and G3 check those; G4 and
     G5's OpenSTA rows cannot."""
     tt = arc.timing_type.value
-    if tt in ("clear", "preset"):
-        rf = "fall" if tt == "clear" else "rise"
+    if tt in (TT.CLEAR, TT.PRESET):
+        rf = "fall" if tt == TT.CLEAR else "rise"
         return tuple(k for k in arc.table_kinds if k.rf == rf)
     return tuple(arc.table_kinds)
 
@@ -65,16 +66,16 @@ def is_delay_table(kind: str) -> bool:
 
 def g7_points(index_1, index_2) -> list[tuple]:
     """On-grid points of the independent runs.  Delay tables (7x7): the four corners, the middle
-    and the four inner points; a 5x5 constraint index: the corners, the shipped middle and the
-    added second point on both axes (issue 5: ~25 transients a search); a 3x3 constraint index:
-    its first and last corners; a 1-D index: every point."""
+    and the four inner points; a 5x5 constraint index: its four corners (each search costs ~15
+    transients; the inner points are G4's neighbours); a 3x3 constraint index: its first and
+    last corners; a 1-D index: every point."""
     if index_2 is None:
         return [(a,) for a in index_1]
     n, m = len(index_1), len(index_2)
     if n >= 7 and m >= 7:
         ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1), (n // 2, m // 2), (1, 1), (1, m - 2), (n - 2, 1), (n - 2, m - 2)]
     elif n >= 5 and m >= 5:
-        ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1)] + sorted({(1, 1), (n // 2, m // 2)})
+        ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1)]
     else:
         ij = [(0, 0), (n - 1, m - 1)]
     return [(index_1[i], index_2[j]) for i, j in ij]
@@ -118,15 +119,15 @@ def sta_value(path: Path, cell_name: str, arc, pt: tuple, run_dir: Path) -> dict
     {} (a row without a value never agrees)."""
     tt = arc.timing_type.value
     try:
-        if tt in ("rising_edge", "falling_edge"):
+        if tt in (TT.RISING_EDGE, TT.FALLING_EDGE):
             return sta_clk_to_q(path, cell_name, pt[0], pt[1], run_dir, clk_pin=arc.related_pin, q_pin=arc.pin)
-        if tt in ("clear", "preset"):
+        if tt in (TT.CLEAR, TT.PRESET):
             r = sta_async_delay(path, cell_name, arc.related_pin, arc.pin, pt[0], pt[1], run_dir)
             return {k: r.get(k) for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")} | {"timed": r["timed"]}
         if tt in SETUP_HOLD:
             r = sta_constraints(path, cell_name, pt[0], pt[1], run_dir, d_pin=arc.pin, clk_pin=arc.related_pin)
             return {k: r.get((tt, k)) for k in ("rise_constraint", "fall_constraint")}
-        if tt in ("recovery_rising", "removal_rising"):
+        if tt in (TT.RECOVERY_RISING, TT.REMOVAL_RISING):
             out = {}
             for k in arc.table_kinds:
                 r = sta_recovery_removal(path, cell_name, arc.pin, pt[0], pt[1], run_dir / k.value,
@@ -136,7 +137,7 @@ def sta_value(path: Path, cell_name: str, arc, pt: tuple, run_dir: Path) -> dict
         if tt.startswith("non_seq_"):
             r = sta_non_seq(path, cell_name, arc.pin, arc.related_pin, pt[0], pt[1], run_dir)
             return {k: r.get((tt, k)) for k in ("rise_constraint", "fall_constraint")}
-        if tt == "min_pulse_width":
+        if tt == TT.MIN_PULSE_WIDTH:
             return sta_min_pulse_width(path, cell_name, arc.pin, pt[0], run_dir)
     except StaError:
         return {}
@@ -185,9 +186,9 @@ class Independent:
         tt = arc.timing_type.value
         d = self._dir(tag, arc_name(arc).replace(" ", "_"))
         net, rec = self.net, self.record
-        if tt in ("rising_edge",):
+        if tt in (TT.RISING_EDGE,):
             return direct_async.direct_edge_delay(net.path, net.subckt, self.cell, rec, arc.pin, pts, d, self.models)
-        if tt in ("clear", "preset"):
+        if tt in (TT.CLEAR, TT.PRESET):
             return direct_async.direct_async_delay(net.path, net.subckt, self.cell, rec, self._arc_dict(arc), pts, d,
                                                    self.models)
         if tt in SETUP_HOLD:
@@ -195,7 +196,7 @@ class Independent:
                                                 keep=(arc.related_pin, arc.pin, self._first_output()))
             res = direct.direct_constraints(path, name, _as_plain_ports(ports, arc, self._first_output()), rec, pts, d,
                                             models=self.models, n_jobs=max(1, min(self.n_jobs, len(pts))))
-            key = {"setup_rising": direct.SETUP, "hold_rising": direct.HOLD}[tt]
+            key = {TT.SETUP_RISING: direct.SETUP, TT.HOLD_RISING: direct.HOLD}[tt]
             return [{k.value: (r or {}).get((key, {"rise": direct.RISE, "fall": direct.FALL}[k.rf]))
                      for k in arc.table_kinds} for r in res]
         if tt in ASYNC_CONSTRAINTS:
@@ -208,7 +209,7 @@ class Independent:
                 for o, v in zip(out, vals):
                     o[k.value] = v
             return out
-        if tt == "min_pulse_width":
+        if tt == TT.MIN_PULSE_WIDTH:
             out = [dict() for _ in pts]
             for k in arc.table_kinds:
                 vals = direct_checks.direct_min_pulse_width(net.path, net.subckt, self.cell, rec, arc.pin, k.value,
@@ -246,7 +247,7 @@ class Independent:
         def run():
             tt = arc.timing_type.value
             d = self._dir("arc", arc_name(arc).replace(" ", "_"))
-            if tt in ("clear", "preset"):
+            if tt in (TT.CLEAR, TT.PRESET):
                 r = direct_async.direct_async_sense(self.net.path, self.net.subckt, self.cell, self.record,
                                                     self._arc_dict(arc), d, self.models)
                 return {"timing_type": r.get("timing_type"), "timing_sense": r.get("timing_sense")}

@@ -10,6 +10,7 @@ from __future__ import annotations
 from dataclasses import replace
 
 from cellar_watch import liberty as lib
+from cellar_watch.liberty import TimingType as TT
 
 NULL_FAULT = "null fault (an unchanged copy)"
 SWAP = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
@@ -60,23 +61,23 @@ def liberty_faults(library: lib.Library) -> dict[str, str]:
         raise RuntimeError("the writer no longer writes time_unit as expected")
     cell = library.cells[0]
     out = {NULL_FAULT: good, "time unit off by 1000 (1ps for ns values)": good.replace(unit_line, 'time_unit : "1ps";')}
-    edge = _first(cell, lambda t: t.timing_type.value == "rising_edge")
+    edge = _first(cell, lambda t: t.timing_type.value == TT.RISING_EDGE)
     if edge:
         pin, t = edge
         out[f"rise/fall tables swapped on {_name(pin, t)}"] = lib.write_liberty(
             _replace_timing(library, pin, t, _swap_tables(t)))
         out[f"timing_type falling_edge on {_name(pin, t)}"] = lib.write_liberty(
-            _replace_timing(library, pin, t, replace(t, timing_type=lib.TimingType("falling_edge"))))
+            _replace_timing(library, pin, t, replace(t, timing_type=lib.TimingType(TT.FALLING_EDGE))))
         out[f"timing_sense positive_unate on {_name(pin, t)}"] = lib.write_liberty(
             _replace_timing(library, pin, t, replace(t, timing_sense=lib.TimingSense("positive_unate"))))
     # an asynchronous arc with both edges' tables: rise and fall swapped
-    both = _first(cell, lambda t: t.timing_type.value == "preset"
+    both = _first(cell, lambda t: t.timing_type.value == TT.PRESET
                   and {tb.kind.value for tb in t.tables} >= {"cell_rise", "cell_fall"})
     if both:
         pin, t = both
         out[f"rise/fall tables swapped on {_name(pin, t)}"] = lib.write_liberty(
             _replace_timing(library, pin, t, _swap_tables(t)))
-    clear = _first(cell, lambda t: t.timing_type.value == "clear" and t.timing_sense is not None
+    clear = _first(cell, lambda t: t.timing_type.value == TT.CLEAR and t.timing_sense is not None
                    and t.timing_sense.value in FLIP)
     if clear:
         pin, t = clear

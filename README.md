@@ -95,7 +95,7 @@ The folders follow the path a number takes:
   the model file) is unchanged.
 - **Stated conditions** (`conditions.py`): one record per point, written as a comment block at
   the top of each Liberty (and in the report): the load on each output while constraints are
-  searched (the smallest of its index), the response window W (2 ns x (1.80 V / V)^3.6: 2 ns at 1.80 V, 24.25 ns at 0.90 V), the
+  searched (the smallest of its index), the response window W (2 ns x (1.80 V / V)^4.1: 2 ns at 1.80 V, 34.3 ns at 0.90 V), the
   schedule, the pushout and rail criteria, the bisection tolerance and the pin-capacitance
   slew. The independent decks read the record back from the file under test.
 - **Grids**: delay arcs on the shipped 7x7 index (loads up to the pin's max_capacitance);
