@@ -195,9 +195,8 @@ def cell_library(ctx: Context, c: Characterisation, area_um2: float) -> lib.Libr
     timings: dict[str, list] = {}
     for key, r in c.arcs.items():
         a = r.arc
-        t = lib.template_for(a.variables, r.index_1, r.index_2)
-        if templates.setdefault(t.name, t) != t:
-            raise lib.LibertyError(f"{c.cell} at {c.point.name}: template {t.name} with two indices")
+        t = placeholder_template(header, a.variables, len(r.index_1), None if r.index_2 is None else len(r.index_2))
+        templates.setdefault(t.name, t)
         tables = tuple(lib.Table(kind, t.name, r.index_1, r.index_2,
                                  _complete(r.tables[kind.value], f"{c.cell} {key} {kind.value}"))
                        for kind in a.table_kinds)
@@ -223,6 +222,17 @@ def cell_library(ctx: Context, c: Characterisation, area_um2: float) -> lib.Libr
     oc = lib.OperatingConditions(c.point.name, 1.0, vdd, c.point.temp_c)
     return lib.Library(f"cellar_watch__{c.cell}__{c.point.name}", hdr, oc, tuple(sorted(vmap.items())),
                        tuple(sorted(templates.values(), key=lambda x: x.name)), (cell,), (tuple(c.conditions.lines()),))
+
+
+def placeholder_template(header: lib.Header, variables, n1: int, n2: int | None) -> lib.Template:
+    """A template in the kit's style: named by its size, its index the placeholders 1, 2, ... n in
+    the library's units (every table carries its own index).  Arcs of different loads (Q and Q_N
+    of dfbbp_1; the cells of a merged library) then share one template per size."""
+    def idx(n, var):
+        unit = header.unit_for(lib.VARIABLE_QUANTITY[var])
+        return tuple(unit.to_si(k) for k in range(1, n + 1))
+    variables = tuple(variables)
+    return lib.template_for(variables, idx(n1, variables[0]), None if n2 is None else idx(n2, variables[1]))
 
 
 def _header_at(header: lib.Header, point: Point) -> lib.Header:

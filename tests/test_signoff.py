@@ -220,9 +220,17 @@ def test_every_liberty_states_its_conditions_and_the_independent_decks_used_them
     assert text.count(conditions.BEGIN) == len(so.data["liberty"])
 
 
-def test_every_unmet_row_names_a_gate(so):
+def test_every_unmet_row_names_a_gate(so, kit):
+    """Every gate row of UNMET.md names a gate that ran here, or one of `make`'s full sign-off (the
+    CI sample runs a part of it): the full set is derived from the kit's arcs of every cell."""
+    from cellar_watch.kit.points import CELLS
     names = {g.name for g in so.gates}
-    stray = [n for n in unmet_gates() if n not in names]
+    points = ("tt_025C_1v80", "tt_025C_0v90")
+    full = set()
+    for cell in CELLS:
+        full |= expected_gates(kit, cell, points, {p: [] for p in points}, False)
+    g5 = tuple(f"G5 {p} {cell} " for p in points for cell in CELLS)
+    stray = [n for n in unmet_gates() if n not in names and n not in full and not n.startswith(g5)]
     assert not stray, f"UNMET.md rows naming no gate: {stray}"
     built = [r.name for r in unmet.items() if r.name in names]
     assert not built, f"UNMET.md says 'not built' for gates that ran: {built}"

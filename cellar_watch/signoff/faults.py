@@ -10,6 +10,7 @@ from __future__ import annotations
 from dataclasses import replace
 
 from cellar_watch import liberty as lib
+from cellar_watch.flow import placeholder_template
 from cellar_watch.liberty import TimingType as TT
 
 NULL_FAULT = "null fault (an unchanged copy)"
@@ -110,7 +111,8 @@ def tables_replaced(good: lib.Library, mutant_arcs: dict) -> lib.Library:
             r = mutant_arcs.get((p.name, t.related_pin, t.timing_type.value))
             if r is None:
                 continue
-            tmpl = lib.template_for(r.arc.variables, r.index_1, r.index_2)
+            tmpl = placeholder_template(good.header, r.arc.variables, len(r.index_1),
+                                        None if r.index_2 is None else len(r.index_2))
             templates.setdefault(tmpl.name, tmpl)
             new = replace(t, tables=tuple(lib.Table(tb.kind, tmpl.name, r.index_1, r.index_2, r.tables[tb.kind.value])
                                           for tb in t.tables))

@@ -99,8 +99,12 @@ The folders follow the path a number takes:
   schedule, the pushout and rail criteria, the bisection tolerance and the pin-capacitance
   slew. The independent decks read the record back from the file under test.
 - **Grids**: delay arcs on the shipped 7x7 index (loads up to the pin's max_capacitance);
-  dfxtp_1's setup/hold on the shipped axes plus 0.1224745 and 0.8660254 ns (5x5; issue 5);
-  the other cells' constraints on the shipped 3x3; min_pulse_width on its shipped 1-D index.
+  every 2-D constraint arc on the shipped 0.01/0.5/1.5 ns axes plus 0.1224745 and 0.8660254 ns
+  (5x5): on the shipped 3x3, OpenSTA's interpolation missed the independent search by 16-18 ps
+  on dfxtp_1 (issue 5) and by up to 19 ps on dfbbp_1 at 0.90 V; min_pulse_width on its shipped
+  1-D index plus the same two points (on three points it missed by 18 ps at 0.25 ns). The plain
+  netlist's G3 run uses the shipped 3x3 (G3 compares only the kit's points); the junction study
+  and the planted nfet fault use the 3x3 subset of the delay index.
 - **Input pin capacitance**: every input's charge over its own 0-100 % ramp at the middle delay
   slew, the pin ramping away from its quiescent level and back, the others quiescent, divided
   by the supply: `rise_capacitance`, `fall_capacitance`, `capacitance` their mean.

@@ -26,24 +26,31 @@ numeric measured value, fails), and that every other gate passes. Item rows are 
 judged as gates; a gate named as a not-built item fails (its row must become a gate row or
 go). No release is cut while this list holds a row.
 
-Gate rows measured on sky130A with the combined models, extracted dfxtp_1, 2026-12-17, under
-the conditions record each Liberty states (build/report.md).
+Gate rows measured on sky130A with the combined models, extracted dfxtp_1, dfrtp_4 and dfbbp_1,
+2026-12-17, under the conditions record each Liberty states (build/report.md).
 
 ## Gates
 
 | gate or item | figure asked | measured | interim bound | reason |
 |---|---|---|---|---|
-| `G3 extracted rise_transition` | median \|err\| <= 10 % vs kit | +14.6 % | 20 % | Model files. The combined (continuous) pfet_01v8_hvt drives the 1 um output pull-up about 13 % weaker than the binned model of libs.tech/ngspice: the same extracted netlist on the binned models gives rise_transition +1.1 % but fall_transition -13.5 % and cell_fall -4.3 % (measured here on the 3x3 grid). The shipped tables match neither installed model set on both edges; not fixable by a netlist or threshold change (thresholds 20/80 and derate 1.0 are the header's; load is total_output_net_capacitance). |
-| `G3 extracted setup_rising rise_constraint` | median \|err\| <= 10 % vs kit | +18.8 % | 20 % | Setup is 7 to 39 ps longer than shipped at all 9 kit points (73.7 ps against 50.8 ps at CLK 0.01, D 0.01 ns; 86.5 against 50.4 ps at CLK 1.5, D 0.5 ns): the master latch is slower with the extracted parasitics (the plain netlist's signed median is -6.9 %). The brief states this gap (the kit's setup 10-100 ps smaller than a faithful ngspice run on an extracted netlist). References under 100 ps count as 100 ps (limits.G3_CONSTRAINT_FLOOR_S, that gap); without the floor the median is 22.9 %. The kit does not state its constraint load: 9 fF on Q instead of 0.5 fF moves setup from 73.3 to 64.9 ps at (0.01, 0.01) ns. |
-| `G3 extracted setup_rising fall_constraint` | median \|err\| <= 10 % vs kit | +12.7 % | 20 % | As above: setup 11 to 73 ps longer than shipped at every kit point (the largest 476 against 404 ps at CLK 1.5, D 1.5 ns). |
-| `G3 extracted hold_rising rise_constraint` | median \|err\| <= 10 % vs kit | -11.1 % | 20 % | Differences of -32 to +25 ps against references of -186 to +58 ps (signed median -4.0 %): hold 25.5 ps against 57.9 ps shipped at CLK 1.5, D 0.01 ns, 100 ps floor as above. |
-| `G3 plain cell_rise` | median \|err\| <= 25 % vs kit | -28.4 % | 50 % | The kit's spice/ netlist has no junction areas (AD/AS/PD/PS = 0) and no wiring. With the standard single-finger diffusion geometry added (ad = as = 0.29 um x W) cell_rise moves to -19.0 % and cell_fall to -30.3 % (report: plain+junctions, 3x3 subset); the extracted netlist's parasitic capacitors bring them to +1.8 % and +3.8 % on the 7x7 index. The Liberty is written from the extracted netlist. |
-| `G3 plain cell_fall` | median \|err\| <= 25 % vs kit | -37.9 % | 50 % | As for cell_rise. |
-| `G3 plain setup_rising rise_constraint` | median \|err\| <= 25 % vs kit | -27.8 % | 50 % | No parasitics: single points -70 % to +89 % of the 100 ps floor or the reference; signed median -6.9 %. |
-| `G3 plain hold_rising rise_constraint` | median \|err\| <= 25 % vs kit | -38.4 % | 50 % | No parasitics: single points to -101 %; signed median -3.5 %. |
-| `G4 tt_025C_1v80 setup_rising rise_constraint` | worst <= 5 ps vs independent search | 5.8 ps | 10 ps | Interpolation at (0.25, 0.1) ns, between the 0.1224745 and 0.5 ns CLK points and the 0.01 and 0.1224745 ns D points of the 5x5 index: setup is curved there (53.5 ps in the table against 47.7 ps searched). On the grid the independent search agrees within 0.7 ps (G7), and at (1.0, 0.75) ns within 0.4 ps. Met with a denser index below 0.5 ns (each added slew costs 9 more bisections per arc and point). |
-| `G4 tt_025C_1v80 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 7.9 ps | 10 ps | As above (94.5 ps in the table against 86.6 ps searched at (0.25, 0.1) ns). |
-| `G4 tt_025C_1v80 hold_rising fall_constraint` | worst <= 5 ps vs independent search | 6.0 ps | 10 ps | As above (-17.4 ps against -11.4 ps at (0.25, 0.1) ns). |
+| `G3 extracted dfxtp_1 Q rising_edge from CLK rise_transition` | median \|err\| <= 10 % vs kit | +14.6 % | 20 % | Model files: the combined (continuous) pfet_01v8_hvt drives the output pull-up about 13 % weaker than the binned model of libs.tech/ngspice (on the binned models dfxtp_1's rise_transition is +1.1 % but fall_transition -13.5 %): no installed model set matches the shipped tables on both edges (issue 5). |
+| `G3 extracted dfxtp_1 D setup_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +18.7 % | 20 % | The kit's setup-like constraints are 10-100 ps smaller than a faithful ngspice run on the extracted netlist (the brief's own measurement); references under 100 ps count as 100 ps (limits.G3_CONSTRAINT_FLOOR_S). Setup is 7-39 ps longer than shipped at the 9 kit points. |
+| `G3 extracted dfxtp_1 D setup_rising from CLK fall_constraint` | median \|err\| <= 10 % vs kit | +12.7 % | 20 % | The kit's setup-like constraints are 10-100 ps smaller than a faithful ngspice run on the extracted netlist (the brief's own measurement); references under 100 ps count as 100 ps (limits.G3_CONSTRAINT_FLOOR_S). |
+| `G3 extracted dfxtp_1 D hold_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +10.8 % | 20 % | Differences of -32 to +25 ps against references of -186 to +58 ps (signed median -3.8 %), 100 ps floor as above. |
+| `G3 extracted dfxtp_1 CLK min_pulse_width from CLK fall_constraint` | median \|err\| <= 10 % vs kit | +12.7 % | 20 % | One measured kit point (0.01 ns; 0.5 and 1.5 ns are the slew/0.6 floor). Ours is the worst of the two values a low pulse can load (docs/criteria.md); the kit does not state its criterion. |
+| `G3 extracted dfrtp_4 CLK min_pulse_width from CLK fall_constraint` | median \|err\| <= 10 % vs kit | +11.5 % | 20 % | As for dfxtp_1's low pulse. |
+| `G3 extracted dfrtp_4 D setup_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +14.4 % | 20 % | The kit's setup-like constraints are 10-100 ps smaller than a faithful ngspice run on the extracted netlist (the brief's own measurement); references under 100 ps count as 100 ps (limits.G3_CONSTRAINT_FLOOR_S). |
+| `G3 extracted dfrtp_4 D hold_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +12.1 % | 20 % | Hold near zero against references of both signs; 100 ps floor as above. |
+| `G3 extracted dfrtp_4 RESET_B recovery_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +10.8 % | 20 % | Recovery is setup-like: The kit's setup-like constraints are 10-100 ps smaller than a faithful ngspice run on the extracted netlist (the brief's own measurement); references under 100 ps count as 100 ps (limits.G3_CONSTRAINT_FLOOR_S). |
+| `G3 extracted dfrtp_4 RESET_B removal_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +19.3 % | 20 % | Removal is hold-like, near zero with both signs; 100 ps floor as above. The kit's window between recovery and removal is wider than ours (83 ps against 36 ps at 0.01 ns). |
+| `G3 extracted dfbbp_1 CLK min_pulse_width from CLK fall_constraint` | median \|err\| <= 10 % vs kit | +19.6 % | 20 % | As for dfxtp_1's low pulse; the kit's value at 0.01 ns, 0.2697491 ns, is to 7 digits edfxtp_1's too (a shared, not a measured, value). |
+| `G3 extracted dfbbp_1 D hold_rising from CLK fall_constraint` | median \|err\| <= 10 % vs kit | +15.5 % | 20 % | Hold near zero with both signs; 100 ps floor as above. |
+| `G3 extracted dfbbp_1 Q rising_edge from CLK rise_transition` | median \|err\| <= 10 % vs kit | +18.7 % | 20 % | Model files: the combined (continuous) pfet_01v8_hvt drives the output pull-up about 13 % weaker than the binned model of libs.tech/ngspice (on the binned models dfxtp_1's rise_transition is +1.1 % but fall_transition -13.5 %): no installed model set matches the shipped tables on both edges (issue 5). |
+| `G3 extracted dfbbp_1 Q preset from SET_B rise_transition` | median \|err\| <= 10 % vs kit | +18.6 % | 20 % | Model files: the combined (continuous) pfet_01v8_hvt drives the output pull-up about 13 % weaker than the binned model of libs.tech/ngspice (on the binned models dfxtp_1's rise_transition is +1.1 % but fall_transition -13.5 %): no installed model set matches the shipped tables on both edges (issue 5). |
+| `G3 extracted dfbbp_1 Q_N clear from SET_B fall_transition` | median \|err\| <= 10 % vs kit | +11.3 % | 20 % | Q_N falls faster than shipped from SET_B (the only arc where the kit is slower): a scenario with RESET_B inactive is measured (docs/criteria.md); the kit does not state its own. |
+| `G3 extracted dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +11.8 % | 20 % | Removal near zero with both signs (signed median -1.8 %); 100 ps floor as above. |
+| `G3 extracted dfbbp_1 RESET_B non_seq_setup_rising from SET_B rise_constraint` | median \|err\| <= 10 % vs kit | +19.2 % | 20 % | Values near zero (-98.6 against -104.2 ps at 0.01 ns); the 100 ps floor as above, and the kit does not state which output state it requires (ours: docs/criteria.md). |
+| `G3 extracted dfbbp_1 SET_B non_seq_hold_rising from RESET_B rise_constraint` | median \|err\| <= 10 % vs kit | +19.2 % | 20 % | As for RESET_B non_seq_setup (the same pair of releases). |
 
 ## Items of the brief not built yet
 
