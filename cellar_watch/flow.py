@@ -149,9 +149,10 @@ def sample_arcs(m: CellModel) -> list:
 def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted", timing_types=None,
                  grid: ch.Grid | None = None, pincap: bool = True, sample: bool = False) -> Characterisation:
     """Every shipped arc of the cell (or those of ``timing_types``; with ``sample`` the CI sample,
-    see sample_arcs) on ``grid`` (default: the full delay index and the cell's constraint index),
-    and the input pin capacitances."""
-    grid = ctx.grid(cell) if grid is None else grid
+    see sample_arcs) on ``grid`` (default: the full delay index and the cell's constraint index;
+    with ``sample`` the 'block' policies of runs.jobs.Grid), and the input pin capacitances."""
+    if grid is None:
+        grid = ctx.grid(cell, "block", "block") if sample else ctx.grid(cell)
     m = ctx.model(cell)
     net = ctx.netlist(cell, kind)
     cond = ctx.conditions(cell, point)

@@ -46,32 +46,38 @@ class Grid:
     """The index policy of one characterisation: which points of each shipped arc's index are run.
 
     delay: 'full' is the shipped 7x7 index (slews x loads up to the pin's max_capacitance),
-    'subset3' its first, middle and last points (studies that only report).
+    'subset3' its first, middle and last points (studies that only report), 'block' the CI
+    sample's contiguous 3x3 block of it: slews 2-4 and loads 2-4 (0.023-0.12 ns, 1.3-9.2 fF
+    on dfbbp_1's Q), where the spacing, and so OpenSTA's interpolation, is the full index's.
     constraint: 'shipped' is the shipped 3x3 index; 'dense' adds to both axes the delay
     index's middle slew (0.1224745 ns) and the geometric middle of the shipped 0.5-1.5 ns
     interval (0.8660254 ns): on the shipped axes OpenSTA's interpolation missed the
     independent search by 16 ps at (0.25, 0.1) ns at 1.80 V, and with only the first added,
     by 18 ps at (1.0, 0.75) ns at 0.90 V.  min_pulse_width's 1-D index always gets the two
-    added points (five searches a table)."""
+    added points (five searches a table).  'block' (the CI sample) is the dense index's first
+    three points on every axis (0.01, 0.1224745, 0.5 ns), min_pulse_width's too."""
     delay: str = "full"
     constraint: str = "dense"
     mid_slew: float = 0.0            # the middle of the cell's delay slew index (s)
 
     def __post_init__(self):
-        if self.delay not in ("full", "subset3"):
+        if self.delay not in ("full", "subset3", "block"):
             raise ValueError(f"delay grid {self.delay!r}")
-        if self.constraint not in ("dense", "shipped"):
+        if self.constraint not in ("dense", "shipped", "block"):
             raise ValueError(f"constraint grid {self.constraint!r}")
 
     def index(self, arc) -> tuple[tuple[float, ...], tuple[float, ...] | None]:
         """(index_1, index_2) of one arc (SI)."""
         i1, i2 = tuple(arc.index_1), (None if arc.index_2 is None else tuple(arc.index_2))
         if not arc.timing_type.is_constraint:
+            if self.delay == "block":
+                return block(i1, 1), (None if i2 is None else block(i2, 1))
             return (i1, i2) if self.delay == "full" else (subset3(i1), subset3(i2))
 
         def dense(ix):
             upper = round(math.sqrt(ix[-2] * ix[-1]) * 1e9, 7) * 1e-9    # geometric middle, 7 digits in ns
-            return _axis(ix, (self.mid_slew, upper))
+            ix = _axis(ix, (self.mid_slew, upper))
+            return block(ix, 0) if self.constraint == "block" else ix
         if i2 is None:       # min_pulse_width: one search per point; interpolation on the shipped three
             return dense(i1), None       # missed the independent search by 18 ps at 0.25 ns (dfbbp_1 RESET_B, 1.80 V)
         if self.constraint == "shipped":
@@ -83,6 +89,14 @@ def subset3(index) -> tuple[float, ...]:
     """First, middle and last entries of a shipped index."""
     index = tuple(index)
     return (index[0], index[len(index) // 2], index[-1])
+
+
+def block(index, start: int, n: int = 3) -> tuple[float, ...]:
+    """``n`` consecutive entries of an index from ``start`` (the CI sample's block)."""
+    index = tuple(index)
+    if start + n > len(index):
+        raise ValueError(f"index of {len(index)} entries has no block of {n} from entry {start}")
+    return index[start:start + n]
 
 
 def _axis(*indices) -> tuple[float, ...]:

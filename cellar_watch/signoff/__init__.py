@@ -165,9 +165,12 @@ def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, 
 
 
 def g4_points_of(r) -> list[tuple]:
-    pts = A.g4_points(r.arc)
-    if A.family(r.arc) == "delay":
-        pts = [p for p in pts if p[1] <= r.index_2[-1]]
+    """The G4 points of the arc's family that lie inside the written index (between its first and
+    last entry on each axis: OpenSTA interpolates there, never extrapolates); none is an error."""
+    axes = (r.index_1,) if r.index_2 is None else (r.index_1, r.index_2)
+    pts = [p for p in A.g4_points(r.arc) if all(ix[0] < x < ix[-1] for x, ix in zip(p, axes))]
+    if not pts:
+        raise ValueError(f"{r.arc.pin} {r.arc.timing_type.value}: no G4 point inside the index {axes}")
     return pts
 
 
@@ -312,7 +315,7 @@ def g5(ctx: Context, c: Characterisation, path: Path, ind: A.Independent) -> tup
     m = ctx.model(c.cell)
     out_pin = m.outputs[0]
     kind = f"fault:nfet_{out_pin.lower()}_l2x"
-    sub = ctx.grid(c.cell, "subset3", "shipped")
+    sub = c.grid if c.sample else ctx.grid(c.cell, "subset3", "shipped")
     types = tuple(dict.fromkeys(r.arc.timing_type.value for r in c.arcs.values()
                                 if r.arc.pin == out_pin and A.family(r.arc) == "delay"))
     mut = characterise(ctx, c.cell, c.point, kind, timing_types=types, grid=sub, pincap=False, sample=c.sample)
@@ -393,7 +396,8 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
             # the CI sample runs the plain netlist's delay arcs only (its constraint searches cost as
             # much as the extracted netlist's; make runs them all)
             plain_types = tuple(A.DELAY_TYPES) if sample else None
-            runs += [(cell, "kit", P1, dict(grid=ctx.grid(cell, "full", "shipped"), sample=sample,
+            runs += [(cell, "kit", P1, dict(grid=ctx.grid(cell, "block", "block") if sample
+                                            else ctx.grid(cell, "full", "shipped"), sample=sample,
                                             timing_types=plain_types)),
                      (cell, "kit+junctions", P1, dict(timing_types=(TT.RISING_EDGE,), pincap=False, sample=sample,
                                                       grid=ctx.grid(cell, "subset3", "shipped")))]

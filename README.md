@@ -28,8 +28,11 @@ It takes about an hour on 8 cores.
 runs the tests (pytest), including every gate live on ngspice, Magic, Netgen, OpenSTA and
 Yosys on the fixed CI sample: dfbbp_1, which carries every arc kind of the three flops, with
 the first arc of each timing_type per pin role and of each constraint arc its first table
-(`flow.sample_arcs`), at both points; the plain-netlist comparison on its delay arcs. `make`
-runs every cell and arc. `.ci/run` installs what it needs, runs exactly this command and prints
+(`flow.sample_arcs`), at both points, each on a contiguous 3x3 block of its index (delay:
+slews 0.023-0.12 ns by loads 1.3-9.2 fF; constraints and min_pulse_width: 0.01, 0.12 and
+0.5 ns; `runs.jobs.Grid` 'block'), where OpenSTA interpolates with the full index's spacing;
+the plain-netlist comparison on its delay arcs. `make` runs every cell and arc on the full
+index. `.ci/run` installs what it needs, runs exactly this command and prints
 the one list of figures not yet met, `UNMET.md`.
 
 Needs: the `chip` machine's tools on PATH (ngspice 45 with libngspice, sta, yosys, magic,
