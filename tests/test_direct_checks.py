@@ -232,7 +232,9 @@ def test_scenarios_from_the_roles():
     both = {"CLK": 0, "D": 0, "RESET_B": 0, "SET_B": 0}
     assert sc("dfbbp_1", "RESET_B", "SET_B", "non_seq_setup_rising") == (both, "Q", 1, "c")
     assert sc("dfbbp_1", "RESET_B", "SET_B", "non_seq_hold_rising") == (both, "Q", 0, "b")
-    assert sc("dfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising") == (both, "Q", 0, "c")
+    # SET_B released first while RESET_B holds the cell: Q falls at SET_B's own edge, so only the
+    # final state shows the order (criterion (c) of docs/criteria.md, the code's branch 'a')
+    assert sc("dfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising") == (both, "Q", 0, "a")
     assert sc("dfbbp_1", "SET_B", "RESET_B", "non_seq_hold_rising") == (both, "Q", 1, "c")
     assert sc("dfbbp_1", "SET_B", "CLK", "recovery_rising") == (
         {"CLK": 0, "D": 0, "RESET_B": 1, "SET_B": 0}, "Q", 0, "b")
