@@ -52,7 +52,7 @@ def _signoff(args) -> int:
                                           "limit": g.limit, "detail": g.detail} for g in so.gates],
          "data": so.data, "findings": so.findings}, indent=1, default=str))
     from cellar_watch.signoff import unmet
-    j = unmet.judge(so.gates, unmet.rows())
+    j = unmet.judge(so.gates, unmet.rows(), sample=args.sample)
     for g in j["listed"]:
         print(f"unmet (UNMET.md) {g.name}: measured {g.measured}, limit {g.limit}")
     for g, why in j["wrong"]:

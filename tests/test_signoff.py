@@ -36,7 +36,7 @@ def so():
 def check(so, prefix: str):
     gs = [g for g in so.gates if g.name.startswith(prefix)]
     assert gs, f"no gate {prefix}"
-    wrong = unmet.judge(gs, unmet_gates())["wrong"]
+    wrong = unmet.judge(gs, unmet_gates(), sample=so.data["sample"])["wrong"]
     assert not wrong, "\n".join(f"{g.name}: {why}" for g, why in wrong)
 
 

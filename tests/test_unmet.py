@@ -173,6 +173,18 @@ def test_judge_each_case():
     assert "now passes" in wrong["a2"]                         # a met figure must leave the list
 
 
+def test_judge_on_the_ci_sample():
+    """On the CI sample a listed gate may pass (its points are a part of make's): it is 'sampled',
+    not wrong; a failing gate is judged exactly as by make (listed within its bound, else wrong)."""
+    listed = {"a": 0.2, "b": 0.2}
+    gs = [Gate("a", True, 0.05, 0.1), Gate("b", False, 0.25, 0.1), Gate("c", False, 0.11, 0.1),
+          Gate("d", False, 0.15, 0.1)]
+    j = unmet.judge(gs, dict(listed, d=0.2), sample=True)
+    assert [g.name for g in j["sampled"]] == ["a"] and [g.name for g in j["listed"]] == ["d"]
+    assert {g.name for g, _ in j["wrong"]} == {"b", "c"}
+    assert "now passes" in unmet.judge(gs, listed)["wrong"][0][1]          # make: strict
+
+
 def test_judge_against_a_parsed_list(tmp_path):
     listed = unmet.rows(write(tmp_path, TABLE))
     within = Gate("G3 extracted rise_transition", False, 0.146, 0.1)

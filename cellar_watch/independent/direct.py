@@ -448,8 +448,12 @@ class _ConstraintCase:
             raise _TrialFailed(f"{self.kind}/{self.direction} at offset {offset:g} s: {failure} "
                                f"(after {TIMESTEP_RETRIES} shifted retries)")
         q0, q1, d = rec["q_before"], rec["q_end"], rec["clk_to_q"]
-        ok = (q0 is not None and abs(q0 - self.before) <= self.rail
-              and q1 is not None and abs(q1 - self.captured) <= self.rail
+
+        def off_rail(v: float, rail_v: float) -> float:
+            # towards the other rail only (docs/criteria.md (a), (b)): beyond the rail is at it
+            return v - rail_v if rail_v < self.vdd / 2 else rail_v - v
+        ok = (q0 is not None and off_rail(q0, self.before) <= self.rail
+              and q1 is not None and off_rail(q1, self.captured) <= self.rail
               and d is not None and d > 0
               and (self.relaxed is None or d <= self.degrade * self.relaxed))
         rec["pass"] = ok

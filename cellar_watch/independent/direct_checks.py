@@ -595,11 +595,15 @@ class _ConstraintSearch:
     def judge(self, rec: dict) -> tuple[bool, str]:
         out_v = self.obs["outcome"] * self.vdd
         end = rec["o_end"]
-        if end is None or abs(end - out_v) > self.rail:
+
+        def off_rail(v: float, rail_v: float) -> float:
+            # towards the other rail only: a coupled dip or overshoot beyond the rail is at it
+            return v - rail_v if rail_v == 0 else rail_v - v
+        if end is None or off_rail(end, out_v) > self.rail:
             return False, f"(a) O at the end {end} not within r of {out_v}"
         if self.obs["branch"] == "b":
             before = rec["o_before"]
-            if before is None or abs(before - (self.vdd - out_v)) > self.rail:
+            if before is None or off_rail(before, self.vdd - out_v) > self.rail:
                 return False, f"(b) O before E1 - full(R) {before} not within r of {self.vdd - out_v}"
             d = rec["o_delay"]
             if d is None or not d > 0:

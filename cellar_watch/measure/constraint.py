@@ -52,6 +52,11 @@ def item(b: Bench, item: dict, state: dict) -> dict:
 
     memo: dict = {}
 
+    def towards_other(v: float, level: int) -> float:
+        """How far ``v`` sits from ``level``'s rail towards the other rail (a value beyond the rail,
+        a coupled dip or overshoot, is at it: docs/criteria.md (a), (b))."""
+        return v if level == 0 else b.vdd - v
+
     def probe(x: float) -> ProbeResult:
         # the bracket's relaxed end is the reference run itself: its values are reused,
         # the verdict is made again against the reference
@@ -60,10 +65,10 @@ def item(b: Bench, item: dict, state: dict) -> dict:
             memo[key] = b.run(dict(waves, **{c: c_wave(x)}), tstop, tmax, meas, moving=c).values
         v = memo[key]
         target = b.level(outcome)
-        end_ok = v["o_end"] is not None and abs(v["o_end"] - target) < rail
+        end_ok = v["o_end"] is not None and towards_other(v["o_end"], outcome) < rail
         d = v["delay"]
         if moves:
-            if v["o_pre"] is None or abs(v["o_pre"] - b.level(1 - outcome)) >= rail:
+            if v["o_pre"] is None or towards_other(v["o_pre"], 1 - outcome) >= rail:
                 return ProbeResult(False, x, d, v["o_end"], f"precondition: {out} not at the opposite rail before the edge")
             if d is None or not end_ok:
                 return ProbeResult(False, x, d, v["o_end"], f"{out} did not reach the expected value")

@@ -57,11 +57,13 @@ def write(so, out: Path) -> Path:
     from cellar_watch.signoff import unmet
     d = so.data
     listed = unmet.rows()
-    j = unmet.judge(so.gates, listed)
+    j = unmet.judge(so.gates, listed, sample=bool(d.get("sample")))
     cells = list(d.get("lvs", {}))
     L = [f"# cellar-watch report: {', '.join(cells)}", ""]
     L.append(f"Verdict: {len(j['passed'])} gates pass, {len(j['listed'])} fail as listed in UNMET.md (figures not "
-             f"yet met, each with its reason), {len(j['wrong'])} fail unexplained; wall {d.get('wall_seconds', 0):.0f} s.")
+             f"yet met, each with its reason), {len(j['wrong'])} fail unexplained; wall {d.get('wall_seconds', 0):.0f} s."
+             + (f" CI sample: {len(j['sampled'])} gates listed in UNMET.md pass on the sample's points (make judges "
+                f"their rows on the full index)." if d.get("sample") else ""))
     for g, why in j["wrong"]:
         L.append(f"- UNEXPLAINED: {g.name}: {why}")
     L += [""] + [f"LVS of {c} (extracted vs kit spice/): {v['summary']}" for c, v in d.get("lvs", {}).items()] + [""]
@@ -73,7 +75,8 @@ def write(so, out: Path) -> Path:
         m = g.measured
         if isinstance(m, float):
             m = f"{m:.4g}"
-        verdict = "pass" if g.passed else ("FAIL (UNMET.md)" if g.name in listed else "FAIL")
+        verdict = ("pass (sample; listed for the full index)" if g.passed and g.name in listed and d.get("sample")
+                   else "pass" if g.passed else ("FAIL (UNMET.md)" if g.name in listed else "FAIL"))
         L.append(f"| {g.name} | {verdict} | {m} | {g.limit} | {g.detail} |")
 
     L += ["", "## Per cell, point and table type", "",

@@ -312,6 +312,8 @@ def g5(ctx: Context, c: Characterisation, path: Path, ind: A.Independent) -> tup
     # are characterised on the mutant (3x3 subset of the index, whose points are G5 rows), written
     # into the good file in place of their tables, timed by OpenSTA at those points against the
     # true netlist's independent runs.
+    if c.sample and point not in G5_NFET_POINTS:
+        return out, data       # the CI sample runs the netlist fault only where it is gated
     m = ctx.model(c.cell)
     out_pin = m.outputs[0]
     kind = f"fault:nfet_{out_pin.lower()}_l2x"

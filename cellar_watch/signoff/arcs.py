@@ -66,16 +66,17 @@ def is_delay_table(kind: str) -> bool:
 
 def g7_points(index_1, index_2) -> list[tuple]:
     """On-grid points of the independent runs.  Delay tables (7x7): the four corners, the middle
-    and the four inner points; a 5x5 constraint index: its four corners (each search costs ~15
-    transients; the inner points are G4's neighbours); a 3x3 constraint index: its first and
-    last corners; a 1-D index: every point."""
+    and the four inner points; a 5x5 constraint index: its four corners and its middle (each
+    search costs ~15 transients; the other inner points are G4's neighbours); a 3x3 index (the CI
+    sample's block, whose last corner is the 5x5's middle): its first and last corners; a 1-D
+    index: every point."""
     if index_2 is None:
         return [(a,) for a in index_1]
     n, m = len(index_1), len(index_2)
     if n >= 7 and m >= 7:
         ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1), (n // 2, m // 2), (1, 1), (1, m - 2), (n - 2, 1), (n - 2, m - 2)]
     elif n >= 5 and m >= 5:
-        ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1)]
+        ij = [(0, 0), (0, m - 1), (n - 1, 0), (n - 1, m - 1), (n // 2, m // 2)]
     else:
         ij = [(0, 0), (n - 1, m - 1)]
     return [(index_1[i], index_2[j]) for i, j in ij]

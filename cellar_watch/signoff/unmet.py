@@ -223,23 +223,28 @@ def _number(x) -> bool:
     return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
 
 
-def judge(gates, listed: dict[str, float | None], not_built=None) -> dict[str, list]:
+def judge(gates, listed: dict[str, float | None], not_built=None, sample: bool = False) -> dict[str, list]:
     """Split gates: passed, listed (failing and in the list, within its interim bound),
     wrong (failing and not listed, past its interim bound, listed without a numeric measured
     value or bound, listed but now passing, or named as a not-built item).
 
-    ``not_built``: the item names; by default those ``rows()`` attached to ``listed``."""
+    ``sample``: the gates ran on the CI sample (a block of each index, flow.sample_arcs), whose
+    points are a part of `make`'s: a listed gate that passes there is 'sampled' (its row stands
+    for the full index, which `make`'s sign-off judges strictly); everything else is judged as
+    above.  ``not_built``: the item names; by default those ``rows()`` attached to ``listed``."""
     if not_built is None:
         not_built = getattr(listed, "not_built", ())
     item_names = set(not_built) | {f"{ITEM_PREFIX} {n}" for n in not_built}
-    out = {"passed": [], "listed": [], "wrong": []}
+    out = {"passed": [], "listed": [], "sampled": [], "wrong": []}
     for g in gates:
         if g.name in item_names:
             out["wrong"].append((g, "is a gate, yet UNMET.md lists it as 'not built': "
                                     "turn its item row into a gate row or remove it"))
         elif g.name in listed:
             bound = listed[g.name]
-            if g.passed:
+            if g.passed and sample:
+                out["sampled"].append(g)
+            elif g.passed:
                 out["wrong"].append((g, "now passes: remove its row from UNMET.md"))
             elif not _number(bound):
                 out["wrong"].append((g, f"listed without a numeric interim bound ({bound!r})"))

@@ -52,9 +52,12 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
   edge (CLK low), D low.
 - Observed output O: the first output (in Liberty order) whose value after the run differs between
   the relaxed and the wrong-side order of the two events, by the roles.
-- Pass: (a) O within r of the relaxed outcome's rail at the run's end (E1 + H - 1 ps);
+- Pass: (a) O within r of the relaxed outcome's rail at the run's end (E1 + H - 1 ps), towards the
+  other rail only (a value beyond the rail is at it: measured on dfbbp_1 at 0.90 V, RESET_B
+  removal at (0.5, 0.5) ns, Q dips by coupling to -0.0925 V at the run's end as it starts a late
+  flip; with a two-sided (a) the two implementations took the dip and the rise 13 ps apart);
   (b) if in the relaxed case O changes at R's edge: O within r of the opposite rail before
-  E1 - full(R), and the delay R 50 % -> O 50 % at most (1 + p) x the relaxed run's;
+  E1 - full(R) (one-sided, as in (a)), and the delay R 50 % -> O 50 % at most (1 + p) x the relaxed run's;
   (c) otherwise, if O moved at C's own edge before R's (a setup-like order that already moved it,
   e.g. dfbbp_1 SET_B released while RESET_B holds the cell): (a) alone, since the order of the two
   events shows only in the final state (measured: requiring O at its rail by E1 - full(R) instead
@@ -65,6 +68,15 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
   dfbbp_1 at 0.90 V, Q rises to 0.99 V near the non_seq_setup boundary).
   The relaxed run must pass with a delay under W/2, the wrong side must fail; bisection to the
   stated tolerance (1 ps) reports the smallest passing x.
+
+Known limit (not built: a settled-outcome check, UNMET.md): the outcome is judged at the run's
+end, E1 + H - 1 ps.  Near a removal boundary at 0.90 V the flop can resolve later than that:
+measured on dfbbp_1, RESET_B removal_rising at (0.5, 0.5) ns, W = 34.3 ns (H = 36.8 ns): Q holds
+0 V for about 35 ns, then flips to 0.90 V, 37.2 ns after the clock edge at x = -1289 ps, 60.9 ns at
+-972 ps, 90.4 ns at -850 ps; it holds 0 to 110 ns from -700 ps on.  A fit t = c - tau ln(x* - x)
+gives tau = 22.7 ns and x* = -804 ps: the settled removal there is about -0.80 ns, where the
+stated window gives -1.29 ns (0.49 ns optimistic).  Both implementations judge the same instant,
+so they agree with each other and share this limit.
 
 ## min_pulse_width (pin P, rise_constraint = high pulse, fall_constraint = low pulse)
 The pulse's 50 % crossings are w apart; its edges have the index slew; where w is shorter than the
