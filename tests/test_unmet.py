@@ -241,6 +241,10 @@ BRIEF = {
 }
 
 
+# items our own sign-off found missing (not rows of the brief): each with its measured reason
+FOUND = ["constraints judged on a settled outcome"]
+
+
 def test_repository_list_parses():
     rs = unmet.all_rows()                                # every row well formed
     gates = unmet.rows()
@@ -258,7 +262,9 @@ def test_repository_list_holds_every_item_of_the_brief():
         for w in wanted:
             hits = [n for n in group if (n == prefix + w if prefix in ("cell ", "arc type ") else w in n)]
             assert len(hits) == 1, (prefix, w, hits)
-    assert len(names) == sum(len(w) for w in BRIEF.values()) == 37
+    found = [n for n in names if any(n.startswith(f) for f in FOUND)]
+    assert len(found) == len(FOUND), found
+    assert len(names) - len(found) == sum(len(w) for w in BRIEF.values()) == 37
     for prefix, built in BUILT.items():
         assert not {prefix + b for b in built} & set(names), prefix
     for r in unmet.items():

@@ -21,7 +21,8 @@ Row format: `| gate or item | figure asked | measured | interim bound | reason |
 - **reason**: one line, never empty. Items say what is missing and which issue builds them.
 
 `tests/test_signoff.py` checks that every listed gate still fails at the issue's figure (a
-met figure must leave the list), stays within its interim bound (a gate past it, or with no
+met figure must leave the list; on the CI sample, whose points are a block of `make`'s index, a
+listed gate may pass there and `make` judges its row), stays within its interim bound (a gate past it, or with no
 numeric measured value, fails), and that every other gate passes. Item rows are never
 judged as gates; a gate named as a not-built item fails (its row must become a gate row or
 go). No release is cut while this list holds a row.
@@ -66,6 +67,7 @@ Gate rows measured on sky130A with the combined models, extracted dfxtp_1, dfrtp
 | `not built: arc type combinational` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no combinational deck (latch D->Q, clock-gate paths); issue 7 builds it. |
 | `not built: arc type setup_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 7 builds it. |
 | `not built: arc type hold_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 7 builds it. |
+| `not built: constraints judged on a settled outcome (a flop that resolves after the run's end)` | worst <= 5 ps vs independent search | not built | 5 ps | Both implementations judge the outcome at E1 + H - 1 ps (docs/criteria.md, Known limit): on dfbbp_1 at 0.90 V, RESET_B removal at (0.5, 0.5) ns, Q flips 37-90 ns after the clock edge for x from -1289 to -850 ps (tau 22.7 ns), so the written -1.29 ns is about 0.49 ns optimistic against a settled -0.80 ns; a later issue builds a settle check. |
 | `not built: low-voltage audit: step down from the lowest shipped supply to each cell's capture and retention limit` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Only 1.80 V and 0.90 V are run; no step-down search; a later issue builds it. |
 | `not built: low-voltage audit: min_pulse_width at each step` | worst <= 5 ps vs independent search | not built | 5 ps | The pulse-width search runs at P1 and P2 only (issue 6); no step-down search yet; a later issue builds it. |
 | `not built: low-voltage audit: clock-gate enable setup/hold at each step` | worst <= 5 ps vs independent search | not built | 5 ps | No clock gate yet (issue 8), hence none per step; a later issue builds it. |
