@@ -151,6 +151,29 @@ def test_dfrtp_4_recovery_removal(sims, lib_text, kind):
         assert (sims[job]["run"] / name).is_file(), name
 
 
+def test_pushout_at_a_given_value_brackets_the_search(sims, tmp_path):
+    """direct_implied_pushout places the constrained pin as the search's trials do: at the
+    searched recovery the delay is pushed out by at most the stated pushout and the flop
+    captures; 2 ps (twice the tolerance) later it is not (pushout past it, or no capture)."""
+    from cellar_watch.independent.direct_checks import direct_implied_pushout
+    cell, pin, rel, kind = job = ("dfrtp_4", "RESET_B", "CLK", "recovery_rising")
+    v = sims[job]["value"]
+    rec = record(cell)
+    at, past = direct_implied_pushout(netlist(cell), f"sky130_fd_sc_hd__{cell}", CELLS[cell], rec,
+                                      dict(pin=pin, related_pin=rel, timing_type=kind, table=RISE),
+                                      [(0.01 * NS, 0.01 * NS, v), (0.01 * NS, 0.01 * NS, v - 2 * rec.bisection_tolerance)],
+                                      tmp_path / "pushout")
+    print(f"\n{cell} {kind}: at {v / NS:.4f} ns pushout {at['pushout']}, 2 ps later {past['pushout']} "
+          f"(captured {past['captured']})")
+    assert at["captured"] and at["pushout"] is not None and at["pushout"] <= rec.pushout
+    assert not (past["captured"] and past["pushout"] is not None and past["pushout"] <= rec.pushout)
+    # removal: the output holds at the related edge, there is no delay to push out
+    with pytest.raises(DirectError, match="no delay to push out"):
+        direct_implied_pushout(netlist(cell), f"sky130_fd_sc_hd__{cell}", CELLS[cell], rec,
+                               dict(pin=pin, related_pin=rel, timing_type="removal_rising", table=RISE),
+                               [(0.01 * NS, 0.01 * NS, 0.0)], tmp_path / "removal")
+
+
 @pytest.mark.parametrize("job", [j for j in CONSTRAINTS if j[0] == "dfbbp_1"], ids=lambda j: f"{j[1]}-{j[3]}")
 def test_dfbbp_1_non_seq(sims, lib_text, job):
     cell, pin, rel, kind = job

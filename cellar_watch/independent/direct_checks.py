@@ -626,21 +626,29 @@ class _ConstraintSearch:
         self.runner.log.append(rec)
         return rec
 
-    def search(self) -> tuple[float | None, str | None]:
+    def reference(self) -> str | None:
+        """The relaxed run (and, where O moves at R's edge, its delay at the pushout step);
+        the reason it fails, else None."""
         rel = self.trial(self.relaxed_x, "relaxed")
         if not rel["pass"]:
-            return None, f"relaxed fails: x = {self.relaxed_x:.4g} s: {rel['why']}"
+            return f"relaxed fails: x = {self.relaxed_x:.4g} s: {rel['why']}"
         if self.obs["branch"] == "b":
             d = rel["o_delay"]
             if not d < LATCH_FRACTION * self.record.window:
-                return None, f"does not latch: relaxed delay {d:.4g} s >= W/2"
+                return f"does not latch: relaxed delay {d:.4g} s >= W/2"
             need = max(TMAX_MIN_S / 200, (self.degrade - 1) * d / PUSHOUT_STEPS)
             if abs(need - self.runner.tmax) > 0.25 * need:
                 self.runner.tmax = need
                 rel = self.trial(self.relaxed_x, "relaxed at the pushout step")
                 if not rel["pass"]:
-                    return None, f"relaxed fails at tmax {need:.3g} s: {rel['why']}"
+                    return f"relaxed fails at tmax {need:.3g} s: {rel['why']}"
             self.relaxed_delay = rel["o_delay"]
+        return None
+
+    def search(self) -> tuple[float | None, str | None]:
+        why = self.reference()
+        if why is not None:
+            return None, why
         wrong = self.trial(self.wrong_x, "wrong side")
         if wrong["pass"]:
             return None, f"wrong side passes: x = {self.wrong_x:.4g} s"
@@ -707,6 +715,47 @@ def _constraints_in_one_process(netlist, subckt, roles, sc, record, arc, models,
         (run_dir / "results.json").write_text(json.dumps(dict(
             arc=arc, scenario=sc, points=summary, wall_s=time.monotonic() - t_start, load_s=load_s), indent=1))
     return results
+
+
+def direct_implied_pushout(netlist: Path, subckt: str, cell: dict, record, arc: dict,
+                           points: list[tuple[float, float, float]], run_dir: Path,
+                           models: Path | None = None) -> list[dict]:
+    """The pushout a given constraint value leaves: per (related_slew_s, constrained_slew_s, x_s),
+    the constrained pin moved at x (as the search's trials place it), {'pushout': R -> O delay /
+    the relaxed run's - 1, 'captured': O at its outcome at the end, 'reason'}.  Only where O moves
+    at R's edge (branch 'b': recovery, non_seq_setup ...); it tells at which pushout another
+    library's value (the kit's) sits under these stated conditions."""
+    models = _check_inputs(netlist, subckt, models, record.vdd)
+    roles = Roles(cell)
+    sc = constraint_scenario(roles, arc)
+    run_dir = _prepare(run_dir)
+    out, log = [], []
+    pipe = _open_pipe(run_dir, roles, subckt, record, models, netlist,
+                      f"pushout at given {arc['timing_type']} {arc['table']} of {arc['pin']} vs {arc['related_pin']}")
+    try:
+        counter = [0]
+        for rel_slew, con_slew, x in points:
+            search = _ConstraintSearch(_Runner(pipe, counter, log, roles, record.vdd, record.window), roles, sc,
+                                       record, float(rel_slew), float(con_slew))
+            if search.obs["branch"] != "b":
+                raise DirectError(f"{arc['timing_type']} of {arc['pin']}: {search.obs['observed']} does not move at "
+                                  f"{arc['related_pin']}'s edge (branch {search.obs['branch']}): no delay to push out")
+            try:
+                why = search.reference()
+                at = None if why else search.trial(float(x), "at the given value")
+            except _TrialFailed as e:
+                why, at = f"simulation failed: {e}", None
+            end = None if at is None else at["o_end"]
+            captured = end is not None and (end if search.obs["outcome"] == 0 else record.vdd - end) <= search.rail
+            d = None if at is None else at["o_delay"]
+            out.append(dict(point=[rel_slew, con_slew], x=x, relaxed_delay=search.relaxed_delay, delay=d,
+                            captured=captured, reason=why or ("" if captured else "O does not reach the outcome"),
+                            pushout=(d / search.relaxed_delay - 1) if captured and d and search.relaxed_delay else None))
+    finally:
+        pipe.close()
+        (run_dir / "trials.json").write_text(json.dumps(log, indent=1))
+        (run_dir / "results.json").write_text(json.dumps(out, indent=1))
+    return out
 
 
 # ----------------------------------------------------------------------------- min_pulse_width

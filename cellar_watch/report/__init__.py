@@ -121,7 +121,8 @@ def write(so, out: Path) -> Path:
           "arc it plants (rise/fall swapped on the first rising_edge arc and on the first preset arc with both "
           "edges' tables, the unit off by 1000, falling_edge and positive_unate on the first rising_edge arc, "
           "the flipped sense on the first clear arc, the rise/fall capacitances swapped); the first output's "
-          "pull-down nfets with their length doubled at P1 only (reported at P2).", ""]
+          "pull-down nfets with their length doubled at P1 only (reported at P2 by make; the CI sample runs it "
+          "at P1 only).", ""]
     for key, f5 in d.get("g5", {}).items():
         ctl = f5["control"]
         L.append(f"### {key}: control {sum(r['ok'] for r in ctl)}/{len(ctl)} rows pass on the good library")
@@ -138,7 +139,7 @@ def write(so, out: Path) -> Path:
                         if caught else ""))
         e = f5.get("nfet_effect")
         if e:
-            L.append(f"- {e['output']} pull-down nfet length x2: largest cell_fall change on the 3x3 subset of the index: "
+            L.append(f"- {e['output']} pull-down nfet length x2: largest cell_fall change on a 3x3 subset of the index (the CI sample: its block): "
                      + ", ".join(f"{k} {v:+.1%}" for k, v in e["max_cell_fall_on_grid"].items()))
         L.append("")
 

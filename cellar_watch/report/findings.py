@@ -70,6 +70,19 @@ def findings(ctx, chars: dict, so, points) -> list[str]:
                    f"{f['kit'] / NS:.7g} ns, exactly the library's full ramp slew/{th.full_ramp(1.0, 'rise') ** -1:.1f} "
                    f"(a floor, not a measurement); cellar-watch measures "
                    + (f"{ours / NS:.4g} ns" if ours is not None else "no value") + " there.")
+    for cell, study in so.data.get("kit_pushout", {}).items():
+        for table, rows in study.items():
+            if isinstance(rows, str):
+                continue
+            pos = [r["pushout"] for r in rows if r["pushout"] is not None]
+            lost = [r for r in rows if not r["captured"]]
+            if pos:
+                pos.sort()
+                out.append(f"{cell}: the kit's {table} values leave the output's delay pushed out by "
+                           f"{pos[0]:.1%} to {pos[-1]:.1%} (median {pos[len(pos) // 2]:.1%}) at {len(pos)} of its "
+                           f"{len(rows)} index points under our stated conditions, against the "
+                           f"{ctx.header().violation_delay_degrade_pct:g} % its header states"
+                           + (f"; at {len(lost)} the flop does not capture at all" if lost else "") + ".")
     for key, f5 in so.data.get("g5", {}).items():
         e = f5.get("nfet_effect")
         cell, pname = key.split(" ")

@@ -127,6 +127,31 @@ def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> tuple[lis
     return out, floors
 
 
+def kit_pushout_study(ctx: Context, c: Characterisation, ind: A.Independent) -> dict:
+    """Where the kit's setup-like asynchronous constraints sit under our stated conditions: for
+    each recovery / non_seq_setup table whose output moves at the related edge, the pushout of
+    that delay with the constrained pin moved at the kit's value, at the kit's index points
+    (independent decks; a study for the report, not a gate)."""
+    from cellar_watch.independent import direct_checks
+    ref = _reference(ctx, c.cell)
+    out = {}
+    for r in c.arcs.values():
+        a = r.arc
+        if a.timing_type.value not in (TT.RECOVERY_RISING, TT.NON_SEQ_SETUP_RISING):
+            continue
+        for kind in a.table_kinds:
+            t = ref[(a.pin, a.related_pin, a.timing_type, kind)]
+            pts = [(t.index_1[i], t.index_2[j], t.values[i][j]) for i in range(len(t.index_1))
+                   for j in range(len(t.index_2))]
+            try:
+                out[f"{A.arc_name(a)} {kind.value}"] = direct_checks.direct_implied_pushout(
+                    ind.net.path, ind.net.subckt, ind.cell, ind.record, dict(ind._arc_dict(a), table=kind.value), pts,
+                    ctx.build / "kit_pushout" / c.cell / f"{A.arc_name(a).replace(' ', '_')}_{kind.value}", ind.models)
+            except direct_checks.DirectError as e:          # the output does not move at the related edge
+                out[f"{A.arc_name(a)} {kind.value}"] = str(e)
+    return out
+
+
 # ---- rows ------------------------------------------------------------------------------------
 
 def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, which: str, tag: str) -> list[dict]:
@@ -445,7 +470,8 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
         kinds = arc_kind_rows(ctx, cell_lib, c, ind)
         gs = worst_gates(r4, f"G4 {p.name}") + worst_gates(r7 + caps + kinds, f"G7 {p.name}")
         g5s, f5 = g5(ctx, c, path, ind)
-        return gs, g5s, {"g4": r4, "g7": r7 + caps + kinds, "g5": f5}
+        kp = kit_pushout_study(ctx, c, ind) if p.name == P1.name and not sample else None
+        return gs, g5s, {"g4": r4, "g7": r7 + caps + kinds, "g5": f5, "kit_pushout": kp}
 
     pairs = [(cell, p) for cell in cells for p in points]
     outs = Parallel(n_jobs=_threads(len(pairs)), prefer="threads")(delayed(checks)(cell, p) for cell, p in pairs)
@@ -456,6 +482,8 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
         g5_gates += g5s
         for k in ("g4", "g7", "g5"):
             so.data[k][f"{cell} {p.name}"] = dd[k]
+        if dd["kit_pushout"] is not None:
+            so.data.setdefault("kit_pushout", {})[cell] = dd["kit_pushout"]
     so.add(g5_gates)
 
     so.data["characterisation"] = {f"{c} {p}": summary_of(ch) for (c, p), ch in chars.items()}
