@@ -66,6 +66,14 @@ def test_dead_cell_does_not_latch(kit, tmp_path):
 
 # ---------------------------------------------------------------- no ngspice below
 
+def test_constraint_cases_are_checked(kit, tmp_path):
+    with pytest.raises(DirectError, match="not .SETUP.HOLD"):
+        direct_constraints(kit.spice_netlist, CELL, PORTS, record(1.8), [(0.1e-9, 0.1e-9)], tmp_path,
+                           cases=[("setup", "sideways")])
+    with pytest.raises(DirectError):
+        direct_constraints(kit.spice_netlist, CELL, PORTS, record(1.8), [(0.1e-9, 0.1e-9)], tmp_path, cases=[])
+
+
 def test_ports_are_mapped_by_name():
     assert direct._dut_nodes(PORTS) == "clk d 0 0 vdd vdd q"
     assert direct._dut_nodes(["q", "VPWR", "VGND", "d", "VPB", "clk", "VNB"]) == "q vdd 0 d vdd clk 0"

@@ -95,8 +95,7 @@ def lib_text():
 CONSTRAINTS = [  # (cell, pin, related, timing_type)
     ("dfrtp_4", "RESET_B", "CLK", "recovery_rising"),
     ("dfrtp_4", "RESET_B", "CLK", "removal_rising"),
-    ("dfbbp_1", "RESET_B", "SET_B", "non_seq_setup_rising"),
-    ("dfbbp_1", "RESET_B", "SET_B", "non_seq_hold_rising"),
+    # RESET_B against SET_B: the CI sample's G7 searches it against the characterisation
     ("dfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising"),
     ("dfbbp_1", "SET_B", "RESET_B", "non_seq_hold_rising"),
 ]

@@ -509,8 +509,10 @@ class _TrialFailed(Exception):
 
 def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
                        points: list[tuple[float, float]], run_dir: Path,
-                       models: Path | None = None, *, tmax_scale: float = 1.0, n_jobs: int = 1) -> list[dict]:
-    """Setup and hold (s) per (clk_slew_s, d_slew_s): keys (SETUP|HOLD, RISE|FALL), under the
+                       models: Path | None = None, *, tmax_scale: float = 1.0, n_jobs: int = 1,
+                       cases=None) -> list[dict]:
+    """Setup and hold (s) per (clk_slew_s, d_slew_s): keys (SETUP|HOLD, RISE|FALL) (``cases``: only
+    those (kind, direction) pairs; default all four), under the
     stated conditions ``record`` (cellar_watch.conditions.Conditions, read back from the Liberty
     under test): supply, temperature, Q load, window, pushout, rail fraction, resolution.
 
@@ -528,13 +530,18 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
             raise DirectError(f"bad point (clk_slew={a}, d_slew={b})")
     if not points:
         return []
+    every = [(k, d) for k in (SETUP, HOLD) for d in (RISE, FALL)]
+    cases = every if cases is None else [tuple(c) for c in cases]
+    bad = [c for c in cases if c not in every]
+    if bad or not cases:
+        raise DirectError(f"cases {bad or cases} are not (SETUP|HOLD, RISE|FALL) pairs")
     n = max(1, min(int(n_jobs), len(points)))
     chunks = [list(range(k, len(points), n)) for k in range(n)]
 
     def one(k: int) -> dict[int, dict]:
         sub = _prepare(run_dir / f"part{k}") if n > 1 else run_dir
         got = _constraints_in_one_process(netlist, subckt, ports, record, models,
-                                          [points[i] for i in chunks[k]], sub, tmax_scale)
+                                          [points[i] for i in chunks[k]], sub, tmax_scale, cases)
         return dict(zip(chunks[k], got))
 
     from concurrent.futures import ThreadPoolExecutor
@@ -545,7 +552,7 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
 
 
 def _constraints_in_one_process(netlist, subckt, ports, record, models, points, run_dir: Path,
-                                tmax_scale: float) -> list[dict]:
+                                tmax_scale: float, cases) -> list[dict]:
     vdd, temp_c, load_f = record.vdd, record.temp_c, record.load("Q")
     resolution_s = record.bisection_tolerance
     deck = render("direct_constraint.sp", subckt=subckt, vdd=vdd, temp_c=temp_c, load=load_f,
@@ -553,7 +560,8 @@ def _constraints_in_one_process(netlist, subckt, ports, record, models, points, 
     (run_dir / "deck.sp").write_text(deck)
     (run_dir / "params.json").write_text(json.dumps(dict(
         kind="constraints", netlist=str(netlist), subckt=subckt, ports=list(ports), record=record.as_dict(),
-        models=str(models), points=points, tmax_scale=tmax_scale, coarse_levels=COARSE_LEVELS), indent=1))
+        models=str(models), points=points, tmax_scale=tmax_scale, coarse_levels=COARSE_LEVELS,
+        cases=[list(c) for c in cases]), indent=1))
 
     log: list[dict] = []
     summary = []
@@ -571,16 +579,15 @@ def _constraints_in_one_process(netlist, subckt, ports, record, models, points, 
         for clk_slew, d_slew in points:
             t0 = time.monotonic()
             res = {}
-            for kind in (SETUP, HOLD):
-                for direction in (RISE, FALL):
-                    case = _ConstraintCase(pipe, counter, record, clk_slew, d_slew, kind, direction, log,
-                                           tmax_scale)
-                    try:
-                        res[(kind, direction)] = case.search(resolution_s)
-                    except _TrialFailed as e:
-                        if case.relaxed is None:
-                            raise DirectError(f"does not latch: simulation failed: {e}") from None
-                        res[(kind, direction)] = None
+            for kind, direction in cases:
+                case = _ConstraintCase(pipe, counter, record, clk_slew, d_slew, kind, direction, log,
+                                       tmax_scale)
+                try:
+                    res[(kind, direction)] = case.search(resolution_s)
+                except _TrialFailed as e:
+                    if case.relaxed is None:
+                        raise DirectError(f"does not latch: simulation failed: {e}") from None
+                    res[(kind, direction)] = None
             results.append(res)
             summary.append(dict(point=[clk_slew, d_slew], wall_s=time.monotonic() - t0,
                                 result={f"{k}/{d}": v for (k, d), v in res.items()}))

@@ -195,9 +195,11 @@ class Independent:
         if tt in SETUP_HOLD:
             path, name, ports = wrap.plain_flop(net.path, net.subckt, self.cell, rec, d / "wrapper",
                                                 keep=(arc.related_pin, arc.pin, self._first_output()))
-            res = direct.direct_constraints(path, name, _as_plain_ports(ports, arc, self._first_output()), rec, pts, d,
-                                            models=self.models, n_jobs=max(1, min(self.n_jobs, len(pts))))
             key = {TT.SETUP_RISING: direct.SETUP, TT.HOLD_RISING: direct.HOLD}[tt]
+            # only the tables the arc carries (each is a search of its own)
+            cases = [(key, {"rise": direct.RISE, "fall": direct.FALL}[k.rf]) for k in arc.table_kinds]
+            res = direct.direct_constraints(path, name, _as_plain_ports(ports, arc, self._first_output()), rec, pts, d,
+                                            models=self.models, n_jobs=max(1, min(self.n_jobs, len(pts))), cases=cases)
             return [{k.value: (r or {}).get((key, {"rise": direct.RISE, "fall": direct.FALL}[k.rf]))
                      for k in arc.table_kinds} for r in res]
         if tt in ASYNC_CONSTRAINTS:
