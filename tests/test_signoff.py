@@ -138,9 +138,10 @@ def expected_gates(kit, cell: str, points, faults: dict, sample: bool) -> set[st
     seq = dict(conv.sequential.attrs)
     asyncs = [seq[k].strip().lstrip("!") for k in ("clear", "preset") if k in seq]
     names = set()
-    names |= {f"G3 extracted {cell} {n} {k}" for n, k, _ in names_of}
+    g3 = signoff.SAMPLE_G3_SUFFIX if sample else ""          # the sample's medians are over its block
+    names |= {f"G3 extracted {cell} {n} {k}{g3}" for n, k, _ in names_of}
     # the CI sample runs the plain netlist's delay arcs only
-    names |= {f"G3 plain {cell} {n} {k}" for n, k, a in names_of if not (sample and a.timing_type.is_constraint)}
+    names |= {f"G3 plain {cell} {n} {k}{g3}" for n, k, a in names_of if not (sample and a.timing_type.is_constraint)}
     outputs = [p.name for p in conv.pins if p.direction == "output"]
     for p in points:
         names |= {f"G1 OpenSTA reads {cell}__{p}.lib", f"G1 OpenSTA reads cellar_watch__{p}.lib",

@@ -85,7 +85,8 @@ def write(so, out: Path) -> Path:
           "values on the grid against the independent decks. Transients and worker wall time of the characterisation.",
           "", "| cell | point | arc | table | G3 extracted | G4 | G7 | transients | wall s |",
           "|---|---|---|---|---|---|---|---|---|"]
-    g3 = {g.name: g for g in so.gates if g.name.startswith("G3 extracted ")}
+    from cellar_watch.signoff import SAMPLE_G3_SUFFIX
+    g3 = {g.name.removesuffix(SAMPLE_G3_SUFFIX): g for g in so.gates if g.name.startswith("G3 extracted ")}
     for key, c in d.get("characterisation", {}).items():
         cell, pname = key.split(" ")
         for akey, a in c["arcs"].items():

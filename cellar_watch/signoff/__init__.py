@@ -100,6 +100,11 @@ def kit_floor_points(ctx: Context, arc, t) -> list[int]:
             if abs(v - th.full_ramp(s, t.kind.rf)) <= 1e-6 * v]
 
 
+#: the CI sample's G3 gates take the kit points of its block only: a median over other points is
+#: another figure, named apart from make's (an UNMET.md row names the one it means)
+SAMPLE_G3_SUFFIX = " on the CI block"
+
+
 def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> tuple[list[gates.Gate], list[dict]]:
     """Median relative error of each table type of each arc against the kit at the kit's index
     points (min_pulse_width: only where the kit measured, see kit_floor_points)."""
@@ -109,7 +114,7 @@ def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> tuple[lis
         a = r.arc
         for kind in a.table_kinds:
             t = ref[(a.pin, a.related_pin, a.timing_type, kind)]
-            name = f"G3 {label} {c.cell} {A.arc_name(a)} {kind.value}"
+            name = f"G3 {label} {c.cell} {A.arc_name(a)} {kind.value}" + (SAMPLE_G3_SUFFIX if c.sample else "")
             floor = limits.G3_CONSTRAINT_FLOOR_S if a.timing_type.is_constraint else 0.0
             if r.index_2 is None:
                 skip = kit_floor_points(ctx, a, t)

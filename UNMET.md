@@ -22,7 +22,8 @@ Row format: `| gate or item | figure asked | measured | interim bound | reason |
 
 `tests/test_signoff.py` checks that every listed gate still fails at the issue's figure (a
 met figure must leave the list; on the CI sample, whose points are a block of `make`'s index, a
-listed gate may pass there and `make` judges its row), stays within its interim bound (a gate past it, or with no
+listed gate may pass there and `make` judges its row; the sample's G3 medians are over the kit
+points of its block, another figure: their gates end in "on the CI block"), stays within its interim bound (a gate past it, or with no
 numeric measured value, fails), and that every other gate passes. Item rows are never
 judged as gates; a gate named as a not-built item fails (its row must become a gate row or
 go). No release is cut while this list holds a row.
@@ -52,10 +53,10 @@ Gate rows measured on sky130A with the combined models, extracted dfxtp_1, dfrtp
 | `G3 extracted dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | median \|err\| <= 10 % vs kit | +11.8 % | 20 % | Removal near zero with both signs (signed median -1.8 %); 100 ps floor as above. |
 | `G3 extracted dfbbp_1 RESET_B non_seq_setup_rising from SET_B rise_constraint` | median \|err\| <= 10 % vs kit | +19.2 % | 20 % | Values near zero (-98.6 against -104.2 ps at 0.01 ns); the 100 ps floor as above, and the kit does not state which output state it requires (ours: docs/criteria.md). |
 | `G3 extracted dfbbp_1 SET_B non_seq_hold_rising from RESET_B rise_constraint` | median \|err\| <= 10 % vs kit | +19.2 % | 20 % | As for RESET_B non_seq_setup (the same pair of releases). |
-| `G3 plain dfbbp_1 Q rising_edge from CLK cell_rise` | median \|err\| <= 25 % vs kit | -33.6 % | 50 % | The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
-| `G3 plain dfbbp_1 Q rising_edge from CLK cell_fall` | median \|err\| <= 25 % vs kit | -32.7 % | 50 % | The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
-| `G3 plain dfbbp_1 Q clear from RESET_B cell_fall` | median \|err\| <= 25 % vs kit | -26.8 % | 50 % | The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
-| `G3 plain dfbbp_1 Q preset from SET_B cell_rise` | median \|err\| <= 25 % vs kit | -30.7 % | 50 % | The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q rising_edge from CLK cell_rise on the CI block` | median \|err\| <= 25 % vs kit | -33.6 % | 50 % | CI sample (9 points of the kit's index in its block): The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q rising_edge from CLK cell_fall on the CI block` | median \|err\| <= 25 % vs kit | -32.7 % | 50 % | CI sample (9 points of the kit's index in its block): The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q clear from RESET_B cell_fall on the CI block` | median \|err\| <= 25 % vs kit | -26.8 % | 50 % | CI sample (9 points of the kit's index in its block): The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q preset from SET_B cell_rise on the CI block` | median \|err\| <= 25 % vs kit | -30.7 % | 50 % | CI sample (9 points of the kit's index in its block): The kit's spice/ netlist has no parasitics: Q's delays from it are 27-34 % shorter than the kit's tables (the extracted netlist's are 1-8 % longer); the gate's 25 % allows for part of that only. |
 | `G4 tt_025C_1v80 dfbbp_1 D setup_rising from CLK rise_constraint` | worst <= 5 ps vs independent search | 5.5 ps | 10 ps | OpenSTA's bilinear interpolation inside the index cell (0.12-0.5 ns) x (0.01-0.12 ns) around the G4 point (0.25, 0.1) ns: on the grid the two implementations agree (G7 worst 0.25 ps), between grid points the table is curved. |
 | `G4 tt_025C_1v80 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint` | worst <= 5 ps vs independent search | 8.0 ps | 10 ps | OpenSTA's bilinear interpolation inside the index cell (0.12-0.5 ns) x (0.01-0.12 ns) around the G4 point (0.25, 0.1) ns: on the grid the two implementations agree (G7 worst 0.26 ps), between grid points the table is curved. |
 | `G4 tt_025C_1v80 dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | worst <= 5 ps vs independent search | 7.4 ps | 10 ps | OpenSTA's bilinear interpolation inside the index cell (0.12-0.5 ns) x (0.01-0.12 ns) around the G4 point (0.25, 0.1) ns: on the grid the two implementations agree (G7 worst 0.41 ps), between grid points the table is curved. |
@@ -63,6 +64,37 @@ Gate rows measured on sky130A with the combined models, extracted dfxtp_1, dfrtp
 | `G4 tt_025C_0v90 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint` | worst <= 5 ps vs independent search | 6.1 ps | 10 ps | OpenSTA's bilinear interpolation inside the index cell (0.12-0.5 ns) x (0.01-0.12 ns) around the G4 point (0.25, 0.1) ns: on the grid the two implementations agree (G7 worst 1.9 ps), between grid points the table is curved. At 0.90 V the recovery is 2.9 ns: 6.1 ps is 0.2 %. |
 | `G4 tt_025C_0v90 dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | worst <= 5 ps vs independent search | 9.6 ps | 10 ps | OpenSTA's bilinear interpolation inside the index cell (0.12-0.5 ns) x (0.01-0.12 ns) around the G4 point (0.25, 0.1) ns: on the grid the two implementations agree (G7 worst 4.7 ps), between grid points the table is curved. At 0.90 V the removal is -1.3 ns and window-bound (items: settled outcome). |
 | `G4 tt_025C_0v90 dfbbp_1 RESET_B min_pulse_width from RESET_B fall_constraint` | worst <= 5 ps vs independent search | 8.4 ps | 10 ps | OpenSTA's linear interpolation of the 1-D index between 0.12 and 0.5 ns at the G4 slew 0.25 ns; on the grid the two implementations agree within 1.3 ps (G7); the width is 5.1 ns at 0.90 V: 8.4 ps is 0.2 %. |
+| `G3 extracted dfbbp_1 Q rising_edge from CLK rise_transition on the CI block` | median \|err\| <= 10 % vs kit | +18.0 % | 20 % | CI sample (9 kit points): as for the full index's row (model files: the combined pfet_01v8_hvt pull-up). |
+| `G3 extracted dfbbp_1 Q preset from SET_B rise_transition on the CI block` | median \|err\| <= 10 % vs kit | +13.8 % | 20 % | CI sample (9 kit points): as for the full index's row (model files: the combined pfet_01v8_hvt pull-up). |
+| `G3 extracted dfbbp_1 RESET_B non_seq_setup_rising from SET_B rise_constraint on the CI block` | median \|err\| <= 10 % vs kit | +12.3 % | 20 % | CI sample (4 kit points, signed median -11.0 %): as for the full index's row (values near zero, 100 ps floor; the kit states no criterion). |
+| `G3 plain dfxtp_1 CLK min_pulse_width from CLK rise_constraint` | median \|err\| <= 25 % vs kit | -42.8 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
+| `G3 plain dfxtp_1 CLK min_pulse_width from CLK fall_constraint` | median \|err\| <= 25 % vs kit | -38.5 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
+| `G3 plain dfxtp_1 D setup_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +27.7 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median -7.0 %. |
+| `G3 plain dfxtp_1 D hold_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +38.3 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median -3.0 %. |
+| `G3 plain dfxtp_1 Q rising_edge from CLK cell_rise` | median \|err\| <= 25 % vs kit | -28.4 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfxtp_1 Q rising_edge from CLK cell_fall` | median \|err\| <= 25 % vs kit | -37.9 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfrtp_4 CLK min_pulse_width from CLK rise_constraint` | median \|err\| <= 25 % vs kit | -39.4 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
+| `G3 plain dfrtp_4 CLK min_pulse_width from CLK fall_constraint` | median \|err\| <= 25 % vs kit | -40.3 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
+| `G3 plain dfrtp_4 D setup_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +29.5 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median -11.4 %. |
+| `G3 plain dfrtp_4 D hold_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +36.1 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median -4.6 %. |
+| `G3 plain dfrtp_4 D hold_rising from CLK fall_constraint` | median \|err\| <= 25 % vs kit | -33.1 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. |
+| `G3 plain dfrtp_4 Q rising_edge from CLK cell_rise` | median \|err\| <= 25 % vs kit | -33.3 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfrtp_4 Q rising_edge from CLK cell_fall` | median \|err\| <= 25 % vs kit | -30.1 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfrtp_4 RESET_B removal_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | -40.8 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. |
+| `G3 plain dfbbp_1 CLK min_pulse_width from CLK rise_constraint` | median \|err\| <= 25 % vs kit | -39.8 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
+| `G3 plain dfbbp_1 CLK min_pulse_width from CLK fall_constraint` | median \|err\| <= 25 % vs kit | -34.4 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
+| `G3 plain dfbbp_1 D setup_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +26.8 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median -8.0 %. |
+| `G3 plain dfbbp_1 D hold_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +30.9 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median +9.4 %. |
+| `G3 plain dfbbp_1 Q rising_edge from CLK cell_rise` | median \|err\| <= 25 % vs kit | -30.8 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q rising_edge from CLK cell_fall` | median \|err\| <= 25 % vs kit | -32.3 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q_N rising_edge from CLK cell_rise` | median \|err\| <= 25 % vs kit | -30.5 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q_N rising_edge from CLK cell_fall` | median \|err\| <= 25 % vs kit | -35.1 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q_N clear from SET_B cell_fall` | median \|err\| <= 25 % vs kit | -26.1 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 Q_N clear from SET_B fall_transition` | median \|err\| <= 25 % vs kit | -31.0 % | 50 % | The kit's spice/ netlist has no parasitics: its delays are 26-38 % shorter than the kit's tables (the extracted netlist's within 1-19 %); the gate's 25 % allows for part of that only. |
+| `G3 plain dfbbp_1 RESET_B recovery_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +31.8 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median +16.9 %. |
+| `G3 plain dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | median \|err\| <= 25 % vs kit | +33.9 % | 50 % | The kit's spice/ netlist has no parasitics and these constraints sit near zero with both signs (references under 100 ps count as 100 ps); the extracted netlist's are within 20 %. Signed median -24.6 %. |
+| `G3 plain dfbbp_1 RESET_B min_pulse_width from RESET_B fall_constraint` | median \|err\| <= 25 % vs kit | -31.4 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
+| `G3 plain dfbbp_1 SET_B min_pulse_width from SET_B fall_constraint` | median \|err\| <= 25 % vs kit | -31.4 % | 50 % | The kit's spice/ netlist has no parasitics: its pulses are 31-43 % narrower than the kit's one measured point (0.01 ns; the extracted netlist's are within 20 %). |
 
 ## Items of the brief not built yet
 
