@@ -20,7 +20,9 @@ arc), writes one Liberty per cell and point (`build/lib/cells/dfrtp_4__tt_025C_0
 merges them per point by group (`build/lib/cellar_watch__tt_025C_1v80.lib`, ...), runs every
 sign-off gate and writes `build/report.md` (exit 1 if a gate fails that `UNMET.md` does not
 list). `make -j2` writes the Liberty files side by side (they share one extraction per cell).
-It takes about an hour on 8 cores.
+Measured on 6 cores: the Liberty files about an hour (constraint searches at 25 points a table),
+the sign-off (plain netlist, independent decks, faults) well over another hour: its independent
+runs go one per cell and point. `make test` (the CI sample) takes about 54 minutes on 2 cores.
 
 <!-- test-command -->
     make test
@@ -136,6 +138,20 @@ The folders follow the path a number takes:
 Outputs: `build/lib/` (Liberty), `build/report.md`, `build/gates.json`,
 `build/runs/<cell>/<point>/<netlist>/<job>/`, `build/direct/` (the independent decks' runs),
 `build/sta/`, `build/yosys/`, `build/faults/`.
+
+## Status: what `make`'s sign-off still fails
+
+`make` writes and merges the Liberty of the three flops at both points, then its sign-off exits 1
+on gates that miss beyond any interim bound `UNMET.md` may hold (twice the figure), measured
+2026-12-17:
+- G3 extracted dfbbp_1 SET_B recovery_rising (median |err| 43.4 % against 10 %): the kit's table
+  sits where Q's delay is pushed out about 20 % (15-25 %), not the 10 % its header states; the same
+  10 % search matches the kit's RESET_B recovery (the report's kit-pushout finding gives the numbers
+  from the independent decks).
+- G3 extracted dfbbp_1 D setup_rising fall_constraint (20.5 % against 10 %, bound 20 %).
+- G3 plain dfrtp_4 RESET_B recovery_rising (80.6 %), dfbbp_1 SET_B recovery_rising (79.9 %) and
+  removal_rising (65.6 %), against 25 %: the kit's spice/ netlist has no parasitics.
+The full index's G4, G7 and G5 are judged by `make` only; the CI sample's are green.
 
 ## Unmet figures
 
