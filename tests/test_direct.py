@@ -53,6 +53,21 @@ def test_constraints_kit_netlist(kit, tmp_path):
         assert res[(SETUP, d)] + res[(HOLD, d)] > 0
 
 
+def test_setup_pushout_at_a_given_value_brackets_the_search(kit, tmp_path):
+    """direct_setup_pushout places D as the search's trials do: at the searched setup the
+    clk-to-q is pushed out by at most the stated pushout; 2 ps (twice the tolerance) later it is
+    not (pushout past it, or no capture)."""
+    rec = record(1.8)
+    (res,) = direct_constraints(kit.spice_netlist, CELL, PORTS, rec, [(0.1e-9, 0.1e-9)], tmp_path / "search",
+                                cases=[(SETUP, RISE)])
+    v = res[(SETUP, RISE)]
+    at, past = direct.direct_setup_pushout(kit.spice_netlist, CELL, PORTS, rec, RISE,
+                                           [(0.1e-9, 0.1e-9, v), (0.1e-9, 0.1e-9, v - 2 * rec.bisection_tolerance)],
+                                           tmp_path / "pushout")
+    assert at["captured"] and at["pushout"] is not None and at["pushout"] <= rec.pushout
+    assert not (past["captured"] and past["pushout"] is not None and past["pushout"] <= rec.pushout)
+
+
 def test_dead_cell_gives_no_number(kit, tmp_path):
     # at 0.1 V the flop cannot switch: every value is None, never a number
     res = direct_clk_to_q(kit.spice_netlist, CELL, PORTS, 0.1, 25.0, [(0.05e-9, 5e-15)], tmp_path)

@@ -460,7 +460,8 @@ class _ConstraintCase:
         self.log.append(rec)
         return rec
 
-    def search(self, resolution: float) -> float:
+    def reference(self) -> None:
+        """The safe-side run, at the pushout step; sets ``relaxed`` or raises 'does not latch'."""
         safe = self.trial(self.safe)
         if not safe["pass"]:
             raise DirectError(f"does not latch: {self.kind}/{self.direction} fails with D {self.safe:g} s "
@@ -476,6 +477,9 @@ class _ConstraintCase:
                 raise DirectError(f"does not latch: {self.kind}/{self.direction} fails with D {self.safe:g} s "
                                   f"on the safe side at tmax {self.tmax:g} s")
         self.relaxed = safe["clk_to_q"]
+
+    def search(self, resolution: float) -> float:
+        self.reference()
         wrong = self.trial(self.wrong)
         if wrong["pass"]:
             raise DirectError(f"does not latch: {self.kind}/{self.direction} still 'captures' with D "
@@ -551,17 +555,61 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
     return [merged[i] for i in range(len(points))]
 
 
-def _constraints_in_one_process(netlist, subckt, ports, record, models, points, run_dir: Path,
-                                tmax_scale: float, cases) -> list[dict]:
-    vdd, temp_c, load_f = record.vdd, record.temp_c, record.load("Q")
-    resolution_s = record.bisection_tolerance
-    deck = render("direct_constraint.sp", subckt=subckt, vdd=vdd, temp_c=temp_c, load=load_f,
+def direct_setup_pushout(netlist: Path, subckt: str, ports: list[str], record, direction: str,
+                         points: list[tuple[float, float, float]], run_dir: Path,
+                         models: Path | None = None) -> list[dict]:
+    """The pushout a given setup value leaves: per (clk_slew_s, d_slew_s, x_s), D moved x before
+    the edge as the search's trials place it: {'pushout': clk-to-q / the relaxed run's - 1,
+    'captured': Q at the new value at the end}.  It tells at which pushout another library's
+    setup (the kit's) sits under these stated conditions."""
+    models = _check_inputs(netlist, subckt, models, record.vdd)
+    if direction not in (RISE, FALL):
+        raise DirectError(f"direction {direction!r} is not {RISE} or {FALL}")
+    run_dir = _prepare(run_dir)
+    _write_constraint_deck(netlist, subckt, ports, record, models, run_dir,
+                           dict(kind="setup pushout at given values", direction=direction, points=points))
+    log, out = [], []
+    pipe = _Pipe(run_dir, "deck.sp")
+    try:
+        errors = _load_errors(pipe.send("echo loaded"))
+        if errors:
+            raise DirectError(f"ngspice could not load the deck: {'; '.join(errors[:5])}")
+        counter = [0]
+        for clk_slew, d_slew, x in points:
+            case = _ConstraintCase(pipe, counter, record, float(clk_slew), float(d_slew), SETUP, direction, log)
+            try:
+                case.reference()
+                at = case.trial(float(x))
+            except _TrialFailed as e:
+                out.append(dict(point=[clk_slew, d_slew], x=x, pushout=None, captured=False, reason=str(e)))
+                continue
+            q1, d = at["q_end"], at["clk_to_q"]
+            captured = q1 is not None and (q1 if case.captured == 0 else case.captured - q1) <= case.rail
+            out.append(dict(point=[clk_slew, d_slew], x=x, relaxed_delay=case.relaxed, delay=d, captured=captured,
+                            reason="" if captured else "Q does not reach the new value",
+                            pushout=(d / case.relaxed - 1) if captured and d else None))
+    finally:
+        pipe.close()
+        (run_dir / "trials.json").write_text(json.dumps(log, indent=1))
+        (run_dir / "results.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+def _write_constraint_deck(netlist, subckt, ports, record, models, run_dir: Path, params: dict) -> None:
+    deck = render("direct_constraint.sp", subckt=subckt, vdd=record.vdd, temp_c=record.temp_c, load=record.load("Q"),
                   models=models, netlist=Path(netlist).resolve(), dut_nodes=_dut_nodes(ports))
     (run_dir / "deck.sp").write_text(deck)
     (run_dir / "params.json").write_text(json.dumps(dict(
-        kind="constraints", netlist=str(netlist), subckt=subckt, ports=list(ports), record=record.as_dict(),
-        models=str(models), points=points, tmax_scale=tmax_scale, coarse_levels=COARSE_LEVELS,
-        cases=[list(c) for c in cases]), indent=1))
+        netlist=str(netlist), subckt=subckt, ports=list(ports), record=record.as_dict(), models=str(models),
+        **params), indent=1))
+
+
+def _constraints_in_one_process(netlist, subckt, ports, record, models, points, run_dir: Path,
+                                tmax_scale: float, cases) -> list[dict]:
+    resolution_s = record.bisection_tolerance
+    _write_constraint_deck(netlist, subckt, ports, record, models, run_dir, dict(
+        kind="constraints", points=points, tmax_scale=tmax_scale, coarse_levels=COARSE_LEVELS,
+        cases=[list(c) for c in cases]))
 
     log: list[dict] = []
     summary = []

@@ -133,26 +133,35 @@ def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> tuple[lis
 
 
 def kit_pushout_study(ctx: Context, c: Characterisation, ind: A.Independent) -> dict:
-    """Where the kit's setup-like asynchronous constraints sit under our stated conditions: for
-    each recovery / non_seq_setup table whose output moves at the related edge, the pushout of
-    that delay with the constrained pin moved at the kit's value, at the kit's index points
+    """Where the kit's setup-like constraints sit under our stated conditions: for each setup,
+    recovery and non_seq_setup table whose output moves at the related edge, the pushout of that
+    delay with the constrained pin moved at the kit's value, at the kit's index points
     (independent decks; a study for the report, not a gate)."""
-    from cellar_watch.independent import direct_checks
+    from cellar_watch.independent import direct, direct_checks, wrap
     ref = _reference(ctx, c.cell)
     out = {}
     for r in c.arcs.values():
         a = r.arc
-        if a.timing_type.value not in (TT.RECOVERY_RISING, TT.NON_SEQ_SETUP_RISING):
+        if a.timing_type.value not in (TT.SETUP_RISING, TT.RECOVERY_RISING, TT.NON_SEQ_SETUP_RISING):
             continue
         for kind in a.table_kinds:
             t = ref[(a.pin, a.related_pin, a.timing_type, kind)]
             pts = [(t.index_1[i], t.index_2[j], t.values[i][j]) for i in range(len(t.index_1))
                    for j in range(len(t.index_2))]
+            d = ctx.build / "kit_pushout" / c.cell / f"{A.arc_name(a).replace(' ', '_')}_{kind.value}"
             try:
-                out[f"{A.arc_name(a)} {kind.value}"] = direct_checks.direct_implied_pushout(
-                    ind.net.path, ind.net.subckt, ind.cell, ind.record, dict(ind._arc_dict(a), table=kind.value), pts,
-                    ctx.build / "kit_pushout" / c.cell / f"{A.arc_name(a).replace(' ', '_')}_{kind.value}", ind.models)
-            except direct_checks.DirectError as e:          # the output does not move at the related edge
+                if a.timing_type.value == TT.SETUP_RISING:
+                    path, name, ports = wrap.plain_flop(ind.net.path, ind.net.subckt, ind.cell, ind.record, d / "wrapper",
+                                                        keep=(a.related_pin, a.pin, ind._first_output()))
+                    res = direct.direct_setup_pushout(path, name, A._as_plain_ports(ports, a, ind._first_output()),
+                                                      ind.record, {"rise": direct.RISE, "fall": direct.FALL}[kind.rf],
+                                                      pts, d, ind.models)
+                else:
+                    res = direct_checks.direct_implied_pushout(
+                        ind.net.path, ind.net.subckt, ind.cell, ind.record, dict(ind._arc_dict(a), table=kind.value),
+                        pts, d, ind.models)
+                out[f"{A.arc_name(a)} {kind.value}"] = res
+            except direct.DirectError as e:          # no delay to push out, or the cell does not latch
                 out[f"{A.arc_name(a)} {kind.value}"] = str(e)
     return out
 
