@@ -148,7 +148,11 @@ on gates that miss beyond any interim bound `UNMET.md` may hold (twice the figur
   sits where Q's delay is pushed out about 20 % (15-25 %), not the 10 % its header states; the same
   10 % search matches the kit's RESET_B recovery (the report's kit-pushout finding gives the numbers
   from the independent decks).
-- G3 extracted dfbbp_1 D setup_rising fall_constraint (20.5 % against 10 %, bound 20 %).
+- G3 extracted dfbbp_1 D setup_rising fall_constraint (20.5 % against 10 %, bound 20 %). The same
+  study on setup: with D at the kit's setup, our extracted dfbbp_1's clk-to-q is pushed out 20-40 %
+  (fall) and 1-8 % (rise) where it captures, and it does not capture at 4 of the 9 kit points each
+  (the slow clock ramps); dfxtp_1's setup fall captures at 1 of 9. The kit's setup tables are not
+  a 10 % pushout of this netlist under these conditions.
 - G3 plain dfrtp_4 RESET_B recovery_rising (80.6 %), dfbbp_1 SET_B recovery_rising (79.9 %) and
   removal_rising (65.6 %), against 25 %: the kit's spice/ netlist has no parasitics.
 The full index's G4, G7 and G5 are judged by `make` only; the CI sample's are green.
