@@ -22,7 +22,7 @@ sign-off gate and writes `build/report.md` (exit 1 if a gate fails that `UNMET.m
 list). `make -j2` writes the Liberty files side by side (they share one extraction per cell).
 Measured on 6 cores: the Liberty files about an hour (constraint searches at 25 points a table),
 the sign-off (plain netlist, independent decks, faults) well over another hour: its independent
-runs go one per cell and point. `make test` (the CI sample) takes about 54 minutes on 2 cores.
+runs go one per cell and point. `make test` (the CI sample) took 49 minutes on 2 cores (clean clone, `.ci/run` with its install).
 
 <!-- test-command -->
     make test
