@@ -351,8 +351,9 @@ def test_statetable_faults_are_refused():
         lib.write_liberty(_with_cell(base, pins=tuple(wrong_out if p.name == "CLK" else p for p in cell.pins)))
 
 
-@pytest.mark.skipif(not (shutil.which("sta") and shutil.which("yosys")), reason="OpenSTA/Yosys not installed")
 def test_opensta_and_yosys_read_the_clock_gate_case(tmp_path):
+    # OpenSTA and Yosys are required (.ci/run stops when one is missing): never skipped
+    assert shutil.which("sta") and shutil.which("yosys"), "OpenSTA/Yosys not on PATH"
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {CASE}\nreport_lib_cell cw_clock_gate/cw_dlclkp_1\n")
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
