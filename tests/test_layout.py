@@ -136,3 +136,23 @@ show m : w l ad
         assert sorted(params["x1"][key]) == pytest.approx(sorted(params["x2"][key]), rel=1e-9)
     assert 1e-7 < min(params["x1"]["w"]) and max(params["x1"]["w"]) < 2e-6   # metres, i.e. scale applied once
     assert min(params["x1"]["ad"]) > 0 and max(params["x2"]["ad"]) == 0      # junction areas only in layout
+
+
+def test_extracted_netlist_is_canonical(kit, extracted, tmp_path):
+    """Magic's ext2spice writes the capacitor lines in an order that changes from run to run; the
+    netlist written is the same text whatever order (and node order) its elements came in, so
+    the reuse key's netlist hash does not change with it."""
+    from cellar_watch.kit.layout import canonical_elements
+    name = kit.cell_name(CELL)
+    text = extracted.netlist.read_text()
+    assert canonical_elements(text, name) == text
+    lines = text.split("\n")
+    els = [ln for ln in lines if ln[:1] in ("X", "C")]
+    assert len([e for e in els if e[0] == "C"]) == extracted.n_caps > 1
+    shuffled = els[::-1]
+    shuffled = [" ".join([e.split()[0], e.split()[2], e.split()[1], e.split()[3]]) if e[0] == "C" else e for e in shuffled]
+    rest = [ln for ln in lines if ln[:1] not in ("X", "C")]
+    end = rest.index(".ends")
+    other = "\n".join(rest[:end] + shuffled + rest[end:])
+    assert other != text
+    assert canonical_elements(other, name) == text

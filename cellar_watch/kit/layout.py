@@ -118,6 +118,38 @@ def _subckt_body(text: str, name: str) -> tuple[list[str], list[str]] | None:
     return None
 
 
+def canonical_elements(text: str, name: str) -> str:
+    """The subckt's device and capacitor lines in one order whatever order Magic wrote them in
+    (ext2spice's capacitor order changes from run to run: the netlist's hash in the reuse key
+    would change with it).  Devices sort by their text after the name, capacitors by their
+    unordered node pair and value; both are renumbered X0.., C0.. in that order.  Lines other
+    than single-line X and C elements, and everything outside the subckt, are kept in place."""
+    lines = text.split("\n")
+    start = next((i for i, ln in enumerate(lines) if ln.split()[:2] and ln.split()[0].lower() == ".subckt"
+                  and len(ln.split()) > 1 and ln.split()[1].lower() == name.lower()), None)
+    if start is None:
+        return text
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[:1] and lines[i].split()[0].lower() == ".ends"),
+               None)
+    if end is None or any(ln.startswith("+") for ln in lines[start + 1:end]):
+        return text                      # continuation lines: left as written
+    devs, caps, other = [], [], []
+    for ln in lines[start + 1:end]:
+        f = ln.split()
+        if f and f[0][:1].upper() == "X":
+            devs.append(f[1:])
+        elif f and f[0][:1].upper() == "C" and len(f) == 4:
+            a, b = sorted(f[1:3])
+            caps.append([a, b, f[3]])
+        else:
+            other.append(ln)
+    devs.sort()
+    caps.sort()
+    body = ([f"X{k} " + " ".join(f) for k, f in enumerate(devs)] + [f"C{k} " + " ".join(f) for k, f in enumerate(caps)]
+            + other)
+    return "\n".join(lines[:start + 1] + body + lines[end:])
+
+
 def mag_area_um2(mag: Path, tech: Path) -> float:
     """Cell area from the .mag's FIXED_BBOX property, else its boundary rectangles.
 
@@ -210,6 +242,10 @@ def extract(kit: Kit, cell: str, outdir: Path) -> Extracted:
     if n_floating:
         text = text.replace(
             "\n", f"\n* cellar-watch: removed {n_floating} '**FLOATING' tags (ngspice rejects them)\n", 1)
+        spice.write_text(text)
+    canonical = canonical_elements(text, name)
+    if canonical != text:
+        text = canonical
         spice.write_text(text)
     if re.search(r"^\s*\.options?\b.*\bscale\b", text, re.MULTILINE | re.IGNORECASE):
         raise LayoutError(f"{spice}: ext2spice wrote a .option scale card, which would fight "

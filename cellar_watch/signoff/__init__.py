@@ -137,6 +137,11 @@ def kit_pushout_study(ctx: Context, c: Characterisation, ind: A.Independent) -> 
     recovery and non_seq_setup table whose output moves at the related edge, the pushout of that
     delay with the constrained pin moved at the kit's value, at the kit's index points
     (independent decks; a study for the report, not a gate)."""
+    return {name: fn() for name, fn in kit_pushout_tasks(ctx, c, ind).items()}
+
+
+def kit_pushout_tasks(ctx: Context, c: Characterisation, ind: A.Independent) -> dict:
+    """{'<arc> <table>': a call giving that table's study (or the reason it has none)}."""
     from cellar_watch.independent import direct, direct_checks, wrap
     ref = _reference(ctx, c.cell)
     out = {}
@@ -149,20 +154,22 @@ def kit_pushout_study(ctx: Context, c: Characterisation, ind: A.Independent) -> 
             pts = [(t.index_1[i], t.index_2[j], t.values[i][j]) for i in range(len(t.index_1))
                    for j in range(len(t.index_2))]
             d = ctx.build / "kit_pushout" / c.cell / f"{A.arc_name(a).replace(' ', '_')}_{kind.value}"
-            try:
-                if a.timing_type.value == TT.SETUP_RISING:
-                    path, name, ports = wrap.plain_flop(ind.net.path, ind.net.subckt, ind.cell, ind.record, d / "wrapper",
-                                                        keep=(a.related_pin, a.pin, ind._first_output()))
-                    res = direct.direct_setup_pushout(path, name, A._as_plain_ports(ports, a, ind._first_output()),
-                                                      ind.record, {"rise": direct.RISE, "fall": direct.FALL}[kind.rf],
-                                                      pts, d, ind.models)
-                else:
-                    res = direct_checks.direct_implied_pushout(
+
+            def one(a=a, kind=kind, pts=pts, d=d):
+                try:
+                    if a.timing_type.value == TT.SETUP_RISING:
+                        path, name, ports = wrap.plain_flop(ind.net.path, ind.net.subckt, ind.cell, ind.record,
+                                                            d / "wrapper",
+                                                            keep=(a.related_pin, a.pin, ind._first_output()))
+                        return direct.direct_setup_pushout(path, name, A._as_plain_ports(ports, a, ind._first_output()),
+                                                           ind.record, {"rise": direct.RISE, "fall": direct.FALL}[kind.rf],
+                                                           pts, d, ind.models)
+                    return direct_checks.direct_implied_pushout(
                         ind.net.path, ind.net.subckt, ind.cell, ind.record, dict(ind._arc_dict(a), table=kind.value),
                         pts, d, ind.models)
-                out[f"{A.arc_name(a)} {kind.value}"] = res
-            except direct.DirectError as e:          # no delay to push out, or the cell does not latch
-                out[f"{A.arc_name(a)} {kind.value}"] = str(e)
+                except direct.DirectError as e:          # no delay to push out, or the cell does not latch
+                    return str(e)
+            out[f"{A.arc_name(a)} {kind.value}"] = one
     return out
 
 
@@ -213,21 +220,29 @@ def g4_points_of(r) -> list[tuple]:
     return pts
 
 
-def prefetch(c: Characterisation, ind: A.Independent, n: int) -> None:
-    """Every independent run the gates of one cell and point need, side by side (each is an
-    ngspice process of its own)."""
-    from concurrent.futures import ThreadPoolExecutor
+def prefetch_tasks(c: Characterisation, ind: A.Independent) -> list[tuple[int, object]]:
+    """(rank, call) for every independent run the gates of one cell and point need: each search
+    point and each delay arc's points a call of its own (an ngspice process each), the searches
+    ranked first (they take longest)."""
     tasks = []
-    # the slowest (constraint and pulse searches) first
-    for r in sorted(c.arcs.values(), key=lambda r: A.family(r.arc) == "delay"):
-        tasks.append(lambda r=r: ind.values(r.arc, g4_points_of(r), "g4"))
-        tasks.append(lambda r=r: ind.values(r.arc, A.g7_points(r.index_1, r.index_2), "g7"))
+    for r in c.arcs.values():
+        slow = 0 if A.family(r.arc) != "delay" else 1
+        tasks += [(slow, f) for f in ind.tasks(r.arc, g4_points_of(r), "g4")]
+        tasks += [(slow, f) for f in ind.tasks(r.arc, A.g7_points(r.index_1, r.index_2), "g7")]
         if A.family(r.arc) == "delay":
-            tasks.append(lambda r=r: ind.arc_kind(r.arc, r.index_1[0], r.index_2[0]))
-    tasks.append(ind.pin_caps)
+            tasks.append((1, lambda r=r: ind.arc_kind(r.arc, r.index_1[0], r.index_2[0])))
+    tasks.append((1, ind.pin_caps))
+    return tasks
+
+
+def run_pool(tasks: list[tuple[int, object]], n: int) -> list:
+    """Run the calls on one pool of ``n`` threads, lowest rank first (the points of every cell and
+    supply share it: no pair waits on its own slowest search while cores idle)."""
+    from concurrent.futures import ThreadPoolExecutor
+    order = sorted(range(len(tasks)), key=lambda k: tasks[k][0])
     with ThreadPoolExecutor(max_workers=max(1, n)) as pool:
-        for fut in [pool.submit(f) for f in tasks]:
-            fut.result()
+        futs = {k: pool.submit(tasks[k][1]) for k in order}
+        return [futs[k].result() for k in range(len(tasks))]
 
 
 def written_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent) -> list[dict]:
@@ -470,24 +485,39 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
     if any(p.name == P2.name for p in points) and not sample:     # a study (findings), not a gate
         so.data["history"] = {cell: history_study(ctx, chars[(cell, P2.name)]) for cell in cells}
 
-    def checks(cell: str, p: Point):
-        c = chars[(cell, p.name)]
+    pairs = [(cell, p) for cell in cells for p in points]
+    inds = {}
+    for cell, p in pairs:
         path = paths[(cell, p.name)]
         record = conditions.read_from_liberty(path)       # the conditions the file states
         cell_lib = lib.read_liberty_file(path).cell(ctx.kit.cell_name(cell))
-        ind = A.Independent(ctx.build, ctx.kit.models, nets[cell], record,
-                            A.cell_description(cell_lib, nets[cell].ports), n_jobs=1)
-        prefetch(c, ind, max(1, ch_n_jobs() // len(pairs)))
+        inds[(cell, p.name)] = A.Independent(ctx.build, ctx.kit.models, nets[cell], record,
+                                             A.cell_description(cell_lib, nets[cell].ports), n_jobs=1)
+    # every independent run of every cell and point on one pool (P2's searches first: slowest)
+    tasks, study = [], {}
+    for cell, p in sorted(pairs, key=lambda cp: cp[1].name == P1.name):
+        tasks += prefetch_tasks(chars[(cell, p.name)], inds[(cell, p.name)])
+        if p.name == P1.name and not sample:
+            for name, fn in kit_pushout_tasks(ctx, chars[(cell, p.name)], inds[(cell, p.name)]).items():
+                study[(cell, name)] = len(tasks)
+                tasks.append((0, fn))
+    done_tasks = run_pool(tasks, ch_n_jobs())
+    for (cell, name), k in study.items():
+        so.data.setdefault("kit_pushout", {}).setdefault(cell, {})[name] = done_tasks[k]
+
+    def checks(cell: str, p: Point):
+        c = chars[(cell, p.name)]
+        path = paths[(cell, p.name)]
+        cell_lib = lib.read_liberty_file(path).cell(ctx.kit.cell_name(cell))
+        ind = inds[(cell, p.name)]
         r4 = sta_rows(ctx, path, c, ind, "g4", f"g4_{p.name}_{cell}")
         r7 = written_rows(ctx, path, c, ind)
         caps = pin_cap_rows(cell_lib, cell, p.name, ind.pin_caps())
         kinds = arc_kind_rows(ctx, cell_lib, c, ind)
         gs = worst_gates(r4, f"G4 {p.name}") + worst_gates(r7 + caps + kinds, f"G7 {p.name}")
         g5s, f5 = g5(ctx, c, path, ind)
-        kp = kit_pushout_study(ctx, c, ind) if p.name == P1.name and not sample else None
-        return gs, g5s, {"g4": r4, "g7": r7 + caps + kinds, "g5": f5, "kit_pushout": kp}
+        return gs, g5s, {"g4": r4, "g7": r7 + caps + kinds, "g5": f5}
 
-    pairs = [(cell, p) for cell in cells for p in points]
     outs = Parallel(n_jobs=_threads(len(pairs)), prefer="threads")(delayed(checks)(cell, p) for cell, p in pairs)
     so.data["g4"], so.data["g7"], so.data["g5"] = {}, {}, {}
     g5_gates = []
@@ -496,8 +526,6 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
         g5_gates += g5s
         for k in ("g4", "g7", "g5"):
             so.data[k][f"{cell} {p.name}"] = dd[k]
-        if dd["kit_pushout"] is not None:
-            so.data.setdefault("kit_pushout", {})[cell] = dd["kit_pushout"]
     so.add(g5_gates)
 
     so.data["characterisation"] = {f"{c} {p}": summary_of(ch) for (c, p), ch in chars.items()}

@@ -173,19 +173,30 @@ class Independent:
         return v
 
     def values(self, arc, pts: list[tuple], tag: str) -> list[dict]:
-        """[{table kind: seconds or None}] per point."""
+        """[{table kind: seconds or None}] per point.  Delay arcs run their points in one ngspice
+        process; the searches (constraints, pulse widths) one point a call, each in a folder of its
+        own, so that one pool can spread them (tasks())."""
         pts = [tuple(p) for p in pts]
-        key = (arc_name(arc), tuple(pts))
-        return self._once(key, lambda: self._values(arc, pts, tag))
+        if family(arc) == "delay":
+            return self._once((arc_name(arc), tuple(pts)), lambda: self._values(arc, pts, tag))
+        return [self._once((arc_name(arc), p), lambda p=p: self._values(arc, [p], tag, _point_dir(p))[0]) for p in pts]
+
+    def tasks(self, arc, pts: list[tuple], tag: str) -> list:
+        """The calls that fill values(arc, pts, tag), one per independent search (or one for a
+        delay arc's points)."""
+        pts = [tuple(p) for p in pts]
+        if family(arc) == "delay":
+            return [lambda: self.values(arc, pts, tag)]
+        return [lambda p=p: self.values(arc, [p], tag) for p in pts]
 
     def _arc_dict(self, arc) -> dict:
         return {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type.value,
                 "timing_sense": arc.timing_sense.value if arc.timing_sense else None,
                 "tables": [k.value for k in arc.table_kinds]}
 
-    def _values(self, arc, pts, tag) -> list[dict]:
+    def _values(self, arc, pts, tag, sub: str | None = None) -> list[dict]:
         tt = arc.timing_type.value
-        d = self._dir(tag, arc_name(arc).replace(" ", "_"))
+        d = self._dir(tag, arc_name(arc).replace(" ", "_"), *((sub,) if sub else ()))
         net, rec = self.net, self.record
         if tt in (TT.RISING_EDGE,):
             return direct_async.direct_edge_delay(net.path, net.subckt, self.cell, rec, arc.pin, pts, d, self.models)
@@ -266,6 +277,11 @@ class Independent:
         nxt = self.cell["ff"].get("next_state", "")
         ins = [p for p in self.cell["inputs"] if p in nxt.replace("(", " ").replace(")", " ").replace("!", " ").split()]
         return ins[0]
+
+
+def _point_dir(pt: tuple) -> str:
+    """A search point's run folder name: its slews in ps."""
+    return "pt_" + "_".join(f"{x / PS:.6g}ps" for x in pt)
 
 
 def _as_plain_ports(ports, arc, output, data=None) -> list[str]:
