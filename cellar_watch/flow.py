@@ -214,7 +214,8 @@ def cell_library(ctx: Context, c: Characterisation, area_um2: float) -> lib.Libr
             # capacitance is the mean of the two edges, as in the kit's convention
             caps = {"capacitance": 0.5 * (rise + fall), "rise_capacitance": rise, "fall_capacitance": fall}
         pins.append(replace(p.to_pin(None, timings.get(p.name, [])), **caps))
-    cell = lib.Cell(ctx.kit.cell_name(c.cell), area_um2, conv.footprint, conv.sequential, conv.pg_pins, pins)
+    cell = lib.Cell(ctx.kit.cell_name(c.cell), area_um2, conv.footprint, conv.sequential, conv.pg_pins, pins,
+                    conv.test_cell)
     vdd = c.point.vdd
     vmap = {}
     for pg in conv.pg_pins:

@@ -318,3 +318,67 @@ def test_shipped_unknown_cell_is_named(shipped):
 
 if __name__ == "__main__":
     print(write_liberty(small_library()), end="")
+
+
+# ------------------------------------------------------------------------------------------
+# test_cell (scan flops): read from the kit, written from the object model
+
+def _scan_library():
+    """The small library's flop with a scan mux: D, SCD, SCE, and the kit's test_cell shape."""
+    from cellar_watch.liberty import TestCell, TestPin
+    base = small_library()
+    c = base.cells[0]
+    pins = c.pins[:2] + (Pin("SCD", "input", False, None, 0.002 * PF, "VPWR", "VGND"),
+                         Pin("SCE", "input", False, None, 0.002 * PF, "VPWR", "VGND")) + c.pins[2:]
+    tc = TestCell(Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D"}),
+                  (TestPin("CLK", "input"), TestPin("D", "input"),
+                   TestPin("Q", "output", "IQ", "test_scan_out"), TestPin("SCD", "input", None, "test_scan_in"),
+                   TestPin("SCE", "input", None, "test_scan_enable")))
+    seq = Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"})
+    cell = dataclasses.replace(c, name="cw_sdfxtp_1", sequential=seq, pins=pins, test_cell=tc)
+    return dataclasses.replace(base, cells=(cell,))
+
+
+def test_test_cell_round_trips_and_tools_read_it(tmp_path):
+    text = write_liberty(_scan_library())
+    assert 'test_cell ()' in text and 'signal_type : "test_scan_enable";' in text
+    p = _write(tmp_path / "scan.lib", _scan_library())
+    back = read_liberty_file(p)
+    assert back.cells[0].test_cell == _scan_library().cells[0].test_cell
+    assert write_liberty(back) == text
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {p}\nreport_lib_cell cw_small/cw_sdfxtp_1\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                       timeout=120)
+    assert r.returncode == 0 and not re.search(r"^\s*(Warning|Error)\b", r.stdout + r.stderr, re.M), r.stdout
+    r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {p}"], capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0 and "ERROR" not in r.stdout + r.stderr, r.stdout + r.stderr
+
+
+def test_test_cell_faults_are_refused():
+    from cellar_watch.liberty import TestPin
+    lib = _scan_library()
+    c = lib.cells[0]
+    bad_pin = dataclasses.replace(c.test_cell, pins=c.test_cell.pins + (TestPin("SE", "input", None, "test_scan_enable"),))
+    with pytest.raises(LibertyError, match="test_cell: pin SE is no pin of the cell"):
+        write_liberty(dataclasses.replace(lib, cells=(dataclasses.replace(c, test_cell=bad_pin),)))
+    bad_fn = dataclasses.replace(c.test_cell, pins=tuple(
+        dataclasses.replace(p, function="IQX") if p.name == "Q" else p for p in c.test_cell.pins))
+    with pytest.raises(LibertyError, match="function 'IQX' names IQX"):
+        write_liberty(dataclasses.replace(lib, cells=(dataclasses.replace(c, test_cell=bad_fn),)))
+    bad_dir = dataclasses.replace(c.test_cell, pins=tuple(
+        dataclasses.replace(p, direction="output") if p.name == "SCE" else p for p in c.test_cell.pins))
+    with pytest.raises(LibertyError, match="pin SCE: direction 'output'"):
+        write_liberty(dataclasses.replace(lib, cells=(dataclasses.replace(c, test_cell=bad_dir),)))
+
+
+def test_shipped_sdfxtp_1_test_cell(shipped):
+    """The kit's scan flop: a test_cell whose ff loads D, SCD/SCE/Q marked by signal_type (the
+    conventions are read, no value)."""
+    path, cache = shipped
+    conv = read_cell_conventions(path, "sky130_fd_sc_hd__sdfxtp_1", cache_dir=cache)
+    tc = conv.test_cell
+    assert tc.sequential.kind == "ff" and tc.sequential.get("next_state") == "D"
+    assert {p.name: p.signal_type for p in tc.pins} == {"CLK": None, "D": None, "Q": "test_scan_out",
+                                                         "SCD": "test_scan_in", "SCE": "test_scan_enable"}
+    assert read_cell_conventions(path, DFXTP, cache_dir=cache).test_cell is None

@@ -100,3 +100,40 @@ def test_pulse_scenarios(ctx):
     assert [c["output_before"] for c in S.pulse_width(m, clk, "rise")["cases"]] == [0, 1]
     with pytest.raises(S.ScenarioError, match="does not assert"):
         S.pulse_width(m, arc(m, "SET_B", "SET_B", "min_pulse_width"), "rise")
+
+
+def test_a_scan_select_is_measured_both_ways_and_the_worst_kept(ctx):
+    """sdfxtp_1's SCE loads SCD's level or D's: with D=0, SCD=1 next_state is SCE, with D=1,
+    SCD=0 its complement; both are a scenario of each table (the worst is the value), while D
+    and SCD pass only straight (one scenario: the job keeps its single-scenario name)."""
+    from cellar_watch.runs import jobs as ch
+    m = ctx.model("sdfxtp_1")
+    sce = arc(m, "SCE", "CLK", "setup_rising")
+    cases = S.constraint_cases(m, sce, "rise")
+    assert [(c["static"], c["outcome"]) for c in cases] == [({"D": 0, "SCD": 1}, 1), ({"D": 1, "SCD": 0}, 0)]
+    assert len(S.constraint_cases(m, arc(m, "D", "CLK", "hold_rising"), "fall")) == 1
+    assert len(S.constraint_cases(m, arc(m, "SCD", "CLK", "setup_rising"), "rise")) == 1
+    grid = ch.Grid("full", "shipped")
+    jobs = ch.arc_jobs({"kind": None}, m, sce, grid)
+    assert sorted(jobs) == ["SCE_CLK_setup_rising_fall_constraint", "SCE_CLK_setup_rising_fall_constraint_case1",
+                            "SCE_CLK_setup_rising_rise_constraint", "SCE_CLK_setup_rising_rise_constraint_case1"]
+    # arc_result keeps the largest of the two scenarios' values; a point without a value in
+    # either stays without one
+    def res(name, vals):
+        j = jobs[name]
+        return {"job": j, "wall_seconds": 1.0,
+                "results": [dict(it, value=v, transients=1) for it, v in zip(j["items"], vals)]}
+    n = len(jobs["SCE_CLK_setup_rising_rise_constraint"]["items"])
+    a = [100e-12] * n
+    b = [200e-12] * (n - 1) + [None]
+    results = {k: res(k, a if "case1" in k else b) for k in jobs}
+    r = ch.arc_result(results, m, sce, grid)
+    flat = [x for row in r.tables["rise_constraint"] for x in row]
+    assert flat[:-1] == [200e-12] * (n - 1) and flat[-1] is None
+
+
+def test_dfbbp_1_constraints_keep_one_scenario(ctx):
+    m = ctx.model("dfbbp_1")
+    for a in m.arcs(*S.CONSTRAINT_TYPES):
+        for k in a.table_kinds:
+            assert len(S.constraint_cases(m, a, k.rf)) == 1, (a.pin, a.timing_type, k)

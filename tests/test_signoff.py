@@ -146,6 +146,13 @@ def expected_gates(kit, cell: str, points, faults: dict, sample: bool) -> set[st
     for p in points:
         names |= {f"G1 OpenSTA reads {cell}__{p}.lib", f"G1 OpenSTA reads cellar_watch__{p}.lib",
                   f"G1 setup and hold checks on two {cell} at {p}"}
+        if conv.test_cell is not None:
+            # scan flop: the functional pin with the scan enable 0, the scan input with it 1
+            st = {tp.signal_type: tp.name for tp in conv.test_cell.pins}
+            func = conv.test_cell.sequential.get("next_state")
+            names |= {f"G1 setup and hold checks at {func} of two {cell} with {st['test_scan_enable']} 0 at {p}",
+                      f"G1 setup and hold checks at {st['test_scan_in']} of two {cell} with "
+                      f"{st['test_scan_enable']} 1 at {p}"}
         recovery = [a.pin for a, ks in arcs if a.timing_type.value == "recovery_rising"]
         for ap in [x for x in asyncs if x in recovery]:
             names |= {f"G1 OpenSTA reports a {ap} -> {outputs[0]} path on {cell} at {p}",
@@ -189,6 +196,10 @@ def test_no_gate_can_vanish(so, kit):
             conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
             seq = dict(conv.sequential.attrs)
             kind = "set_reset" if "preset" in seq else "reset" if "clear" in seq else "plain"
+            if conv.test_cell is not None:         # a scan flop: no dfflibmap target, read and linked
+                want |= {f"G2 Yosys reads a netlist of 4 {cell} at {p}",
+                         f"G2 OpenSTA links the netlist of 4 {cell} Yosys wrote at {p}"}
+                continue
             want.add(f"G2 Yosys maps 4 {'plain' if kind == 'plain' else kind.replace('_', ' and ') + ' '}flops to {cell} at {p}")
     missing, extra = want - set(ran), set(ran) - want
     assert not missing, f"gates that did not run: {sorted(missing)}"

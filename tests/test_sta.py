@@ -139,3 +139,39 @@ def test_yosys_maps_four_flops(tmp_path):
 def test_yosys_without_flop_fails(tmp_path):
     with pytest.raises(YosysError):
         yosys_map(CASES / "synth_noflop.lib", tmp_path, width=4, expect_cell=CELL)
+
+
+SCAN_LIB = CASES / "synth_sdfxtp.lib"
+SCAN = "sky130_fd_sc_hd__sdfxtp_1"
+
+
+@pytest.mark.parametrize("d_pin, case, setup_add", [("D", {"SCE": 0, "SCD": 0}, 0.0),
+                                                     ("SCD", {"SCE": 1, "D": 0}, 0.30)])
+def test_scan_flop_pair_with_sce_constant(tmp_path, d_pin, case, setup_add):
+    """The scan flop's checks with SCE held by set_case_analysis: the functional path is checked
+    at D with D's tables, the scan path at SCD with SCD's (0.30 ns more setup in the synthetic file)."""
+    res = sta_flop_pair([SCAN_LIB], SCAN, tmp_path, period_s=10e-9, clk_slew_s=0.1e-9, d_pin=d_pin, case=case)
+    setup, hold = res["setup"], res["hold"]
+    assert setup["library_time"] == pytest.approx((0.20 + setup_add) * 1e-9, abs=TOL)
+    assert setup["required"] == pytest.approx((10.0 - 0.20 - setup_add) * 1e-9, abs=TOL)
+    assert hold["check"] == "hold"
+    text = (tmp_path / "sta_flop_pair.tcl").read_text()
+    assert all(f"set_case_analysis {v} [get_ports c_{p.lower()}]" in text for p, v in case.items())
+
+
+def test_scan_flop_pair_refuses_a_case_on_the_measured_pin(tmp_path):
+    with pytest.raises(StaError, match="case analysis"):
+        sta_flop_pair([SCAN_LIB], SCAN, tmp_path, d_pin="D", case={"D": 0})
+
+
+def test_yosys_reads_and_opensta_links_a_scan_flop_netlist(tmp_path):
+    """G2 for a cell dfflibmap does not target: Yosys reads 4 instances with check -assert, and
+    OpenSTA links the netlist Yosys wrote; a cell the library lacks fails in Yosys."""
+    from cellar_watch.signoff.sta import sta_link
+    from cellar_watch.signoff.synth import yosys_instantiate
+    pins = {"CLK": "input", "D": "input", "SCD": "input", "SCE": "input", "Q": "output"}
+    y = yosys_instantiate(SCAN_LIB, tmp_path / "y", SCAN, pins, "CLK")
+    assert y["count"] == 4
+    assert sta_link([SCAN_LIB], y["netlist"], y["top"], SCAN, tmp_path / "s") == 4
+    with pytest.raises(YosysError):
+        yosys_instantiate(LIB, tmp_path / "y2", SCAN, pins, "CLK")

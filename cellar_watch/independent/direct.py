@@ -374,7 +374,7 @@ class _ConstraintCase:
     offset, scanning down from the safe side."""
 
     def __init__(self, pipe: _Pipe, counter: list[int], record, clk_slew: float, d_slew: float,
-                 kind: str, direction: str, log: list, tmax_scale: float = 1.0):
+                 kind: str, direction: str, log: list, tmax_scale: float = 1.0, inverting: bool = False):
         vdd = record.vdd
         self.pipe, self.counter, self.vdd, self.kind, self.direction, self.log = \
             pipe, counter, vdd, kind, direction, log
@@ -406,6 +406,10 @@ class _ConstraintCase:
         rising_d = direction == RISE
         self.captured = vdd if (rising_d == (kind == SETUP)) else 0.0
         self.before = vdd - self.captured
+        # Q's old and new values: D's, or their complements where the wrapper's side levels
+        # load D inverted (``inverting``: a scan flop's SCE with D=1, SCD=0)
+        self.q_new = vdd - self.captured if inverting else self.captured
+        self.q_old = vdd - self.q_new
         self.relaxed = None
 
     def d_pwl(self, offset: float, shift: float = 0.0) -> str:
@@ -430,7 +434,7 @@ class _ConstraintCase:
                           d_pwl=self.d_pwl(offset, shift),
                           tstep=tmax / 10, tstop=self.tstop, t_end=self.tstop - 1e-12, tmax=tmax,
                           t_before=self.te2 - self.ramp / 2 - 1e-12, v50=0.5 * self.vdd,
-                          q_edge="RISE" if self.captured > 0 else "FALL")
+                          q_edge="RISE" if self.q_new > 0 else "FALL")
             t0 = time.monotonic()
             text = self.pipe.send(cmds)
             wall = time.monotonic() - t0
@@ -452,8 +456,8 @@ class _ConstraintCase:
         def off_rail(v: float, rail_v: float) -> float:
             # towards the other rail only (docs/criteria.md (a), (b)): beyond the rail is at it
             return v - rail_v if rail_v < self.vdd / 2 else rail_v - v
-        ok = (q0 is not None and off_rail(q0, self.before) <= self.rail
-              and q1 is not None and off_rail(q1, self.captured) <= self.rail
+        ok = (q0 is not None and off_rail(q0, self.q_old) <= self.rail
+              and q1 is not None and off_rail(q1, self.q_new) <= self.rail
               and d is not None and d > 0
               and (self.relaxed is None or d <= self.degrade * self.relaxed))
         rec["pass"] = ok
@@ -514,7 +518,7 @@ class _TrialFailed(Exception):
 def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
                        points: list[tuple[float, float]], run_dir: Path,
                        models: Path | None = None, *, tmax_scale: float = 1.0, n_jobs: int = 1,
-                       cases=None) -> list[dict]:
+                       cases=None, inverting: bool = False) -> list[dict]:
     """Setup and hold (s) per (clk_slew_s, d_slew_s): keys (SETUP|HOLD, RISE|FALL) (``cases``: only
     those (kind, direction) pairs; default all four), under the
     stated conditions ``record`` (cellar_watch.conditions.Conditions, read back from the Liberty
@@ -524,7 +528,8 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
     each keeps its own run folder.  Before searching, each case checks that the flop captures
     with D far on the safe side and fails with D far on the wrong side, else
     DirectError('does not latch ...').  A case whose search met a failed simulation is None.
-    ``tmax_scale`` only serves the time-step check."""
+    ``tmax_scale`` only serves the time-step check.  ``inverting``: the netlist's Q is the
+    complement of what its D loads (a wrapper whose side levels pass D inverted)."""
     vdd, temp_c = record.vdd, record.temp_c
     models = _check_inputs(netlist, subckt, models, vdd)
     run_dir = _prepare(run_dir)
@@ -545,7 +550,7 @@ def direct_constraints(netlist: Path, subckt: str, ports: list[str], record,
     def one(k: int) -> dict[int, dict]:
         sub = _prepare(run_dir / f"part{k}") if n > 1 else run_dir
         got = _constraints_in_one_process(netlist, subckt, ports, record, models,
-                                          [points[i] for i in chunks[k]], sub, tmax_scale, cases)
+                                          [points[i] for i in chunks[k]], sub, tmax_scale, cases, inverting)
         return dict(zip(chunks[k], got))
 
     from concurrent.futures import ThreadPoolExecutor
@@ -584,7 +589,7 @@ def direct_setup_pushout(netlist: Path, subckt: str, ports: list[str], record, d
                 out.append(dict(point=[clk_slew, d_slew], x=x, pushout=None, captured=False, reason=str(e)))
                 continue
             q1, d = at["q_end"], at["clk_to_q"]
-            captured = q1 is not None and (q1 if case.captured == 0 else case.captured - q1) <= case.rail
+            captured = q1 is not None and (q1 if case.q_new == 0 else case.q_new - q1) <= case.rail
             out.append(dict(point=[clk_slew, d_slew], x=x, relaxed_delay=case.relaxed, delay=d, captured=captured,
                             reason="" if captured else "Q does not reach the new value",
                             pushout=(d / case.relaxed - 1) if captured and d else None))
@@ -605,11 +610,11 @@ def _write_constraint_deck(netlist, subckt, ports, record, models, run_dir: Path
 
 
 def _constraints_in_one_process(netlist, subckt, ports, record, models, points, run_dir: Path,
-                                tmax_scale: float, cases) -> list[dict]:
+                                tmax_scale: float, cases, inverting: bool = False) -> list[dict]:
     resolution_s = record.bisection_tolerance
     _write_constraint_deck(netlist, subckt, ports, record, models, run_dir, dict(
         kind="constraints", points=points, tmax_scale=tmax_scale, coarse_levels=COARSE_LEVELS,
-        cases=[list(c) for c in cases]))
+        cases=[list(c) for c in cases], inverting=inverting))
 
     log: list[dict] = []
     summary = []
@@ -629,7 +634,7 @@ def _constraints_in_one_process(netlist, subckt, ports, record, models, points, 
             res = {}
             for kind, direction in cases:
                 case = _ConstraintCase(pipe, counter, record, clk_slew, d_slew, kind, direction, log,
-                                       tmax_scale)
+                                       tmax_scale, inverting)
                 try:
                     res[(kind, direction)] = case.search(resolution_s)
                 except _TrialFailed as e:

@@ -220,26 +220,31 @@ class CellModel:
         """Every input's level when nothing drives it: asynchronous pins inactive, clock and data low."""
         return {p: (self.inactive(p) if p in self.async_pins else 0) for p in self.inputs}
 
-    def capture_levels(self, value: int, through: str | None = None) -> dict[str, int]:
+    def capture_levels(self, value: int, through: str | None = None, invert: bool = False) -> dict[str, int]:
         """Data-pin levels (the others quiescent) under which a clock edge loads ``value``.  With
         ``through``, that data pin carries the value and the other data pins are set so that
-        next_state equals it whatever the state (the first such assignment, quiescent first)."""
+        next_state equals it whatever the state (the first such assignment, quiescent first);
+        with ``invert``, so that next_state is its complement (a scan flop's SCE with D=1, SCD=0)."""
+        lv = self.pass_levels(through, invert)
+        if lv is None:
+            raise CellModelError(f"{self.cell}: no levels of {[p for p in self.data_pins if p != through]} let "
+                                 f"{through or self.data_pins[0]} {'inverted ' if invert else ''}through "
+                                 f"next_state {self.next_state.text!r}")
+        lv[through or self.data_pins[0]] = value
+        return lv
+
+    def pass_levels(self, through: str | None = None, invert: bool = False) -> dict[str, int] | None:
+        """The first levels of the other data pins (quiescent first) under which next_state is
+        ``through`` (or, with ``invert``, its complement) whatever the state; None if there are none."""
         through = through or self.data_pins[0]
         others = [p for p in self.data_pins if p != through]
         for combo in itertools.product((0, 1), repeat=len(others)):
             lv = dict(self.quiescent())
             lv.update(zip(others, combo))
-            ok = True
-            for x in (0, 1):
-                for iq in (0, 1):
-                    env = dict(lv, **{through: x, self.state_names[0]: iq, self.state_names[1]: 1 - iq})
-                    if self.next_state(env) != x:
-                        ok = False
-            if ok:
-                lv[through] = value
+            if all(self.next_state(dict(lv, **{through: x, self.state_names[0]: iq, self.state_names[1]: 1 - iq}))
+                   == (1 - x if invert else x) for x in (0, 1) for iq in (0, 1)):
                 return lv
-        raise CellModelError(f"{self.cell}: no levels of {others} let {through} through next_state "
-                             f"{self.next_state.text!r}")
+        return None
 
     # ---- state -----------------------------------------------------------------------
     def forced(self, levels: dict[str, int]) -> tuple[int, int] | None:

@@ -38,7 +38,7 @@ from .vocab import (
     _rf, _TABLE_ORDER, _PREFIX_EXP, _UNIT_SUFFIX, _UNIT_RE, _THRESHOLDS, _UNITS,
 )
 from .model import (
-    Template, Table, Timing, Pin, PgPin, Sequential, Cell, OperatingConditions, Library,
+    Template, Table, Timing, Pin, PgPin, Sequential, TestPin, TestCell, Cell, OperatingConditions, Library,
     PinConvention, Arc, CellConventions, template_for, PIN_CAPACITANCES, SEQUENTIAL_KINDS,
     _SEQ_ORDER, _SEQ_EXPRESSIONS, _floats, _TEMPLATE_STYLE,
 )
@@ -60,7 +60,7 @@ from .merge import merge, _header_faults, _template_text
 __all__ = [
     "LibertyError", "LibertyMergeError",
     "TimingType", "TimingSense", "TableKind", "RISE_FALL",
-    "Unit", "Define", "Header", "Table", "Template", "Timing", "Pin", "PgPin", "Sequential", "Cell",
+    "Unit", "Define", "Header", "Table", "Template", "Timing", "Pin", "PgPin", "Sequential", "TestPin", "TestCell", "Cell",
     "OperatingConditions", "Library", "PinConvention", "Arc", "CellConventions",
     "template_for", "read_header", "read_cell_conventions", "read_reference_tables",
     "read_liberty_file", "write_liberty", "merge", "format_number", "CACHE_ENV",

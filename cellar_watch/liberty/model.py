@@ -213,6 +213,33 @@ class Sequential:
 
 
 @dataclass(frozen=True)
+class TestPin:
+    """A pin of a ``test_cell`` group: direction, the non-scan function of an output and the
+    pin's ``signal_type`` (test_scan_in, test_scan_enable, test_scan_out, ...)."""
+    name: str
+    direction: str
+    function: str | None = None
+    signal_type: str | None = None
+
+
+@dataclass(frozen=True)
+class TestCell:
+    """A cell's ``test_cell`` group (scan flops): the cell's behaviour with its scan pins
+    inactive (an ff whose next_state is the functional data) and the scan pins by signal_type."""
+    sequential: Sequential | None
+    pins: tuple[TestPin, ...]
+
+    def __post_init__(self):
+        object.__setattr__(self, "pins", tuple(self.pins))
+
+    def pin(self, name: str) -> TestPin:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise KeyError(f"test_cell has no pin {name}")
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     area: float
@@ -220,6 +247,7 @@ class Cell:
     sequential: Sequential | None
     pg_pins: tuple[PgPin, ...]
     pins: tuple[Pin, ...]
+    test_cell: TestCell | None = None
 
     def __post_init__(self):
         object.__setattr__(self, "pg_pins", tuple(self.pg_pins))
@@ -318,6 +346,7 @@ class CellConventions:
     pg_pins: tuple[PgPin, ...]
     pins: tuple[PinConvention, ...]
     arcs: tuple[Arc, ...]
+    test_cell: TestCell | None = None
 
     def pin(self, name: str) -> PinConvention:
         for p in self.pins:

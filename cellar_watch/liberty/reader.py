@@ -9,7 +9,7 @@ from pathlib import Path
 from typing import Mapping
 
 from .model import (Arc, Cell, CellConventions, Library, OperatingConditions, PIN_CAPACITANCES, PgPin,
-                    Pin, PinConvention, Sequential, Table, Template, Timing)
+                    Pin, PinConvention, Sequential, Table, Template, TestCell, TestPin, Timing)
 from .plain import _Node, _bool, _cached, _cell_plain, _num, _number_list, _parse_file, _str
 from .vocab import (Define, Header, LibertyError, TableKind, TimingSense, TimingType, Unit,
                     VARIABLE_QUANTITY, _TABLE_ORDER, _THRESHOLDS, _UNITS, format_number)
@@ -157,6 +157,24 @@ def _sequential_from(cell: _Node, where: str) -> Sequential | None:
     return Sequential(g.name, (str(g.args[0]), str(g.args[1])), attrs, table)
 
 
+def _test_cell_from(cell: _Node, where: str) -> TestCell | None:
+    groups = cell.sub("test_cell")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"{where}: cell {cell.arg}: {len(groups)} test_cell groups (one is allowed)")
+    g = groups[0]
+    w = f"cell {cell.arg} test_cell"
+    pins = []
+    for p in g.sub("pin"):
+        if p.arg is None:
+            raise LibertyError(f"{where}: {w}: pin without a name")
+        wp = f"{w} pin {p.arg}"
+        pins.append(TestPin(str(p.arg), _str(p.need("direction", wp), where, wp), _opt_str(p, "function", where, wp),
+                            _opt_str(p, "signal_type", where, wp)))
+    return TestCell(_sequential_from(g, where), tuple(pins))
+
+
 def _pg_pins_from(cell: _Node, where: str) -> tuple[PgPin, ...]:
     out = []
     for g in cell.sub("pg_pin"):
@@ -229,7 +247,7 @@ def _cell_from(cell: _Node, templates: Mapping[str, Template], header: Header, w
         pins.append(Pin(**basics, timings=tuple(timings), **caps))
     area = _num(cell.need("area", f"cell {cell.arg}"), where, f"cell {cell.arg} area")
     return Cell(str(cell.arg), area, _opt_str(cell, "cell_footprint", where, f"cell {cell.arg}"),
-                _sequential_from(cell, where), _pg_pins_from(cell, where), tuple(pins))
+                _sequential_from(cell, where), _pg_pins_from(cell, where), tuple(pins), _test_cell_from(cell, where))
 
 
 # --------------------------------------------------------------------------------------------
@@ -270,7 +288,7 @@ def read_cell_conventions(path: str | Path, cell_name: str,
                             tb["related_output_pin"]))
     return CellConventions(str(cell.arg), _opt_str(cell, "cell_footprint", where, f"cell {cell.arg}"),
                            _sequential_from(cell, where), _pg_pins_from(cell, where),
-                           tuple(pins), tuple(arcs))
+                           tuple(pins), tuple(arcs), _test_cell_from(cell, where))
 
 
 def read_reference_tables(path: str | Path, cell_name: str, cache_dir: str | Path | None = None

@@ -113,6 +113,31 @@ def _validate(lib: Library) -> None:
             for k in _SEQ_NEEDS[seq.kind]:
                 if seq.get(k) is None:
                     raise LibertyError(f"{wc}: {seq.kind} group has no {k}")
+        tc = cell.test_cell
+        if tc is not None:
+            wt = f"{wc} test_cell"
+            names = [p.name for p in tc.pins]
+            if len(set(names)) != len(names):
+                raise LibertyError(f"{wt}: a pin is given twice")
+            for p in tc.pins:
+                if p.name not in pins:
+                    raise LibertyError(f"{wt}: pin {p.name} is no pin of the cell")
+                if p.direction != cell.pin(p.name).direction:
+                    raise LibertyError(f"{wt} pin {p.name}: direction {p.direction!r}, the cell's is "
+                                       f"{cell.pin(p.name).direction!r}")
+            tknown = set(names) | (set(tc.sequential.names) if tc.sequential is not None else set())
+            for p in tc.pins:
+                for n in (_names_in(p.function, f"{wt} pin {p.name} function") if p.function else ()):
+                    if n not in tknown:          # OpenSTA crashes on a function naming an unknown pin
+                        raise LibertyError(f"{wt} pin {p.name}: function {p.function!r} names {n}, which is "
+                                           f"neither a test_cell pin nor its state")
+            if tc.sequential is not None:
+                for k, v in tc.sequential.attrs:
+                    if k in _SEQ_EXPRESSIONS:
+                        for n in _names_in(v, f"{wt} {tc.sequential.kind} {k}"):
+                            if n not in tknown:
+                                raise LibertyError(f"{wt}: {tc.sequential.kind} {k} {v!r} names {n}, which is "
+                                                   f"neither a test_cell pin nor its state")
         for p in cell.pins:
             wp = f"{wc} pin {p.name}"
             if p.direction not in ("input", "output", "inout", "internal"):
@@ -219,6 +244,15 @@ def _write_table(o: _Out, x: Table, tmpl: Template, header: Header) -> None:
 _VDDP_DEFINE = Define("violation_delay_degrade_pct", "timing", "string")
 
 
+def _write_sequential(o: _Out, s) -> None:
+    o.open(f"{s.kind} ({_q(s.names[0])}, {_q(s.names[1])})")
+    if s.table is not None:
+        o.attr("table", _q(s.table))
+    for k, v in s.attrs:
+        o.attr(k, _q(v))
+    o.close()
+
+
 def write_liberty(lib: Library) -> str:
     """The library as Liberty text (deterministic; SI converted to the header's units)."""
     _validate(lib)
@@ -271,13 +305,7 @@ def write_liberty(lib: Library) -> str:
         if cell.footprint is not None:
             o.attr("cell_footprint", _q(cell.footprint))
         if cell.sequential is not None:
-            s = cell.sequential
-            o.open(f"{s.kind} ({_q(s.names[0])}, {_q(s.names[1])})")
-            if s.table is not None:
-                o.attr("table", _q(s.table))
-            for k, v in s.attrs:
-                o.attr(k, _q(v))
-            o.close()
+            _write_sequential(o, cell.sequential)
         for p in sorted(cell.pg_pins, key=lambda p: p.name):
             o.open(f"pg_pin ({_q(p.name)})")
             o.attr("pg_type", _q(p.pg_type))
@@ -314,6 +342,18 @@ def write_liberty(lib: Library) -> str:
                     o.attr("violation_delay_degrade_pct", format_number(t.violation_delay_degrade_pct))
                 for x in sorted(t.tables, key=lambda x: _TABLE_ORDER[x.kind]):
                     _write_table(o, x, templates[x.template], h)
+                o.close()
+            o.close()
+        if cell.test_cell is not None:
+            o.open("test_cell ()")
+            if cell.test_cell.sequential is not None:
+                _write_sequential(o, cell.test_cell.sequential)
+            for p in sorted(cell.test_cell.pins, key=lambda p: p.name):
+                o.open(f"pin ({_q(p.name)})")
+                o.attr("direction", _q(p.direction))
+                for k in ("function", "signal_type"):
+                    if getattr(p, k) is not None:
+                        o.attr(k, _q(getattr(p, k)))
                 o.close()
             o.close()
         o.close()

@@ -89,8 +89,23 @@ def _play(m: CellModel, levels: dict, state, events):
     return state
 
 
-def constraint(m: CellModel, arc, table_rf: str) -> dict:
-    """Setup-like (C moves x before R's rising edge) or hold-like (x after) checks of C against R."""
+def constraint_cases(m: CellModel, arc, table_rf: str) -> list[dict]:
+    """Every scenario of one constraint table whose worst (largest) value is the table's (the
+    header's default_constraint_arc_mode "worst"): the constrained data pin passed straight
+    through next_state and, where the other data pins can also pass it inverted (a scan flop's
+    SCE: D=0, SCD=1 loads SCE, D=1, SCD=0 loads its complement), that case too.  Measured: on
+    sdfxtp_1 at 1.80 V, (0.01, 0.01) ns, SCE setup rise_constraint is 148 ps loading 1 and 276 ps
+    loading 0 (the kit's 260 ps)."""
+    cases = [constraint(m, arc, table_rf)]
+    c = arc.pin
+    if c in m.data_pins and m.pass_levels(c, invert=True) is not None:
+        cases.append(constraint(m, arc, table_rf, invert=True))
+    return cases
+
+
+def constraint(m: CellModel, arc, table_rf: str, invert: bool = False) -> dict:
+    """Setup-like (C moves x before R's rising edge) or hold-like (x after) checks of C against R
+    (``invert``: a data pin's side levels that load its complement)."""
     tt = arc.timing_type.value
     if tt not in CONSTRAINT_TYPES:
         raise ScenarioError(f"{m.cell}: {tt} is not a constraint characterised here")
@@ -109,7 +124,7 @@ def constraint(m: CellModel, arc, table_rf: str) -> dict:
     c_initial = c_after if c_pre else 1 - c_after
     free = [p for p in m.inputs if p not in (c, r, m.clock)]
     if c_data:
-        base = m.capture_levels(0, c)
+        base = m.capture_levels(0, c, invert)
         candidates = [{p: base[p] for p in free}]
     else:
         def options(p):

@@ -159,11 +159,14 @@ def arc_jobs(base: dict, model, arc, grid: Grid) -> dict[str, dict]:
                 jobs[f"{key}_{rf}_{i}"] = dict(base, kind="async_delay", arc=key,
                                                items=[{"slew": s, "load": c, "scenario": sc} for c in sorted(i2)])
     elif tt in scenario.CONSTRAINT_TYPES:
+        # one job per scenario of the table (the worst is the value: arc_result); the first keeps
+        # the job name a single-scenario table has
         for kind in arc.table_kinds:
-            sc = scenario.constraint(model, arc, kind.rf)
-            jobs[f"{key}_{kind.value}"] = dict(base, kind="constraint", arc=key,
-                                               items=[{"timing_type": tt, "rf": kind.rf, "clk_slew": a, "d_slew": b,
-                                                       "scenario": sc} for a in i1 for b in i2])
+            for n, sc in enumerate(scenario.constraint_cases(model, arc, kind.rf)):
+                jobs[f"{key}_{kind.value}" + (f"_case{n}" if n else "")] = dict(
+                    base, kind="constraint", arc=key,
+                    items=[{"timing_type": tt, "rf": kind.rf, "clk_slew": a, "d_slew": b, "scenario": sc}
+                           for a in i1 for b in i2])
     elif tt == TT.MIN_PULSE_WIDTH:
         for kind in arc.table_kinds:
             sc = scenario.pulse_width(model, arc, kind.rf)
@@ -312,7 +315,13 @@ def arc_result(results: dict[str, dict], model, arc, grid: Grid) -> ArcResult:
                     by[(k, r["slew"], r["load"])] = None if r["values"] is None else r["values"][k]
                 where = f"{r['rf']} at {r['slew'] / 1e-9:.4g} ns, {r['load'] / 1e-15:.4g} fF"
             elif kind == "constraint":
-                by[(f"{r['rf']}_constraint", r["clk_slew"], r["d_slew"])] = r["value"]
+                # several scenarios of one table: the worst (largest) value; a scenario without a
+                # value (a finding) leaves the point without one
+                k3 = (f"{r['rf']}_constraint", r["clk_slew"], r["d_slew"])
+                if k3 in by:
+                    by[k3] = None if by[k3] is None or r["value"] is None else max(by[k3], r["value"])
+                else:
+                    by[k3] = r["value"]
                 where = f"{r['rf']}_constraint at {r['clk_slew'] / 1e-9:.4g} ns, {r['d_slew'] / 1e-9:.4g} ns"
             else:
                 by[(r["table"], r["slew"], None)] = r["value"]

@@ -23,8 +23,8 @@ from cellar_watch.runs.jobs import n_jobs as ch_n_jobs
 from cellar_watch.signoff import arcs as A
 from cellar_watch.signoff import faults as F
 from cellar_watch.signoff import gates
-from cellar_watch.signoff.sta import StaError, sta_async_checks, sta_flop_pair, sta_read
-from cellar_watch.signoff.synth import yosys_map, yosys_map_async
+from cellar_watch.signoff.sta import StaError, sta_async_checks, sta_flop_pair, sta_link, sta_read
+from cellar_watch.signoff.synth import yosys_instantiate, yosys_map, yosys_map_async
 from cellar_watch.liberty import TimingType as TT
 
 NS, FF, PS = 1e-9, 1e-15, 1e-12
@@ -557,6 +557,7 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> l
             so.data.setdefault("flop_pair", {})[f"{cell} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
             out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", ok,
                                   "reported" if ok else "missing", "setup and hold reported"))
+            out += scan_checks(ctx, cell, p, merged[p.name], so)
             # the asynchronous pins whose recovery the written file carries (the CI sample: the first)
             written = {pin.name for pin in lib.read_liberty_file(paths[(cell, p.name)]).cell(cell_name).pins
                        for t in pin.timings if t.timing_type.value == TT.RECOVERY_RISING}
@@ -580,13 +581,54 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> l
     return out
 
 
+def scan_modes(test_cell) -> list[tuple[str, dict[str, int], str]]:
+    """(data pin, constant pins, mode) of a scan flop from its test_cell: the functional path
+    (the test_cell's next_state pin, scan enable 0, scan in 0) and the scan path (scan in, scan
+    enable 1, the functional pin 0)."""
+    by = {tp.signal_type: tp.name for tp in test_cell.pins if tp.signal_type}
+    enable, scan_in = by.get("test_scan_enable"), by.get("test_scan_in")
+    func = [tp.name for tp in test_cell.pins if tp.direction == "input"
+            and tp.name in (test_cell.sequential.get("next_state") or "") and tp.name not in (enable, scan_in)]
+    if enable is None or scan_in is None or len(func) != 1:
+        raise ValueError(f"test_cell: no scan enable, scan in and one functional data pin ({by}, {func})")
+    return [(func[0], {enable: 0, scan_in: 0}, f"{enable} 0"), (scan_in, {enable: 1, func[0]: 0}, f"{enable} 1")]
+
+
+def scan_checks(ctx: Context, cell: str, p: Point, merged: Path, so: Signoff) -> list[gates.Gate]:
+    """G1 on a scan flop (a cell with a test_cell): setup and hold at the functional data pin
+    with the scan enable held 0, and at the scan input with it held 1 (set_case_analysis), each
+    reported with that pin's own constraint (the library time OpenSTA used is the written
+    table's at the pair's slews)."""
+    cell_name = ctx.kit.cell_name(cell)
+    tc = lib.read_liberty_file(merged).cell(cell_name).test_cell
+    if tc is None:
+        return []
+    m = ctx.model(cell)
+    out = []
+    for d_pin, case, mode in scan_modes(tc):
+        name = f"G1 setup and hold checks at {d_pin} of two {cell} with {mode} at {p.name}"
+        try:
+            pair = sta_flop_pair([merged], cell_name, ctx.build / "sta" / "g1_scan" / p.name / cell / d_pin,
+                                 clk_pin=m.clock, d_pin=d_pin, q_pin=m.outputs[0], case=case)
+        except StaError as exc:
+            out.append(gates.Gate(name, False, str(exc)[:300], "setup and hold reported"))
+            continue
+        ok = pair["setup"] is not None and pair["hold"] is not None
+        so.data.setdefault("scan_pair", {})[f"{cell} {d_pin} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
+        out.append(gates.Gate(name, ok, "reported" if ok else "missing", "setup and hold reported"))
+    return out
+
+
 def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
     """Yosys maps registers onto the merged library: a plain one onto the cell without
     asynchronous pins, one with an asynchronous reset onto the clear-only cell, one with
     asynchronous set and reset onto the cell with both (``check -assert`` clean)."""
     out = []
     roles = {}
+    scan = [c for c in cells if ctx.model(c).conventions.test_cell is not None]
     for cell in cells:
+        if cell in scan:           # no dfflibmap target: read and linked instead (g2_instances)
+            continue
         m = ctx.model(cell)
         kinds = frozenset(a.role for a in m.async_pins.values())
         roles[{frozenset(): "plain", frozenset({"clear"}): "reset", frozenset({"clear", "preset"}): "set_reset"}.get(kinds)] = cell
@@ -602,6 +644,31 @@ def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
                 out.append(gates.Gate(gname, y["count"] == 4, y["count"], 4))
             except Exception as exc:
                 out.append(gates.Gate(gname, False, str(exc)[:300], 4))
+        out += g2_instances(ctx, scan, name, p)
+    return out
+
+
+def g2_instances(ctx: Context, cells, point: str, merged: Path) -> list[gates.Gate]:
+    """G2 for cells dfflibmap does not target (scan flops): Yosys reads a netlist of 4 of them
+    from the merged library with check -assert, and OpenSTA links the netlist Yosys wrote."""
+    out = []
+    for cell in cells:
+        m = ctx.model(cell)
+        cell_name = ctx.kit.cell_name(cell)
+        pins = {p: "input" for p in m.inputs} | {p: "output" for p in m.outputs}
+        d = ctx.build / "yosys" / point / f"instances_{cell}"
+        try:
+            y = yosys_instantiate(merged, d / "yosys", cell_name, pins, m.clock, width=4)
+            out.append(gates.Gate(f"G2 Yosys reads a netlist of 4 {cell} at {point}", y["count"] == 4, y["count"], 4))
+        except Exception as exc:
+            out.append(gates.Gate(f"G2 Yosys reads a netlist of 4 {cell} at {point}", False, str(exc)[:300], 4))
+            continue
+        try:
+            n = sta_link([merged], y["netlist"], y["top"], cell_name, d / "sta")
+            out.append(gates.Gate(f"G2 OpenSTA links the netlist of 4 {cell} Yosys wrote at {point}", n == 4, n, 4))
+        except StaError as exc:
+            out.append(gates.Gate(f"G2 OpenSTA links the netlist of 4 {cell} Yosys wrote at {point}", False,
+                                  str(exc)[:300], 4))
     return out
 
 

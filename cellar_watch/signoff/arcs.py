@@ -204,15 +204,24 @@ class Independent:
             return direct_async.direct_async_delay(net.path, net.subckt, self.cell, rec, self._arc_dict(arc), pts, d,
                                                    self.models)
         if tt in SETUP_HOLD:
-            path, name, ports = wrap.plain_flop(net.path, net.subckt, self.cell, rec, d / "wrapper",
-                                                keep=(arc.related_pin, arc.pin, self._first_output()))
+            keep = (arc.related_pin, arc.pin, self._first_output())
             key = {TT.SETUP_RISING: direct.SETUP, TT.HOLD_RISING: direct.HOLD}[tt]
             # only the tables the arc carries (each is a search of its own)
             cases = [(key, {"rise": direct.RISE, "fall": direct.FALL}[k.rf]) for k in arc.table_kinds]
-            res = direct.direct_constraints(path, name, _as_plain_ports(ports, arc, self._first_output()), rec, pts, d,
-                                            models=self.models, n_jobs=max(1, min(self.n_jobs, len(pts))), cases=cases)
-            return [{k.value: (r or {}).get((key, {"rise": direct.RISE, "fall": direct.FALL}[k.rf]))
-                     for k in arc.table_kinds} for r in res]
+            # every way the side pins pass the constrained pin (straight, and inverted where they
+            # can: a scan flop's select); the worst (largest) is the value, a None stays None
+            out = None
+            for inv in wrap.polarities(self.cell["ff"], self.cell["inputs"], keep):
+                sub = d / "inverted" if inv else d
+                path, name, ports = wrap.plain_flop(net.path, net.subckt, self.cell, rec, sub / "wrapper", keep=keep,
+                                                    inverting=inv)
+                res = direct.direct_constraints(path, name, _as_plain_ports(ports, arc, self._first_output()), rec,
+                                                pts, sub, models=self.models, n_jobs=max(1, min(self.n_jobs, len(pts))),
+                                                cases=cases, inverting=inv)
+                vals = [{k.value: (r or {}).get((key, {"rise": direct.RISE, "fall": direct.FALL}[k.rf]))
+                         for k in arc.table_kinds} for r in res]
+                out = vals if out is None else [{k: _worst(a[k], b[k]) for k in a} for a, b in zip(out, vals)]
+            return out
         if tt in ASYNC_CONSTRAINTS:
             out = [dict() for _ in pts]
             for k in arc.table_kinds:
@@ -277,6 +286,11 @@ class Independent:
         nxt = self.cell["ff"].get("next_state", "")
         ins = [p for p in self.cell["inputs"] if p in nxt.replace("(", " ").replace(")", " ").replace("!", " ").split()]
         return ins[0]
+
+
+def _worst(a, b):
+    """The worst of two constraint values (the larger); None (no value) if either has none."""
+    return None if a is None or b is None else max(a, b)
 
 
 def _point_dir(pt: tuple) -> str:

@@ -280,11 +280,34 @@ def sta_read(liberty_paths, run_dir) -> None:
              {"liberty_files": " ".join(_tcl_word(p) for p in libs)})
 
 
+def sta_link(liberty_paths, verilog, top: str, cell: str, run_dir, period_s: float = 100e-9,
+             clk_slew_s: float = 100e-12) -> int:
+    """G2: OpenSTA reads the Liberty and links ``verilog`` (a netlist Yosys wrote, port clk the
+    clock) with no Warning or Error; the number of ``cell`` instances it linked."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    libs = _libs(liberty_paths)
+    local = run_dir / Path(verilog).name
+    if Path(verilog).resolve() != local.resolve():
+        local.write_text(Path(verilog).read_text())
+    lines = _run_sta(run_dir, "sta_link.tcl", "sta_link.tcl", {"cell": cell},
+                     _design(libs, local, top, period_s, clk_slew_s))
+    counts = [int(ln.split()[1]) for ln in lines if ln.startswith("CW-INSTANCES ")]
+    if len(counts) != 1:
+        raise StaError("OpenSTA printed no instance count", lines[-5:], run_dir / "sta_link.tcl",
+                       run_dir / "sta_link.log")
+    return counts[0]
+
+
 def sta_flop_pair(liberty_paths, cell: str, run_dir, period_s: float = 100e-9, *,
                   clk_slew_s: float = 100e-12, in_slew_s: float = 100e-12,
                   out_load_f: float = 1e-15, clk_pin: str = "CLK", d_pin: str = "D",
-                  q_pin: str = "Q") -> dict:
+                  q_pin: str = "Q", case: dict[str, int] | None = None) -> dict:
     """G1 part 2: din -> ff1 -> ff2 -> dout, one propagated clock; ff1->ff2 setup and hold.
+
+    ``case``: other input pins of both flops, each on a port of its own held constant by
+    set_case_analysis (a scan flop's SCE 0 for the functional path through D, SCE 1 and D 0 for
+    the scan path through SCD).
 
     Returns {'setup': check, 'hold': check, 'period': period_s, 'log': Path}; each check is
     parse_check()'s dict (slack, required, arrival, library_time, ... in seconds) or None
@@ -294,12 +317,17 @@ def sta_flop_pair(liberty_paths, cell: str, run_dir, period_s: float = 100e-9, *
     run_dir.mkdir(parents=True, exist_ok=True)
     libs = _libs(liberty_paths)
     period_s = _positive("period_s", period_s)
+    case = dict(case or {})
+    for pin, v in case.items():
+        if v not in (0, 1) or pin in (clk_pin, d_pin, q_pin):
+            raise StaError(f"case analysis {pin}={v!r}: a constant 0/1 on a pin other than clock, data and output")
+    side = {pin: f"c_{_verilog_ident(pin).lower()}" for pin in case}
     top = "cw_flop_pair"
     verilog = _write_netlist(
         run_dir, "flop_pair.v", top,
-        [("input", "clk"), ("input", "din"), ("output", "dout")],
-        [(cell, "ff1", {clk_pin: "clk", d_pin: "din", q_pin: "n1"}),
-         (cell, "ff2", {clk_pin: "clk", d_pin: "n1", q_pin: "dout"})],
+        [("input", "clk"), ("input", "din"), ("output", "dout")] + [("input", n) for n in side.values()],
+        [(cell, "ff1", {clk_pin: "clk", d_pin: "din", q_pin: "n1", **side}),
+         (cell, "ff2", {clk_pin: "clk", d_pin: "n1", q_pin: "dout", **side})],
         wires=["n1"])
     lines = _run_sta(run_dir, "sta_flop_pair.tcl", "sta_flop_pair.tcl", {
         "cell": cell,
@@ -307,6 +335,8 @@ def sta_flop_pair(liberty_paths, cell: str, run_dir, period_s: float = 100e-9, *
         "out_load_pf": _pf(_positive("out_load_f", out_load_f)),
         "clk_pin": _verilog_ident(clk_pin),
         "d_pin": _verilog_ident(d_pin),
+        "case_analysis": "\n".join(f"set_case_analysis {case[p]} [get_ports {n}]" for p, n in side.items())
+                         or "# no case analysis",
     }, _design(libs, verilog, top, period_s, clk_slew_s))
     blocks = _blocks(lines)
     return {"setup": parse_check(blocks.get("setup", [])),

@@ -6,6 +6,9 @@ on a long TMPDIR where TERM is unset; the script runs no abc since the register 
 The script reads the Liberty with ``read_liberty -lib``, runs ``dfflibmap -liberty``, then
 ``check -assert`` and ``select -assert-none t:$*`` (no generic cell such as $_DFF_P_ left).
 
+``yosys_instantiate`` reads a netlist of ``width`` instances of a cell that dfflibmap does not
+target (a scan flop), every pin on a port of its own, with ``check -assert`` (templates/yosys_read.ys).
+
 ``yosys_map_async`` does the same for a register with an asynchronous active-low reset
 (``always @(posedge clk or negedge rst_n)``: Yosys's $_DFF_PN0_) or with asynchronous
 active-low set and reset (``always @(posedge clk or negedge rst_n or negedge set_n)``, reset
@@ -170,3 +173,27 @@ def yosys_map_async(liberty_path, run_dir, kind: str, *, expect_cell: str, width
         raise YosysError(f"generic cells left beside the flops {sorted(logic)}", [], script, log)
     return {"count": cells.get(expect_cell, 0), "cells": cells, "logic": logic, "warnings": warnings,
             "netlist": Path(run_dir) / "mapped.v", "log": log}
+
+
+def instance_verilog(top: str, cell: str, pins: dict[str, str], clock: str, width: int) -> str:
+    """``width`` instances of ``cell``: the clock pin on port clk, every other pin on a port
+    vector of its own (``pins``: {pin: 'input' | 'output'})."""
+    ports = ["clk"] + [p.lower() for p in pins if p != clock]
+    lines = [f"module {top} ({', '.join(ports)});", "  input clk;"]
+    lines += [f"  {d} [{width - 1}:0] {p.lower()};" for p, d in pins.items() if p != clock]
+    for k in range(width):
+        conns = ", ".join(f".{p}(clk)" if p == clock else f".{p}({p.lower()}[{k}])" for p in pins)
+        lines.append(f"  {cell} u{k} ({conns});")
+    return "\n".join(lines + ["endmodule"]) + "\n"
+
+
+def yosys_instantiate(liberty_path, run_dir, cell: str, pins: dict[str, str], clock: str, width: int = 4) -> dict:
+    """G2 for a cell dfflibmap does not target: Yosys reads a netlist of ``width`` instances
+    (read_liberty -lib, hierarchy -check, check -assert).  Returns {'count': instances of
+    ``cell`` in what Yosys wrote, 'netlist': Path of that netlist, 'top': module, 'log': Path}."""
+    top = "cw_inst"
+    width = _width(width)
+    cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top,
+                                              instance_verilog(top, cell, pins, clock, width), "yosys_read.ys", {})
+    return {"count": cells.get(cell, 0), "cells": cells, "warnings": warnings,
+            "netlist": Path(run_dir) / "mapped.v", "top": top, "log": log}

@@ -5,6 +5,7 @@ set_input_transition @in_slew_ns@ [get_ports din]
 set_input_delay 0 -clock clk [get_ports din]
 set_output_delay 0 -clock clk [get_ports dout]
 set_load @out_load_pf@ [get_ports dout]
+@case_analysis@
 check_setup
 foreach {check delay_type} [list setup max hold min] {
   puts "CW-BEGIN $check"

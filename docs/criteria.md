@@ -50,6 +50,15 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
   the value opposite to C's forced state; CLK rises at E0 (ignored: C active) and E1.
 - non_seq (C and R both asynchronous): both active from the DC point; R released at E1; no clock
   edge (CLK low), D low.
+- Side data pins (setup/hold of a data pin C): the other data pins at the first levels under which
+  next_state is C whatever the state; where other levels make next_state C's complement (a scan
+  flop's select: sdfxtp_1's SCE with D=0, SCD=1 loads SCE, with D=1, SCD=0 loads !SCE), both are
+  run and the table takes the worst (larger) value at each point, a point without a value in
+  either stays without one (the header's default_constraint_arc_mode "worst"; the kit does not
+  state its levels).  Measured on sdfxtp_1 at 1.80 V, (0.01, 0.01) ns: SCE setup rise_constraint
+  148 ps loading 1 and 276 ps loading 0 (the kit: 260 ps); fall_constraint 219 and 213 ps (the
+  kit: 224 ps).  Both implementations run both (the independent one through its own wrapper's
+  side ties, cellar_watch/independent/wrap.py).
 - Observed output O: the first output (in Liberty order) whose value after the run differs between
   the relaxed and the wrong-side order of the two events, by the roles.
 - Pass: (a) O within r of the relaxed outcome's rail at the run's end (E1 + H - 1 ps), towards the
