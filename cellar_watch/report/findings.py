@@ -63,6 +63,7 @@ def findings(ctx, chars: dict, so, points) -> list[str]:
                         if x1 is not None and x2 is not None:
                             out.append(f"{cell}: {A.arc_name(a)} {k} at the first index point moves from {x1 / PS:.0f} ps "
                                        f"at {v1:.2f} V to {x2 / PS:.0f} ps at {v2:.2f} V ({(x2 - x1) / PS:+.0f} ps).")
+    out += scan_findings(ctx, chars, points)
     th = ctx.thresholds()
     for f in so.data.get("g3_floors", []):
         ours = f["ours"]
@@ -98,4 +99,48 @@ def findings(ctx, chars: dict, so, points) -> list[str]:
                            f"{h['value'] / PS:.0f} ps after {h['half_period'] / NS:.0f} ns" for h in hist)
                        + f" ({(h1['value'] - h0['value']) / PS:+.0f} ps): a low-voltage constraint is only defined with its "
                          f"clock period.")
+    return out
+
+
+def _worst_at(c, pin: str, tt: str, i: int, j: int):
+    """The worst (largest) of an arc's constraint tables at one index point, None if absent."""
+    r = next((r for r in c.arcs.values() if r.arc.pin == pin and r.arc.timing_type.value == tt), None)
+    if r is None:
+        return None, None
+    vals = [t[i][j] for t in r.tables.values()]
+    return (None if any(v is None for v in vals) else max(vals)), (r.index_1[i], r.index_2[j])
+
+
+def scan_findings(ctx, chars: dict, points) -> list[str]:
+    """A scan flop (a test_cell): how much earlier the scan enable must settle than the data pin
+    (setup) and how much longer it must hold, at each supply, and whether the scan path's hold
+    (the scan input's) is looser or tighter than the data pin's at the lowest supply."""
+    from cellar_watch.signoff import scan_modes
+    out = []
+    for cell in dict.fromkeys(c for c, _ in chars):
+        tc = ctx.model(cell).conventions.test_cell
+        if tc is None:
+            continue
+        (func, _, _), (scan_in, case, _) = scan_modes(tc)
+        enable = next(p for p, v in case.items() if v == 1)
+        for p in points:
+            c = chars[(cell, p.name)]
+            parts = []
+            for tt, what in ((TT.SETUP_RISING, "settle before"), (TT.HOLD_RISING, "hold after")):
+                e, pt = _worst_at(c, enable, tt, 0, 0)
+                d, _ = _worst_at(c, func, tt, 0, 0)
+                if e is not None and d is not None:
+                    parts.append(f"{what} CLK {(e - d) / PS:+.0f} ps against {func} ({enable} {e / PS:.0f} ps, "
+                                 f"{func} {d / PS:.0f} ps, {tt})")
+            if parts:
+                out.append(f"{cell} at {p.vdd:.2f} V, {pt[0] / NS:g} ns CLK, {pt[1] / NS:g} ns pin slew, worst of "
+                           f"rise and fall: {enable} must " + "; and ".join(parts) + ".")
+        low = min(points, key=lambda q: q.vdd)
+        c = chars[(cell, low.name)]
+        s_h, pt = _worst_at(c, scan_in, TT.HOLD_RISING, 0, 0)
+        d_h, _ = _worst_at(c, func, TT.HOLD_RISING, 0, 0)
+        if s_h is not None and d_h is not None:
+            out.append(f"{cell} at {low.vdd:.2f} V: the scan path's hold ({scan_in} {s_h / PS:.0f} ps) is "
+                       f"{'tighter' if s_h > d_h else 'looser'} than {func}'s ({d_h / PS:.0f} ps) by "
+                       f"{abs(s_h - d_h) / PS:.0f} ps at {pt[0] / NS:g} ns, {pt[1] / NS:g} ns (worst of rise and fall).")
     return out
