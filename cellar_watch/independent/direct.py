@@ -364,6 +364,12 @@ class _Pipe:
 
 # ----------------------------------------------------------------------------- setup / hold
 
+def off_rail(v: float, rail_v: float, vdd: float) -> float:
+    """How far ``v`` sits from the rail ``rail_v`` (0 or vdd) towards the other rail; a value
+    beyond the rail (a coupled dip or overshoot) is at it (docs/criteria.md (a), (b))."""
+    return v - rail_v if rail_v < vdd / 2 else rail_v - v
+
+
 class _ConstraintCase:
     """Stimulus and pass/fail judgement of one (point, kind, direction), on the clock schedule
     the record under test states (read back from the Liberty file), built here with this
@@ -453,11 +459,8 @@ class _ConstraintCase:
                                f"(after {TIMESTEP_RETRIES} shifted retries)")
         q0, q1, d = rec["q_before"], rec["q_end"], rec["clk_to_q"]
 
-        def off_rail(v: float, rail_v: float) -> float:
-            # towards the other rail only (docs/criteria.md (a), (b)): beyond the rail is at it
-            return v - rail_v if rail_v < self.vdd / 2 else rail_v - v
-        ok = (q0 is not None and off_rail(q0, self.q_old) <= self.rail
-              and q1 is not None and off_rail(q1, self.q_new) <= self.rail
+        ok = (q0 is not None and off_rail(q0, self.q_old, self.vdd) <= self.rail
+              and q1 is not None and off_rail(q1, self.q_new, self.vdd) <= self.rail
               and d is not None and d > 0
               and (self.relaxed is None or d <= self.degrade * self.relaxed))
         rec["pass"] = ok
@@ -589,7 +592,7 @@ def direct_setup_pushout(netlist: Path, subckt: str, ports: list[str], record, d
                 out.append(dict(point=[clk_slew, d_slew], x=x, pushout=None, captured=False, reason=str(e)))
                 continue
             q1, d = at["q_end"], at["clk_to_q"]
-            captured = q1 is not None and (q1 if case.q_new == 0 else case.q_new - q1) <= case.rail
+            captured = q1 is not None and off_rail(q1, case.q_new, case.vdd) <= case.rail
             out.append(dict(point=[clk_slew, d_slew], x=x, relaxed_delay=case.relaxed, delay=d, captured=captured,
                             reason="" if captured else "Q does not reach the new value",
                             pushout=(d / case.relaxed - 1) if captured and d else None))

@@ -37,7 +37,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from cellar_watch.independent.direct import (PUSHOUT_STEPS, RETRY_SHIFT_S, RETRY_TMAX_CUT, TIMESTEP_RETRIES,
-                                             TMAX_MIN_S, DirectError, _check_inputs, _load_errors, _Pipe,
+                                             TMAX_MIN_S, DirectError, _check_inputs, _load_errors, _Pipe, off_rail,
                                              _prepare, _pwl, _run_failure, _sections, _values, render)
 
 RECOVERY, REMOVAL = "recovery_rising", "removal_rising"
@@ -595,15 +595,11 @@ class _ConstraintSearch:
     def judge(self, rec: dict) -> tuple[bool, str]:
         out_v = self.obs["outcome"] * self.vdd
         end = rec["o_end"]
-
-        def off_rail(v: float, rail_v: float) -> float:
-            # towards the other rail only: a coupled dip or overshoot beyond the rail is at it
-            return v - rail_v if rail_v == 0 else rail_v - v
-        if end is None or off_rail(end, out_v) > self.rail:
+        if end is None or off_rail(end, out_v, self.vdd) > self.rail:
             return False, f"(a) O at the end {end} not within r of {out_v}"
         if self.obs["branch"] == "b":
             before = rec["o_before"]
-            if before is None or off_rail(before, self.vdd - out_v) > self.rail:
+            if before is None or off_rail(before, self.vdd - out_v, self.vdd) > self.rail:
                 return False, f"(b) O before E1 - full(R) {before} not within r of {self.vdd - out_v}"
             d = rec["o_delay"]
             if d is None or not d > 0:
@@ -746,7 +742,7 @@ def direct_implied_pushout(netlist: Path, subckt: str, cell: dict, record, arc: 
             except _TrialFailed as e:
                 why, at = f"simulation failed: {e}", None
             end = None if at is None else at["o_end"]
-            captured = end is not None and (end if search.obs["outcome"] == 0 else record.vdd - end) <= search.rail
+            captured = end is not None and off_rail(end, search.obs["outcome"] * record.vdd, record.vdd) <= search.rail
             d = None if at is None else at["o_delay"]
             out.append(dict(point=[rel_slew, con_slew], x=x, relaxed_delay=search.relaxed_delay, delay=d,
                             captured=captured, reason=why or ("" if captured else "O does not reach the outcome"),
