@@ -263,3 +263,24 @@ def test_scenarios_from_the_roles():
     p = pulse_scenario(Roles(CELLS["dfrtp_4"]), "RESET_B", FALL, "Q")
     assert p["kind"] == "asynchronous low pulse" and p["start"] == {"CLK": 0, "D": 1, "RESET_B": 1}
     assert pulse_scenario(Roles(CELLS["dfxtp_1"]), "CLK", FALL, "Q")["kind"] == "clock low pulse"
+
+
+def test_independent_scenario_of_an_enable_pin():
+    """The independent engine's own levels for edfxtp_1's DE (no characterisation code): E0
+    loads the state opposite to D's level at the measured edge, D moves at E0f, and each
+    outcome is a scenario of its own; without an outcome the arc is refused."""
+    from cellar_watch.independent.direct_checks import DirectError, Roles, constraint_scenario
+    cell = {"ports": ["CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"], "inputs": ["CLK", "D", "DE"],
+            "outputs": {"Q": "IQ"}, "ff": {"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"},
+            "power": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}}
+    roles = Roles(cell)
+    arc = {"pin": "DE", "related_pin": "CLK", "timing_type": "setup_rising", "table": "rise_constraint"}
+    sc1 = constraint_scenario(roles, dict(arc, outcome=1))
+    assert sc1["start"]["DE"] == 1 and sc1["start"]["D"] == 0 and sc1["c_pre"]
+    assert ("E0f", "D", 1) in sc1["r_events"] and ("E0f", "DE", 0) in sc1["r_events"]
+    sc0 = constraint_scenario(roles, dict(arc, outcome=0))
+    assert sc0["start"]["D"] == 1 and ("E0f", "D", 0) in sc0["r_events"]
+    hold = constraint_scenario(roles, dict(arc, timing_type="hold_rising", table="fall_constraint", outcome=1))
+    assert not hold["setup_like"] and hold["start"]["DE"] == 1
+    with pytest.raises(DirectError, match="outcome"):
+        constraint_scenario(roles, arc)

@@ -137,3 +137,22 @@ def test_dfbbp_1_constraints_keep_one_scenario(ctx):
     for a in m.arcs(*S.CONSTRAINT_TYPES):
         for k in a.table_kinds:
             assert len(S.constraint_cases(m, a, k.rf)) == 1, (a.pin, a.timing_type, k)
+
+
+def test_an_enable_is_measured_with_d_opposite_to_q(ctx):
+    """edfxtp_1's DE: next_state (D&DE) | (IQ&!DE) passes DE only with D opposite to Q.  The
+    precondition edge loads the state (DE 1 at E0), D takes the other level at E0f, and the two
+    polarities (Q ends 1 or 0) are both scenarios of each table, the worst kept."""
+    m = ctx.model("edfxtp_1")
+    de = arc(m, "DE", "CLK", "setup_rising")
+    rise = S.constraint_cases(m, de, "rise")
+    assert [(c["outcome"], c["e0_static"], c["static"], c["c_initial"], c["c_pre"], c["moves"]) for c in rise] == [
+        (1, {"D": 0}, {"D": 1}, 1, True, True), (0, {"D": 1}, {"D": 0}, 1, True, True)]
+    fall = S.constraint_cases(m, de, "fall")          # DE falls before the edge: Q holds
+    assert [(c["outcome"], c["e0_static"], c["static"], c["c_pre"], c["moves"]) for c in fall] == [
+        (1, {"D": 1}, {"D": 0}, False, False), (0, {"D": 0}, {"D": 1}, False, False)]
+    hold = S.constraint_cases(m, arc(m, "DE", "CLK", "hold_rising"), "fall")
+    assert {c["outcome"] for c in hold} == {0, 1} and all(c["moves"] for c in hold)
+    # D itself passes straight with DE = 1: one scenario, no E0f move
+    d = S.constraint_cases(m, arc(m, "D", "CLK", "setup_rising"), "rise")
+    assert len(d) == 1 and "e0_static" not in d[0] and d[0]["static"] == {"DE": 1}

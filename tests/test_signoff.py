@@ -196,6 +196,8 @@ def test_no_gate_can_vanish(so, kit):
             conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
             seq = dict(conv.sequential.attrs)
             kind = "set_reset" if "preset" in seq else "reset" if "clear" in seq else "plain"
+            if "IQ" in seq["next_state"]:            # next_state holds the state: a clock enable
+                kind = "enable"
             if conv.test_cell is not None:         # a scan flop: no dfflibmap target, read and linked
                 want |= {f"G2 Yosys reads a netlist of 4 {cell} at {p}",
                          f"G2 OpenSTA links the netlist of 4 {cell} Yosys wrote at {p}"}

@@ -1,7 +1,9 @@
 """Independent ("direct") checks of the asynchronous constraints and of min_pulse_width.
 
-recovery_rising, removal_rising, non_seq_setup_rising, non_seq_hold_rising and
-min_pulse_width (clock high / low pulses, asynchronous pulses), written from the stated
+recovery_rising, removal_rising, non_seq_setup_rising, non_seq_hold_rising,
+min_pulse_width (clock high / low pulses, asynchronous pulses), and setup_rising /
+hold_rising of a data pin that next_state passes only for some state (an enable flop's DE:
+direct.py's plain-flop bench covers the others), written from the stated
 criteria (docs/criteria.md) alone.  Like direct.py this module shares no code path with the
 characterisation: its own decks (templates/direct_checks*.sp), its own reading of the
 cell's roles (a small Liberty Boolean parser and a three-state model of the flop), its own
@@ -42,8 +44,9 @@ from cellar_watch.independent.direct import (PUSHOUT_STEPS, RETRY_SHIFT_S, RETRY
 
 RECOVERY, REMOVAL = "recovery_rising", "removal_rising"
 NON_SEQ_SETUP, NON_SEQ_HOLD = "non_seq_setup_rising", "non_seq_hold_rising"
-KINDS = (RECOVERY, REMOVAL, NON_SEQ_SETUP, NON_SEQ_HOLD)
-SETUP_LIKE = (RECOVERY, NON_SEQ_SETUP)
+SETUP, HOLD = "setup_rising", "hold_rising"
+KINDS = (RECOVERY, REMOVAL, NON_SEQ_SETUP, NON_SEQ_HOLD, SETUP, HOLD)
+SETUP_LIKE = (RECOVERY, NON_SEQ_SETUP, SETUP)
 RISE, FALL = "rise_constraint", "fall_constraint"
 #: the fail side of a min_pulse_width search (criteria: w = 1 ps)
 MPW_FAIL_W = 1e-12
@@ -236,9 +239,9 @@ class Roles:
             self.both = (vals[v1], vals[v2])
         self.next_state = parse_bool(ff.get("next_state") or "")
         self.data = [p for p in self.inputs if p != self.clock and p not in self.asyncs]
-        bad = bool_vars(self.next_state) - set(self.data)
+        bad = bool_vars(self.next_state) - set(self.data) - set(self.state_vars)
         if bad:
-            raise DirectError(f"next_state {ff.get('next_state')!r} reads {sorted(bad)}, not data pins")
+            raise DirectError(f"next_state {ff.get('next_state')!r} reads {sorted(bad)}, not data pins or the state")
         # nodes of the DUT instance, by port name
         self.nodes = {}
         for port in self.ports:
@@ -289,7 +292,7 @@ class Roles:
             if f is not None:
                 state = f
             elif pin == self.clock and old != lvl and lvl == self.clock_active:
-                ns = bool_eval(self.next_state, levels)
+                ns = bool_eval(self.next_state, {**levels, **dict(zip(self.state_vars, state))})
                 state = (ns, None if ns is None else 1 - ns)
             hist.append((t, pin, self.outs(levels, state)))
         return hist
@@ -388,6 +391,8 @@ def constraint_scenario(roles: Roles, arc: dict) -> dict:
         if p not in roles.inputs:
             raise DirectError(f"{kind}: {p!r} is not an input pin of the cell ({roles.inputs})")
     d_c = 1 if table == RISE else 0
+    if kind in (SETUP, HOLD):
+        return _data_scenario(roles, kind, c, r, table, arc.get("outcome"))
     if c not in roles.asyncs:
         raise DirectError(f"{kind}: constrained pin {c} is not asynchronous "
                           f"(the cell's clear/preset pins are {sorted(roles.asyncs) or 'none'})")
@@ -418,6 +423,48 @@ def constraint_scenario(roles: Roles, arc: dict) -> dict:
     setup_like = kind in SETUP_LIKE
     return dict(kind=kind, constrained=c, related=r, table=table, c_level=(1 - d_c, d_c),
                 start=_lvl_text(start), r_events=r_events, setup_like=setup_like)
+
+
+def _data_scenario(roles: Roles, kind: str, c: str, r: str, table: str, outcome) -> dict:
+    """setup / hold of a data pin C that next_state passes only with some state (criteria
+    "Constraints", state-dependent data pin): every data pin at a level from the DC point that
+    the precondition edge E0 loads into a known state; at E0f the other data pins (and C, where
+    it needs its other level at E0) take their levels for E1; C moves at E1 -/+ x.  The first
+    levels, fewest E0f moves first, under which the relaxed and the wrong order end O at
+    ``outcome`` (0 or 1) and at the other value."""
+    if r != roles.clock or roles.clock_active != 1:
+        raise DirectError(f"{kind} of {c}: related pin {r} is not the rising clock {roles.clock}")
+    if c not in roles.data:
+        raise DirectError(f"{kind}: {c} is not a data pin ({roles.data})")
+    if outcome not in (0, 1):
+        raise DirectError(f"{kind} of {c}: the arc must name the outcome (0 or 1) of the state-dependent case")
+    d_c = 1 if table == RISE else 0
+    others = [p for p in roles.data if p != c]
+    tries = []
+    for after in itertools.product((0, 1), repeat=len(others)):
+        final = dict(zip(others, after), **{c: 1 - d_c})
+        for at_e0 in itertools.product((0, 1), repeat=len(roles.data)):
+            e0 = dict(zip(roles.data, at_e0))
+            moved = [p for p in roles.data if e0[p] != final[p]]
+            tries.append((len(moved), at_e0, after, e0, final, moved))
+    setup_like = kind == SETUP
+    for _, _, _, e0, final, moved in sorted(tries, key=lambda t: t[:3]):
+        start = roles.quiescent()
+        start.update(e0)
+        pre = [("E0f", p, final[p]) for p in moved]
+        sc = dict(kind=kind, constrained=c, related=r, table=table, c_level=(1 - d_c, d_c), start=_lvl_text(start),
+                  r_events=[("E0", r, 1), ("E0f", r, 0), ("E1", r, 1)] + pre, setup_like=setup_like,
+                  c_pre=c in moved)
+        sch = _Schedule(1.0, 0.0, 0.0)          # only the order of the events matters here
+        x_rel = sch.H / 2 if (not setup_like or sc["c_pre"]) else sch.H
+        try:
+            obs = _observe(roles, sc, sch, x_rel, -sch.H / 2)
+        except DirectError:
+            continue
+        if obs["outcome"] == outcome and None not in obs["model"]["relaxed"][-1][2].values():
+            return sc
+    raise DirectError(f"{kind} {table} of {c}: no data levels load a known state and make the order of {c} and {r} "
+                      f"end O at {outcome}")
 
 
 def _place(sc: dict, sch: _Schedule, x: float) -> list[tuple[float, str, int]]:
@@ -563,7 +610,8 @@ class _ConstraintSearch:
         self.o_ramp = _full(record.clk2q_d_slew)
         self.sch = _Schedule(record.window, self.r_ramp, self.c_ramp)
         H = self.sch.H
-        self.relaxed_x = H if sc["setup_like"] else H / 2
+        # a setup whose constrained pin also moves at E0f is relaxed at H/2 (criteria)
+        self.relaxed_x = H if sc["setup_like"] and not sc.get("c_pre") else H / 2
         self.wrong_x = -H / 2
         self.obs = _observe(roles, sc, self.sch, self.relaxed_x, self.wrong_x)
         self.relaxed_delay = None

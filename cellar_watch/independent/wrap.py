@@ -62,7 +62,9 @@ def side_ties(ff: dict, inputs, keep, inverting: bool = False) -> dict[str, str]
 
 def polarities(ff: dict, inputs, keep) -> list[bool]:
     """The ways side levels can pass the kept data pin through next_state: [False] (straight),
-    and True too where some levels pass it inverted (a scan flop's select)."""
+    and True too where some levels pass it inverted (a scan flop's select); WrapError where no
+    constant levels pass it straight (next_state reads the state: an enable flop's DE)."""
+    side_ties(ff, inputs, keep)               # WrapError where none pass it straight
     out = [False]
     try:
         side_ties(ff, inputs, keep, inverting=True)

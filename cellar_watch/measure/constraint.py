@@ -30,7 +30,12 @@ def item(b: Bench, item: dict, state: dict) -> dict:
     h = half_period(window, r_full, c_full)
     tl = timeline(h, r_full, c_full)
     tstop = tl["E1"] + h
-    waves = {p: Wave(b.level(v), []) for p, v in sc["static"].items()}
+    # side pins that load the precondition state (an enable flop's D opposite to Q): at their
+    # E0 level from the DC point, at the measured edge's level from E0f (at clk2q_d_slew)
+    side_slew = float(cond["clk2q_d_slew"])
+    e0 = sc.get("e0_static", {})
+    waves = {p: Wave(b.level(e0.get(p, v)), edges([(tl["E0f"], "rise" if v else "fall")], side_slew) if p in e0 else [])
+             for p, v in sc["static"].items()}
     if sc["related_is_clock"]:
         waves[r] = Wave(0.0, edges([(tl["E0"], "rise"), (tl["E0f"], "fall"), (tl["E1"], "rise")], r_slew))
     else:
@@ -82,8 +87,9 @@ def item(b: Bench, item: dict, state: dict) -> dict:
             return ProbeResult(False, x, None, v["o_end"], f"{out} left its rail after the edge ({worst})")
         return ProbeResult(True, x, None, v["o_end"], "")
 
-    # relaxed reference (stated): setup-like x = H, hold-like x = H/2; wrong side x = -H/2
-    x_pass = h / 2 if sc["hold_like"] else h
+    # relaxed reference (stated): setup-like x = H, hold-like x = H/2; wrong side x = -H/2; a
+    # setup whose constrained pin also moves at E0f (it loads the precondition state): H/2
+    x_pass = h / 2 if sc["hold_like"] or sc["c_pre"] else h
     x_fail = -h / 2
     ref = probe(x_pass)
     trail_all.append(ref)

@@ -96,11 +96,74 @@ def constraint_cases(m: CellModel, arc, table_rf: str) -> list[dict]:
     SCE: D=0, SCD=1 loads SCE, D=1, SCD=0 loads its complement), that case too.  Measured: on
     sdfxtp_1 at 1.80 V, (0.01, 0.01) ns, SCE setup rise_constraint is 148 ps loading 1 and 276 ps
     loading 0 (the kit's 260 ps)."""
-    cases = [constraint(m, arc, table_rf)]
     c = arc.pin
+    if c in m.data_pins and m.pass_levels(c) is None and m.pass_levels(c, invert=True) is None:
+        # next_state passes C only with the state opposite to another data pin (an enable
+        # flop's DE: D opposite to Q): both polarities of that, the worst is the value
+        return [state_dependent(m, arc, table_rf, outcome) for outcome in (1, 0)]
+    cases = [constraint(m, arc, table_rf)]
     if c in m.data_pins and m.pass_levels(c, invert=True) is not None:
         cases.append(constraint(m, arc, table_rf, invert=True))
     return cases
+
+
+def state_dependent(m: CellModel, arc, table_rf: str, outcome: int) -> dict:
+    """A constraint of a data pin C that next_state passes only for some state (edfxtp_1's DE:
+    with D opposite to Q, DE decides whether Q changes): the precondition edge E0 loads a state
+    (every data pin at its E0 level), at E0f the other data pins take their levels for the
+    measured edge and C its pre-move level, C moves at E1 -/+ x, and the observed output ends at
+    ``outcome`` in the relaxed order and not in the wrong one.  The levels are the first, fewest
+    moves at E0f first, that do so whatever state the cell had before E0 (E0 must load it)."""
+    tt = arc.timing_type.value
+    if tt not in (TT.SETUP_RISING, TT.HOLD_RISING) or arc.related_pin != m.clock or m.clock_active != 1:
+        raise ScenarioError(f"{m.cell}: {tt} of {arc.pin} against {arc.related_pin}: a state-dependent data pin is "
+                            f"characterised against the rising clock only")
+    c, clock = arc.pin, m.clock
+    hold_like = tt in HOLD_LIKE
+    c_after = _rf_level(table_rf)
+    data = list(m.data_pins)
+    others = [p for p in data if p != c]
+    move, edge = (c, c_after), ("clock",)
+    options = []
+    for l1 in itertools.product((0, 1), repeat=len(others)):
+        after = dict(zip(others, l1), **{c: 1 - c_after})
+        for l0 in itertools.product((0, 1), repeat=len(data)):
+            at_e0 = dict(zip(data, l0))
+            moved = [p for p in data if at_e0[p] != after[p]]
+            options.append((len(moved), l0, l1, at_e0, after, moved))
+    options.sort(key=lambda o: (o[0], o[1], o[2]))
+    for _, _, _, at_e0, after, moved in options:
+        lv = dict(m.quiescent(), **at_e0)
+        lv[clock] = 0
+        pre = [("clock",)] + [(p, after[p]) for p in moved]
+        relaxed = pre + ([move, edge] if not hold_like else [edge, move])
+        wrong = pre + ([edge, move] if not hold_like else [move, edge])
+        ends = {s0: (_play(m, lv, s0, relaxed), _play(m, lv, s0, wrong), _play(m, lv, s0, pre))
+                for s0 in ((0, 1), (1, 0))}
+        if len(set(ends.values())) != 1:
+            continue                      # E0 did not load a state: it would be the DC point's
+        s_rel, s_wrong, s_pre = ends[(0, 1)]
+        upto = relaxed[:len(pre) + (0 if hold_like else 1)]
+        s_before = _play(m, lv, (0, 1), upto)
+        s_edge = _play(m, lv, (0, 1), upto + [edge])
+        for out in m.outputs:
+            o_rel, o_wrong = m.output(out, s_rel), m.output(out, s_wrong)
+            if o_rel == o_wrong or o_rel != outcome:
+                continue
+            o_before = m.output(out, s_before)
+            moves = m.output(out, s_edge) != o_before
+            if moves and m.output(out, s_edge) != o_rel:
+                continue
+            return {"timing_type": tt, "constrained": c, "related": clock, "related_is_clock": True,
+                    "hold_like": hold_like, "c_initial": at_e0[c], "c_pre": c in moved, "c_rf": table_rf,
+                    "related_initial": 0, "clock": clock,
+                    "static": {p: after[p] for p in others} | {p: v for p, v in m.quiescent().items()
+                                                               if p not in data and p != clock},
+                    "e0_static": {p: at_e0[p] for p in moved if p != c},
+                    "output": out, "outcome": o_rel, "moves": moves,
+                    "moves_at_c": not hold_like and m.output(out, s_pre) != o_before}
+    raise ScenarioError(f"{m.cell}: no levels make the order of {c} and {clock} end {outcome} on any output "
+                        f"({tt} {table_rf})")
 
 
 def constraint(m: CellModel, arc, table_rf: str, invert: bool = False) -> dict:

@@ -167,8 +167,8 @@ def kit_pushout_tasks(ctx: Context, c: Characterisation, ind: A.Independent) -> 
                     return direct_checks.direct_implied_pushout(
                         ind.net.path, ind.net.subckt, ind.cell, ind.record, dict(ind._arc_dict(a), table=kind.value),
                         pts, d, ind.models)
-                except direct.DirectError as e:          # no delay to push out, or the cell does not latch
-                    return str(e)
+                except (direct.DirectError, wrap.WrapError) as e:
+                    return str(e)      # no delay to push out, the cell does not latch, or no plain-flop bench
             out[f"{A.arc_name(a)} {kind.value}"] = one
     return out
 
@@ -621,8 +621,9 @@ def scan_checks(ctx: Context, cell: str, p: Point, merged: Path, so: Signoff) ->
 
 def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
     """Yosys maps registers onto the merged library: a plain one onto the cell without
-    asynchronous pins, one with an asynchronous reset onto the clear-only cell, one with
-    asynchronous set and reset onto the cell with both (``check -assert`` clean)."""
+    asynchronous pins, one with a clock enable onto the cell whose next_state holds the state,
+    one with an asynchronous reset onto the clear-only cell, one with asynchronous set and reset
+    onto the cell with both (``check -assert`` clean)."""
     out = []
     roles = {}
     scan = [c for c in cells if ctx.model(c).conventions.test_cell is not None]
@@ -631,7 +632,10 @@ def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
             continue
         m = ctx.model(cell)
         kinds = frozenset(a.role for a in m.async_pins.values())
-        roles[{frozenset(): "plain", frozenset({"clear"}): "reset", frozenset({"clear", "preset"}): "set_reset"}.get(kinds)] = cell
+        if set(m.next_state.names) & set(m.state_names):     # next_state reads the state: a clock enable
+            kinds = frozenset({"enable"})
+        roles[{frozenset(): "plain", frozenset({"clear"}): "reset", frozenset({"clear", "preset"}): "set_reset",
+               frozenset({"enable"}): "enable"}.get(kinds)] = cell
     for name, p in merged.items():
         for kind, cell in roles.items():
             if kind is None:
@@ -639,7 +643,8 @@ def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
             expect = ctx.kit.cell_name(cell)
             gname = f"G2 Yosys maps 4 {'plain' if kind == 'plain' else kind.replace('_', ' and ') + ' '}flops to {cell} at {name}"
             try:
-                y = (yosys_map(p, ctx.build / "yosys" / name / kind, width=4, expect_cell=expect) if kind == "plain"
+                y = (yosys_map(p, ctx.build / "yosys" / name / kind, width=4, expect_cell=expect,
+                               enable=kind == "enable") if kind in ("plain", "enable")
                      else yosys_map_async(p, ctx.build / "yosys" / name / kind, kind, expect_cell=expect, width=4))
                 out.append(gates.Gate(gname, y["count"] == 4, y["count"], 4))
             except Exception as exc:

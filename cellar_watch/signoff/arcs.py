@@ -210,8 +210,14 @@ class Independent:
             cases = [(key, {"rise": direct.RISE, "fall": direct.FALL}[k.rf]) for k in arc.table_kinds]
             # every way the side pins pass the constrained pin (straight, and inverted where they
             # can: a scan flop's select); the worst (largest) is the value, a None stays None
+            try:
+                ways = wrap.polarities(self.cell["ff"], self.cell["inputs"], keep)
+            except wrap.WrapError:
+                # next_state passes the pin only with some state (an enable flop's DE): the
+                # engine of direct_checks, both outcomes, the worst kept
+                return self._state_dependent(arc, pts, d)
             out = None
-            for inv in wrap.polarities(self.cell["ff"], self.cell["inputs"], keep):
+            for inv in ways:
                 sub = d / "inverted" if inv else d
                 path, name, ports = wrap.plain_flop(net.path, net.subckt, self.cell, rec, sub / "wrapper", keep=keep,
                                                     inverting=inv)
@@ -242,6 +248,20 @@ class Independent:
                     o[k.value] = v
             return out
         raise ValueError(f"no independent deck for timing_type {tt}")
+
+    def _state_dependent(self, arc, pts, d) -> list[dict]:
+        out = [dict() for _ in pts]
+        for k in arc.table_kinds:
+            worst = None
+            for outcome in (1, 0):
+                vals = direct_checks.direct_async_constraints(
+                    self.net.path, self.net.subckt, self.cell, self.record,
+                    dict(self._arc_dict(arc), table=k.value, outcome=outcome), pts, d / k.value / f"outcome{outcome}",
+                    self.models, n_jobs=max(1, min(self.n_jobs, len(pts))))
+                worst = vals if worst is None else [_worst(a, b) for a, b in zip(worst, vals)]
+            for o, v in zip(out, worst):
+                o[k.value] = v
+        return out
 
     def _first_output(self) -> str:
         return next(iter(self.cell["outputs"]))

@@ -63,6 +63,17 @@ def register_verilog(top: str, width: int) -> str:
             f"endmodule\n")
 
 
+def enable_register_verilog(top: str, width: int) -> str:
+    """A ``width``-bit register with a clock enable (Yosys's $_DFFE_PP_)."""
+    return (f"module {top} (clk, en, d, q);\n"
+            f"  input clk;\n"
+            f"  input en;\n"
+            f"  input [{width - 1}:0] d;\n"
+            f"  output reg [{width - 1}:0] q;\n"
+            f"  always @(posedge clk) if (en) q <= d;\n"
+            f"endmodule\n")
+
+
 def async_register_verilog(top: str, width: int, kind: str) -> str:
     """A ``width``-bit register with an asynchronous active-low reset (``kind='reset'``) or
     active-low set and reset (``kind='set_reset'``, reset first)."""
@@ -136,16 +147,16 @@ def _run_yosys(liberty_path, run_dir, width: int, top: str, verilog: str, templa
 
 
 def yosys_map(liberty_path, run_dir, width: int = 4,
-              expect_cell: str = "sky130_fd_sc_hd__dfxtp_1") -> dict:
-    """Map a ``width``-bit register with the Liberty's flops.
+              expect_cell: str = "sky130_fd_sc_hd__dfxtp_1", enable: bool = False) -> dict:
+    """Map a ``width``-bit register (``enable``: with a clock enable) with the Liberty's flops.
 
     Returns {'count': number of ``expect_cell`` instances, 'cells': {type: count},
     'warnings': Yosys warning lines, 'netlist': Path, 'log': Path}.
     """
     top = "cw_reg"
     width = _width(width)
-    cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top, register_verilog(top, width),
-                                              "yosys_map.ys", {})
+    verilog = enable_register_verilog(top, width) if enable else register_verilog(top, width)
+    cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top, verilog, "yosys_map.ys", {})
     generic = sorted(t for t in cells if t.startswith("$"))
     if generic:
         raise YosysError(f"unmapped generic cells {generic}", [], script, log)

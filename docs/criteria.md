@@ -59,6 +59,18 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
   148 ps loading 1 and 276 ps loading 0 (the kit: 260 ps); fall_constraint 219 and 213 ps (the
   kit: 224 ps).  Both implementations run both (the independent one through its own wrapper's
   side ties, cellar_watch/independent/wrap.py).
+- State-dependent data pin (next_state passes C only with some state: edfxtp_1's DE, with D
+  opposite to Q): every data pin sits from the DC point at a level the precondition edge E0 loads
+  into a known state (whatever the state before it); at E0f the other data pins take their levels
+  for E1 (at clk2q_d_slew) and C, where E0 needed its other level, its pre-move level (at C's
+  slew); C moves at E1 -/+ x.  The first levels, fewest E0f moves first, under which the relaxed
+  and the wrong order end O differently; both outcomes (O ends 1, O ends 0) are run and the worst
+  kept, as for a select.  A setup whose C moves at E0f is relaxed at x = H/2 (its E0f move would
+  meet the relaxed one at H).  Measured on edfxtp_1 at 1.80 V, (0.01, 0.01) ns: DE setup
+  rise_constraint 120 ps (Q ends 1) and 350 ps (Q ends 0; the kit: 282 ps), fall_constraint 182
+  and 229 ps (the kit: 229 ps); DE hold rise -275 and -116 ps (the kit: -114 ps), fall -218 and
+  -176 ps (the kit: -163 ps); the independent engine (direct_checks, its own levels) gives the same
+  worst values.
 - Observed output O: the first output (in Liberty order) whose value after the run differs between
   the relaxed and the wrong-side order of the two events, by the roles.
 - Pass: (a) O within r of the relaxed outcome's rail at the run's end (E1 + H - 1 ps), towards the
