@@ -4,19 +4,20 @@ A QA tool for library and timing engineers: it characterises sky130_fd_sc_hd seq
 cells with ngspice 45 at supplies below every shipped corner, writes Liberty that OpenSTA
 and Yosys read, and states findings a designer can act on.
 
-Today it carries `sky130_fd_sc_hd__dfxtp_1`, `dfrtp_4` and `dfbbp_1` from the kit's layout to
-signed-off Liberty at P1 = tt, 25 C, 1.80 V (the shipped `tt_025C_1v80`) and P2 = tt, 25 C,
-0.90 V (below every shipped corner), with every shipped arc: rising_edge (Q and Q_N), clear and
-preset, setup/hold, recovery/removal, non_seq_setup/non_seq_hold and min_pulse_width, under
-conditions each Liberty states. Everything of the brief not built yet is a row of `UNMET.md`.
+Today it carries `sky130_fd_sc_hd__dfxtp_1`, `dfrtp_4`, `dfbbp_1`, the scan flop `sdfxtp_1` and
+the enable flop `edfxtp_1` from the kit's layout to signed-off Liberty at P1 = tt, 25 C, 1.80 V
+(the shipped `tt_025C_1v80`) and P2 = tt, 25 C, 0.90 V (below every shipped corner), with every
+shipped arc: rising_edge (Q and Q_N), clear and preset, setup/hold (of data, scan and enable
+pins), recovery/removal, non_seq_setup/non_seq_hold and min_pulse_width, under conditions each
+Liberty states; the scan flop's `test_cell` is written as the kit has it. Everything of the brief not built yet is a row of `UNMET.md`.
 
 ## Set-up (two commands on a fresh machine)
 
 <!-- main-command -->
     make
 
-characterises the embedded default (dfxtp_1, dfrtp_4 and dfbbp_1 at P1 and P2, every shipped
-arc), writes one Liberty per cell and point (`build/lib/cells/dfrtp_4__tt_025C_0v90.lib`, ...),
+characterises the embedded default (dfxtp_1, dfrtp_4, dfbbp_1, sdfxtp_1 and edfxtp_1 at P1 and
+P2, every shipped arc), writes one Liberty per cell and point (`build/lib/cells/dfrtp_4__tt_025C_0v90.lib`, ...),
 merges them per point by group (`build/lib/cellar_watch__tt_025C_1v80.lib`, ...), runs every
 sign-off gate and writes `build/report.md` (exit 1 if a gate fails that `UNMET.md` does not
 list). `make -j2` writes the Liberty files side by side (they share one extraction per cell).
@@ -68,6 +69,11 @@ The folders follow the path a number takes:
   asynchronous pins active give clear_preset_var1/2, clear alone 0, preset alone 1, else a
   clock edge loads next_state) decides, per measurement, the levels of the pins it does not
   move, the state it starts from and the output that shows the result (`measure/scenario.py`).
+  Where several levels serve, the table takes the worst (the header's
+  default_constraint_arc_mode "worst"): a scan flop's SCE is run with D=0, SCD=1 and with D=1,
+  SCD=0 (measured at 1.80 V, (0.01, 0.01) ns: setup rise 148 and 276 ps, the kit 260 ps); an
+  enable flop's DE with D opposite to Q, both ways (the precondition edge loads the state, D
+  moves at the falling edge before the measured one; setup rise 120 and 350 ps, the kit 282 ps).
   No cell, pin or timing-type name is written in the characterisation, measurement or gate
   code. `tests/test_kit_cells.py` checks the reader on all nine cells against an independent
   scan of the kit file.
@@ -118,8 +124,11 @@ The folders follow the path a number takes:
   thresholds, operating conditions or templates differ.
 - **Gates** (`signoff/`): G1 OpenSTA reads every file (preset/clear arcs enabled), times two
   flops of each cell and, on a cell with asynchronous pins, reports the asynchronous path, a
-  recovery, a removal and a min_pulse_width check; G2 Yosys maps a plain register, one with an
-  asynchronous reset and one with set and reset onto the three flops; G3 each table type of
+  recovery, a removal and a min_pulse_width check; on the scan flop, setup and hold at D with
+  SCE held 0 and at SCD with SCE held 1 (set_case_analysis; the pins by the test_cell's
+  signal_type); G2 Yosys maps a plain register, one with a clock enable, one with an
+  asynchronous reset and one with set and reset onto dfxtp_1, edfxtp_1, dfrtp_4 and dfbbp_1,
+  and reads a netlist of four scan flops (not a dfflibmap target) that OpenSTA then links; G3 each table type of
   each arc against the kit (median, extracted and plain netlist; min_pulse_width only where the
   kit measured: its 0.5 and 1.5 ns values are exactly slew/0.6, a floor, reported as findings);
   G4 OpenSTA on the written file off the grid against the independent decks; G7 the written
