@@ -25,10 +25,15 @@ def test_side_ties_of_a_plain_flop_are_none():
     assert side_ties({"next_state": "D"}, ["CLK", "D", "RESET_B"], ("CLK", "D", "Q")) == {}
 
 
-def test_an_enable_flop_has_no_constant_side_levels():
-    """edfxtp_1's next_state reads the state: DE decides only with D opposite to Q (issue 7)."""
-    with pytest.raises(WrapError, match=r"reads \['IQ'\]"):
-        side_ties({"next_state": "(D&DE) | (IQ&!DE)"}, ["CLK", "D", "DE"], ("CLK", "DE", "Q"))
+def test_an_enable_flop_passes_d_but_not_de():
+    """edfxtp_1's next_state reads the state: D passes with DE high whatever the state, DE has
+    no constant side levels (it decides only with D opposite to Q: direct_checks' engine)."""
+    en = {"next_state": "(D&DE) | (IQ&!DE)"}
+    assert side_ties(en, ["CLK", "D", "DE"], ("CLK", "D", "Q")) == {"DE": "high"}
+    with pytest.raises(WrapError, match=r"whatever the state \['IQ'\]"):
+        side_ties(en, ["CLK", "D", "DE"], ("CLK", "DE", "Q"))
+    with pytest.raises(WrapError):
+        polarities(en, ["CLK", "D", "DE"], ("CLK", "DE", "Q"))
 
 
 def test_two_kept_data_pins_are_refused():

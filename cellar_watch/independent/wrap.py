@@ -48,16 +48,15 @@ def side_ties(ff: dict, inputs, keep, inverting: bool = False) -> dict[str, str]
     if len(kept) != 1:
         raise WrapError(f"next_state {text!r}: the kept pins {list(keep)} hold {len(kept)} of its inputs, not one")
     m = kept[0]
-    state = [p for p in names if p not in inputs]
-    if state:
-        raise WrapError(f"next_state {text!r} reads {state} (the state): {m} has no constant side levels")
-    rest = [p for p in names if p != m]
+    state = [p for p in names if p not in inputs]          # the state it reads (an enable flop's IQ)
+    rest = [p for p in names if p != m and p in inputs]
     for combo in sorted(itertools.product((0, 1), repeat=len(rest)), key=lambda c: (sum(c), c[::-1])):
         env = dict(zip(rest, combo))
-        if all(bool_eval(ns, {**env, m: v}) == (1 - v if inverting else v) for v in (0, 1)):
+        if all(bool_eval(ns, {**env, **dict(zip(state, q)), m: v}) == (1 - v if inverting else v)
+               for v in (0, 1) for q in itertools.product((0, 1), repeat=len(state))):
             return {p: "high" if v else "low" for p, v in env.items()}
     raise WrapError(f"next_state {text!r}: no levels of {rest} let {m} {'inverted' if inverting else 'straight'} "
-                    f"through")
+                    f"through whatever the state {state}")
 
 
 def polarities(ff: dict, inputs, keep) -> list[bool]:
