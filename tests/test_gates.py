@@ -86,3 +86,16 @@ def test_g7_pin_capacitance_tells_rise_from_fall():
     for rise, fall in ((1.3558e-15, 1.3351e-15), (1.3497e-15, 1.3238e-15), (1.9232e-15, 1.6943e-15)):
         assert gates.pin_cap_agrees(rise * 1.0027, rise) and gates.pin_cap_agrees(fall * 0.9973, fall)
         assert not gates.pin_cap_agrees(fall, rise) and not gates.pin_cap_agrees(rise, fall)
+
+
+def test_the_pool_keeps_going_past_a_failed_run():
+    """One independent run that raises does not stop the others (nothing computed is lost); its
+    exception is its result, for the gate that needs it to fail with."""
+    from cellar_watch.signoff import run_pool
+    done = []
+
+    def bad():
+        raise RuntimeError("simulation failed")
+    out = run_pool([(1, lambda: done.append(1) or 1), (0, bad), (1, lambda: 3)], 2)
+    assert out[0] == 1 and out[2] == 3 and done == [1]
+    assert isinstance(out[1], RuntimeError) and "simulation failed" in str(out[1])

@@ -237,11 +237,19 @@ def prefetch_tasks(c: Characterisation, ind: A.Independent) -> list[tuple[int, o
 
 def run_pool(tasks: list[tuple[int, object]], n: int) -> list:
     """Run the calls on one pool of ``n`` threads, lowest rank first (the points of every cell and
-    supply share it: no pair waits on its own slowest search while cores idle)."""
+    supply share it: no pair waits on its own slowest search while cores idle).  A call that
+    raises gives its exception as its result: the others go on (nothing computed is lost), and
+    the gate that needs it raises it again and fails with it (``checks``)."""
     from concurrent.futures import ThreadPoolExecutor
+
+    def safe(fn):
+        try:
+            return fn()
+        except Exception as exc:          # reported by the gate that needs it, never a value
+            return exc
     order = sorted(range(len(tasks)), key=lambda k: tasks[k][0])
     with ThreadPoolExecutor(max_workers=max(1, n)) as pool:
-        futs = {k: pool.submit(tasks[k][1]) for k in order}
+        futs = {k: pool.submit(safe, tasks[k][1]) for k in order}
         return [futs[k].result() for k in range(len(tasks))]
 
 
@@ -503,7 +511,9 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
                 tasks.append((0, fn))
     done_tasks = run_pool(tasks, ch_n_jobs())
     for (cell, name), k in study.items():
-        so.data.setdefault("kit_pushout", {}).setdefault(cell, {})[name] = done_tasks[k]
+        r = done_tasks[k]            # a study that failed is its error's text (a study, not a gate)
+        so.data.setdefault("kit_pushout", {}).setdefault(cell, {})[name] = (
+            f"error: {type(r).__name__}: {r}" if isinstance(r, Exception) else r)
 
     def checks(cell: str, p: Point):
         c = chars[(cell, p.name)]
@@ -518,7 +528,20 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
         g5s, f5 = g5(ctx, c, path, ind)
         return gs, g5s, {"g4": r4, "g7": r7 + caps + kinds, "g5": f5}
 
-    outs = Parallel(n_jobs=_threads(len(pairs)), prefer="threads")(delayed(checks)(cell, p) for cell, p in pairs)
+    def checks_or_error(cell: str, p: Point):
+        """checks(), or one failing gate naming the error where a run it needs failed (the other
+        pairs' gates and the report are kept)."""
+        try:
+            return checks(cell, p)
+        except Exception as exc:
+            import traceback
+            why = f"{type(exc).__name__}: {exc}"
+            g = gates.Gate(f"G4/G5/G7 {p.name} {cell}: the independent runs and OpenSTA rows completed", False,
+                           why[:300], "no error", "\n".join(traceback.format_exc().splitlines()[-12:]))
+            return [g], [], {"g4": [], "g7": [], "g5": {"error": why}}
+
+    outs = Parallel(n_jobs=_threads(len(pairs)), prefer="threads")(delayed(checks_or_error)(cell, p)
+                                                                   for cell, p in pairs)
     so.data["g4"], so.data["g7"], so.data["g5"] = {}, {}, {}
     g5_gates = []
     for (cell, p), (gs, g5s, dd) in zip(pairs, outs):
