@@ -3,6 +3,7 @@
   cellar-watch liberty --cell dfxtp_1 --point tt_025C_0v90 -o build/lib/dfxtp_1__tt_025C_0v90.lib
   cellar-watch merge --name cellar_watch__tt_025C_0v90 -o OUT.lib CELL.lib [CELL.lib ...]
   cellar-watch signoff [--build build]     # G1-G7, build/report.md, exit 1 on a failed gate
+  cellar-watch judge [--build build]       # build/gates.json judged again against UNMET.md
 """
 from __future__ import annotations
 
@@ -51,8 +52,28 @@ def _signoff(args) -> int:
         {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
                                           "limit": g.limit, "detail": g.detail} for g in so.gates],
          "data": so.data, "findings": so.findings}, indent=1, default=str))
+    return _verdict(so.gates, args.sample, build)
+
+
+def _judge(args) -> int:
+    """Judge the gates of an earlier sign-off (build/gates.json) against UNMET.md as it is now,
+    without running anything again."""
+    from cellar_watch.signoff.gates import Gate
+    build = Path(args.build).resolve()
+    path = build / "gates.json"
+    try:
+        data = json.loads(path.read_text())
+        gates = [Gate(g["name"], bool(g["passed"]), g["measured"], g["limit"], g.get("detail") or "")
+                 for g in data["gates"]]
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        print(f"cellar-watch: {path}: no sign-off to judge ({exc})", file=sys.stderr)
+        return 2
+    return _verdict(gates, bool(data.get("data", {}).get("sample")), build)
+
+
+def _verdict(gates, sample: bool, build: Path) -> int:
     from cellar_watch.signoff import unmet
-    j = unmet.judge(so.gates, unmet.rows(), sample=args.sample)
+    j = unmet.judge(gates, unmet.rows(), sample=sample)
     for g in j["listed"]:
         print(f"unmet (UNMET.md) {g.name}: measured {g.measured}, limit {g.limit}")
     for g, why in j["wrong"]:
@@ -82,6 +103,9 @@ def main(argv=None) -> int:
     s.add_argument("--sample", action="store_true", help="the fixed CI sample (every arc kind once)")
     s.add_argument("--build", default="build")
     s.set_defaults(fn=_signoff)
+    jd = sub.add_parser("judge", help="judge an earlier sign-off's gates (build/gates.json) against UNMET.md")
+    jd.add_argument("--build", default="build")
+    jd.set_defaults(fn=_judge)
     args = ap.parse_args(argv)
     try:
         return args.fn(args)

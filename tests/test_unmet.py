@@ -270,3 +270,27 @@ def test_repository_list_holds_every_item_of_the_brief():
     for r in unmet.items():
         assert r.measured is None and r.bound == pytest.approx(r.figure_value)   # gated at its figure
     assert set(unmet.rows()).isdisjoint(names)
+
+
+def test_judge_an_earlier_signoff_again(tmp_path, capsys):
+    """`cellar-watch judge` reads build/gates.json and judges it against UNMET.md as it is now:
+    a listed gate within its bound and a passing gate are fine, an unlisted failing one is not;
+    no gates.json is an error naming the file."""
+    import json
+    from cellar_watch import cli
+    listed = next(n for n, b in unmet.rows().items() if b is not None and n.startswith("G3 extracted"))
+    bound = unmet.rows()[listed]
+
+    def write(gates):
+        (tmp_path / "gates.json").write_text(json.dumps({"passed": False, "gates": gates, "data": {"sample": False}}))
+    ok = [{"name": listed, "passed": False, "measured": bound * 0.99, "limit": 0.1},
+          {"name": "G1 OpenSTA reads x.lib", "passed": True, "measured": "clean", "limit": "no Warning/Error"}]
+    write(ok)
+    assert cli.main(["judge", "--build", str(tmp_path)]) == 0
+    write(ok + [{"name": "G7 tt_025C_1v80 x D setup_rising from CLK rise_constraint", "passed": False,
+                 "measured": 9e-12, "limit": 5e-12}])
+    assert cli.main(["judge", "--build", str(tmp_path)]) == 1
+    write([dict(ok[0], measured=bound * 1.01)])           # past the interim bound
+    assert cli.main(["judge", "--build", str(tmp_path)]) == 1
+    assert cli.main(["judge", "--build", str(tmp_path / "none")]) == 2
+    assert "none/gates.json" in capsys.readouterr().err
