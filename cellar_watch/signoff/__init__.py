@@ -574,8 +574,17 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> l
         for cell in cells:
             m = ctx.model(cell)
             cell_name = ctx.kit.cell_name(cell)
-            pair = sta_flop_pair([merged[p.name]], cell_name, ctx.build / "sta" / "g1_pair" / p.name / cell,
-                                 clk_pin=m.clock, d_pin=m.data_pins[0], q_pin=m.outputs[0])
+            # the other data pins held where they let the first through (a scan flop's SCE and SCD
+            # 0, an enable flop's DE 1): unconnected, their own checks are unconstrained endpoints
+            d_pin = m.data_pins[0]
+            case = {q: v for q, v in m.capture_levels(0, d_pin).items() if q in m.data_pins and q != d_pin}
+            try:
+                pair = sta_flop_pair([merged[p.name]], cell_name, ctx.build / "sta" / "g1_pair" / p.name / cell,
+                                     clk_pin=m.clock, d_pin=d_pin, q_pin=m.outputs[0], case=case)
+            except StaError as exc:
+                out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", False, str(exc)[:300],
+                                      "setup and hold reported"))
+                continue
             ok = pair["setup"] is not None and pair["hold"] is not None
             so.data.setdefault("flop_pair", {})[f"{cell} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
             out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", ok,
