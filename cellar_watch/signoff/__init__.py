@@ -491,7 +491,9 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
                 ctx, junc, limits.G3_MEDIAN_REL_PLAIN, "plain+junctions")[0]}
 
     if any(p.name == P2.name for p in points) and not sample:     # a study (findings), not a gate
-        so.data["history"] = {cell: history_study(ctx, chars[(cell, P2.name)]) for cell in cells}
+        hist = Parallel(n_jobs=_threads(len(cells)), prefer="threads")(
+            delayed(history_study)(ctx, chars[(cell, P2.name)]) for cell in cells)
+        so.data["history"] = dict(zip(cells, hist))
 
     pairs = [(cell, p) for cell in cells for p in points]
     inds = {}
