@@ -47,11 +47,12 @@ def _signoff(args) -> int:
     from cellar_watch.kit.points import CELLS, CI_SAMPLE_CELLS
     cells = CI_SAMPLE_CELLS if args.sample else (tuple(args.cell) if args.cell else CELLS)
     so = signoff.run(build, cells, sample=args.sample)
-    report.write(so, build / "report.md")
+    # the gates first: a report that fails to write never loses them (`cellar-watch judge` reads them)
     (build / "gates.json").write_text(json.dumps(
         {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
                                           "limit": g.limit, "detail": g.detail} for g in so.gates],
          "data": so.data, "findings": so.findings}, indent=1, default=str))
+    report.write(so, build / "report.md")
     return _verdict(so.gates, args.sample, build)
 
 

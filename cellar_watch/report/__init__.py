@@ -125,6 +125,10 @@ def write(so, out: Path) -> Path:
           "pull-down nfets with their length doubled at P1 only (reported at P2 by make; the CI sample runs it "
           "at P1 only).", ""]
     for key, f5 in d.get("g5", {}).items():
+        if "error" in f5:                 # the pair's runs failed: its one failing gate names the error
+            L.append(f"### {key}: not judged: {f5['error']}")
+            L.append("")
+            continue
         ctl = f5["control"]
         L.append(f"### {key}: control {sum(r['ok'] for r in ctl)}/{len(ctl)} rows pass on the good library")
         L.append("")

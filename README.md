@@ -21,9 +21,11 @@ P2, every shipped arc), writes one Liberty per cell and point (`build/lib/cells/
 merges them per point by group (`build/lib/cellar_watch__tt_025C_1v80.lib`, ...), runs every
 sign-off gate and writes `build/report.md` (exit 1 if a gate fails that `UNMET.md` does not
 list). `make -j2` writes the Liberty files side by side (they share one extraction per cell).
-Measured on 6 cores: the Liberty files about an hour (constraint searches at 25 points a table),
-the sign-off (plain netlist, independent decks, faults) well over another hour: its independent
-runs go one per cell and point. `make test` (the CI sample) took 49 minutes on 2 cores (clean clone, `.ci/run` with its install).
+Measured with five cells: the Liberty files about 2 h 15 min on 7 cores (constraint searches at 25
+points a table), the sign-off about an hour on 8 (plain netlist, the independent decks of every
+cell and point on one pool, faults). `make test` (the CI sample) took 51-55 minutes on 2 cores
+with `make` running on the others (clean clone, `.ci/run` with its install; 49 minutes earlier
+on a quieter machine); the sample's sign-off fixture is 44-46 minutes of it.
 
 <!-- test-command -->
     make test
@@ -150,21 +152,22 @@ Outputs: `build/lib/` (Liberty), `build/report.md`, `build/gates.json`,
 
 ## Status: what `make`'s sign-off still fails
 
-`make` writes and merges the Liberty of the three flops at both points, then its sign-off exits 1
-on gates that miss beyond any interim bound `UNMET.md` may hold (twice the figure), measured
-2026-12-17:
-- G3 extracted dfbbp_1 SET_B recovery_rising (median |err| 43.4 % against 10 %): the kit's table
-  sits where Q's delay is pushed out about 20 % (15-25 %), not the 10 % its header states; the same
-  10 % search matches the kit's RESET_B recovery (the report's kit-pushout finding gives the numbers
-  from the independent decks).
-- G3 extracted dfbbp_1 D setup_rising fall_constraint (20.5 % against 10 %, bound 20 %). The same
-  study on setup: with D at the kit's setup, our extracted dfbbp_1's clk-to-q is pushed out 20-40 %
-  (fall) and 1-8 % (rise) where it captures, and it does not capture at 4 of the 9 kit points each
-  (the slow clock ramps); dfxtp_1's setup fall captures at 1 of 9. The kit's setup tables are not
-  a 10 % pushout of this netlist under these conditions.
-- G3 plain dfrtp_4 RESET_B recovery_rising (80.6 %), dfbbp_1 SET_B recovery_rising (79.9 %) and
-  removal_rising (65.6 %), against 25 %: the kit's spice/ netlist has no parasitics.
-The full index's G4, G7 and G5 are judged by `make` only; the CI sample's are green.
+`make` writes and merges the Liberty of the five flops at both points (measured 2026-12-17 on 7
+cores: about 2 h 15 min for the ten Liberty files with every constraint search rerun, the sign-off
+about another hour: plain netlist, independent decks on one pool, faults). Its sign-off exits 1 on
+gates that miss beyond any interim bound `UNMET.md` may hold (twice the figure): setup-like
+constraints against near-zero kit values, where the brief's own "kit setup 10-100 ps smaller"
+is 45-100 % against the stated 100 ps floor (`limits.G3_CONSTRAINT_FLOOR_S`):
+- G3 extracted dfbbp_1 SET_B recovery_rising (43 % against 10 %): the kit's table sits where Q's
+  delay is pushed out about 20 % (15-25 %), not the 10 % its header states (the report's
+  kit-pushout finding; a one-off study found 14.5-24.7 % at a 3.4 fF load and 16-28 % judged on
+  Q_N: neither explains it);
+- G3 extracted dfbbp_1 D setup_rising fall_constraint (about 20.5 %, bound 20 %): with D at the
+  kit's setup our clk-to-q is pushed out 20-40 %, and the cell does not capture at 4 of 9 kit points;
+- G3 plain dfrtp_4 RESET_B recovery_rising (about 80 %), dfbbp_1 SET_B recovery_rising (about
+  80 %) and removal_rising (about 66 %), against 25 %: the kit's spice/ netlist has no parasitics.
+A decision on the floor or the figure is asked for (closing note of 2026-12-17). `cellar-watch
+judge` judges build/gates.json again against UNMET.md without rerunning anything.
 
 ## Unmet figures
 
