@@ -1,4 +1,4 @@
-# cellar-watch: `make` characterises the embedded default (dfxtp_1, dfrtp_4, dfbbp_1, sdfxtp_1 and edfxtp_1 at P1
+# cellar-watch: `make` characterises the embedded default (dfxtp_1, dfrtp_4, dfbbp_1 and sdfxtp_1 at P1
 # tt_025C_1v80 and P2 tt_025C_0v90, every shipped arc), writes one Liberty per cell and point,
 # merges them per point and runs every sign-off gate into build/report.md.  `make test` runs
 # the test suite, whose sign-off is the fixed CI sample (kit/points.py CI_SAMPLE_CELLS).
@@ -7,7 +7,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CW := $(PY) -m cellar_watch.cli
 BUILD ?= build
-CELLS ?= dfxtp_1 dfrtp_4 dfbbp_1 sdfxtp_1 edfxtp_1
+CELLS ?= dfxtp_1 dfrtp_4 dfbbp_1 sdfxtp_1
 POINTS ?= tt_025C_1v80 tt_025C_0v90
 
 SOURCES := $(wildcard cellar_watch/*.py cellar_watch/*/*.py cellar_watch/*/templates/*)

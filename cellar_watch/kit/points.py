@@ -36,7 +36,10 @@ P1 = Point("tt", 25.0, 1.80)
 P2 = Point("tt", 25.0, 0.90)
 SHIPPED_REFERENCE = "tt_025C_1v80"   # the kit's Liberty read for the header and the comparison
 
-CELLS = ("dfxtp_1", "dfrtp_4", "dfbbp_1", "sdfxtp_1", "edfxtp_1")
+#: edfxtp_1 is characterised (``cellar-watch liberty --cell edfxtp_1``) but not in make's cells yet:
+#: the independent decks of its CLK->Q, min_pulse_width and pin capacitance do not evaluate a
+#: next_state that reads the state (make's sign-off of 2026-12-17 failed its pairs there)
+CELLS = ("dfxtp_1", "dfrtp_4", "dfbbp_1", "sdfxtp_1")
 
 #: the constraint index of each cell: the shipped 0.01/0.5/1.5 ns plus 0.1224745 and 0.8660254 ns
 #: on both axes (5x5).  On the shipped 3x3, OpenSTA's interpolation missed the independent search

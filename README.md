@@ -4,20 +4,22 @@ A QA tool for library and timing engineers: it characterises sky130_fd_sc_hd seq
 cells with ngspice 45 at supplies below every shipped corner, writes Liberty that OpenSTA
 and Yosys read, and states findings a designer can act on.
 
-Today it carries `sky130_fd_sc_hd__dfxtp_1`, `dfrtp_4`, `dfbbp_1`, the scan flop `sdfxtp_1` and
-the enable flop `edfxtp_1` from the kit's layout to signed-off Liberty at P1 = tt, 25 C, 1.80 V
+Today it carries `sky130_fd_sc_hd__dfxtp_1`, `dfrtp_4`, `dfbbp_1` and the scan flop `sdfxtp_1`
+from the kit's layout to signed-off Liberty at P1 = tt, 25 C, 1.80 V
 (the shipped `tt_025C_1v80`) and P2 = tt, 25 C, 0.90 V (below every shipped corner), with every
 shipped arc: rising_edge (Q and Q_N), clear and preset, setup/hold (of data, scan and enable
 pins), recovery/removal, non_seq_setup/non_seq_hold and min_pulse_width, under conditions each
-Liberty states; the scan flop's `test_cell` is written as the kit has it. Everything of the brief not built yet is a row of `UNMET.md`.
+Liberty states; the scan flop's `test_cell` is written as the kit has it. The enable flop
+`edfxtp_1` is characterised (`cellar-watch liberty --cell edfxtp_1 --point ...`) but not yet in
+make's cells: its independent decks are incomplete (`UNMET.md`). Everything of the brief not built yet is a row of `UNMET.md`.
 
 ## Set-up (two commands on a fresh machine)
 
 <!-- main-command -->
     make
 
-characterises the embedded default (dfxtp_1, dfrtp_4, dfbbp_1, sdfxtp_1 and edfxtp_1 at P1 and
-P2, every shipped arc), writes one Liberty per cell and point (`build/lib/cells/dfrtp_4__tt_025C_0v90.lib`, ...),
+characterises the embedded default (dfxtp_1, dfrtp_4, dfbbp_1 and sdfxtp_1 at P1 and P2, every
+shipped arc), writes one Liberty per cell and point (`build/lib/cells/dfrtp_4__tt_025C_0v90.lib`, ...),
 merges them per point by group (`build/lib/cellar_watch__tt_025C_1v80.lib`, ...), runs every
 sign-off gate and writes `build/report.md` (exit 1 if a gate fails that `UNMET.md` does not
 list). `make -j2` writes the Liberty files side by side (they share one extraction per cell).
@@ -152,10 +154,13 @@ Outputs: `build/lib/` (Liberty), `build/report.md`, `build/gates.json`,
 
 ## Status: what `make`'s sign-off still fails
 
-`make` writes and merges the Liberty of the five flops at both points (measured 2026-12-17 on 7
-cores: about 2 h 15 min for the ten Liberty files with every constraint search rerun, the sign-off
-about another hour: plain netlist, independent decks on one pool, faults). Its sign-off exits 1 on
-gates that miss beyond any interim bound `UNMET.md` may hold (twice the figure): setup-like
+`make` writes and merges the Liberty of the flops at both points (measured 2026-12-17 with
+edfxtp_1 too, on 7 cores: about 2 h 15 min for the ten Liberty files with every constraint search
+rerun, the sign-off about another hour: plain netlist, independent decks on one pool, faults).
+That sign-off did not complete: edfxtp_1's independent decks failed (it has left make's cells)
+and writing the report then crashed (fixed: gates.json is written first, a failed pair is "not
+judged"). The last full judgement (earlier on 2026-12-17, three flops) exits 1 on gates that miss
+beyond any interim bound `UNMET.md` may hold (twice the figure): setup-like
 constraints against near-zero kit values, where the brief's own "kit setup 10-100 ps smaller"
 is 45-100 % against the stated 100 ps floor (`limits.G3_CONSTRAINT_FLOOR_S`):
 - G3 extracted dfbbp_1 SET_B recovery_rising (43 % against 10 %): the kit's table sits where Q's

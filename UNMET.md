@@ -100,8 +100,8 @@ Gate rows measured on sky130A with the combined models, extracted dfxtp_1, dfrtp
 
 | gate or item | figure asked | measured | interim bound | reason |
 |---|---|---|---|---|
-| `not built: cell sdfxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (scan/enable flop); issue 7 builds it. |
-| `not built: cell edfxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (scan/enable flop); issue 7 builds it. |
+| `not built: cell sdfxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Characterised and written with its test_cell, G1 (SCE held 0 and 1) and G2 (Yosys reads, OpenSTA links) pass at both points; make's sign-off of 2026-12-17 crashed writing its report (fixed), so its G3-G7 are not judged yet; issue 7. |
+| `not built: cell edfxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Characterised (DE with D opposite to Q, both ways; G2 maps an enable register onto it), not in make's cells: the independent decks of its CLK->Q, min_pulse_width and pin capacitance do not evaluate a next_state that reads the state; issue 7. |
 | `not built: cell dlxtp_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (latch); issue 7 builds it. |
 | `not built: cell dlrtn_1` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (latch); issue 7 builds it. |
 | `not built: cell dlclkp_4` | median \|err\| <= 10 % vs kit | not built | 10 % | Not characterised (clock gate); issue 8 builds it. |
