@@ -10,6 +10,7 @@ are generic over the cells' arcs: a gate is named ``G<n> <point> <cell> <pin> <t
 from __future__ import annotations
 
 import time
+import traceback
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -536,7 +537,6 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
         try:
             return checks(cell, p)
         except Exception as exc:
-            import traceback
             why = f"{type(exc).__name__}: {exc}"
             g = gates.Gate(f"G4/G5/G7 {p.name} {cell}: the independent runs and OpenSTA rows completed", False,
                            why[:300], "no error", "\n".join(traceback.format_exc().splitlines()[-12:]))
@@ -583,14 +583,13 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> l
             try:
                 pair = sta_flop_pair([merged[p.name]], cell_name, ctx.build / "sta" / "g1_pair" / p.name / cell,
                                      clk_pin=m.clock, d_pin=d_pin, q_pin=m.outputs[0], case=case)
-            except StaError as exc:
-                out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", False, str(exc)[:300],
-                                      "setup and hold reported"))
-                continue
-            ok = pair["setup"] is not None and pair["hold"] is not None
-            so.data.setdefault("flop_pair", {})[f"{cell} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
-            out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", ok,
-                                  "reported" if ok else "missing", "setup and hold reported"))
+                ok = pair["setup"] is not None and pair["hold"] is not None
+                got = "reported" if ok else "missing"
+                so.data.setdefault("flop_pair", {})[f"{cell} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
+            except StaError as exc:          # a failing gate; the cell's other G1 gates still run
+                ok, got = False, str(exc)[:300]
+            out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", ok, got,
+                                  "setup and hold reported"))
             out += scan_checks(ctx, cell, p, merged[p.name], so)
             # the asynchronous pins whose recovery the written file carries (the CI sample: the first)
             written = {pin.name for pin in lib.read_liberty_file(paths[(cell, p.name)]).cell(cell_name).pins
