@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from cellar_watch.runs import jobs as ch
+from cellar_watch.sim import jobs as ch
 from cellar_watch.kit import netlists
 from cellar_watch import liberty as lib
 from cellar_watch.kit import Kit, find_kit
@@ -114,7 +114,7 @@ class Characterisation:
     point: Point
     netlist: ch.Netlist
     grid: ch.Grid
-    arcs: dict                  # arc key (<pin>_<related_pin>_<timing_type>) -> runs.jobs.ArcResult
+    arcs: dict                  # arc key (<pin>_<related_pin>_<timing_type>) -> sim.jobs.ArcResult
     wall: dict
     conditions: Conditions
     pincap: dict = field(default_factory=dict)
@@ -150,7 +150,7 @@ def characterise(ctx: Context, cell: str, point: Point, kind: str = "extracted",
                  grid: ch.Grid | None = None, pincap: bool = True, sample: bool = False) -> Characterisation:
     """Every shipped arc of the cell (or those of ``timing_types``; with ``sample`` the CI sample,
     see sample_arcs) on ``grid`` (default: the full delay index and the cell's constraint index;
-    with ``sample`` the 'block' policies of runs.jobs.Grid), and the input pin capacitances."""
+    with ``sample`` the 'block' policies of sim.jobs.Grid), and the input pin capacitances."""
     if grid is None:
         grid = ctx.grid(cell, "block", "block") if sample else ctx.grid(cell)
     m = ctx.model(cell)

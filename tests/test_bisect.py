@@ -1,7 +1,7 @@
 """Bisection is a pure function of a probe: bracket first, then to an absolute tolerance."""
 import pytest
 
-from cellar_watch.runs.bisect import BracketError, ProbeResult, bisect
+from cellar_watch.sim.bisect import BracketError, ProbeResult, bisect
 
 PS = 1e-12
 

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from cellar_watch.runs import jobs as ch
+from cellar_watch.sim import jobs as ch
 
 
 @pytest.fixture
@@ -53,11 +53,11 @@ def test_a_changed_input_reruns_the_job(fake, what):
     if what == "template":
         (fake["pkg"] / ch.TEMPLATE_DIR / "constraint.sp").write_text("* changed\n")
     elif what == "worker code":
-        (fake["pkg"] / "runs" / "worker.py").write_text("# changed\n")
+        (fake["pkg"] / "sim" / "worker.py").write_text("# changed\n")
     elif what == "measurement code":
         (fake["pkg"] / "measure" / "constraint.py").write_text("# changed\n")
     elif what == "bisection code":
-        (fake["pkg"] / "runs" / "bisect.py").write_text("# changed\n")
+        (fake["pkg"] / "sim" / "bisect.py").write_text("# changed\n")
     elif what == "stimulus code":
         (fake["pkg"] / "decks" / "stimulus.py").write_text("# changed\n")
     elif what == "netlist":

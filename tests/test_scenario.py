@@ -106,7 +106,7 @@ def test_a_scan_select_is_measured_both_ways_and_the_worst_kept(ctx):
     """sdfxtp_1's SCE loads SCD's level or D's: with D=0, SCD=1 next_state is SCE, with D=1,
     SCD=0 its complement; both are a scenario of each table (the worst is the value), while D
     and SCD pass only straight (one scenario: the job keeps its single-scenario name)."""
-    from cellar_watch.runs import jobs as ch
+    from cellar_watch.sim import jobs as ch
     m = ctx.model("sdfxtp_1")
     sce = arc(m, "SCE", "CLK", "setup_rising")
     cases = S.constraint_cases(m, sce, "rise")

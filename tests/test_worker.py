@@ -7,9 +7,9 @@ import textwrap
 
 import pytest
 
-from cellar_watch.runs import ngspice
+from cellar_watch.sim import ngspice
 
-from cellar_watch.runs import worker
+from cellar_watch.sim import worker
 from cellar_watch.measure import common
 from cellar_watch.decks.stimulus import Edge
 
@@ -78,7 +78,7 @@ def test_session_measures_and_a_failed_measurement_is_none(tmp_path):
     code = textwrap.dedent(f"""
         import json
         from pathlib import Path
-        from cellar_watch.runs import ngspice
+        from cellar_watch.sim import ngspice
         s = ngspice.session()
         s.load(Path({str(tmp_path / 'rc.sp')!r}))
         s.tran(1e-11, 10e-9, 1e-11)

@@ -16,7 +16,7 @@ import json
 import re
 from pathlib import Path
 
-from cellar_watch.runs.jobs import Netlist
+from cellar_watch.sim.jobs import Netlist
 from cellar_watch.kit import Kit
 from cellar_watch.kit.layout import Extracted, LayoutError, extract, lvs
 

@@ -3,7 +3,7 @@ moves (docs/criteria.md, "Async delay"), at one (input_net_transition, load) poi
 table edge: the scenario (levels of the other pins, the state before) comes with the item."""
 from __future__ import annotations
 
-from cellar_watch.runs.worker import Bench, Wave
+from cellar_watch.sim.worker import Bench, Wave
 from cellar_watch.measure.common import (END_MARGIN_S, SETTLE_DOUBLINGS, TMAX_PASSES, edges, half_period,
                                          timeline, tmax_for)
 

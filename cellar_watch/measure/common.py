@@ -9,7 +9,7 @@ POINTS_PER_TRANSITION = 20  # tmax <= transition / this
 TMAX_FLOOR_S = 0.1e-12
 PUSHOUT_STEPS = 15          # constraint probes: tmax <= pushout x relaxed delay / this
 # a search starts from the previous index point's value: bracket guess +- max(32 x tolerance,
-# 10 % of it), checked by probes and widened fourfold until it holds (runs.bisect)
+# 10 % of it), checked by probes and widened fourfold until it holds (sim.bisect)
 GUESS_SPREAD_TOLERANCES = 32
 GUESS_SPREAD_REL = 0.10
 # 'at the run's end' is read this much before tstop: a FIND exactly at tstop can miss the last

@@ -2,7 +2,7 @@
 clock's active edge (rising_edge arcs), at one (input_net_transition, load) point."""
 from __future__ import annotations
 
-from cellar_watch.runs.worker import Bench, Wave
+from cellar_watch.sim.worker import Bench, Wave
 from cellar_watch.measure.common import (END_MARGIN_S, SETTLE_DOUBLINGS, TMAX_PASSES, edges, half_period,
                                          timeline, tmax_for)
 

@@ -4,7 +4,7 @@ level and then back; the other inputs at their quiescent levels (asynchronous pi
 clock and data low), the outputs at their constraint load."""
 from __future__ import annotations
 
-from cellar_watch.runs.worker import Bench, Wave
+from cellar_watch.sim.worker import Bench, Wave
 from cellar_watch.measure.common import TMAX_FLOOR_S
 from cellar_watch.decks.stimulus import Edge
 

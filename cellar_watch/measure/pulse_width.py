@@ -5,8 +5,8 @@ from __future__ import annotations
 
 from dataclasses import asdict
 
-from cellar_watch.runs.bisect import ProbeResult, bisect
-from cellar_watch.runs.worker import Bench, Wave
+from cellar_watch.sim.bisect import ProbeResult, bisect
+from cellar_watch.sim.worker import Bench, Wave
 from cellar_watch.measure.common import (END_MARGIN_S, GUESS_SPREAD_REL, GUESS_SPREAD_TOLERANCES,
                                          POINTS_PER_TRANSITION, PUSHOUT_STEPS, edges, half_period, timeline, tmax_for)
 

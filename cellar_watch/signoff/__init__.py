@@ -20,7 +20,7 @@ from cellar_watch import conditions, limits
 from cellar_watch import liberty as lib
 from cellar_watch.flow import Characterisation, Context, cell_library, characterise
 from cellar_watch.kit.points import CELLS, P1, P2, SHIPPED_REFERENCE, Point
-from cellar_watch.runs.jobs import n_jobs as ch_n_jobs
+from cellar_watch.sim.jobs import n_jobs as ch_n_jobs
 from cellar_watch.signoff import arcs as A
 from cellar_watch.signoff import faults as F
 from cellar_watch.signoff import gates
@@ -717,7 +717,7 @@ def history_study(ctx: Context, c: Characterisation) -> list[dict]:
     """The same bisection (the first setup arc's last table at the last index point) with the
     stated window (and so the half period) multiplied."""
     from dataclasses import replace as _replace
-    from cellar_watch.runs import jobs as chz
+    from cellar_watch.sim import jobs as chz
     r = next((r for r in c.arcs.values() if r.arc.timing_type.value == TT.SETUP_RISING), None)
     if r is None:
         return []

@@ -152,7 +152,7 @@ class Independent:
     """The independent runs of one netlist at one point, memoised (G7 and G5 share them)."""
     build: Path
     models: Path
-    net: object                     # runs.jobs.Netlist
+    net: object                     # sim.jobs.Netlist
     record: conditions.Conditions
     cell: dict                      # cell_description of the written file
     n_jobs: int = 1

@@ -1,6 +1,6 @@
 """One worker: one run folder, one deck, one ngspice process, many probes.
 
-Run as ``python -m cellar_watch.runs.worker RUN_DIR``; RUN_DIR/job.json holds the job, the
+Run as ``python -m cellar_watch.sim.worker RUN_DIR``; RUN_DIR/job.json holds the job, the
 deck and its parameters are written beside it, and the results (with the trail of every
 transient) go to RUN_DIR/results.json.  The bench is built from the cell's description in
 the job (ports, inputs, outputs, power pins): every input pin has a PWL source, every output a
@@ -14,7 +14,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from cellar_watch.runs import ngspice
+from cellar_watch.sim import ngspice
 from cellar_watch.decks.render import write_run
 from cellar_watch.decks.stimulus import Edge, Thresholds, pwl, pwl_text
 
@@ -165,7 +165,7 @@ def run_job(run_dir: Path) -> dict:
 def main(argv=None) -> int:
     argv = argv if argv is not None else sys.argv[1:]
     if len(argv) != 1:
-        print("usage: python -m cellar_watch.runs.worker RUN_DIR", file=sys.stderr)
+        print("usage: python -m cellar_watch.sim.worker RUN_DIR", file=sys.stderr)
         return 2
     run_job(Path(argv[0]))
     return 0

@@ -1,7 +1,7 @@
 """Characterise one cell at one point: jobs for the workers, tables from their results.
 
 Job control is thin: each job is a run folder with job.json; joblib runs one
-``python -m cellar_watch.runs.worker RUN_DIR`` per job (one ngspice process each,
+``python -m cellar_watch.sim.worker RUN_DIR`` per job (one ngspice process each,
 one thread each), and a job whose job.json is unchanged and whose results.json
 exists is not run again.
 """
@@ -210,7 +210,7 @@ def _run_one(run_dir: Path) -> dict:
     res = run_dir / "results.json"
     log = run_dir / "worker.out"
     with _slots(), open(log, "w") as f:
-        proc = subprocess.run([sys.executable, "-m", "cellar_watch.runs.worker", str(run_dir)],
+        proc = subprocess.run([sys.executable, "-m", "cellar_watch.sim.worker", str(run_dir)],
                               stdout=f, stderr=subprocess.STDOUT)
     if proc.returncode != 0 or not res.exists():
         tail = log.read_text().strip().splitlines()[-3:]
@@ -221,7 +221,7 @@ def _run_one(run_dir: Path) -> dict:
 # What a worker's result depends on besides its job: its code, its deck templates, the netlist's
 # content and the model file.  A run folder is reused only when all of them are unchanged.
 PACKAGE_DIR = Path(__file__).resolve().parent.parent
-WORKER_CODE = ("runs/worker.py", "runs/bisect.py", "decks/stimulus.py", "runs/ngspice.py", "decks/render.py",
+WORKER_CODE = ("sim/worker.py", "sim/bisect.py", "decks/stimulus.py", "sim/ngspice.py", "decks/render.py",
                "measure/__init__.py", "measure/common.py")
 MEASURE_CODE = {"edge_delay": "measure/edge_delay.py", "async_delay": "measure/async_delay.py",
                 "constraint": "measure/constraint.py", "pulse_width": "measure/pulse_width.py",

@@ -37,7 +37,7 @@ Yosys on the fixed CI sample: dfbbp_1, which carries every arc kind of the three
 the first arc of each timing_type per pin role and of each constraint arc its first table
 (`flow.sample_arcs`), at both points, each on a contiguous 3x3 block of its index (delay:
 slews 0.023-0.12 ns by loads 1.3-9.2 fF; constraints and min_pulse_width: 0.01, 0.12 and
-0.5 ns; `runs.jobs.Grid` 'block'), where OpenSTA interpolates with the full index's spacing;
+0.5 ns; `sim.jobs.Grid` 'block'), where OpenSTA interpolates with the full index's spacing;
 the plain-netlist comparison on its delay arcs. `make` runs every cell and arc on the full
 index. `.ci/run` installs what it needs, runs exactly this command and prints
 the one list of figures not yet met, `UNMET.md`.
@@ -57,7 +57,7 @@ The folders follow the path a number takes:
 |---|---|
 | `cellar_watch/kit/` | the kit (`__init__`), layout extraction and LVS (`layout.py`), netlists (`netlists.py`), points and cells in scope (`points.py`), the cell model read from the kit's Liberty (`cellmodel.py`) |
 | `cellar_watch/decks/` | deck templates (`templates/delay.sp`, `templates/constraint.sp`), the stimulus (`stimulus.py`), rendering (`render.py`) |
-| `cellar_watch/runs/` | jobs and run folders (`jobs.py`), the worker (`worker.py`: one ngspice per process), `ngspice.py`, `bisect.py` |
+| `cellar_watch/sim/` | jobs and run folders (`jobs.py`), the worker (`worker.py`: one ngspice per process), `ngspice.py`, `bisect.py` |
 | `cellar_watch/measure/` | one module per measurement kind: `edge_delay`, `async_delay`, `constraint`, `pulse_width`, `pin_capacitance`; `scenario.py` derives what each drives from the cell's logic |
 | `cellar_watch/liberty/` | the Liberty object model (`model.py`, `vocab.py`), reader (`plain.py`, `reader.py`), writer (`writer.py`), merge (`merge.py`) |
 | `cellar_watch/flow.py` | the spine: characterise a cell at a point, its Liberty from the characterisation |
