@@ -1,7 +1,9 @@
 # cellar-watch: `make` characterises the embedded default (dfxtp_1, dfrtp_4, dfbbp_1 and sdfxtp_1 at P1
-# tt_025C_1v80 and P2 tt_025C_0v90, every shipped arc), writes one Liberty per cell and point,
-# merges them per point and runs every sign-off gate into build/report.md.  `make test` runs
-# the test suite, whose sign-off is the fixed CI sample (kit/points.py CI_SAMPLE_CELLS).
+# tt_025C_1v80 and P2 tt_025C_0v90, every shipped arc) into candidates (one Liberty per cell and
+# point, build/candidates/cells/), judges every arc (G3, G4, G7), writes the released Liberty from
+# the arcs that pass (build/lib/cells/<cell>__<point>.lib, merged per point into
+# build/lib/cellar_watch__<point>.lib), runs G1, G2 and G5 on it and writes build/report.md.
+# `make test` runs the test suite, whose sign-off is the fixed CI sample (kit/points.py CI_SAMPLE_CELLS).
 PYTHON ?= python3.11
 VENV ?= .venv
 PY := $(VENV)/bin/python
@@ -11,8 +13,7 @@ CELLS ?= dfxtp_1 dfrtp_4 dfbbp_1 sdfxtp_1
 POINTS ?= tt_025C_1v80 tt_025C_0v90
 
 SOURCES := $(wildcard cellar_watch/*.py cellar_watch/*/*.py cellar_watch/*/templates/*)
-CELL_LIBS := $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(BUILD)/lib/cells/$(c)__$(p).lib))
-MERGED := $(foreach p,$(POINTS),$(BUILD)/lib/cellar_watch__$(p).lib)
+CANDIDATES := $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(BUILD)/candidates/cells/$(c)__$(p).lib))
 
 .PHONY: all test venv clean
 all: $(BUILD)/report.md
@@ -24,17 +25,16 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 venv: $(VENV)/.installed
 
-# one Liberty per cell and point: build/lib/cells/<cell>__<point>.lib
-# (run folders are reused when their job is unchanged, so a source change reruns only what it touches)
-$(BUILD)/lib/cells/%.lib: $(VENV)/.installed $(SOURCES)
+# one candidate Liberty per cell and point: build/candidates/cells/<cell>__<point>.lib, every
+# characterised arc (run folders are reused when their job is unchanged, so a source change reruns
+# only what it touches; `make -j2` characterises two side by side)
+$(BUILD)/candidates/cells/%.lib: $(VENV)/.installed $(SOURCES)
 	$(CW) liberty --build $(BUILD) --cell $(word 1,$(subst __, ,$*)) --point $(word 2,$(subst __, ,$*)) -o $@
 
-# merged per point, by group
-.SECONDEXPANSION:
-$(BUILD)/lib/cellar_watch__%.lib: $$(foreach c,$$(CELLS),$(BUILD)/lib/cells/$$(c)__$$*.lib)
-	$(CW) merge --name cellar_watch__$* -o $@ $^
-
-$(BUILD)/report.md: $(MERGED) $(SOURCES) UNMET.md
+# judge, then write: the released per-cell Liberty and the merged file per point (by group, from
+# the released cells), G1/G2/G5 on them, build/report.md; exit 1 where a gate fails or a withheld
+# model is not listed in UNMET.md
+$(BUILD)/report.md: $(CANDIDATES) $(SOURCES) UNMET.md
 	$(CW) signoff --build $(BUILD) $(foreach c,$(CELLS),--cell $(c))
 
 test: $(VENV)/.installed

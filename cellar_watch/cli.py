@@ -4,6 +4,7 @@
   cellar-watch merge --name cellar_watch__tt_025C_0v90 -o OUT.lib CELL.lib [CELL.lib ...]
   cellar-watch signoff [--build build]     # G1-G7, build/report.md, exit 1 on a failed gate
   cellar-watch judge [--build build]       # build/gates.json judged again against UNMET.md
+  cellar-watch withheld [--build build]    # the UNMET.md rows of the withheld models of that sign-off
 """
 from __future__ import annotations
 
@@ -46,41 +47,91 @@ def _signoff(args) -> int:
     build = Path(args.build).resolve()
     from cellar_watch.kit.points import CELLS, CI_SAMPLE_CELLS
     cells = CI_SAMPLE_CELLS if args.sample else (tuple(args.cell) if args.cell else CELLS)
-    so = signoff.run(build, cells, sample=args.sample)
+    so = signoff.run(build, cells, sample=args.sample, argv=["cellar-watch"] + list(args.argv))
     # the gates first: a report that fails to write never loses them (`cellar-watch judge` reads them)
-    (build / "gates.json").write_text(json.dumps(
-        {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
-                                          "limit": g.limit, "detail": g.detail} for g in so.gates],
-         "data": so.data, "findings": so.findings}, indent=1, default=str))
+    write_gates(so, build / "gates.json")
     report.write(so, build / "report.md")
-    return _verdict(so.gates, args.sample, build)
+    return _verdict(so.gates, so.verdict, build)
+
+
+def write_gates(so, path: Path) -> None:
+    path.write_text(json.dumps(
+        {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
+                                          "limit": g.limit, "detail": g.detail, "accuracy": g.accuracy,
+                                          "model": list(g.model) if g.model else None} for g in so.gates],
+         "data": so.data, "findings": so.findings}, indent=1, default=str))
+
+
+def read_gates(build: Path):
+    """(gates, verdict) of an earlier sign-off's build/gates.json; a missing or garbled file is an
+    error naming it."""
+    from cellar_watch.signoff.gates import Gate
+    from cellar_watch.signoff.verdict import verdicts
+    path = build / "gates.json"
+    try:
+        data = json.loads(path.read_text())
+        gates = [Gate(g["name"], bool(g["passed"]), g["measured"], g["limit"], g.get("detail") or "",
+                      model=tuple(g["model"]) if g.get("model") else None, accuracy=bool(g.get("accuracy")))
+                 for g in data["gates"]]
+        cands = {tuple(k.split(" ")): (v[0], tuple(v[1])) for k, v in data["data"]["candidate_arcs"].items()}
+        if not gates:
+            raise ValueError("no gates")
+        verdict = verdicts(gates, cands, bool(data["data"].get("sample")))
+    except (OSError, ValueError, KeyError, TypeError, IndexError) as exc:
+        raise CliError(f"{path}: no sign-off to judge ({type(exc).__name__}: {exc})") from None
+    return gates, verdict
+
+
+class CliError(RuntimeError):
+    pass
 
 
 def _judge(args) -> int:
     """Judge the gates of an earlier sign-off (build/gates.json) against UNMET.md as it is now,
     without running anything again."""
-    from cellar_watch.signoff.gates import Gate
     build = Path(args.build).resolve()
-    path = build / "gates.json"
     try:
-        data = json.loads(path.read_text())
-        gates = [Gate(g["name"], bool(g["passed"]), g["measured"], g["limit"], g.get("detail") or "")
-                 for g in data["gates"]]
-    except (OSError, ValueError, KeyError, TypeError) as exc:
-        print(f"cellar-watch: {path}: no sign-off to judge ({exc})", file=sys.stderr)
+        gates, verdict = read_gates(build)
+    except CliError as exc:
+        print(f"cellar-watch: {exc}", file=sys.stderr)
         return 2
-    return _verdict(gates, bool(data.get("data", {}).get("sample")), build)
+    return _verdict(gates, verdict, build)
 
 
-def _verdict(gates, sample: bool, build: Path) -> int:
+def _withheld(args) -> int:
+    """Print the UNMET.md row of every withheld model of an earlier sign-off (its first missed
+    gate, figure and measured error; the reason is left for the measured one)."""
     from cellar_watch.signoff import unmet
-    j = unmet.judge(gates, unmet.rows(), sample=sample)
-    for g in j["listed"]:
-        print(f"unmet (UNMET.md) {g.name}: measured {g.measured}, limit {g.limit}")
+    build = Path(args.build).resolve()
+    try:
+        gates, verdict = read_gates(build)
+    except CliError as exc:
+        print(f"cellar-watch: {exc}", file=sys.stderr)
+        return 2
+    for model, gs in verdict.withheld_models().items():
+        g = max(gs, key=lambda g: g.measured if isinstance(g.measured, (int, float)) else 0) if gs else None
+        try:
+            print(unmet.row_text(verdict.scope, model, g, args.reason) if g else f"| `withheld ({verdict.scope}): {model}` | ? |")
+        except unmet.UnmetError as exc:
+            print(f"cellar-watch: {exc}", file=sys.stderr)
+    return 0
+
+
+def _verdict(gates, verdict, build: Path) -> int:
+    from cellar_watch.signoff import unmet
+    try:
+        j = unmet.judge(gates, verdict)
+    except unmet.UnmetError as exc:
+        print(f"cellar-watch: {exc}", file=sys.stderr)
+        return 1
+    for g in j["withheld"]:
+        print(f"withheld (UNMET.md) {g.name}: measured {g.measured}, limit {g.limit}")
     for g, why in j["wrong"]:
         print(f"FAIL {g.name}: {why}")
-    print(f"{len(j['passed'])} gates pass, {len(j['listed'])} listed in UNMET.md, {len(j['wrong'])} fail unexplained; "
-          f"report: {build / 'report.md'}")
+    n_rel = sum(len(v.released_arcs) for v in verdict.cells.values())
+    n_all = sum(len(v.arcs) for v in verdict.cells.values())
+    print(f"{len(j['passed'])} gates pass, {len(j['withheld'])} miss and withhold their model (listed in UNMET.md), "
+          f"{len(j['wrong'])} fail; {n_rel} of {n_all} candidate arcs released; report: {build / 'report.md'}")
     return 1 if j["wrong"] else 0
 
 
@@ -107,7 +158,12 @@ def main(argv=None) -> int:
     jd = sub.add_parser("judge", help="judge an earlier sign-off's gates (build/gates.json) against UNMET.md")
     jd.add_argument("--build", default="build")
     jd.set_defaults(fn=_judge)
+    wh = sub.add_parser("withheld", help="print the UNMET.md rows of an earlier sign-off's withheld models")
+    wh.add_argument("--build", default="build")
+    wh.add_argument("--reason", default="REASON")
+    wh.set_defaults(fn=_withheld)
     args = ap.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.fn(args)
     except NoKitError as exc:

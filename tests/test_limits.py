@@ -1,4 +1,5 @@
-"""The limits the code uses are the values issue #2 states (G6)."""
+"""The limits the code uses are the values the issues state (G6), and each wider class figure is
+at most twice the issue's, with its measured reason and run."""
 from cellar_watch import limits
 
 
@@ -7,7 +8,7 @@ def test_limits_are_the_issue_values():
     assert limits.BISECTION_TOLERANCE_S == 1e-12        # bisect to 1 ps
     assert limits.G3_MEDIAN_REL_EXTRACTED == 0.10       # 10 % with the extracted netlist
     assert limits.G3_MEDIAN_REL_PLAIN == 0.25           # 25 % with the kit's plain netlist
-    assert limits.G3_CONSTRAINT_FLOOR_S == 100e-12       # the brief's kit-vs-ngspice setup gap
+    assert limits.G3_CONSTRAINT_FLOOR_S == 100e-12       # with its measured reason (below)
     assert limits.G4_DELAY_REL == 0.05                  # larger of 5 % ...
     assert limits.G4_DELAY_ABS_S == 2e-12               # ... and 2 ps
     assert limits.G4_CONSTRAINT_ABS_S == 5e-12          # setup/hold within 5 ps
@@ -55,3 +56,41 @@ def test_the_independent_decks_take_the_record_not_constants():
                                    direct.SETUP, direct.RISE, [])
     assert other.degrade == 1.2 and other.rail == 0.05 * 1.8
     assert direct.SETTLED == 0.01
+
+
+def test_each_class_figure_is_at_most_twice_the_issue_and_has_its_reason_and_run():
+    issue = {"extracted": limits.G3_MEDIAN_REL_EXTRACTED, "plain": limits.G3_MEDIAN_REL_PLAIN}
+    assert limits.G3_CLASS_FIGURES
+    for c in limits.G3_CLASS_FIGURES:
+        assert c.issue_figure == issue[c.label], c.name
+        assert c.issue_figure < c.figure <= 2 * c.issue_figure, c.name
+        assert len(c.reason) > 80 and "measure" in c.reason or "build/report.md" in c.reason or "docs/" in c.reason, c.name
+        assert c.run.startswith(("make", "python -m cellar_watch", "cellar-watch")), c.name   # a command of the project
+    # the floor too: a reason that names the sections of the run that measured it
+    assert "report.md" in limits.G3_FLOOR_REASON and limits.G3_FLOOR_RUN.startswith("make")
+
+
+def test_a_table_is_in_at_most_one_class_and_never_per_cell_or_point():
+    from dataclasses import fields
+    assert {f.name for f in fields(limits.ClassFigure)} == {"name", "label", "timing_types", "tables", "figure",
+                                                            "issue_figure", "reason", "run"}
+    from cellar_watch.liberty import TableKind, TimingType
+    for label in ("extracted", "plain"):
+        for tt in TimingType:
+            for kind in TableKind:
+                limits.g3_figure(label, tt.value, kind.value)         # raises where two classes cover it
+
+
+def test_g3_figure_by_class_just_inside_and_just_past():
+    from cellar_watch.signoff import gates
+    cases = [("extracted", "rising_edge", "rise_transition", 0.20), ("extracted", "rising_edge", "cell_rise", 0.10),
+             ("extracted", "rising_edge", "fall_transition", 0.10), ("extracted", "setup_rising", "rise_constraint", 0.20),
+             ("extracted", "recovery_rising", "rise_constraint", 0.20), ("extracted", "hold_rising", "rise_constraint", 0.10),
+             ("extracted", "removal_rising", "rise_constraint", 0.10), ("extracted", "min_pulse_width", "rise_constraint", 0.10),
+             ("plain", "rising_edge", "cell_rise", 0.50), ("plain", "hold_rising", "rise_constraint", 0.50)]
+    for label, tt, kind, want in cases:
+        fig, _ = limits.g3_figure(label, tt, kind)
+        assert fig == want, (label, tt, kind)
+        assert gates.g3_table("t", [want * 0.999] * 3, fig).passed
+        assert not gates.g3_table("t", [want * 1.001] * 3, fig).passed
+        assert not gates.g3_table("t", [-want * 1.001] * 3, fig).passed

@@ -1,8 +1,9 @@
-"""The spine's sign-off gates G1-G5 and G7, live: ngspice, Magic, Netgen, OpenSTA and Yosys.
+"""The spine's sign-off, live: ngspice, Magic, Netgen, OpenSTA and Yosys on the CI sample.
 
-The flow runs once per session (its run folders under build/ are reused when unchanged).
-A gate either passes, or it is a row of UNMET.md (the one list of figures not yet met) and
-then it must still fail: a row whose figure is met must leave the list.
+The flow runs once per session (its run folders under build/ are reused when unchanged). Judge,
+then write: the accuracy gates (G3, G4, G7) judge every candidate arc; an arc that misses is
+withheld from the released Liberty and is a row of UNMET.md (scope `CI block`), every other gate
+(G1, G2, G5 on the released files) must pass.
 """
 import re
 from pathlib import Path
@@ -18,26 +19,57 @@ from cellar_watch.signoff import unmet
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def unmet_gates() -> dict[str, float | None]:
-    return unmet.rows()
-
-
 @pytest.fixture(scope="session")
 def so():
     """The fixed CI sample (kit.points.CI_SAMPLE_CELLS, flow.sample_arcs): every arc kind of the
     three flops at both points; `make` signs off every cell and arc."""
     from cellar_watch.kit.points import CI_SAMPLE_CELLS
+    from cellar_watch.cli import write_gates
     build = ROOT / "build"
-    result = signoff.run(build, CI_SAMPLE_CELLS, sample=True)
+    result = signoff.run(build, CI_SAMPLE_CELLS, sample=True, argv=["make", "test"])
+    write_gates(result, build / "gates.json")           # `cellar-watch withheld` / `judge` read it
     report.write(result, build / "report.md")
     return result
 
 
 def check(so, prefix: str):
+    """The gates named ``prefix...`` pass, or miss as accuracy gates whose model is withheld and
+    listed (the list's own checks: test_the_verdict_and_the_list_agree)."""
     gs = [g for g in so.gates if g.name.startswith(prefix)]
     assert gs, f"no gate {prefix}"
-    wrong = unmet.judge(gs, unmet_gates(), sample=so.data["sample"])["wrong"]
+    wrong = [(g, why) for g, why in unmet.judge(so.gates, so.verdict)["wrong"] if g.name.startswith(prefix)]
     assert not wrong, "\n".join(f"{g.name}: {why}" for g, why in wrong)
+
+
+def test_the_verdict_and_the_list_agree(so):
+    """Every withheld model of the CI sample has its row (scope `CI block`) with the run's gate
+    and measured error, no row names a released model, and every gate that is not an accuracy
+    gate passes."""
+    j = unmet.judge(so.gates, so.verdict)
+    assert so.verdict.scope == "CI block"
+    assert not j["wrong"], "\n".join(f"{g.name}: {why}" for g, why in j["wrong"])
+
+
+def test_withheld_arcs_are_candidates_and_not_released(so):
+    """Each withheld arc is in its candidate file and absent from the released per-cell and
+    merged files; each released arc is in both."""
+    from cellar_watch import liberty as lib
+    from cellar_watch.kit import find_kit
+    kit = find_kit()
+    for (cell, point), v in so.verdict.cells.items():
+        name = kit.cell_name(cell)
+
+        def arcs(path):
+            c = lib.read_liberty_file(path).cell(name)
+            return {f"{p.name} {t.timing_type.value} from {t.related_pin}" for p in c.pins for t in p.timings}
+        cand = arcs(so.data["candidates"][f"{cell} {point}"])
+        assert set(v.arcs) == cand
+        if v.withheld:
+            assert f"{cell} {point}" not in so.data["liberty"]
+            continue
+        rel = arcs(so.data["liberty"][f"{cell} {point}"])
+        assert rel == set(v.released_arcs) and not rel & set(v.withheld_arcs)
+        assert arcs(so.data["merged"][point]) == rel
 
 
 def test_lvs_clean(so):
@@ -128,8 +160,10 @@ def sample_of(conv):
     return out
 
 
-def expected_gates(kit, cell: str, points, faults: dict, sample: bool) -> set[str]:
-    """Every gate the sign-off must run, from the cell's shipped arcs and the gate kinds."""
+def expected_gates(kit, cell: str, points, faults: dict, sample: bool, released: dict | None = None) -> set[str]:
+    """Every gate the sign-off must run, from the cell's shipped arcs and the gate kinds: the
+    accuracy gates on every candidate arc, G1 and G5 where the cell is released at the point
+    (``released``: point -> its released arcs, None where it is withheld; by default every arc)."""
     from cellar_watch import liberty as lib
     conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
     arcs = sample_of(conv) if sample else [(a, [k.value for k in a.table_kinds]) for a in conv.arcs]
@@ -144,16 +178,18 @@ def expected_gates(kit, cell: str, points, faults: dict, sample: bool) -> set[st
     names |= {f"G3 plain {cell} {n} {k}{g3}" for n, k, a in names_of if not (sample and a.timing_type.is_constraint)}
     outputs = [p.name for p in conv.pins if p.direction == "output"]
     for p in points:
-        names |= {f"G1 OpenSTA reads {cell}__{p}.lib", f"G1 OpenSTA reads cellar_watch__{p}.lib",
-                  f"G1 setup and hold checks on two {cell} at {p}"}
-        if conv.test_cell is not None:
+        rel = set(n for n, _, _ in names_of) if released is None else released.get(p)
+        if rel is not None:
+            names |= {f"G1 OpenSTA reads {cell}__{p}.lib", f"G1 setup and hold checks on two {cell} at {p}"}
+        if rel is not None and conv.test_cell is not None:
             # scan flop: the functional pin with the scan enable 0, the scan input with it 1
             st = {tp.signal_type: tp.name for tp in conv.test_cell.pins}
             func = conv.test_cell.sequential.get("next_state")
             names |= {f"G1 setup and hold checks at {func} of two {cell} with {st['test_scan_enable']} 0 at {p}",
                       f"G1 setup and hold checks at {st['test_scan_in']} of two {cell} with "
                       f"{st['test_scan_enable']} 1 at {p}"}
-        recovery = [a.pin for a, ks in arcs if a.timing_type.value == "recovery_rising"]
+        recovery = [a.pin for a, ks in arcs if a.timing_type.value == "recovery_rising"
+                    and rel is not None and f"{a.pin} recovery_rising from {a.related_pin}" in rel]
         for ap in [x for x in asyncs if x in recovery]:
             names |= {f"G1 OpenSTA reports a {ap} -> {outputs[0]} path on {cell} at {p}",
                       f"G1 OpenSTA reports a {ap} recovery check on {cell} at {p}",
@@ -171,10 +207,12 @@ def expected_gates(kit, cell: str, points, faults: dict, sample: bool) -> set[st
         names |= {f"G7 {p} {cell} {pin} {k}" for pin in inputs for k in ("rise_capacitance", "fall_capacitance", "capacitance")}
         names |= {f"G7 {p} {cell} {n} {k}" for n, _, a in names_of if not a.timing_type.is_constraint
                   for k in ("timing_type", "timing_sense")}
-        names |= {f"G5 {p} {cell} control: the good library passes every G5 row",
-                  f"G5 {p} {cell} {signoff.NULL_FAULT} is not caught"}
-        names |= {f"G5 {p} {cell} caught: {f}" for f in faults[p] if f != signoff.NULL_FAULT}
-    names.add(f"G5 {signoff.P1.name} {cell} caught: {outputs[0]} pull-down nfet length x2")
+        if rel is not None:
+            names |= {f"G5 {p} {cell} control: the good library passes every G5 row",
+                      f"G5 {p} {cell} {signoff.NULL_FAULT} is not caught"}
+            names |= {f"G5 {p} {cell} caught: {f}" for f in faults[p] if f != signoff.NULL_FAULT}
+    if released is None or released.get(signoff.P1.name) is not None:
+        names.add(f"G5 {signoff.P1.name} {cell} caught: {outputs[0]} pull-down nfet length x2")
     return names
 
 
@@ -186,13 +224,20 @@ def test_no_gate_can_vanish(so, kit):
     want = set()
     cells = list(so.data["lvs"])
     points = ("tt_025C_1v80", "tt_025C_0v90")
+    merged_points = {p for p in points if not so.verdict.point_withheld(p)}
+    for p in merged_points:
+        want.add(f"G1 OpenSTA reads cellar_watch__{p}.lib")
     for cell in cells:
+        released = {p: (None if so.verdict.cells[(cell, p)].withheld else so.verdict.cells[(cell, p)].released_arcs)
+                    for p in points}
         faults = {p: list(F.liberty_faults(lib.read_liberty_file(ROOT / "build" / "lib" / "cells" / f"{cell}__{p}.lib")))
-                  for p in points}
-        want |= expected_gates(kit, cell, points, faults, so.data["sample"])
-    for p in points:
+                  if released[p] is not None else [] for p in points}
+        want |= expected_gates(kit, cell, points, faults, so.data["sample"], released)
+    for p in merged_points:
         names = {"plain": "plain", "reset": "reset and", "set_reset": "set and reset"}
         for cell in cells:
+            if so.verdict.cells[(cell, p)].withheld:
+                continue
             conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
             seq = dict(conv.sequential.attrs)
             kind = "set_reset" if "preset" in seq else "reset" if "clear" in seq else "plain"
@@ -223,29 +268,32 @@ def test_arc_kind_and_sense_are_observed_not_assumed(so):
 
 def test_every_liberty_states_its_conditions_and_the_independent_decks_used_them(so):
     from cellar_watch import conditions
-    for key, path in so.data["liberty"].items():
+    for key, path in so.data["candidates"].items():
         cell, point = key.split(" ")
         rec = conditions.read_from_liberty(path)
         assert rec.point == point
         assert so.data["conditions"][key] == rec.lines()
-        assert conditions.read_from_liberty(ROOT / "build" / "lib" / f"cellar_watch__{point}.lib").point == point
         assert so.data["characterisation"][key]["conditions"] == rec.as_dict()
+        if key in so.data["liberty"]:                     # the released file carries the same record
+            assert conditions.read_from_liberty(so.data["liberty"][key]).lines() == rec.lines()
+    for point, path in so.data["merged"].items():
+        assert conditions.read_from_liberty(path).point == point
     text = (ROOT / "build" / "report.md").read_text()
-    assert text.count(conditions.BEGIN) == len(so.data["liberty"])
+    assert text.count(conditions.BEGIN) == len(so.data["candidates"])
 
 
-def test_every_unmet_row_names_a_gate(so, kit):
-    """Every gate row of UNMET.md names a gate that ran here, or one of `make`'s full sign-off (the
-    CI sample runs a part of it): the full set is derived from the kit's arcs of every cell."""
+def test_every_withheld_row_names_a_gate_of_the_signoff(so, kit):
+    """Every withheld row of UNMET.md names, as its missed gate, a gate that ran here (scope `CI
+    block`) or one of `make`'s full sign-off (scope `make`: the full set is derived from the kit's
+    arcs of every cell)."""
     from cellar_watch.kit.points import CELLS
     names = {g.name for g in so.gates}
     points = ("tt_025C_1v80", "tt_025C_0v90")
     full = set()
     for cell in CELLS:
         full |= expected_gates(kit, cell, points, {p: [] for p in points}, False)
-    g5 = tuple(f"G5 {p} {cell} " for p in points for cell in CELLS)
-    stray = [n for n in unmet_gates() if n not in names and n not in full and not n.startswith(g5)]
-    assert not stray, f"UNMET.md rows naming no gate: {stray}"
+    for r in unmet.withheld():
+        assert r.gate in (names if r.scope == "CI block" else full), (r.line, r.gate)
     built = [r.name for r in unmet.items() if r.name in names]
     assert not built, f"UNMET.md says 'not built' for gates that ran: {built}"
 
@@ -258,14 +306,15 @@ def test_report_written(so):
 _NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
 
 
-@pytest.mark.parametrize("name", ["cells/dfbbp_1__tt_025C_1v80.lib", "cells/dfbbp_1__tt_025C_0v90.lib",
-                                  "cellar_watch__tt_025C_1v80.lib", "cellar_watch__tt_025C_0v90.lib"])
+@pytest.mark.parametrize("name", ["candidates/cells/dfbbp_1__tt_025C_1v80.lib", "candidates/cells/dfbbp_1__tt_025C_0v90.lib",
+                                  "lib/cellar_watch__tt_025C_1v80.lib", "lib/cellar_watch__tt_025C_0v90.lib"])
 def test_written_liberty_matches_golden_text(so, name):
-    """Golden text: the same text with numbers masked, and every number within 0.5 %, or within
-    2 ps where a time sits near zero (a bisection decision may flip on another CPU's libm:
-    constraints sit on a 1 ps grid).  Pin capacitances get no absolute floor."""
+    """Golden text of the candidates and of the released merged files: the same text with numbers
+    masked, and every number within 0.5 %, or within 2 ps where a time sits near zero (a bisection
+    decision may flip on another CPU's libm: constraints sit on a 1 ps grid).  Pin capacitances get
+    no absolute floor."""
     golden = (ROOT / "tests" / "cases" / "liberty" / "written" / "sample" / Path(name).name).read_text().splitlines()
-    text = (ROOT / "build" / "lib" / name).read_text().splitlines()
+    text = (ROOT / "build" / name).read_text().splitlines()
     assert [_NUM.sub("#", ln) for ln in text] == [_NUM.sub("#", ln) for ln in golden]
     for ln, gl in zip(text, golden):
         floor = 0.0 if "capacitance :" in ln else 2e-3          # ns

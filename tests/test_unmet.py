@@ -7,14 +7,16 @@ from cellar_watch.signoff.gates import Gate
 
 TABLE = """# Figures not yet met
 
-| gate or item | figure asked | measured | interim bound | reason |
+| model or item | figure asked | measured | bound or gate | reason |
 |---|---|---|---|---|
-| `G3 extracted rise_transition` | median \\|err\\| <= 10 % vs kit | +14.6 % | 20 % | model files |
-| `G4 tt_025C_0v90 setup_rising fall_constraint` | worst <= 5 ps vs independent search | 16 ps | 10 ps | history |
+| `withheld (make): tt_025C_1v80 dfbbp_1 SET_B recovery_rising from CLK` | median \\|err\\| <= 20 % vs kit | +43.4 % | `G3 extracted dfbbp_1 SET_B recovery_rising from CLK rise_constraint` | kit pushout |
+| `withheld (CI block): tt_025C_0v90 dfbbp_1 D setup_rising from CLK` | worst <= 5 ps vs independent | 5.9 ps | `G4 tt_025C_0v90 dfbbp_1 D setup_rising from CLK rise_constraint` | curved |
 | `not built: cell dfrtp_4` | median \\|err\\| <= 10 % vs kit | not built | 10 % | issue 6 |
 """
-GATE_LINE = 5          # the line of `G3 extracted rise_transition` in TABLE
+WITHHELD_LINE = 5          # the line of the first withheld row in TABLE
 ITEM = "| `not built: cell dfrtp_4` | median \\|err\\| <= 10 % vs kit | not built | 10 % | issue 6 |"
+MODEL = "tt_025C_1v80 x D setup_rising from CLK"
+GATE = "G4 tt_025C_1v80 x D setup_rising from CLK rise_constraint"
 
 
 def write(tmp_path, text):
@@ -23,12 +25,12 @@ def write(tmp_path, text):
     return p
 
 
-def one_row(tmp_path, name="`G3 x`", figure="median \\|err\\| <= 10 % vs kit", measured="+14.6 %",
-            bound="20 %", reason="why"):
+def one_row(tmp_path, name=f"`withheld (make): {MODEL}`", figure="worst <= 5 ps vs independent", measured="9.7 ps",
+            fourth=f"`{GATE}`", reason="why"):
     """A list with one row of the given cells."""
-    return write(tmp_path, "| gate or item | figure asked | measured | interim bound | reason |\n"
+    return write(tmp_path, "| model or item | figure asked | measured | bound or gate | reason |\n"
                            "|---|---|---|---|---|\n"
-                           f"| {name} | {figure} | {measured} | {bound} | {reason} |\n")
+                           f"| {name} | {figure} | {measured} | {fourth} | {reason} |\n")
 
 
 def refused(tmp_path, match, **cells):
@@ -39,24 +41,25 @@ def refused(tmp_path, match, **cells):
     return str(e.value)
 
 
-def test_rows_and_bounds(tmp_path):
+def item(**kw):
+    return dict(dict(name="`not built: cell x`", figure="median \\|err\\| <= 10 % vs kit", measured="not built",
+                     fourth="10 %"), **kw)
+
+
+def test_rows_of_each_kind(tmp_path):
     p = write(tmp_path, TABLE)
-    assert unmet.rows(p) == {"G3 extracted rise_transition": pytest.approx(0.2),
-                             "G4 tt_025C_0v90 setup_rising fall_constraint": pytest.approx(10e-12)}
+    rs = unmet.all_rows(p)
+    assert [r.kind for r in rs] == ["withheld", "withheld", "item"]
+    w, w2, it = rs
+    assert (w.scope, w.name, w.line, w.op, w.unit) == ("make", "tt_025C_1v80 dfbbp_1 SET_B recovery_rising from CLK",
+                                                       WITHHELD_LINE, "<=", "%")
+    assert w.gate == "G3 extracted dfbbp_1 SET_B recovery_rising from CLK rise_constraint"
+    assert w.figure_value == pytest.approx(0.20) and w.measured == pytest.approx(0.434) and w.bound is None
+    assert (w2.scope, w2.measured) == ("CI block", pytest.approx(5.9e-12))
+    assert (it.name, it.measured, it.bound) == ("cell dfrtp_4", None, pytest.approx(0.10))
     assert [r.name for r in unmet.items(p)] == ["cell dfrtp_4"]
-    assert [r.name for r in unmet.gate_rows(p)] == list(unmet.rows(p))
-    assert len(unmet.all_rows(p)) == 3
-    g3, g4, item = unmet.all_rows(p)
-    assert (g3.op, g3.unit, g3.line, g3.built) == ("<=", "%", GATE_LINE, True)
-    assert g3.figure_value == pytest.approx(0.10) and g3.measured == pytest.approx(0.146)
-    assert g4.figure_value == pytest.approx(5e-12) and g4.measured == pytest.approx(16e-12)
-    assert (item.kind, item.measured, item.bound) == ("item", None, pytest.approx(0.10))
-
-
-def test_bad_bound_names_the_file_and_line(tmp_path):
-    p = write(tmp_path, TABLE.replace("| 20 % |", "| twenty |"))
-    with pytest.raises(unmet.UnmetError, match=r"UNMET.md:5: interim bound 'twenty'"):
-        unmet.rows(p)
+    assert [r.name for r in unmet.withheld(p, "make")] == [w.name]
+    assert [r.name for r in unmet.withheld(p, "CI block")] == [w2.name]
 
 
 def test_figure_parses_to_si():
@@ -68,55 +71,49 @@ def test_figure_parses_to_si():
 
 # ---- each refusal just past its limit ---------------------------------------------------
 
-def test_bound_exactly_twice_the_figure_accepted(tmp_path):
-    assert unmet.rows(one_row(tmp_path, bound="20 %")) == {"G3 x": pytest.approx(0.20)}
-    assert unmet.rows(one_row(tmp_path, figure="worst <= 5 ps", measured="9.7 ps", bound="10 ps")) == \
-        {"G3 x": pytest.approx(10e-12)}
-    assert unmet.rows(one_row(tmp_path, bound="10 %")) == {"G3 x": pytest.approx(0.10)}   # the figure itself
+def test_a_gate_row_is_refused(tmp_path):
+    """An accuracy gate never stands on the list: a model that misses is withheld and listed."""
+    refused(tmp_path, r"is a gate row", name="`G3 extracted dfxtp_1 Q rising_edge from CLK rise_transition`",
+            figure="median \\|err\\| <= 10 % vs kit", measured="+14.6 %", fourth="20 %")
+    refused(tmp_path, r"a withheld row is", name=f"`withheld: {MODEL}`")
+    refused(tmp_path, r"a withheld row is", name=f"`withheld (nightly): {MODEL}`")
+    refused(tmp_path, r"names no model", name="`withheld (make): `")
 
 
-def test_bound_past_twice_the_figure_refused(tmp_path):
-    refused(tmp_path, r"interim bound '20.000001 %' outside", bound="20.000001 %")
-    refused(tmp_path, r"interim bound '10.001 ps' outside", figure="worst <= 5 ps", measured="9 ps",
-            bound="10.001 ps")
+def test_a_withheld_measured_value_must_be_past_its_figure(tmp_path):
+    """Just past the figure is a miss and may be listed; at the figure it passes and is refused
+    (on each side of a '<=' figure, by magnitude, and of a '>=' one)."""
+    assert unmet.all_rows(one_row(tmp_path, measured="5.01 ps"))[0].measured == pytest.approx(5.01e-12)
+    refused(tmp_path, r"meets the figure", measured="5 ps")
+    refused(tmp_path, r"meets the figure", measured="4.99 ps")
+    assert unmet.all_rows(one_row(tmp_path, figure="median \\|err\\| <= 10 % vs kit", measured="-10.1 %"))
+    refused(tmp_path, r"meets the figure", figure="median \\|err\\| <= 10 % vs kit", measured="-10 %")
+    assert unmet.all_rows(one_row(tmp_path, figure="margin >= 4 ps", measured="3.99 ps"))
+    refused(tmp_path, r"meets the figure", figure="margin >= 4 ps", measured="4 ps")
 
 
-def test_bound_below_a_le_figure_refused(tmp_path):
-    refused(tmp_path, r"interim bound '9.99 %' outside", bound="9.99 %")
+def test_a_withheld_row_names_its_gate(tmp_path):
+    refused(tmp_path, r"not the missed gate in backticks", fourth=GATE)
+    refused(tmp_path, r"not the missed gate in backticks", fourth="20 %")
 
 
-def test_ge_figure_bound_between_half_and_the_figure(tmp_path):
-    ok = one_row(tmp_path, figure="margin >= 4 ps", measured="3 ps", bound="2 ps")       # exactly half
-    assert unmet.rows(ok) == {"G3 x": pytest.approx(2e-12)}
-    refused(tmp_path, r"interim bound '1.99 ps' outside", figure="margin >= 4 ps", measured="3 ps",
-            bound="1.99 ps")
-    refused(tmp_path, r"interim bound '4.01 ps' outside", figure="margin >= 4 ps", measured="3 ps",
-            bound="4.01 ps")
-
-
-def test_dash_or_missing_bound_refused(tmp_path):
-    refused(tmp_path, r"interim bound '-'", bound="-")
-    refused(tmp_path, r"interim bound ''", bound="")
-
-
-@pytest.mark.parametrize("measured", ["", "-", "n/a", "14.6", "about 14 %"])
+@pytest.mark.parametrize("measured", ["", "-", "n/a", "14.6", "about 14 %", "not built"])
 def test_measured_not_a_number_refused(tmp_path, measured):
     refused(tmp_path, r"measured", measured=measured)
 
 
-def test_gate_row_saying_not_built_refused(tmp_path):
-    refused(tmp_path, r"gate row 'G3 x' says 'not built'", measured="not built")
-
-
-def test_item_row_must_say_not_built(tmp_path):
-    refused(tmp_path, r"item row 'cell x' must say 'not built'", name="`not built: cell x`", measured="+3 %")
-    refused(tmp_path, r"interim bound '-'", name="`not built: cell x`", measured="not built", bound="-")
-    refused(tmp_path, r"names no item", name="`not built: `", measured="not built", bound="10 %")
+def test_item_row_must_say_not_built_and_be_bound_at_its_figure(tmp_path):
+    assert unmet.all_rows(one_row(tmp_path, **item()))[0].kind == "item"
+    refused(tmp_path, r"item row 'cell x' must say 'not built'", **item(measured="+3 %"))
+    refused(tmp_path, r"bound '-'", **item(fourth="-"))
+    refused(tmp_path, r"is not the figure", **item(fourth="20 %"))
+    refused(tmp_path, r"is not the figure", **item(fourth="10.01 %"))
+    refused(tmp_path, r"names no item", **item(name="`not built: `"))
 
 
 def test_unit_mismatch_refused(tmp_path):
-    refused(tmp_path, r"measured '9.7 ps' is in ps, the figure in %", measured="9.7 ps")
-    refused(tmp_path, r"interim bound '10 ps' is in ps, the figure in %", bound="10 ps")
+    refused(tmp_path, r"measured '9.7 %' is in %, the figure in ps", measured="9.7 %")
+    refused(tmp_path, r"bound '10 ps' is in ps, the figure in %", **item(fourth="10 ps"))
 
 
 @pytest.mark.parametrize("figure, why", [
@@ -128,7 +125,7 @@ def test_unit_mismatch_refused(tmp_path):
     ("<= 0 %", "positive"),
 ])
 def test_figure_without_one_comparison_refused(tmp_path, figure, why):
-    refused(tmp_path, why, figure=figure, measured="3 ps", bound="5 ps")
+    refused(tmp_path, why, figure=figure, measured="9 ps")
 
 
 def test_empty_reason_refused(tmp_path):
@@ -136,96 +133,70 @@ def test_empty_reason_refused(tmp_path):
 
 
 def test_row_without_backticks_or_with_missing_cells_refused(tmp_path):
-    refused(tmp_path, r"not a `gate name`", name="G3 x")
-    p = write(tmp_path, TABLE.replace("| +14.6 % | 20 % |", "| 20 % |"))
-    with pytest.raises(unmet.UnmetError, match=r"UNMET.md:5: 4 cells, a row has 5"):
-        unmet.rows(p)
+    refused(tmp_path, r"not a `not built: item`", name=f"withheld (make): {MODEL}")
+    p = write(tmp_path, TABLE.replace("| +43.4 % |", "|"))
+    with pytest.raises(unmet.UnmetError, match=rf"UNMET.md:{WITHHELD_LINE}: 4 cells, a row has 5"):
+        unmet.all_rows(p)
 
 
 def test_listed_twice_refused(tmp_path):
     p = write(tmp_path, TABLE + ITEM + "\n")
     with pytest.raises(unmet.UnmetError, match=r"UNMET.md:8: 'cell dfrtp_4' listed twice"):
         unmet.all_rows(p)
-    p = write(tmp_path, TABLE + ITEM.replace("not built: cell dfrtp_4", "not built: G3 extracted rise_transition")
-              + "\n")
+    first = TABLE.splitlines()[WITHHELD_LINE - 1]
     with pytest.raises(unmet.UnmetError, match=r"listed twice"):
-        unmet.all_rows(p)
+        unmet.all_rows(write(tmp_path, TABLE + first + "\n"))
+    # the same model in the other scope is another row
+    other = first.replace("withheld (make)", "withheld (CI block)")
+    assert len(unmet.all_rows(write(tmp_path, TABLE + other + "\n"))) == 4
+
+
+def test_row_text_parses_back(tmp_path):
+    """`cellar-watch withheld` prints rows the parser takes, with the gate's measured value."""
+    from cellar_watch.signoff.gates import Gate
+    for g in [Gate("G3 extracted x Q rising_edge from CLK rise_transition", False, 0.2345, 0.2),
+              Gate(GATE, False, 5.53e-12, "5 ps"), Gate("G4 p x Q rising_edge from CLK cell_rise", False, 0.0612,
+                                                       "5 % (floor 2 ps)"),
+              Gate("G7 p x D rise_capacitance", False, 0.0123, "1%")]:
+        r = unmet.all_rows(write(tmp_path, "| a | b | c | d | e |\n|---|---|---|---|---|\n"
+                                 + unmet.row_text("make", MODEL, g, "why") + "\n"))[0]
+        assert r.gate == g.name and unmet._same_measure(r, g.measured), (g.name, r)
+    with pytest.raises(unmet.UnmetError, match="no figure"):
+        unmet.row_text("make", MODEL, Gate("G7 p x Q rising_edge from CLK timing_sense", False, "negative_unate",
+                                           "non_unate"), "why")
 
 
 # ---- judge ------------------------------------------------------------------------------
+# (the verdict's cases, one arc of one cell at one point among passing ones: tests/test_verdict.py)
 
-def test_judge_each_case():
-    listed = {"a": 0.2, "b": 10e-12, "c": 0.2, "n": 0.2, "s": 0.2, "z": None}
-    gs = [Gate("a", False, 0.15, 0.1), Gate("b", False, 9e-12, 5e-12), Gate("c", False, 0.25, 0.1),
-          Gate("d", False, 0.11, 0.1), Gate("e", True, 0.01, 0.1), Gate("n", False, None, 0.1),
-          Gate("s", False, "missing values", 0.1), Gate("z", False, 0.15, 0.1),
-          Gate("edge", False, 0.2, 0.1)]
-    j = unmet.judge(gs + [Gate("a2", True, 0.0, 0.1)], dict(listed, a2=0.2, edge=0.2))
-    assert [g.name for g in j["listed"]] == ["a", "b", "edge"]   # failing, listed, within the bound
-    assert [g.name for g in j["passed"]] == ["e"]
-    wrong = {g.name: why for g, why in j["wrong"]}
-    assert set(wrong) == {"c", "d", "n", "s", "z", "a2"}
-    assert "interim bound" in wrong["c"]                       # past even the interim bound
-    assert "limit" in wrong["d"]                               # failing and not listed
-    assert "not a number" in wrong["n"]                        # measured None
-    assert "not a number" in wrong["s"]                        # measured not numeric
-    assert "interim bound" in wrong["z"]                       # no numeric bound
-    assert "now passes" in wrong["a2"]                         # a met figure must leave the list
+def test_same_measure_is_the_row_to_its_last_digit(tmp_path):
+    r = unmet.all_rows(one_row(tmp_path, measured="5.53 ps"))[0]
+    assert unmet._same_measure(r, 5.535e-12) and unmet._same_measure(r, 5.54e-12)
+    assert not unmet._same_measure(r, 5.5401e-12) and not unmet._same_measure(r, 5.5199e-12)
+    assert not unmet._same_measure(r, None) and not unmet._same_measure(r, "5.53")
+    r = unmet.all_rows(one_row(tmp_path, figure="median \\|err\\| <= 10 % vs kit", measured="+43.4 %"))[0]
+    assert unmet._same_measure(r, 0.434) and unmet._same_measure(r, -0.4345) and not unmet._same_measure(r, 0.4352)
 
 
-def test_judge_on_the_ci_sample():
-    """On the CI sample a listed gate may pass (its points are a part of make's): it is 'sampled',
-    not wrong; a failing gate is judged exactly as by make (listed within its bound, else wrong)."""
-    listed = {"a": 0.2, "b": 0.2}
-    gs = [Gate("a", True, 0.05, 0.1), Gate("b", False, 0.25, 0.1), Gate("c", False, 0.11, 0.1),
-          Gate("d", False, 0.15, 0.1)]
-    j = unmet.judge(gs, dict(listed, d=0.2), sample=True)
-    assert [g.name for g in j["sampled"]] == ["a"] and [g.name for g in j["listed"]] == ["d"]
-    assert {g.name for g, _ in j["wrong"]} == {"b", "c"}
-    assert "now passes" in unmet.judge(gs, listed)["wrong"][0][1]          # make: strict
-
-
-def test_judge_against_a_parsed_list(tmp_path):
-    listed = unmet.rows(write(tmp_path, TABLE))
-    within = Gate("G3 extracted rise_transition", False, 0.146, 0.1)
-    j = unmet.judge([within], listed)
-    assert j["listed"] == [within] and not j["wrong"]
-    just_past = Gate("G3 extracted rise_transition", False, 0.2000001, 0.1)
-    assert unmet.judge([just_past], listed)["wrong"][0][0] is just_past
-    at = Gate("G3 extracted rise_transition", False, 0.2, 0.1)
-    assert unmet.judge([at], listed)["listed"] == [at]
-    now_passing = Gate("G4 tt_025C_0v90 setup_rising fall_constraint", True, 4e-12, 5e-12)
-    assert "now passes" in unmet.judge([now_passing], listed)["wrong"][0][1]
-
-
-def test_not_built_rows_never_judged_as_gates(tmp_path):
+def test_a_gate_named_as_a_not_built_item_is_wrong(tmp_path):
+    from cellar_watch.signoff.gates import Gate
+    from cellar_watch.signoff.verdict import Verdict
     p = write(tmp_path, TABLE)
-    listed = unmet.rows(p)
-    assert "cell dfrtp_4" not in listed and "not built: cell dfrtp_4" not in listed
-    assert listed.not_built == {"cell dfrtp_4"}
-    # a failing gate is not excused by an item row ...
-    j = unmet.judge([Gate("G3 x", False, 0.11, 0.1)], listed)
-    assert [g.name for g, _ in j["wrong"]] == ["G3 x"]
-    # ... and a gate named as a not-built item is an error, passing or not
     for name in ("cell dfrtp_4", "not built: cell dfrtp_4"):
         for passed in (True, False):
-            j = unmet.judge([Gate(name, passed, 0.05, 0.1)], listed)
-            assert not j["passed"] and not j["listed"]
-            assert "not built" in j["wrong"][0][1]
-    # the item names can be given explicitly too
-    j = unmet.judge([Gate("cell x", True, 0.0, 0.1)], {}, not_built=["cell x"])
-    assert j["wrong"]
+            j = unmet.judge([Gate(name, passed, 0.05, 0.1)], Verdict("make", {}), p)
+            assert not j["passed"] and "not built" in j["wrong"][0][1]
 
 
 # ---- the repository's list --------------------------------------------------------------
 
-# what issue 6 built (gated in tests/test_signoff.py and by `make`): no longer an item
-BUILT = {"cell ": ["dfrtp_4", "dfbbp_1"],
+# what issues 6 and 7 built (judged in tests/test_signoff.py and by `make`): no longer an item
+BUILT = {"cell ": ["dfrtp_4", "dfbbp_1", "sdfxtp_1"],
          "arc type ": ["clear", "preset", "recovery_rising", "removal_rising", "non_seq_setup_rising",
                        "non_seq_hold_rising", "min_pulse_width"]}
 
-BRIEF = {
-    "cell ": ["sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlrtn_1", "dlclkp_4", "sdlclkp_2"],
+MISSION = {
+    "cell ": ["edfxtp_1", "dlxtp_1", "dlrtn_1", "dlclkp_4", "sdlclkp_2"],
     "arc type ": ["falling_edge", "combinational", "setup_falling", "hold_falling"],
     "low-voltage audit: ": ["capture and retention limit", "min_pulse_width at each step",
                             "clock-gate enable setup/hold at each step", "one Liberty per cell and voltage"],
@@ -241,22 +212,35 @@ BRIEF = {
 }
 
 
-# items our own sign-off found missing (not rows of the brief): each with its measured reason
+# items our own sign-off found missing (not rows of the mission): each with its measured reason
 FOUND = ["constraints judged on a settled outcome"]
 
 
 def test_repository_list_parses():
     rs = unmet.all_rows()                                # every row well formed
-    gates = unmet.rows()
-    assert isinstance(gates, dict) and len(gates) == len([r for r in rs if r.built])
-    assert all(isinstance(b, float) for b in gates.values())
-    for r in rs:                                         # bounded: at most twice the figure
-        assert r.figure_value <= r.bound <= 2 * r.figure_value * (1 + 1e-12)
+    assert rs
+    assert all(r.kind in ("item", "withheld") for r in rs)
+    for r in unmet.items():                              # an item is gated at its figure
+        assert r.bound == pytest.approx(r.figure_value)
 
 
-def test_repository_list_holds_every_item_of_the_brief():
+def test_repository_withheld_rows_name_models_of_the_cells_and_points_in_scope():
+    """Each withheld row names a point, a cell or an arc of make's cells and points (the CI
+    block's: of the CI sample's cells), by the verdict's own naming."""
+    from cellar_watch.kit.points import CELLS, CI_SAMPLE_CELLS, P1, P2
+    for r in unmet.withheld():
+        parts = r.name.split(" ")
+        cells = CI_SAMPLE_CELLS if r.scope == "CI block" else CELLS
+        assert parts[0] in (P1.name, P2.name), r
+        assert len(parts) == 1 or parts[1] in cells, r
+        assert len(parts) in (1, 2, 6) and (len(parts) != 6 or parts[4] == "from"), r
+        assert r.gate.startswith(("G3 ", "G4 ", "G7 ")), r
+        assert r.gate.split(" ")[1 if r.gate.startswith(("G4", "G7")) else 2] in (parts[0], parts[1] if len(parts) > 1 else ""), r
+
+
+def test_repository_list_holds_every_item_of_the_mission():
     names = [r.name for r in unmet.items()]
-    for prefix, wanted in BRIEF.items():
+    for prefix, wanted in MISSION.items():
         group = [n for n in names if n.startswith(prefix)]
         assert len(group) == len(wanted), (prefix, group)
         for w in wanted:
@@ -264,33 +248,47 @@ def test_repository_list_holds_every_item_of_the_brief():
             assert len(hits) == 1, (prefix, w, hits)
     found = [n for n in names if any(n.startswith(f) for f in FOUND)]
     assert len(found) == len(FOUND), found
-    assert len(names) - len(found) == sum(len(w) for w in BRIEF.values()) == 37
+    assert len(names) - len(found) == sum(len(w) for w in MISSION.values()) == 36
     for prefix, built in BUILT.items():
         assert not {prefix + b for b in built} & set(names), prefix
     for r in unmet.items():
         assert r.measured is None and r.bound == pytest.approx(r.figure_value)   # gated at its figure
-    assert set(unmet.rows()).isdisjoint(names)
 
 
-def test_judge_an_earlier_signoff_again(tmp_path, capsys):
-    """`cellar-watch judge` reads build/gates.json and judges it against UNMET.md as it is now:
-    a listed gate within its bound and a passing gate are fine, an unlisted failing one is not;
-    no gates.json is an error naming the file."""
+def test_judge_an_earlier_signoff_again(tmp_path, capsys, monkeypatch):
+    """`cellar-watch judge` reads build/gates.json and judges it against UNMET.md as it is now: a
+    withheld model with its row and a passing gate are fine, a withheld model without a row, a
+    listed model that now passes or a failing gate that is not an accuracy gate is not; no
+    gates.json, one with no gates or a garbled one is an error naming the file."""
     import json
     from cellar_watch import cli
-    listed = next(n for n, b in unmet.rows().items() if b is not None and n.startswith("G3 extracted"))
-    bound = unmet.rows()[listed]
+    monkeypatch.setattr(unmet, "UNMET", one_row(tmp_path, measured="5.53 ps"))
+    cell, point, arc = "x", "tt_025C_1v80", "D setup_rising from CLK"
+    other, clock = "D hold_rising from CLK", "Q rising_edge from CLK"
+    miss = {"name": GATE, "passed": False, "measured": 5.53e-12, "limit": "5 ps", "accuracy": True,
+            "model": [cell, point, arc]}
+    ok = {"name": "G1 OpenSTA reads x.lib", "passed": True, "measured": "clean", "limit": "no Warning/Error"}
 
     def write(gates):
-        (tmp_path / "gates.json").write_text(json.dumps({"passed": False, "gates": gates, "data": {"sample": False}}))
-    ok = [{"name": listed, "passed": False, "measured": bound * 0.99, "limit": 0.1},
-          {"name": "G1 OpenSTA reads x.lib", "passed": True, "measured": "clean", "limit": "no Warning/Error"}]
-    write(ok)
-    assert cli.main(["judge", "--build", str(tmp_path)]) == 0
-    write(ok + [{"name": "G7 tt_025C_1v80 x D setup_rising from CLK rise_constraint", "passed": False,
-                 "measured": 9e-12, "limit": 5e-12}])
+        (tmp_path / "gates.json").write_text(json.dumps({"passed": False, "gates": gates, "data": {
+            "sample": False, "candidate_arcs": {f"{cell} {point}": [[arc, other, clock], [clock]]}}}))
+    write([miss, ok])
+    assert cli.main(["judge", "--build", str(tmp_path)]) == 0, capsys.readouterr()
+    assert "2 of 3 candidate arcs released" in capsys.readouterr().out
+    write([miss, ok, {"name": "G1 OpenSTA reads y.lib", "passed": False, "measured": "Warning", "limit": "clean"}])
     assert cli.main(["judge", "--build", str(tmp_path)]) == 1
-    write([dict(ok[0], measured=bound * 1.01)])           # past the interim bound
+    write([dict(miss, name=GATE.replace(arc, other), model=[cell, point, other]), ok])   # other withheld, row's released
     assert cli.main(["judge", "--build", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "without a row" in out and "release it and drop the row" in out
+    write([dict(miss, measured=5.55e-12), ok])                       # the row is not the run's measurement
+    assert cli.main(["judge", "--build", str(tmp_path)]) == 1
+    capsys.readouterr()
+    write([])
+    assert cli.main(["judge", "--build", str(tmp_path)]) == 2
+    assert "gates.json" in capsys.readouterr().err
+    (tmp_path / "gates.json").write_text("{garbled")
+    assert cli.main(["judge", "--build", str(tmp_path)]) == 2
+    assert "gates.json" in capsys.readouterr().err
     assert cli.main(["judge", "--build", str(tmp_path / "none")]) == 2
     assert "none/gates.json" in capsys.readouterr().err

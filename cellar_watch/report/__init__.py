@@ -53,19 +53,79 @@ def _diff_stats(rows: list[dict]) -> str:
     return f"worst {w / PS:+.2f} ps ({max(rel, key=abs):+.1%})" if rel else f"worst {w / PS:+.2f} ps"
 
 
+def _worst(gs, unit: str) -> str:
+    vals = [g.measured for g in gs if isinstance(g.measured, (int, float)) and not isinstance(g.measured, bool)]
+    bad = [g for g in gs if not isinstance(g.measured, (int, float)) or isinstance(g.measured, bool)]
+    if not gs:
+        return "-"
+    if not vals:
+        return "n/a"
+    w = max(vals)
+    txt = f"{w * 100:.1f} %" if unit == "%" else f"{w / PS:.2f} ps"
+    return txt + (f" (+{len(bad)} not numeric)" if bad else "")
+
+
+def release_table(so) -> list[str]:
+    """Per cell and point: arcs released and withheld, the worst error per gate kind, and the
+    run that made them."""
+    d = so.data
+    run = d.get("run", {})
+    v = so.verdict
+    L = ["## Released and withheld", "",
+         f"Run: `{run.get('command', '?')}`, {run.get('date', '?')}, commit {run.get('commit', '?')}"
+         f" ({'the CI sample: a block of each index' if d.get('sample') else 'make: every arc on its full index'}).", "",
+         "Worst per gate kind over the cell's accuracy gates at the point: G3 the largest median |error| against the "
+         "kit (tt_025C_1v80 only), G4 (OpenSTA off the grid) and G7 (the written values on the grid) against the "
+         "independent decks, delays and transitions relative, constraints and pulse widths in ps, pin capacitances "
+         "relative.", "",
+         "| cell | point | released | arcs released | arcs withheld | G3 worst | G4 delay | G4 constraint | "
+         "G7 delay | G7 constraint | G7 pin cap |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    if v is None:
+        return L + ["", "No verdict (the sign-off did not reach it).", ""]
+    acc = [g for g in so.gates if getattr(g, "accuracy", False) and g.model]
+    for (cell, point), cv in v.cells.items():
+        gs = [g for g in acc if g.model[0] == cell and g.model[1] == point]
+
+        def pick(prefix, delay=None, cap=False):
+            out = []
+            for g in gs:
+                if not g.name.startswith(prefix):
+                    continue
+                is_cap = g.name.endswith("capacitance") and g.model[2] is None
+                if cap != is_cap:
+                    continue
+                if delay is not None and not cap:
+                    if not isinstance(g.limit, str) or g.name.endswith(("timing_type", "timing_sense", "timed")):
+                        continue
+                    if ("%" in g.limit) != delay:
+                        continue
+                out.append(g)
+            return out
+        g3 = [g for g in gs if g.name.startswith("G3 extracted ") or g.name.startswith("G3 plain ")]
+        withheld = sorted(cv.withheld_arcs) if not cv.withheld else cv.arcs
+        L.append(f"| {cell} | {point} | {'no: ' + '; '.join(g.name for g in cv.why()[:2]) if cv.withheld else 'yes'} | "
+                 f"{len(cv.released_arcs)} | {len(withheld)}{': ' + '; '.join(withheld) if withheld and not cv.withheld else ''} | "
+                 f"{_worst(g3, '%')} | {_worst(pick('G4 ', True), '%')} | {_worst(pick('G4 ', False), 'ps')} | "
+                 f"{_worst(pick('G7 ', True), '%')} | {_worst(pick('G7 ', False), 'ps')} | {_worst(pick('G7 ', cap=True), '%')} |")
+    for p in v.points():
+        if v.point_withheld(p):
+            L.append(f"")
+            L.append(f"Point {p} withheld: no cell released, no merged file written.")
+    L.append("")
+    return L
+
+
 def write(so, out: Path) -> Path:
     from cellar_watch.signoff import unmet
     d = so.data
-    listed = unmet.rows()
-    j = unmet.judge(so.gates, listed, sample=bool(d.get("sample")))
+    j = unmet.judge(so.gates, so.verdict) if so.verdict is not None else {"passed": [], "withheld": [], "wrong": []}
     cells = list(d.get("lvs", {}))
     L = [f"# cellar-watch report: {', '.join(cells)}", ""]
-    L.append(f"Verdict: {len(j['passed'])} gates pass, {len(j['listed'])} fail as listed in UNMET.md (figures not "
-             f"yet met, each with its reason), {len(j['wrong'])} fail unexplained; wall {d.get('wall_seconds', 0):.0f} s."
-             + (f" CI sample: {len(j['sampled'])} gates listed in UNMET.md pass on the sample's points (make judges "
-                f"their rows on the full index)." if d.get("sample") else ""))
+    L += release_table(so)
+    L.append(f"Verdict: {len(j['passed'])} gates pass, {len(j['withheld'])} miss and withhold their model (each "
+             f"withheld model a row of UNMET.md), {len(j['wrong'])} fail; wall {d.get('wall_seconds', 0):.0f} s.")
     for g, why in j["wrong"]:
-        L.append(f"- UNEXPLAINED: {g.name}: {why}")
+        L.append(f"- FAIL: {g.name}: {why}")
     L += [""] + [f"LVS of {c} (extracted vs kit spice/): {v['summary']}" for c, v in d.get("lvs", {}).items()] + [""]
     L += ["The stated criteria of every measurement kind (edge delay, asynchronous delay, setup/hold, recovery/"
           "removal, non_seq_setup/non_seq_hold, min_pulse_width, pin capacitance) are docs/criteria.md; both the "
@@ -75,8 +135,7 @@ def write(so, out: Path) -> Path:
         m = g.measured
         if isinstance(m, float):
             m = f"{m:.4g}"
-        verdict = ("pass (sample; listed for the full index)" if g.passed and g.name in listed and d.get("sample")
-                   else "pass" if g.passed else ("FAIL (UNMET.md)" if g.name in listed else "FAIL"))
+        verdict = ("pass" if g.passed else "miss: model withheld" if getattr(g, "accuracy", False) else "FAIL")
         L.append(f"| {g.name} | {verdict} | {m} | {g.limit} | {g.detail} |")
 
     L += ["", "## Per cell, point and table type", "",
@@ -148,11 +207,57 @@ def write(so, out: Path) -> Path:
                      + ", ".join(f"{k} {v:+.1%}" for k, v in e["max_cell_fall_on_grid"].items()))
         L.append("")
 
+    L += g3_reason_sections(so)
     L += ["", "## Findings", ""]
     L += [f"- {f}" for f in so.findings]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     return out
+
+
+def g3_reason_sections(so) -> list[str]:
+    """The measured reasons of the G3 figures (limits.G3_CLASS_FIGURES and the constraint floor):
+    the sections limits.py names."""
+    from cellar_watch import limits
+    d = so.data
+    L = ["", "## G3 figures", "",
+         f"The issue's figures: median |error| against the kit <= {limits.G3_MEDIAN_REL_EXTRACTED:.0%} (extracted "
+         f"netlist), <= {limits.G3_MEDIAN_REL_PLAIN:.0%} (the kit's plain netlist). One wider figure per class, each "
+         f"at most twice the issue's, with its measured reason and run (limits.G3_CLASS_FIGURES):", ""]
+    for c in limits.G3_CLASS_FIGURES:
+        L.append(f"- {c.name} (G3 {c.label}): {c.figure:.0%} against the issue's {c.issue_figure:.0%}. {c.reason} "
+                 f"Run: {c.run}.")
+    L.append(f"- Constraint references under {limits.G3_CONSTRAINT_FLOOR_S / PS:.0f} ps count as "
+             f"{limits.G3_CONSTRAINT_FLOOR_S / PS:.0f} ps: {limits.G3_FLOOR_REASON} Run: {limits.G3_FLOOR_RUN}.")
+    L += ["", "## Kit pushout", "",
+          "The kit's setup, recovery and non_seq_setup values at its own index points, applied to the extracted "
+          "cell under our stated conditions (independent decks): the output delay's pushout against the relaxed "
+          "order's (the kit's header states 10 %).", "", "| cell | table | points | pushout min | median | max | not captured |",
+          "|---|---|---|---|---|---|---|"]
+    for cell, study in (d.get("kit_pushout") or {}).items():
+        for table, rows in study.items():
+            if isinstance(rows, str):
+                L.append(f"| {cell} | {table} | - | {rows[:120]} | | | |")
+                continue
+            pos = sorted(r["pushout"] for r in rows if r["pushout"] is not None)
+            lost = sum(1 for r in rows if not r["captured"])
+            if pos:
+                L.append(f"| {cell} | {table} | {len(rows)} | {pos[0]:.1%} | {pos[len(pos) // 2]:.1%} | {pos[-1]:.1%} | {lost} |")
+            else:
+                L.append(f"| {cell} | {table} | {len(rows)} | none measured | | | {lost} |")
+    L += ["", "## G3 constraint gaps", "",
+          "Setup-like tables at tt_025C_1v80: ours minus the kit's at the kit's index points (extracted netlist).", "",
+          "| cell | table | points | median | largest |", "|---|---|---|---|---|"]
+    for cell, gaps in (d.get("g3_constraint_gaps") or {}).items():
+        for table, (med, worst, n) in gaps.items():
+            L.append(f"| {cell} | {table} | {n} | {med / PS:+.1f} ps | {worst / PS:+.1f} ps |")
+    L += ["", "## Plain against extracted", "",
+          "The kit's plain netlist against the extracted netlist of the same cell, at the points both indices share "
+          "(tt_025C_1v80): plain / extracted - 1.", "", "| cell | table | points | median | largest |", "|---|---|---|---|---|"]
+    for cell, rat in (d.get("plain_vs_extracted") or {}).items():
+        for table, (med, worst, n) in rat.items():
+            L.append(f"| {cell} | {table} | {n} | {med:+.1%} | {worst:+.1%} |")
+    return L
 
 
 def _akey(arc_name: str) -> str:

@@ -39,6 +39,7 @@ G5_NFET_POINTS = (P1.name,)
 
 
 def lib_path(build: Path, cell: str, point: Point) -> Path:
+    """The released Liberty of one cell and point (written only where the cell is released)."""
     return build / "lib" / "cells" / f"{cell}__{point.name}.lib"
 
 
@@ -51,6 +52,7 @@ class Signoff:
     gates: list[gates.Gate] = field(default_factory=list)
     data: dict = field(default_factory=dict)
     findings: list[str] = field(default_factory=list)
+    verdict: object = None            # signoff.verdict.Verdict: the verdict per arc
 
     def add(self, gs):
         self.gates.extend(gs if isinstance(gs, list) else [gs])
@@ -106,9 +108,11 @@ def kit_floor_points(ctx: Context, arc, t) -> list[int]:
 SAMPLE_G3_SUFFIX = " on the CI block"
 
 
-def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> tuple[list[gates.Gate], list[dict]]:
+def g3(ctx: Context, c: Characterisation, label: str) -> tuple[list[gates.Gate], list[dict]]:
     """Median relative error of each table type of each arc against the kit at the kit's index
-    points (min_pulse_width: only where the kit measured, see kit_floor_points)."""
+    points (min_pulse_width: only where the kit measured, see kit_floor_points), each against its
+    figure (limits.g3_figure: the issue's, or its class's).  Each gate judges its arc at the point
+    (an accuracy gate: a miss withholds the arc)."""
     ref = _reference(ctx, c.cell)
     out, floors = [], []
     for r in c.arcs.values():
@@ -117,20 +121,81 @@ def g3(ctx: Context, c: Characterisation, limit: float, label: str) -> tuple[lis
             t = ref[(a.pin, a.related_pin, a.timing_type, kind)]
             name = f"G3 {label} {c.cell} {A.arc_name(a)} {kind.value}" + (SAMPLE_G3_SUFFIX if c.sample else "")
             floor = limits.G3_CONSTRAINT_FLOOR_S if a.timing_type.is_constraint else 0.0
-            if r.index_2 is None:
-                skip = kit_floor_points(ctx, a, t)
-                floors += [{"cell": c.cell, "arc": A.arc_name(a), "table": kind.value, "slew": t.index_1[i],
-                            "kit": t.values[i], "ours": r.tables[kind.value][r.index_1.index(t.index_1[i])]
-                            if t.index_1[i] in r.index_1 else None} for i in skip]
-                ii = [i for i in _on_kit(r.index_1, t.index_1) if _kit_index(t, r.index_1[i], 1) not in skip]
-                ours = [[r.tables[kind.value][i] for i in ii]]
-                refv = [[t.values[_kit_index(t, r.index_1[i], 1)] for i in ii]]
-            else:
-                ii, jj = _on_kit(r.index_1, t.index_1), _on_kit(r.index_2, t.index_2)
-                ours = [[r.tables[kind.value][i][j] for j in jj] for i in ii]
-                refv = [[t.values[_kit_index(t, r.index_1[i], 1)][_kit_index(t, r.index_2[j], 2)] for j in jj] for i in ii]
-            out.append(gates.g3_table(name, gates.table_errors(ours, refv, floor), limit))
+            limit, klass = limits.g3_figure(label, a.timing_type.value, kind.value)
+            ours, refv = g3_points(ctx, c.cell, r, kind, t, floors)
+            g = gates.g3_table(name, gates.table_errors(ours, refv, floor), limit)
+            g.model, g.accuracy = (c.cell, c.point.name, A.arc_name(a)), True
+            if klass is not None:
+                g.detail += f"; figure {limit:.0%} of the class '{klass.name}' (limits.G3_CLASS_FIGURES)"
+            out.append(g)
     return out, floors
+
+
+def g3_points(ctx: Context, cell: str, r, kind, t, floors: list | None = None) -> tuple[list, list]:
+    """(ours, the kit's) at the kit's index points of one table (rows x columns)."""
+    a = r.arc
+    if r.index_2 is None:
+        skip = kit_floor_points(ctx, a, t)
+        if floors is not None:
+            floors += [{"cell": cell, "arc": A.arc_name(a), "table": kind.value, "slew": t.index_1[i],
+                        "kit": t.values[i], "ours": r.tables[kind.value][r.index_1.index(t.index_1[i])]
+                        if t.index_1[i] in r.index_1 else None} for i in skip]
+        ii = [i for i in _on_kit(r.index_1, t.index_1) if _kit_index(t, r.index_1[i], 1) not in skip]
+        return [[r.tables[kind.value][i] for i in ii]], [[t.values[_kit_index(t, r.index_1[i], 1)] for i in ii]]
+    ii, jj = _on_kit(r.index_1, t.index_1), _on_kit(r.index_2, t.index_2)
+    ours = [[r.tables[kind.value][i][j] for j in jj] for i in ii]
+    refv = [[t.values[_kit_index(t, r.index_1[i], 1)][_kit_index(t, r.index_2[j], 2)] for j in jj] for i in ii]
+    return ours, refv
+
+
+def g3_constraint_gaps(ctx: Context, c: Characterisation) -> dict:
+    """{'<arc> <table>': (median, largest) of ours - kit in seconds at the kit's points} for every
+    setup-like table (the measured part of limits.G3_FLOOR_REASON; report section 'G3 constraint
+    gaps')."""
+    ref = _reference(ctx, c.cell)
+    out = {}
+    for r in c.arcs.values():
+        a = r.arc
+        if a.timing_type.value not in limits.SETUP_LIKE:
+            continue
+        for kind in a.table_kinds:
+            ours, refv = g3_points(ctx, c.cell, r, kind, ref[(a.pin, a.related_pin, a.timing_type, kind)])
+            d = [o - k for ro, rk in zip(ours, refv) for o, k in zip(ro, rk) if o is not None]
+            if d:
+                out[f"{A.arc_name(a)} {kind.value}"] = (sorted(d)[len(d) // 2], max(d, key=abs), len(d))
+    return out
+
+
+def plain_against_extracted(plain: Characterisation, extracted: Characterisation) -> dict:
+    """{'<arc> <table>': (median, largest) of plain / extracted - 1} at the points both indices
+    share (the measured part of the plain-netlist class figure; report section 'Plain against
+    extracted')."""
+    out = {}
+    for key, rp in plain.arcs.items():
+        re_ = extracted.arcs.get(key)
+        if re_ is None:
+            continue
+        for kind in rp.arc.table_kinds:
+            kv = kind.value
+            if kv not in rp.tables or kv not in re_.tables:
+                continue
+            ratios = []
+            if rp.index_2 is None:
+                for i, x in enumerate(rp.index_1):
+                    if x in re_.index_1:
+                        v, e = rp.tables[kv][i], re_.tables[kv][re_.index_1.index(x)]
+                        if v is not None and e:
+                            ratios.append(v / e - 1)
+            else:
+                for i, x in enumerate(rp.index_1):
+                    for j, y in enumerate(rp.index_2):
+                        if x in re_.index_1 and y in re_.index_2:
+                            v, e = rp.tables[kv][i][j], re_.tables[kv][re_.index_1.index(x)][re_.index_2.index(y)]
+                            if v is not None and e:
+                                ratios.append(v / e - 1)
+            if ratios:
+                out[f"{A.arc_name(rp.arc)} {kv}"] = (sorted(ratios)[len(ratios) // 2], max(ratios, key=abs), len(ratios))
+    return out
 
 
 def kit_pushout_study(ctx: Context, c: Characterisation, ind: A.Independent) -> dict:
@@ -197,7 +262,7 @@ def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, 
                 kv = kind.value
                 rows.append(_row(f"{c.cell} {A.arc_name(a)} {kv} {_pt_text(pt, A.family(a) == 'delay')}",
                                  f"{c.cell} {A.arc_name(a)} {kv}", sta.get(kv), dv.get(kv), _agrees(kv),
-                                 point=c.point.name, pt=pt, arc=A.arc_name(a)))
+                                 point=c.point.name, pt=pt, arc=A.arc_name(a), cell=c.cell))
             if a.timing_type.value in (TT.CLEAR, TT.PRESET):
                 timed = sta.get("timed")
                 for kind in A.sta_tables(a):
@@ -207,7 +272,8 @@ def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, 
                     value = None if timed is None or edge is None else ("timed" if timed.get((edge, kind.rf)) else "not timed")
                     rows.append(_row(f"{c.cell} {A.arc_name(a)}: OpenSTA times {a.related_pin} {edge} -> {a.pin} {kind.rf} "
                                      f"{_pt_text(pt, True)}", f"{c.cell} {A.arc_name(a)} timed", value,
-                                     None if edge is None else "timed", _same, point=c.point.name, pt=pt, timed=True))
+                                     None if edge is None else "timed", _same, point=c.point.name, pt=pt, timed=True,
+                                     arc=A.arc_name(a), cell=c.cell))
     return rows
 
 
@@ -268,7 +334,7 @@ def written_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independe
                 kv = kind.value
                 rows.append(_row(f"{c.cell} {A.arc_name(a)} {kv} {_pt_text(pt, A.family(a) == 'delay')}",
                                  f"{c.cell} {A.arc_name(a)} {kv}", A.written_value(t, kv, pt), dv.get(kv), _agrees(kv),
-                                 point=c.point.name, pt=pt, arc=A.arc_name(a)))
+                                 point=c.point.name, pt=pt, arc=A.arc_name(a), cell=c.cell))
     return rows
 
 
@@ -276,7 +342,7 @@ def pin_cap_rows(cell: lib.Cell, cell_short: str, point: str, ref: dict) -> list
     rows = []
     for (pin, kind), r in sorted(ref.items()):
         rows.append(_row(f"{cell_short} {pin} {kind}", f"{cell_short} {pin} {kind}", getattr(cell.pin(pin), kind), r,
-                         gates.pin_cap_agrees, point=point, pin_cap=True))
+                         gates.pin_cap_agrees, point=point, pin_cap=True, cell=cell_short))
     return rows
 
 
@@ -296,7 +362,8 @@ def arc_kind_rows(ctx: Context, cell: lib.Cell, c: Characterisation, ind: A.Inde
             written = {"timing_type": t.timing_type.value, "timing_sense": t.timing_sense.value if t.timing_sense else None}
             for k in ARC_KEYS:
                 rows.append(_row(f"{c.cell} {A.arc_name(r.arc)} {k}", f"{c.cell} {A.arc_name(r.arc)} {k}",
-                                 written[k], seen.get(k), _same, point=c.point.name, arc_kind=True))
+                                 written[k], seen.get(k), _same, point=c.point.name, arc_kind=True,
+                                 arc=A.arc_name(r.arc), cell=c.cell))
     return rows
 
 
@@ -313,20 +380,24 @@ def library_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independe
 
 
 def worst_gates(rows: list[dict], label: str) -> list[gates.Gate]:
+    """One accuracy gate per row kind (an arc's table, its kind or sense, a pin's capacitance),
+    each judging its model: the arc at the point, or the cell for a pin capacitance."""
     out = []
     for kind in dict.fromkeys(r["kind"] for r in rows):
         rs = [r for r in rows if r["kind"] == kind]
         if rs[0].get("pin_cap"):
-            out.append(gates.worst_gate(f"{label} {kind}", rs, gates.pin_cap_agrees, f"{limits.G7_PIN_CAP_REL:.0%}",
-                                        relative=True))
+            g = gates.worst_gate(f"{label} {kind}", rs, gates.pin_cap_agrees, f"{limits.G7_PIN_CAP_REL:.0%}",
+                                 relative=True)
         elif rs[0].get("arc_kind") or rs[0].get("timed"):
             bad = [r for r in rs if not r["ok"]]
-            out.append(gates.Gate(f"{label} {kind}", not bad, rs[0]["value"] if not bad else bad[0]["value"],
-                                  rs[0]["direct"], "written/OpenSTA vs the independent deck's observation", rs))
+            g = gates.Gate(f"{label} {kind}", not bad, rs[0]["value"] if not bad else bad[0]["value"],
+                           rs[0]["direct"], "written/OpenSTA vs the independent deck's observation", rs)
         elif A.is_delay_table(kind.split()[-1]):
-            out.append(gates.worst_gate(f"{label} {kind}", rs, gates.delay_agrees, "5 % (floor 2 ps)", relative=True))
+            g = gates.worst_gate(f"{label} {kind}", rs, gates.delay_agrees, "5 % (floor 2 ps)", relative=True)
         else:
-            out.append(gates.worst_gate(f"{label} {kind}", rs, gates.constraint_agrees, "5 ps"))
+            g = gates.worst_gate(f"{label} {kind}", rs, gates.constraint_agrees, "5 ps")
+        g.model, g.accuracy = (rs[0]["cell"], rs[0]["point"], None if rs[0].get("pin_cap") else rs[0]["arc"]), True
+        out.append(g)
     return out
 
 
@@ -410,12 +481,18 @@ def g5(ctx: Context, c: Characterisation, path: Path, ind: A.Independent) -> tup
     return out, data
 
 
-# ---- the whole spine -------------------------------------------------------------------------
+# ---- the whole spine: candidates, rows, a verdict per arc, the released library, its report ----
 
-def write_libraries(ctx: Context, chars: dict, areas: dict) -> dict:
+def candidate_path(build: Path, cell: str, point: Point) -> Path:
+    """The characterisation's Liberty of one cell and point: every arc, before any gate (never
+    called the library)."""
+    return build / "candidates" / "cells" / f"{cell}__{point.name}.lib"
+
+
+def write_candidates(ctx: Context, chars: dict, areas: dict) -> dict:
     paths = {}
     for (cell, pname), c in chars.items():
-        p = lib_path(ctx.build, cell, c.point)
+        p = candidate_path(ctx.build, cell, c.point)
         text = lib.write_liberty(cell_library(ctx, c, areas[cell]))
         if not p.exists() or p.read_text() != text:
             p.parent.mkdir(parents=True, exist_ok=True)
@@ -424,12 +501,19 @@ def write_libraries(ctx: Context, chars: dict, areas: dict) -> dict:
     return paths
 
 
-def merge_point(ctx: Context, point: Point, cell_libs: list[Path]) -> Path:
-    out = merged_path(ctx.build, point)
-    text = lib.write_liberty(lib.merge(cell_libs, f"cellar_watch__{point.name}"))
-    if not out.exists() or out.read_text() != text:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+def read_candidates(ctx: Context, paths: dict) -> dict:
+    """Each candidate file read back (the independent decks and the verdict take what the file
+    states); an unreadable one stops the sign-off with the file's name (verdict.ReleaseError)."""
+    from cellar_watch.signoff.verdict import ReleaseError, read_candidate
+    out = {}
+    for (cell, pname), path in paths.items():
+        library = read_candidate(path)
+        try:
+            library.cell(ctx.kit.cell_name(cell))
+            conditions.read_from_liberty(path)
+        except (KeyError, lib.LibertyError, ValueError) as exc:
+            raise ReleaseError(f"{path}: {exc}") from None
+        out[(cell, pname)] = library
     return out
 
 
@@ -437,13 +521,42 @@ def _threads(n: int) -> int:
     return max(1, min(n, ch_n_jobs()))
 
 
-def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Signoff:
-    """Characterise, write, merge and sign off the cells at the points (with ``sample``, only the
-    CI sample of each cell's arcs: flow.sample_arcs)."""
+def released_char(c: Characterisation, arcs: list[str]) -> Characterisation:
+    """The characterisation restricted to the released arcs (G5 plants its faults on what is
+    released)."""
+    from dataclasses import replace as _replace
+    keep = set(arcs)
+    return _replace(c, arcs={k: r for k, r in c.arcs.items() if A.arc_name(r.arc) in keep})
+
+
+def run_info(argv=None) -> dict:
+    """The command, date and commit of this run (the report's opening table names them)."""
+    import subprocess
+    import sys
+    from datetime import datetime, timezone
+    root = Path(__file__).resolve().parents[2]
+
+    def git(*a):
+        try:
+            return subprocess.run(["git", *a], cwd=root, capture_output=True, text=True, timeout=30).stdout.strip()
+        except (OSError, subprocess.SubprocessError):
+            return ""
+    commit = git("rev-parse", "--short", "HEAD") or "unknown (no git)"
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
+    return {"command": " ".join(argv if argv is not None else sys.argv), "commit": commit + (" (+ local changes)" if dirty else ""),
+            "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+
+
+def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False, argv=None) -> Signoff:
+    """Characterise the cells at the points (with ``sample``, only the CI sample of each cell's
+    arcs: flow.sample_arcs) into candidates, judge every arc (G3, G4, G7), write the released
+    per-cell and merged Liberty from the arcs that pass, then G1, G2 and G5 on what is released."""
     from cellar_watch.kit.layout import mag_area_um2
+    from cellar_watch.signoff import verdict as V
     ctx = Context(build)
     so = Signoff()
     t0 = time.time()
+    so.data["run"] = run_info(argv)
     cells = tuple(cells)
     areas, nets = {}, {}
     so.data["lvs"] = {}
@@ -470,26 +583,28 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
         delayed(characterise)(ctx, cell, p, kind, **kw) for cell, kind, p, kw in runs)
     by = {(cell, kind, p.name): c for (cell, kind, p, _), c in zip(runs, done)}
     chars = {(cell, p.name): by[(cell, "extracted", p.name)] for cell in cells for p in points}
-    paths = write_libraries(ctx, chars, areas)
-    merged = {p.name: merge_point(ctx, p, [paths[(cell, p.name)] for cell in cells]) for p in points}
-    so.data["liberty"] = {f"{c} {p}": str(v) for (c, p), v in paths.items()}
-    so.data["merged"] = {k: str(v) for k, v in merged.items()}
-    so.data["conditions"] = {f"{c} {p}": conditions.read_from_liberty(v).lines() for (c, p), v in paths.items()}
 
-    so.add(g1(ctx, cells, points, paths, merged, so))
-    so.add(g2(ctx, cells, merged))
+    # 1. candidates: every characterised arc, read back from its file
+    cand_paths = write_candidates(ctx, chars, areas)
+    cands = read_candidates(ctx, cand_paths)
+    so.data["candidates"] = {f"{c} {p}": str(v) for (c, p), v in cand_paths.items()}
+    so.data["conditions"] = {f"{c} {p}": conditions.read_from_liberty(v).lines() for (c, p), v in cand_paths.items()}
 
+    # 2. rows and accuracy gates: G3 against the kit (P1), G4 and G7 against the independent decks
+    acc = []
     if any(p.name == P1.name for p in points):
         so.data["g3_floors"] = []
         for cell in cells:
-            gs, floors = g3(ctx, chars[(cell, P1.name)], limits.G3_MEDIAN_REL_EXTRACTED, "extracted")
-            so.add(gs)
+            gs, floors = g3(ctx, chars[(cell, P1.name)], "extracted")
+            acc += gs
             so.data["g3_floors"] += floors
-            gs, _ = g3(ctx, by[(cell, "kit", P1.name)], limits.G3_MEDIAN_REL_PLAIN, "plain")
-            so.add(gs)
+            gs, _ = g3(ctx, by[(cell, "kit", P1.name)], "plain")
+            acc += gs
             junc = by[(cell, "kit+junctions", P1.name)]
-            so.data.setdefault("plain_junctions", {})[cell] = {g.name: g.detail for g in g3(
-                ctx, junc, limits.G3_MEDIAN_REL_PLAIN, "plain+junctions")[0]}
+            so.data.setdefault("plain_junctions", {})[cell] = {g.name: g.detail for g in g3(ctx, junc, "plain+junctions")[0]}
+            so.data.setdefault("plain_vs_extracted", {})[cell] = plain_against_extracted(by[(cell, "kit", P1.name)],
+                                                                                        chars[(cell, P1.name)])
+            so.data.setdefault("g3_constraint_gaps", {})[cell] = g3_constraint_gaps(ctx, chars[(cell, P1.name)])
 
     if any(p.name == P2.name for p in points) and not sample:     # a study (findings), not a gate
         hist = Parallel(n_jobs=_threads(len(cells)), prefer="threads")(
@@ -499,9 +614,9 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
     pairs = [(cell, p) for cell in cells for p in points]
     inds = {}
     for cell, p in pairs:
-        path = paths[(cell, p.name)]
+        path = cand_paths[(cell, p.name)]
         record = conditions.read_from_liberty(path)       # the conditions the file states
-        cell_lib = lib.read_liberty_file(path).cell(ctx.kit.cell_name(cell))
+        cell_lib = cands[(cell, p.name)].cell(ctx.kit.cell_name(cell))
         inds[(cell, p.name)] = A.Independent(ctx.build, ctx.kit.models, nets[cell], record,
                                              A.cell_description(cell_lib, nets[cell].ports), n_jobs=1)
     # every independent run of every cell and point on one pool (P2's searches first: slowest)
@@ -520,16 +635,15 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
 
     def checks(cell: str, p: Point):
         c = chars[(cell, p.name)]
-        path = paths[(cell, p.name)]
-        cell_lib = lib.read_liberty_file(path).cell(ctx.kit.cell_name(cell))
+        path = cand_paths[(cell, p.name)]
+        cell_lib = cands[(cell, p.name)].cell(ctx.kit.cell_name(cell))
         ind = inds[(cell, p.name)]
         r4 = sta_rows(ctx, path, c, ind, "g4", f"g4_{p.name}_{cell}")
         r7 = written_rows(ctx, path, c, ind)
         caps = pin_cap_rows(cell_lib, cell, p.name, ind.pin_caps())
         kinds = arc_kind_rows(ctx, cell_lib, c, ind)
         gs = worst_gates(r4, f"G4 {p.name}") + worst_gates(r7 + caps + kinds, f"G7 {p.name}")
-        g5s, f5 = g5(ctx, c, path, ind)
-        return gs, g5s, {"g4": r4, "g7": r7 + caps + kinds, "g5": f5}
+        return gs, {"g4": r4, "g7": r7 + caps + kinds}
 
     def checks_or_error(cell: str, p: Point):
         """checks(), or one failing gate naming the error where a run it needs failed (the other
@@ -538,20 +652,61 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
             return checks(cell, p)
         except Exception as exc:
             why = f"{type(exc).__name__}: {exc}"
-            g = gates.Gate(f"G4/G5/G7 {p.name} {cell}: the independent runs and OpenSTA rows completed", False,
+            g = gates.Gate(f"G4/G7 {p.name} {cell}: the independent runs and OpenSTA rows completed", False,
                            why[:300], "no error", "\n".join(traceback.format_exc().splitlines()[-12:]))
-            return [g], [], {"g4": [], "g7": [], "g5": {"error": why}}
+            return [g], {"g4": [], "g7": [], "error": why}
 
     outs = Parallel(n_jobs=_threads(len(pairs)), prefer="threads")(delayed(checks_or_error)(cell, p)
                                                                    for cell, p in pairs)
-    so.data["g4"], so.data["g7"], so.data["g5"] = {}, {}, {}
-    g5_gates = []
-    for (cell, p), (gs, g5s, dd) in zip(pairs, outs):
-        so.add(gs)
-        g5_gates += g5s
-        for k in ("g4", "g7", "g5"):
+    so.data["g4"], so.data["g7"] = {}, {}
+    failed_pairs = set()
+    for (cell, p), (gs, dd) in zip(pairs, outs):
+        acc += gs
+        if "error" in dd:
+            failed_pairs.add((cell, p.name))
+        for k in ("g4", "g7"):
             so.data[k][f"{cell} {p.name}"] = dd[k]
-    so.add(g5_gates)
+    so.add(acc)
+
+    # 3. a verdict per arc: the candidates whose gates all ran, judged by their accuracy gates
+    # (a pair whose rows could not run is not released: its one failing gate fails the sign-off)
+    cand_arcs = {(cell, pn): V.candidate_arcs(cands[(cell, pn)], ctx.kit.cell_name(cell), ctx.model(cell).clock)
+                 for (cell, pn) in cand_paths}
+    verdict = V.verdicts(acc, cand_arcs, sample)
+    for key in failed_pairs:
+        v = verdict.cells[key]
+        v.cell_misses.append(next(g for g in acc if g.name.startswith(f"G4/G7 {key[1]} {key[0]}:")))
+    so.verdict = verdict
+    so.data["candidate_arcs"] = {f"{c} {p}": [list(a), list(k)] for (c, p), (a, k) in cand_arcs.items()}
+    so.data["verdict"] = verdict.summary()
+
+    # 4. the released library: per cell from the arcs that pass, merged per point from the cells
+    rel = V.release(verdict, cand_paths, {c: ctx.kit.cell_name(c) for c in cells}, ctx.build / "lib" / "cells",
+                    lambda pn: ctx.build / "lib" / f"cellar_watch__{pn}.lib")
+    paths, merged = rel["cells"], rel["merged"]
+    so.data["liberty"] = {f"{c} {p}": str(v) for (c, p), v in paths.items()}
+    so.data["merged"] = {k: str(v) for k, v in merged.items()}
+
+    # 5. G1 and G2 on the released files; G5 plants its faults in each released file
+    released = {k: v.released_arcs for k, v in verdict.cells.items() if not v.withheld}
+    so.add(g1(ctx, cells, points, paths, merged, released, so))
+    so.add(g2(ctx, cells, merged, released))
+
+    def g5_or_error(cell: str, p: Point):
+        try:
+            return g5(ctx, released_char(chars[(cell, p.name)], released[(cell, p.name)]), paths[(cell, p.name)],
+                      inds[(cell, p.name)])
+        except Exception as exc:
+            why = f"{type(exc).__name__}: {exc}"
+            return [gates.Gate(f"G5 {p.name} {cell}: the planted faults' rows completed", False, why[:300], "no error",
+                               "\n".join(traceback.format_exc().splitlines()[-12:]))], {"error": why}
+    g5_pairs = [(cell, p) for cell, p in pairs if (cell, p.name) in released]
+    outs5 = Parallel(n_jobs=_threads(len(g5_pairs)), prefer="threads")(delayed(g5_or_error)(cell, p)
+                                                                      for cell, p in g5_pairs)
+    so.data["g5"] = {}
+    for (cell, p), (gs, f5) in zip(g5_pairs, outs5):
+        so.add(gs)
+        so.data["g5"][f"{cell} {p.name}"] = f5
 
     so.data["characterisation"] = {f"{c} {p}": summary_of(ch) for (c, p), ch in chars.items()}
     from cellar_watch.report.findings import findings
@@ -561,40 +716,46 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False) -> Sign
     return so
 
 
-def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> list[gates.Gate]:
-    """OpenSTA reads every Liberty written with no Warning or Error (preset/clear arcs enabled),
-    times a two-flop netlist of each cell, and on each cell with asynchronous pins reports an
-    asynchronous path, a recovery and a removal check and a min_pulse_width check."""
+def g1(ctx: Context, cells, points, paths: dict, merged: dict, released: dict, so: Signoff) -> list[gates.Gate]:
+    """On the released files: OpenSTA reads every one with no Warning or Error (preset/clear arcs
+    enabled), times a two-flop netlist of each released cell and, on a cell with asynchronous pins,
+    reports an asynchronous path, a recovery and a removal check and a min_pulse_width check.  Each
+    check is expected exactly where its arc is released (a check OpenSTA reports without its arc,
+    or misses with it, fails)."""
     out = []
     for p in points:
-        for what, pth in [("cell", paths[(c, p.name)]) for c in cells] + [("merged", merged[p.name])]:
+        files = [("cell", paths[(c, p.name)]) for c in cells if (c, p.name) in paths]
+        files += [("merged", merged[p.name])] if p.name in merged else []
+        for what, pth in files:
             try:
                 sta_read([pth], ctx.build / "sta" / "g1_read" / f"{what}_{pth.stem}")
                 out.append(gates.Gate(f"G1 OpenSTA reads {pth.name}", True, "clean", "no Warning/Error"))
             except Exception as exc:  # StaError carries the lines
                 out.append(gates.Gate(f"G1 OpenSTA reads {pth.name}", False, str(exc)[:300], "no Warning/Error"))
         for cell in cells:
+            if (cell, p.name) not in released:
+                continue
+            arcs = set(released[(cell, p.name)])
             m = ctx.model(cell)
             cell_name = ctx.kit.cell_name(cell)
             # the other data pins held where they let the first through (a scan flop's SCE and SCD
             # 0, an enable flop's DE 1): unconnected, their own checks are unconstrained endpoints
             d_pin = m.data_pins[0]
             case = {q: v for q, v in m.capture_levels(0, d_pin).items() if q in m.data_pins and q != d_pin}
+            want = {"setup": f"{d_pin} {TT.SETUP_RISING} from {m.clock}" in arcs,
+                    "hold": f"{d_pin} {TT.HOLD_RISING} from {m.clock}" in arcs}
+            name = f"G1 setup and hold checks on two {cell} at {p.name}"
             try:
                 pair = sta_flop_pair([merged[p.name]], cell_name, ctx.build / "sta" / "g1_pair" / p.name / cell,
                                      clk_pin=m.clock, d_pin=d_pin, q_pin=m.outputs[0], case=case)
-                ok = pair["setup"] is not None and pair["hold"] is not None
-                got = "reported" if ok else "missing"
+                got = {k: pair[k] is not None for k in ("setup", "hold")}
                 so.data.setdefault("flop_pair", {})[f"{cell} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
+                out.append(gates.Gate(name, got == want, _reported(got), _reported(want)))
             except StaError as exc:          # a failing gate; the cell's other G1 gates still run
-                ok, got = False, str(exc)[:300]
-            out.append(gates.Gate(f"G1 setup and hold checks on two {cell} at {p.name}", ok, got,
-                                  "setup and hold reported"))
-            out += scan_checks(ctx, cell, p, merged[p.name], so)
-            # the asynchronous pins whose recovery the written file carries (the CI sample: the first)
-            written = {pin.name for pin in lib.read_liberty_file(paths[(cell, p.name)]).cell(cell_name).pins
-                       for t in pin.timings if t.timing_type.value == TT.RECOVERY_RISING}
-            for apin in [x for x in m.async_pins if x in written]:
+                out.append(gates.Gate(name, False, str(exc)[:300], _reported(want)))
+            out += scan_checks(ctx, cell, p, merged[p.name], arcs, so)
+            # the asynchronous pins whose recovery is released
+            for apin in [x for x in m.async_pins if f"{x} {TT.RECOVERY_RISING} from {m.clock}" in arcs]:
                 try:
                     r = sta_async_checks([merged[p.name]], cell_name, ctx.build / "sta" / "g1_async" / p.name / cell / apin,
                                          clk_pin=m.clock, d_pin=m.data_pins[0], async_pin=apin, q_pin=m.outputs[0],
@@ -605,13 +766,22 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, so: Signoff) -> l
                 got = {"path": any(v is not None for v in r["async_delay"].values()),
                        "recovery": r["recovery"] is not None, "removal": r["removal"] is not None,
                        "min_pulse_width": any(v for v in r["min_pulse_width"].get(m.clock, {}).values())}
+                q = m.outputs[0]
+                want = {"path": any(a.startswith(f"{q} ") and a.endswith(f" from {apin}")
+                                    and a.split(" ")[1] in (TT.CLEAR, TT.PRESET) for a in arcs),
+                        "recovery": True, "removal": f"{apin} {TT.REMOVAL_RISING} from {m.clock}" in arcs,
+                        "min_pulse_width": f"{m.clock} {TT.MIN_PULSE_WIDTH} from {m.clock}" in arcs}
                 so.data.setdefault("async_checks", {})[f"{cell} {apin} {p.name}"] = got
                 for k, v in got.items():
-                    what = {"path": f"a {apin} -> {m.outputs[0]} path", "recovery": f"a {apin} recovery check",
+                    what = {"path": f"a {apin} -> {q} path", "recovery": f"a {apin} recovery check",
                             "removal": f"a {apin} removal check", "min_pulse_width": f"a {m.clock} min_pulse_width check"}[k]
-                    out.append(gates.Gate(f"G1 OpenSTA reports {what} on {cell} at {p.name}", v,
-                                          "reported" if v else "missing", "reported"))
+                    out.append(gates.Gate(f"G1 OpenSTA reports {what} on {cell} at {p.name}", v == want[k],
+                                          "reported" if v else "missing", "reported" if want[k] else "missing (withheld)"))
     return out
+
+
+def _reported(d: dict) -> str:
+    return ", ".join(f"{k} {'reported' if v else 'missing'}" for k, v in d.items())
 
 
 def scan_modes(test_cell) -> list[tuple[str, dict[str, int], str]]:
@@ -627,11 +797,11 @@ def scan_modes(test_cell) -> list[tuple[str, dict[str, int], str]]:
     return [(func[0], {enable: 0, scan_in: 0}, f"{enable} 0"), (scan_in, {enable: 1, func[0]: 0}, f"{enable} 1")]
 
 
-def scan_checks(ctx: Context, cell: str, p: Point, merged: Path, so: Signoff) -> list[gates.Gate]:
+def scan_checks(ctx: Context, cell: str, p: Point, merged: Path, arcs: set, so: Signoff) -> list[gates.Gate]:
     """G1 on a scan flop (a cell with a test_cell): setup and hold at the functional data pin
     with the scan enable held 0, and at the scan input with it held 1 (set_case_analysis), each
-    reported with that pin's own constraint (the library time OpenSTA used is the written
-    table's at the pair's slews)."""
+    reported where its arc is released (the library time OpenSTA used is the written table's at
+    the pair's slews)."""
     cell_name = ctx.kit.cell_name(cell)
     tc = lib.read_liberty_file(merged).cell(cell_name).test_cell
     if tc is None:
@@ -640,23 +810,25 @@ def scan_checks(ctx: Context, cell: str, p: Point, merged: Path, so: Signoff) ->
     out = []
     for d_pin, case, mode in scan_modes(tc):
         name = f"G1 setup and hold checks at {d_pin} of two {cell} with {mode} at {p.name}"
+        want = {"setup": f"{d_pin} {TT.SETUP_RISING} from {m.clock}" in arcs,
+                "hold": f"{d_pin} {TT.HOLD_RISING} from {m.clock}" in arcs}
         try:
             pair = sta_flop_pair([merged], cell_name, ctx.build / "sta" / "g1_scan" / p.name / cell / d_pin,
                                  clk_pin=m.clock, d_pin=d_pin, q_pin=m.outputs[0], case=case)
         except StaError as exc:
-            out.append(gates.Gate(name, False, str(exc)[:300], "setup and hold reported"))
+            out.append(gates.Gate(name, False, str(exc)[:300], _reported(want)))
             continue
-        ok = pair["setup"] is not None and pair["hold"] is not None
+        got = {k: pair[k] is not None for k in ("setup", "hold")}
         so.data.setdefault("scan_pair", {})[f"{cell} {d_pin} {p.name}"] = {k: pair[k] for k in ("setup", "hold")}
-        out.append(gates.Gate(name, ok, "reported" if ok else "missing", "setup and hold reported"))
+        out.append(gates.Gate(name, got == want, _reported(got), _reported(want)))
     return out
 
 
-def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
-    """Yosys maps registers onto the merged library: a plain one onto the cell without
-    asynchronous pins, one with a clock enable onto the cell whose next_state holds the state,
-    one with an asynchronous reset onto the clear-only cell, one with asynchronous set and reset
-    onto the cell with both (``check -assert`` clean)."""
+def g2(ctx: Context, cells, merged: dict, released: dict) -> list[gates.Gate]:
+    """Yosys maps registers onto the released merged library of each point: a plain one onto the
+    cell without asynchronous pins, one with a clock enable onto the cell whose next_state holds
+    the state, one with an asynchronous reset onto the clear-only cell, one with asynchronous set
+    and reset onto the cell with both (``check -assert`` clean); each where that cell is released."""
     out = []
     roles = {}
     scan = [c for c in cells if ctx.model(c).conventions.test_cell is not None]
@@ -671,7 +843,7 @@ def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
                frozenset({"enable"}): "enable"}.get(kinds)] = cell
     for name, p in merged.items():
         for kind, cell in roles.items():
-            if kind is None:
+            if kind is None or (cell, name) not in released:
                 continue
             expect = ctx.kit.cell_name(cell)
             gname = f"G2 Yosys maps 4 {'plain' if kind == 'plain' else kind.replace('_', ' and ') + ' '}flops to {cell} at {name}"
@@ -682,7 +854,7 @@ def g2(ctx: Context, cells, merged: dict) -> list[gates.Gate]:
                 out.append(gates.Gate(gname, y["count"] == 4, y["count"], 4))
             except Exception as exc:
                 out.append(gates.Gate(gname, False, str(exc)[:300], 4))
-        out += g2_instances(ctx, scan, name, p)
+        out += g2_instances(ctx, [c for c in scan if (c, name) in released], name, p)
     return out
 
 

@@ -19,6 +19,12 @@ class Gate:
     limit: float | str | None
     detail: str = ""
     rows: list = field(default_factory=list)
+    #: the model an accuracy gate judges: (cell, point, arc name or None for the cell); the
+    #: verdict per arc (signoff.verdict) withholds it where the gate fails
+    model: tuple | None = None
+    #: an accuracy gate (G3 against the kit, G4 and G7 against the independent decks): a miss
+    #: withholds its model from the released Liberty; any other gate that fails fails the sign-off
+    accuracy: bool = False
 
 
 def rel_error(value: float | None, reference: float, floor: float = 0.0) -> float | None:

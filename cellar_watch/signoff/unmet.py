@@ -1,30 +1,40 @@
 """The one list of figures not yet met (UNMET.md at the repository root).
 
-Every table line of UNMET.md is a row of five cells:
+Every table line of UNMET.md is a row of five cells.  Two kinds of row, told by the first cell:
 
-    | gate or item | figure asked | measured | interim bound | reason |
+*Items not built yet* (an item of the mission or an issue: a cell, an arc kind, a flow step, a
+fault), written ``| `not built: <item>` | figure asked | not built | bound | reason |``:
 
-- **gate or item**: in backticks.  A *gate row* names a gate exactly as build/report.md
-  and build/gates.json name it (`` `G3 extracted rise_transition` ``).  An *item row* names
-  an item of the brief not built yet: `` `not built: <item>` ``.
-- **figure asked**: free text holding exactly one comparison ``<= N unit`` or
-  ``>= N unit``, unit one of ``%``, ``ps``, ``fF`` (e.g. ``median \\|err\\| <= 10 % vs kit``,
-  ``worst <= 5 % (floor 2 ps) vs direct``, ``worst <= 5 ps vs independent search``).
-  It parses to (op, value in SI: % -> 0.01, ps -> 1e-12, fF -> 1e-15).
-- **measured**: a signed number with the figure's unit (``+14.6 %``, ``9.7 ps``,
-  ``1.92 fF``) on a gate row; exactly ``not built`` on an item row (and only there).
-  Empty, ``-``, ``n/a`` or anything else is refused.
-- **interim bound**: ``N unit`` in the figure's unit.  For a ``<=`` figure
-  figure <= bound <= 2 x figure; for a ``>=`` figure figure / 2 <= bound <= figure.
-  ``-`` or no bound is refused.  An item row's bound is the figure it will be gated at.
+- **figure asked**: free text holding exactly one comparison ``<= N unit`` or ``>= N unit``,
+  unit one of ``%``, ``ps``, ``fF``; it parses to (op, value in SI: % -> 0.01, ps -> 1e-12,
+  fF -> 1e-15);
+- **measured**: exactly ``not built`` (an item carries no measured accuracy);
+- **bound**: ``N unit``, the figure it will be gated at (equal to the figure);
 - **reason**: non-empty text.
 
-A malformed row raises UnmetError naming the file, the line and the fault.
+*Withheld models* (a point, a cell or an arc whose model misses an accuracy gate: left out of the
+released Liberty, signoff.verdict), written
+``| `withheld (<scope>): <model>` | figure asked | measured | `<gate>` | reason |``:
 
-``rows()`` gives {gate name: interim bound in SI} for the gate rows only (what ``judge()``
-takes); ``items()`` the item rows, ``gate_rows()`` the gate rows and ``all_rows()`` every row,
-as ``Row`` objects.  ``judge()`` never judges an item row as a gate, and a gate whose name
-is a not-built item's is wrong (the item is built: its row must become a gate row or go).
+- **scope**: ``make`` (judged by `make`'s sign-off on the full index) or ``CI block`` (judged
+  by the CI sample on a block of each index: another model, named apart); each sign-off judges
+  the rows of its own scope and fails when one is wrong;
+- **model**: ``<point>``, ``<point> <cell>`` or ``<point> <cell> <pin> <timing_type> from
+  <related_pin>`` (signoff.verdict.model_name);
+- **figure asked**: the missed gate's figure, one comparison as above;
+- **measured**: the gate's measured error, a signed number in the figure's unit, past the figure
+  (a measured value that meets the figure is refused: the model would be released);
+- **gate**: the gate that misses, in backticks, exactly as build/report.md names it;
+- **reason**: the measured reason, non-empty.
+
+Any other row is refused: an accuracy gate (G3, G4, G7) never stands on the list (a miss withholds
+its model; a model that misses stands here by name), and every other gate that fails fails the
+sign-off.  A malformed row raises UnmetError naming the file, the line and the fault.
+
+``judge()`` splits a sign-off's gates against its verdict and the list: it refuses a withheld
+model without a row, a row whose model is released, a row naming a gate that does not miss for
+that model or a measured value other than the gate's, and any failing gate that withholds
+nothing.
 """
 from __future__ import annotations
 
@@ -41,6 +51,8 @@ UNITS = {"%": 0.01, "ps": 1e-12, "fF": 1e-15}
 OPS = ("<=", ">=")
 NOT_BUILT = "not built"
 ITEM_PREFIX = "not built:"
+SCOPES = ("make", "CI block")
+_WITHHELD = re.compile(r"withheld \((make|CI block)\):\s*(.*)")
 
 _NUM = r"[0-9]+(?:\.[0-9]+)?(?:[eE][+-]?[0-9]+)?"
 _UNIT = r"(?:%|ps|fF)"
@@ -58,22 +70,23 @@ class UnmetError(ValueError):
 @dataclass(frozen=True)
 class Row:
     """One row of UNMET.md."""
-    name: str                   # the gate's name, or the item (without 'not built: ')
-    built: bool                 # False for a `not built: <item>` row
+    name: str                   # the item (without 'not built: ') or the model (without 'withheld (...): ')
+    kind: str                   # "item" or "withheld"
     figure: str                 # the figure asked, as written
     op: str                     # "<=" or ">="
     figure_value: float         # the figure in SI
     unit: str                   # "%", "ps" or "fF"
-    measured: float | None      # SI; None for a not-built item
-    bound: float                # interim bound in SI
+    measured: float | None      # SI; None for an item
+    bound: float | None         # an item's figure in SI; None for a withheld model
     reason: str
     line: int
+    scope: str | None = None    # a withheld model's: "make" or "CI block"
+    gate: str | None = None     # a withheld model's missed gate
+    measured_text: str = ""     # as written (its last digit sets how closely it must match)
 
     @property
-    def kind(self) -> str:
-        return "gate" if self.built else "item"
-
-
+    def built(self) -> bool:
+        return self.kind != "item"
 def parse_figure(text: str, where: str = "figure") -> tuple[str, Decimal, str]:
     """(op, number as written, unit) of the one comparison in a figure's text."""
     found = _ANY_CMP.findall(text.replace("\\|", "|"))
@@ -102,53 +115,67 @@ def _si(value: Decimal, unit: str) -> float:
     return float(value) * UNITS[unit]
 
 
+def _measured(text: str, unit: str, where: str) -> float:
+    if text == "":
+        raise UnmetError(f"{where}: measured value is empty")
+    m = _MEASURED.fullmatch(text)
+    if not m:
+        raise UnmetError(f"{where}: measured {text!r} is not a signed number with a unit (%, ps, fF)")
+    if m.group(2) != unit:
+        raise UnmetError(f"{where}: measured {text!r} is in {m.group(2)}, the figure in {unit}")
+    return _si(Decimal(m.group(1)), unit)
+
+
 def _row(cells: list[str], where: str, n: int) -> Row:
-    first, figure, measured, bound, reason = cells
+    first, figure, measured, fourth, reason = cells
     if not (len(first) > 2 and first.startswith("`") and first.endswith("`")):
-        raise UnmetError(f"{where}: first cell {first!r} is not a `gate name` or `not built: item` in backticks")
+        raise UnmetError(f"{where}: first cell {first!r} is not a `not built: item` or `withheld (scope): model` "
+                         f"in backticks")
     name = first[1:-1].strip()
-    built = not name.startswith(ITEM_PREFIX)
-    if not built:
-        name = name[len(ITEM_PREFIX):].strip()
+    wm = _WITHHELD.fullmatch(name)
+    if name.startswith(ITEM_PREFIX):
+        kind, name = "item", name[len(ITEM_PREFIX):].strip()
         if not name:
             raise UnmetError(f"{where}: 'not built:' row names no item")
-    op, fig, unit = parse_figure(figure, where)
-
-    if measured == NOT_BUILT:
-        if built:
-            raise UnmetError(f"{where}: gate row {name!r} says 'not built': a gate row needs a measured value "
-                             f"(an item not built is written `not built: <item>`)")
-        meas = None
-    elif not built:
-        raise UnmetError(f"{where}: item row {name!r} must say 'not built' as its measured value, not {measured!r}")
+    elif wm:
+        kind, scope, name = "withheld", wm.group(1), wm.group(2).strip()
+        if not name:
+            raise UnmetError(f"{where}: 'withheld ({scope}):' row names no model")
+    elif name.startswith("withheld"):
+        raise UnmetError(f"{where}: {name!r}: a withheld row is `withheld (make): <model>` or "
+                         f"`withheld (CI block): <model>`")
     else:
-        if measured == "":
-            raise UnmetError(f"{where}: measured value is empty")
-        m = _MEASURED.fullmatch(measured)
-        if not m:
-            raise UnmetError(f"{where}: measured {measured!r} is not a signed number with a unit (%, ps, fF)")
-        if m.group(2) != unit:
-            raise UnmetError(f"{where}: measured {measured!r} is in {m.group(2)}, the figure in {unit}")
-        meas = _si(Decimal(m.group(1)), unit)
-
-    if bound in ("", "-"):
-        raise UnmetError(f"{where}: interim bound {bound!r}: every row needs a numeric bound 'N unit'")
-    b = _BOUND.fullmatch(bound)
-    if not b:
-        raise UnmetError(f"{where}: interim bound {bound!r} is not 'N unit' (unit %, ps or fF)")
-    if b.group(2) != unit:
-        raise UnmetError(f"{where}: interim bound {bound!r} is in {b.group(2)}, the figure in {unit}")
-    bv = Decimal(b.group(1))
-    if op == "<=" and not (fig <= bv <= 2 * fig):
-        raise UnmetError(f"{where}: interim bound {bound!r} outside [figure, 2 x figure] = "
-                         f"[{fig} {unit}, {2 * fig} {unit}]")
-    if op == ">=" and not (fig / 2 <= bv <= fig):
-        raise UnmetError(f"{where}: interim bound {bound!r} outside [figure / 2, figure] = "
-                         f"[{fig / 2} {unit}, {fig} {unit}]")
-
+        raise UnmetError(f"{where}: {name!r} is a gate row: an accuracy gate never stands on the list (a model that "
+                         f"misses is withheld and listed as `withheld (<scope>): <model>`), and any other gate that "
+                         f"fails fails the sign-off")
+    op, fig, unit = parse_figure(figure, where)
     if not reason:
         raise UnmetError(f"{where}: reason is empty")
-    return Row(name, built, figure, op, _si(fig, unit), unit, meas, _si(bv, unit), reason, n)
+
+    if kind == "item":
+        if measured != NOT_BUILT:
+            raise UnmetError(f"{where}: item row {name!r} must say 'not built' as its measured value, not {measured!r}")
+        if fourth in ("", "-"):
+            raise UnmetError(f"{where}: bound {fourth!r}: an item's bound is the figure it will be gated at")
+        b = _BOUND.fullmatch(fourth)
+        if not b:
+            raise UnmetError(f"{where}: bound {fourth!r} is not 'N unit' (unit %, ps or fF)")
+        if b.group(2) != unit:
+            raise UnmetError(f"{where}: bound {fourth!r} is in {b.group(2)}, the figure in {unit}")
+        if Decimal(b.group(1)) != fig:
+            raise UnmetError(f"{where}: bound {fourth!r} is not the figure {fig} {unit}: an item is gated at its figure")
+        return Row(name, kind, figure, op, _si(fig, unit), unit, None, _si(fig, unit), reason, n)
+
+    if measured == NOT_BUILT:
+        raise UnmetError(f"{where}: withheld model {name!r} says 'not built': a withheld model carries its measured error")
+    meas = _measured(measured, unit, where)
+    figv = _si(fig, unit)
+    if (op == "<=" and not abs(meas) > figv) or (op == ">=" and not meas < figv):
+        raise UnmetError(f"{where}: withheld model {name!r}: measured {measured!r} meets the figure {op} {fig} {unit}: "
+                         f"a model that passes is released, not listed")
+    if not (len(fourth) > 2 and fourth.startswith("`") and fourth.endswith("`")):
+        raise UnmetError(f"{where}: withheld model {name!r}: the fourth cell {fourth!r} is not the missed gate in backticks")
+    return Row(name, kind, figure, op, figv, unit, meas, None, reason, n, scope, fourth[1:-1].strip(), measured)
 
 
 def _split(line: str) -> list[str]:
@@ -188,74 +215,118 @@ def all_rows(path: Path = UNMET) -> list[Row]:
             raise UnmetError(f"{where}: {len(cells) - 2} cells, a row has 5 "
                              f"(gate or item | figure asked | measured | interim bound | reason)")
         row = _row(cells[1:-1], where, n)
-        if row.name in seen:
-            raise UnmetError(f"{where}: {row.name!r} listed twice (first at line {seen[row.name]})")
-        seen[row.name] = n
+        key = row.name if row.kind == "item" else f"withheld ({row.scope}): {row.name}"
+        if key in seen:
+            raise UnmetError(f"{where}: {key!r} listed twice (first at line {seen[key]})")
+        seen[key] = n
         out.append(row)
     return out
 
 
-def gate_rows(path: Path = UNMET) -> list[Row]:
-    """The gate rows (figures of built gates not yet met)."""
-    return [r for r in all_rows(path) if r.built]
-
-
 def items(path: Path = UNMET) -> list[Row]:
-    """The `not built: <item>` rows: items of the brief not built yet."""
-    return [r for r in all_rows(path) if not r.built]
+    """The `not built: <item>` rows: items not built yet."""
+    return [r for r in all_rows(path) if r.kind == "item"]
 
 
-class Listed(dict):
-    """{gate name: interim bound in SI}, carrying the names of the not-built items."""
-
-    def __init__(self, *a, not_built=(), **kw):
-        super().__init__(*a, **kw)
-        self.not_built = frozenset(not_built)
-
-
-def rows(path: Path = UNMET) -> Listed:
-    """gate name -> interim bound in SI, for the gate rows only (item rows are not gates)."""
-    rs = all_rows(path)
-    return Listed({r.name: r.bound for r in rs if r.built}, not_built=[r.name for r in rs if not r.built])
+def withheld(path: Path = UNMET, scope: str | None = None) -> list[Row]:
+    """The withheld models' rows (of one scope, "make" or "CI block", where given)."""
+    return [r for r in all_rows(path) if r.kind == "withheld" and (scope is None or r.scope == scope)]
 
 
 def _number(x) -> bool:
     return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
 
 
-def judge(gates, listed: dict[str, float | None], not_built=None, sample: bool = False) -> dict[str, list]:
-    """Split gates: passed, listed (failing and in the list, within its interim bound),
-    wrong (failing and not listed, past its interim bound, listed without a numeric measured
-    value or bound, listed but now passing, or named as a not-built item).
+def _same_measure(row: Row, measured) -> bool:
+    """The row states the gate's measured error: equal to within one unit of the row's last
+    written digit (a row is the run's figure, rounded as written)."""
+    if not _number(measured):
+        return False
+    text = _MEASURED.fullmatch(row.measured_text).group(1)
+    mant = text.lstrip("+-").split("e")[0].split("E")[0]
+    decimals = len(mant.split(".")[1]) if "." in mant else 0
+    exp = int(re.split("[eE]", text)[1]) if re.search("[eE]", text) else 0
+    step = 10.0 ** (exp - decimals) * UNITS[row.unit]
+    return abs(abs(row.measured) - abs(measured)) <= step * (1 + 1e-9)
 
-    ``sample``: the gates ran on the CI sample (a block of each index, flow.sample_arcs), whose
-    points are a part of `make`'s: a listed gate that passes there is 'sampled' (its row stands
-    for the full index, which `make`'s sign-off judges strictly); everything else is judged as
-    above.  ``not_built``: the item names; by default those ``rows()`` attached to ``listed``."""
-    if not_built is None:
-        not_built = getattr(listed, "not_built", ())
-    item_names = set(not_built) | {f"{ITEM_PREFIX} {n}" for n in not_built}
-    out = {"passed": [], "listed": [], "sampled": [], "wrong": []}
+
+def judge(gates, verdict, path: Path | None = None, rows: list[Row] | None = None) -> dict[str, list]:
+    """Judge a sign-off's gates against its verdict (signoff.verdict.Verdict) and the list.
+
+    Returns {'passed': gates that pass, 'withheld': failing accuracy gates whose model is withheld
+    and listed, 'wrong': [(gate or row name, why)]}.  Wrong: a failing gate that is not an
+    accuracy gate; a failing accuracy gate whose model is not withheld; a withheld model of this
+    sign-off's scope without a row; a row of this scope whose model is released; a row whose gate
+    does not miss for its model, or whose measured value is not the gate's; a gate named as a
+    not-built item.  Rows of the other scope, and rows naming a (cell, point) this sign-off did not
+    run, are not judged here (the other sign-off judges them)."""
+    from cellar_watch.signoff.gates import Gate
+    from cellar_watch.signoff.verdict import model_name
+    rs = all_rows(UNMET if path is None else path) if rows is None else rows
+    item_names = {r.name for r in rs if r.kind == "item"}
+    item_names |= {f"{ITEM_PREFIX} {n}" for n in item_names}
+    out = {"passed": [], "withheld": [], "wrong": []}
+    withheld_models = verdict.withheld_models()
+    failing = {}                                       # model name -> failing accuracy gates
     for g in gates:
         if g.name in item_names:
-            out["wrong"].append((g, "is a gate, yet UNMET.md lists it as 'not built': "
-                                    "turn its item row into a gate row or remove it"))
-        elif g.name in listed:
-            bound = listed[g.name]
-            if g.passed and sample:
-                out["sampled"].append(g)
-            elif g.passed:
-                out["wrong"].append((g, "now passes: remove its row from UNMET.md"))
-            elif not _number(bound):
-                out["wrong"].append((g, f"listed without a numeric interim bound ({bound!r})"))
-            elif not _number(g.measured):
-                out["wrong"].append((g, f"listed, but measured {g.measured!r} is not a number"))
-            elif g.measured > bound:
-                out["wrong"].append((g, f"measured {g.measured:g} past even the interim bound {bound:g}"))
-            else:
-                out["listed"].append(g)
+            out["wrong"].append((g, "is a gate, yet UNMET.md lists it as 'not built': remove its item row"))
         elif g.passed:
             out["passed"].append(g)
-        else:
+        elif not getattr(g, "accuracy", False):
             out["wrong"].append((g, f"measured {g.measured}, limit {g.limit} {g.detail}"))
+        else:
+            cell, point, arc = g.model
+            failing.setdefault(model_name(point, cell, arc), []).append(g)
+            withheld_by = [m for m in (model_name(point, cell, arc), model_name(point, cell)) if m in withheld_models]
+            if withheld_by:
+                out["withheld"].append(g)
+            else:
+                out["wrong"].append((g, "misses, yet its model is not withheld"))
+    mine = {r.name: r for r in rs if r.kind == "withheld" and r.scope == verdict.scope}
+    for model, gs in withheld_models.items():
+        if model not in mine:
+            out["wrong"].append((Gate(f"withheld ({verdict.scope}): {model}", False, None, None),
+                                 "withheld, without a row in UNMET.md (model, figure, measured error, gate, reason): "
+                                 + "; ".join(f"{g.name} measured {g.measured}" for g in gs[:3])))
+    released = verdict.released_models()
+    judged_pairs = {(c, p) for (c, p) in verdict.cells}
+    judged_points = set(verdict.points())
+    for model, r in mine.items():
+        if model in released:
+            out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", True, None, None),
+                                 f"UNMET.md:{r.line}: passes: release it and drop the row"))
+            continue
+        if model not in withheld_models:
+            parts = model.split(" ")
+            if len(parts) > 2 and model_name(parts[0], parts[1]) in withheld_models:
+                out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, None, None),
+                                     f"UNMET.md:{r.line}: its cell is withheld whole: the cell's row covers its arcs"))
+            elif parts[0] in judged_points and (len(parts) == 1 or (parts[1], parts[0]) in judged_pairs):
+                out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, None, None),
+                                     f"UNMET.md:{r.line}: names a model this sign-off has no candidate for"))
+            continue                                      # another run's cells or points
+        gs = [g for g in withheld_models[model] if g.name == r.gate]
+        if not gs:
+            out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, None, None),
+                                 f"UNMET.md:{r.line}: gate {r.gate!r} does not miss for this model (it misses: "
+                                 + "; ".join(g.name for g in withheld_models[model][:3]) + ")"))
+        elif not _same_measure(r, gs[0].measured):
+            out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, gs[0].measured, None),
+                                 f"UNMET.md:{r.line}: measured {r.measured_text!r}, the run measured {gs[0].measured!r}"))
     return out
+
+
+def row_text(scope: str, model: str, gate, reason: str) -> str:
+    """A withheld model's row from its missed gate (``cellar-watch withheld`` prints these for a
+    sign-off's gates.json; the reason is the engineer's measured one)."""
+    lim, m = gate.limit, gate.measured
+    if gate.name.startswith("G3 "):
+        fig, meas = f"median \\|err\\| <= {lim * 100:g} % vs kit", f"+{m * 100:.1f} %"
+    elif isinstance(lim, str) and lim.endswith("ps"):
+        fig, meas = f"worst <= {lim} vs independent", f"{m / 1e-12:.2f} ps"
+    elif isinstance(lim, str) and "%" in lim:
+        fig, meas = f"worst <= {lim} vs independent", f"+{m * 100:.2f} %"
+    else:
+        raise UnmetError(f"{gate.name}: no figure in %, ps or fF to list it by (limit {lim!r}, measured {m!r})")
+    return f"| `withheld ({scope}): {model}` | {fig} | {meas} | `{gate.name}` | {reason} |"
