@@ -164,9 +164,12 @@ def main(argv=None) -> int:
     wh.set_defaults(fn=_withheld)
     args = ap.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
+    from cellar_watch.signoff.verdict import ReleaseError
     try:
         return args.fn(args)
-    except NoKitError as exc:
+    except (NoKitError, ReleaseError) as exc:
+        # a kit that is not on the machine, or a candidate that cannot be released as judged:
+        # one line naming the file and the fault; what was computed stays under build/
         print(f"cellar-watch: {exc}", file=sys.stderr)
         return 2
 

@@ -217,3 +217,27 @@ def test_an_accuracy_gate_on_no_candidate_is_an_error(candidates):
     gs[-1].model = ("dfbbp_1", "tt_025C_1v80", "Q nope from CLK")
     with pytest.raises(ValueError, match="not a candidate arc"):
         V.verdicts(gs, cand_arcs(candidates))
+
+
+def test_the_signoff_stops_on_a_garbled_candidate_with_its_name(candidates, tmp_path, monkeypatch, capsys):
+    """The sign-off reads every candidate back before it judges (signoff.read_candidates): a
+    garbled one stops it with the file's name, and the command line says so in one line, exit 2."""
+    from cellar_watch import cli, signoff
+    from cellar_watch.flow import Context
+    ctx = Context(tmp_path / "build")
+    good = {k: v for k, v in candidates.items() if k[0] == "dfbbp_1"}
+    assert set(signoff.read_candidates(ctx, good)) == set(good)
+    path = good[("dfbbp_1", "tt_025C_0v90")]
+    path.write_text(path.read_text().replace("library (", "library ((", 1))
+    with pytest.raises(V.ReleaseError, match=str(path)):
+        signoff.read_candidates(ctx, good)
+    path.write_text((SAMPLE / "dfbbp_1__tt_025C_0v90.lib").read_text().replace("conditions", "cond1tions"))
+    with pytest.raises(V.ReleaseError, match=str(path)):
+        signoff.read_candidates(ctx, good)                    # no conditions record: not released as judged
+
+    def run(build, cells, sample=False, argv=None):
+        signoff.read_candidates(ctx, good)
+    monkeypatch.setattr(signoff, "run", run)
+    assert cli.main(["signoff", "--build", str(tmp_path / "build")]) == 2
+    err = capsys.readouterr().err
+    assert str(path) in err and "Traceback" not in err and len(err.strip().splitlines()) == 1

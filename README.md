@@ -5,13 +5,17 @@ cells with ngspice 45 at supplies below every shipped corner, writes Liberty tha
 and Yosys read, and states findings a designer can act on.
 
 Today it carries `sky130_fd_sc_hd__dfxtp_1`, `dfrtp_4`, `dfbbp_1` and the scan flop `sdfxtp_1`
-from the kit's layout to signed-off Liberty at P1 = tt, 25 C, 1.80 V
+from the kit's layout to judged Liberty at P1 = tt, 25 C, 1.80 V
 (the shipped `tt_025C_1v80`) and P2 = tt, 25 C, 0.90 V (below every shipped corner), with every
 shipped arc: rising_edge (Q and Q_N), clear and preset, setup/hold (of data, scan and enable
 pins), recovery/removal, non_seq_setup/non_seq_hold and min_pulse_width, under conditions each
-Liberty states; the scan flop's `test_cell` is written as the kit has it. The enable flop
+Liberty states; the scan flop's `test_cell` is written as the kit has it. Judge, then write:
+every characterised arc is a *candidate*; the released Liberty holds only the arcs whose
+accuracy gates pass, and every model withheld is a row of `UNMET.md` by name with its measured
+error. The released files of the last `make` are committed under `samples/`. The enable flop
 `edfxtp_1` is characterised (`cellar-watch liberty --cell edfxtp_1 --point ...`) but not yet in
-make's cells: its independent decks are incomplete (`UNMET.md`). Everything of the brief not built yet is a row of `UNMET.md`.
+make's cells: its independent decks are incomplete (`UNMET.md`). Everything of the mission and
+the issues not built yet is a row of `UNMET.md`.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -19,10 +23,17 @@ make's cells: its independent decks are incomplete (`UNMET.md`). Everything of t
     make
 
 characterises the embedded default (dfxtp_1, dfrtp_4, dfbbp_1 and sdfxtp_1 at P1 and P2, every
-shipped arc), writes one Liberty per cell and point (`build/lib/cells/dfrtp_4__tt_025C_0v90.lib`, ...),
-merges them per point by group (`build/lib/cellar_watch__tt_025C_1v80.lib`, ...), runs every
-sign-off gate and writes `build/report.md` (exit 1 if a gate fails that `UNMET.md` does not
-list). `make -j2` writes the Liberty files side by side (they share one extraction per cell).
+shipped arc) into one candidate Liberty per cell and point
+(`build/candidates/cells/dfrtp_4__tt_025C_0v90.lib`, ...), judges every arc (G3 against the kit,
+G4 and G7 against the independent decks), writes the released Liberty from the arcs that pass
+(`build/lib/cells/dfrtp_4__tt_025C_0v90.lib`, ...) and merges the released cells per point by
+group (`build/lib/cellar_watch__tt_025C_1v80.lib`, ...), runs G1, G2 and G5 on them and writes
+`build/report.md`, which opens with the arcs released and withheld per cell and point. It exits 1
+where a gate other than an accuracy gate fails, or a withheld model has no row in `UNMET.md`, or
+a row of `UNMET.md` is not what the run measured. `cellar-watch withheld` prints the rows of the
+last sign-off's withheld models; `cellar-watch judge` judges its gates again against `UNMET.md`
+without rerunning anything. `make -j2` writes the candidates side by side (they share one
+extraction per cell).
 Measured with five cells: the Liberty files about 2 h 15 min on 7 cores (constraint searches at 25
 points a table), the sign-off about an hour on 8 (plain netlist, the independent decks of every
 cell and point on one pool, faults). `make test` (the CI sample) took 51-55 minutes on 2 cores
@@ -38,9 +49,12 @@ the first arc of each timing_type per pin role and of each constraint arc its fi
 (`flow.sample_arcs`), at both points, each on a contiguous 3x3 block of its index (delay:
 slews 0.023-0.12 ns by loads 1.3-9.2 fF; constraints and min_pulse_width: 0.01, 0.12 and
 0.5 ns; `sim.jobs.Grid` 'block'), where OpenSTA interpolates with the full index's spacing;
-the plain-netlist comparison on its delay arcs. `make` runs every cell and arc on the full
-index. `.ci/run` installs what it needs, runs exactly this command and prints
-the one list of figures not yet met, `UNMET.md`.
+the plain-netlist comparison on its delay arcs. The sample is judged, then written, as `make`
+is: its withheld arcs are `UNMET.md`'s `withheld (CI block)` rows, which CI judges (a missing,
+stale or released row fails it); `make` runs every cell and arc on the full index and judges the
+`withheld (make)` rows. `tests/test_samples.py` reads each file under `samples/` in OpenSTA.
+`.ci/run` installs what it needs, runs exactly this command and prints the one list of figures
+not yet met, `UNMET.md`.
 
 Needs: the `chip` machine's tools on PATH (ngspice 45 with libngspice, sta, yosys, magic,
 netgen), sky130A under `$PDK_ROOT` (default /opt/pdk; `$PDK` selects the kit, only sky130A
@@ -61,7 +75,8 @@ The folders follow the path a number takes:
 | `cellar_watch/measure/` | one module per measurement kind: `edge_delay`, `async_delay`, `constraint`, `pulse_width`, `pin_capacitance`; `scenario.py` derives what each drives from the cell's logic |
 | `cellar_watch/liberty/` | the Liberty object model (`model.py`, `vocab.py`), reader (`plain.py`, `reader.py`), writer (`writer.py`), merge (`merge.py`) |
 | `cellar_watch/flow.py` | the spine: characterise a cell at a point, its Liberty from the characterisation |
-| `cellar_watch/signoff/` | gates G1-G7 (`__init__.py`, `arcs.py`, `faults.py`, `gates.py`), OpenSTA (`sta.py`), Yosys (`synth.py`), the unmet list (`unmet.py`) |
+| `cellar_watch/signoff/` | the pipeline and gates G1-G7 (`__init__.py`, `arcs.py`, `faults.py`, `gates.py`), the verdict per arc and the released Liberty (`verdict.py`), OpenSTA (`sta.py`), Yosys (`synth.py`), the unmet list (`unmet.py`) |
+| `cellar_watch/studies/` | studies behind a stated figure: the kit's two model libraries against its tables (`model_files.py`, docs/studies/model_files.md) |
 | `cellar_watch/report/` | `build/report.md` and the findings |
 | `cellar_watch/independent/` | the independent decks: their own templates, stimulus, logic, measurements and searches; they import nothing from the characterisation path |
 
@@ -126,7 +141,30 @@ The folders follow the path a number takes:
 - **Liberty** (`liberty/`): an object model and a deterministic writer (related_output_pin,
   statetable and internal pins included); merge by group, refusing fragments whose units,
   thresholds, operating conditions or templates differ.
-- **Gates** (`signoff/`): G1 OpenSTA reads every file (preset/clear arcs enabled), times two
+- **Judge, then write** (`signoff/__init__.py` `run`, `signoff/verdict.py`): a pipeline. The
+  characterisation writes *candidates* (`build/candidates/cells/`, every arc; never called the
+  library) and the independent decks read each back; the accuracy gates give rows and one gate
+  per arc and table (G3 at tt_025C_1v80, G4 and G7 at every point, each naming the arc it
+  judges); a *verdict per arc*: an arc with one table that misses is withheld whole, a cell whose
+  clock-to-output arc or an input pin capacitance misses is withheld whole, a point with no
+  released cell is withheld (no merged file); the *released* per-cell Liberty is the candidate
+  file read back with the withheld arcs left out (`build/lib/cells/`), merged per point from the
+  released cells (`build/lib/`); G1, G2 and G5 run on the released files and expect each check
+  exactly where its arc is released; `build/report.md` opens with the arcs released and withheld
+  per cell and point, the worst error per gate kind, and the run's command, date and commit.
+  `tests/test_verdict.py` plants one miss on one arc of one cell at one point among passing ones.
+- **G3 figures** (`limits.py`): the issues' (median |error| against the kit <= 10 % on the
+  extracted netlist, <= 25 % on the kit's plain netlist), and one wider figure for a class of
+  tables where the project measured why the class cannot meet it, at most twice the issue's, with
+  the reason and the run (`limits.G3_CLASS_FIGURES`, listed in the report's "G3 figures"
+  section): rise_transition of the flop outputs 20 % (the kit's tables are not of one installed
+  model set: docs/studies/model_files.md), setup-like constraints 20 % (at the kit's values the
+  independent decks measure the output pushed out past the header's 10 %: the report's "Kit
+  pushout" section), every table on the plain netlist 50 % (no parasitics: the report's "Plain
+  against extracted" section). Constraint references under 100 ps count as 100 ps
+  (`limits.G3_CONSTRAINT_FLOOR_S`, its reason `limits.G3_FLOOR_REASON`: the report's "G3
+  constraint gaps" section). G4 and G7 have no wider figure.
+- **Gates** (`signoff/`): G1 OpenSTA reads every released file (preset/clear arcs enabled), times two
   flops of each cell and, on a cell with asynchronous pins, reports the asynchronous path, a
   recovery, a removal and a min_pulse_width check; on the scan flop, setup and hold at D with
   SCE held 0 and at SCD with SCE held 1 (set_case_analysis; the pins by the test_cell's
@@ -148,38 +186,23 @@ The folders follow the path a number takes:
   no longer times RESET_B fall -> Q fall), rise/fall capacitance swapped, and the first output's
   pull-down nfets with their length doubled (gated at P1).
 
-Outputs: `build/lib/` (Liberty), `build/report.md`, `build/gates.json`,
+Outputs: `build/candidates/cells/` (every characterised arc), `build/lib/` (the released
+Liberty: per cell in `cells/`, merged per point), `build/report.md`, `build/gates.json`,
 `build/runs/<cell>/<point>/<netlist>/<job>/`, `build/direct/` (the independent decks' runs),
 `build/sta/`, `build/yosys/`, `build/faults/`.
 
-## Status: what `make`'s sign-off still fails
+## Status: what `make` releases and withholds
 
-`make` writes and merges the Liberty of the flops at both points (measured 2026-12-17 with
-edfxtp_1 too, on 7 cores: about 2 h 15 min for the ten Liberty files with every constraint search
-rerun, the sign-off about another hour: plain netlist, independent decks on one pool, faults).
-That sign-off did not complete: edfxtp_1's independent decks failed (it has left make's cells)
-and writing the report then crashed (fixed: gates.json is written first, a failed pair is "not
-judged"). The last full judgement (earlier on 2026-12-17, three flops) exits 1 on gates that miss
-beyond any interim bound `UNMET.md` may hold (twice the figure): setup-like
-constraints against near-zero kit values, where the brief's own "kit setup 10-100 ps smaller"
-is 45-100 % against the stated 100 ps floor (`limits.G3_CONSTRAINT_FLOOR_S`):
-- G3 extracted dfbbp_1 SET_B recovery_rising (43 % against 10 %): the kit's table sits where Q's
-  delay is pushed out about 20 % (15-25 %), not the 10 % its header states (the report's
-  kit-pushout finding; a one-off study found 14.5-24.7 % at a 3.4 fF load and 16-28 % judged on
-  Q_N: neither explains it);
-- G3 extracted dfbbp_1 D setup_rising fall_constraint (about 20.5 %, bound 20 %): with D at the
-  kit's setup our clk-to-q is pushed out 20-40 %, and the cell does not capture at 4 of 9 kit points;
-- G3 plain dfrtp_4 RESET_B recovery_rising (about 80 %), dfbbp_1 SET_B recovery_rising (about
-  80 %) and removal_rising (about 66 %), against 25 %: the kit's spice/ netlist has no parasitics.
-A decision on the floor or the figure is asked for (closing note of 2026-12-17). `cellar-watch
-judge` judges build/gates.json again against UNMET.md without rerunning anything.
+STATUS_PLACEHOLDER
 
 ## Unmet figures
 
-Every figure of the issues not yet met is a row of `UNMET.md`: a gate row with its measured
-value, an interim bound of at most twice the figure and the measured reason, or a
-`not built: <item>` row for each cell, arc kind, flow step and planted fault of the brief
-not built yet. `cellar_watch/unmet.py` refuses a row without a numeric measured
-value or bound, or with a bound over twice its figure; a listed gate past its bound, or now
-passing, fails. `.ci/run` prints the list; no test is skipped anywhere else, and no release
-is cut while it holds a row.
+`UNMET.md` is the one list: every model the sign-off withholds (`withheld (make): <model>` for
+`make`'s, `withheld (CI block): <model>` for the CI sample's, each with the missed gate, its
+figure, the measured error and the measured reason) and a `not built: <item>` row for each cell,
+arc kind, flow step and planted fault of the mission and the issues not built yet. An accuracy
+gate never stands on it: a model that misses is withheld and listed, and every other gate that
+fails fails the sign-off. `cellar_watch/signoff/unmet.py` refuses a gate row, a withheld row
+whose measured error meets its figure, a withheld model without a row, a row whose model is
+released, and a row whose gate or measured error is not the run's. `.ci/run` prints the list;
+no test is skipped anywhere else, and no release is cut while it holds a row.
