@@ -5,8 +5,6 @@ account for every cell and point of `make` (released: a sample; withheld: a row)
 import re
 from pathlib import Path
 
-import pytest
-
 from cellar_watch import conditions
 from cellar_watch import liberty as lib
 from cellar_watch.kit.points import CELLS, P1, P2, Point
@@ -27,18 +25,19 @@ def test_there_are_samples_and_a_readme_naming_the_run():
         assert f.name in text, f"{f.name} is not named in samples/README.md"
 
 
-@pytest.mark.parametrize("path", FILES, ids=[f.name for f in FILES])
-def test_each_sample_reads_in_opensta_and_states_its_conditions(path, tmp_path):
+def test_each_sample_reads_in_opensta_and_states_its_conditions(tmp_path):
     from cellar_watch.signoff.sta import sta_read
-    m = NAME.fullmatch(path.name)
-    assert m, f"{path.name}: not <cell>__<point>.lib"
-    cell, point = m.groups()
-    assert cell in CELLS, path.name
-    sta_read([path], tmp_path)                        # raises on any Warning or Error line
-    rec = conditions.read_from_liberty(path)
-    assert rec.point == point and rec.vdd == Point.parse(point).vdd
-    library = lib.read_liberty_file(path)
-    assert [c.name for c in library.cells] == [f"sky130_fd_sc_hd__{cell}"]
+    assert FILES, f"no sample Liberty in {SAMPLES}"           # nothing to read is a failure, never a skip
+    for path in FILES:
+        m = NAME.fullmatch(path.name)
+        assert m, f"{path.name}: not <cell>__<point>.lib"
+        cell, point = m.groups()
+        assert cell in CELLS, path.name
+        sta_read([path], tmp_path / path.stem)            # raises on any Warning or Error line
+        rec = conditions.read_from_liberty(path)
+        assert rec.point == point and rec.vdd == Point.parse(point).vdd, path.name
+        library = lib.read_liberty_file(path)
+        assert [c.name for c in library.cells] == [f"sky130_fd_sc_hd__{cell}"], path.name
 
 
 def test_samples_and_the_make_rows_account_for_every_cell_and_point():

@@ -120,7 +120,7 @@ library ("cellar_watch__tt_025C_0v90") {
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("constraint_3_0_1") {
                     index_1 ("0.01, 0.122474, 0.5");
-                    values ("5.992744521, 5.959971699, 5.833671517");
+                    values ("5.992744521, 5.95938647, 5.834262633");
                 }
             }
         }
@@ -142,18 +142,6 @@ library ("cellar_watch__tt_025C_0v90") {
                     values ("-0.5948419519, -0.6773298007, -0.9347680413", \
                             "-0.501159819, -0.5841644141, -0.8424746159", \
                             "-0.2349714358, -0.3172214358, -0.5877214358");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("2.79287468, 2.87960653, 3.134384217", \
-                            "2.702488111, 2.787468694, 3.042260754", \
-                            "2.463518181, 2.54916393, 2.804827149");
                 }
             }
         }
@@ -262,40 +250,6 @@ library ("cellar_watch__tt_025C_0v90") {
             fall_capacitance : 0.00120659;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "recovery_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("2.891141522, 2.974713582, 3.218733055", \
-                            "2.800674953, 2.884366998, 3.126045404", \
-                            "2.562502454, 2.645083099, 2.887893462");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "removal_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("-1.336429055, -1.410037061, -1.619614836", \
-                            "-1.24982387, -1.324032162, -1.535566988", \
-                            "-1.005916344, -1.079788325, -1.290895378");
-                }
-            }
-            timing () {
-                related_pin : "RESET_B";
-                related_output_pin : "Q";
-                timing_type : "min_pulse_width";
-                violation_delay_degrade_pct : 10;
-                fall_constraint ("constraint_3_0_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    values ("5.087667744, 5.068787727, 5.111357624");
-                }
-            }
             timing () {
                 related_pin : "SET_B";
                 timing_type : "non_seq_hold_rising";

@@ -144,18 +144,6 @@ library ("cellar_watch__tt_025C_1v80") {
                             "0.01070214844, -0.02579785156, -0.08929785156");
                 }
             }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("0.06881713867, 0.1053171387, 0.1793171387", \
-                            "0.03556713867, 0.07356713867, 0.1430671387", \
-                            "0.002317138672, 0.03956713867, 0.1045671387");
-                }
-            }
         }
         pin ("Q") {
             direction : "output";
@@ -262,30 +250,6 @@ library ("cellar_watch__tt_025C_1v80") {
             fall_capacitance : 0.001517352222;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "recovery_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("0.06055908203, 0.100809082, 0.174809082", \
-                            "0.02130908203, 0.06155908203, 0.134809082", \
-                            "-0.05019091797, -0.009940917969, 0.06180908203");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "removal_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("-0.0400390625, -0.0802890625, -0.1520390625", \
-                            "-0.0022890625, -0.0417890625, -0.1135390625", \
-                            "0.0662109375, 0.0267109375, -0.0435390625");
-                }
-            }
             timing () {
                 related_pin : "RESET_B";
                 related_output_pin : "Q";

@@ -29,6 +29,13 @@ row whose model is released, and a row whose gate or measured error is not the r
 
 | model or item | figure asked | measured | bound or gate | reason |
 |---|---|---|---|---|
+| `withheld (CI block): tt_025C_1v80 dfbbp_1 D setup_rising from CLK` | worst <= 5 ps vs independent | 5.53 ps | `G4 tt_025C_1v80 dfbbp_1 D setup_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives 54.5 ps, the independent search 49.0 ps; on the grid the two agree within 0.25 ps (G7 tt_025C_1v80 dfbbp_1 D setup_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
+| `withheld (CI block): tt_025C_1v80 dfbbp_1 RESET_B recovery_rising from CLK` | worst <= 5 ps vs independent | 8.05 ps | `G4 tt_025C_1v80 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives 29.4 ps, the independent search 21.3 ps; on the grid the two agree within 0.26 ps (G7 tt_025C_1v80 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
+| `withheld (CI block): tt_025C_1v80 dfbbp_1 RESET_B removal_rising from CLK` | worst <= 5 ps vs independent | 7.40 ps | `G4 tt_025C_1v80 dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives -10.8 ps, the independent search -3.4 ps; on the grid the two agree within 0.41 ps (G7 tt_025C_1v80 dfbbp_1 RESET_B removal_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
+| `withheld (CI block): tt_025C_0v90 dfbbp_1 D setup_rising from CLK` | worst <= 5 ps vs independent | 5.93 ps | `G4 tt_025C_0v90 dfbbp_1 D setup_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives 2689.9 ps, the independent search 2684.0 ps; on the grid the two agree within 2.10 ps (G7 tt_025C_0v90 dfbbp_1 D setup_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
+| `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B recovery_rising from CLK` | worst <= 5 ps vs independent | 6.08 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives 2786.9 ps, the independent search 2780.8 ps; on the grid the two agree within 1.92 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
+| `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B removal_rising from CLK` | worst <= 5 ps vs independent | 9.58 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives -1226.7 ps, the independent search -1217.1 ps; on the grid the two agree within 4.72 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B removal_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there); at 0.90 V the removal is also window-bound (item: constraints judged on a settled outcome). Measured by make test on 46bda7c, 2026-12-17. |
+| `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B min_pulse_width from RESET_B` | worst <= 5 ps vs independent | 8.36 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B min_pulse_width from RESET_B fall_constraint` | OpenSTA's interpolation of the written table at the G4 slew 0.25 ns, between the index points 0.12 and 0.5 ns, gives 5083.2 ps, the independent search 5074.8 ps; on the grid the two agree within 1.33 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B min_pulse_width from RESET_B fall_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
 
 ## Items not built yet
 
