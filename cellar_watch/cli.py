@@ -90,11 +90,7 @@ def _judge(args) -> int:
     """Judge the gates of an earlier sign-off (build/gates.json) against UNMET.md as it is now,
     without running anything again."""
     build = Path(args.build).resolve()
-    try:
-        gates, verdict = read_gates(build)
-    except CliError as exc:
-        print(f"cellar-watch: {exc}", file=sys.stderr)
-        return 2
+    gates, verdict = read_gates(build)
     return _verdict(gates, verdict, build)
 
 
@@ -102,12 +98,7 @@ def _withheld(args) -> int:
     """Print the UNMET.md row of every withheld model of an earlier sign-off (its first missed
     gate, figure and measured error; the reason is left for the measured one)."""
     from cellar_watch.signoff import unmet
-    build = Path(args.build).resolve()
-    try:
-        gates, verdict = read_gates(build)
-    except CliError as exc:
-        print(f"cellar-watch: {exc}", file=sys.stderr)
-        return 2
+    gates, verdict = read_gates(Path(args.build).resolve())
     for model, gs in verdict.withheld_models().items():
         g = max(gs, key=lambda g: g.measured if isinstance(g.measured, (int, float)) else 0) if gs else None
         try:
@@ -167,9 +158,10 @@ def main(argv=None) -> int:
     from cellar_watch.signoff.verdict import ReleaseError
     try:
         return args.fn(args)
-    except (NoKitError, ReleaseError) as exc:
-        # a kit that is not on the machine, or a candidate that cannot be released as judged:
-        # one line naming the file and the fault; what was computed stays under build/
+    except (NoKitError, ReleaseError, CliError) as exc:
+        # a kit that is not on the machine, a candidate that cannot be released as judged, or an
+        # earlier sign-off's gates.json that cannot be read: one line naming the file and the
+        # fault; what was computed stays under build/
         print(f"cellar-watch: {exc}", file=sys.stderr)
         return 2
 

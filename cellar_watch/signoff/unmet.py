@@ -115,15 +115,17 @@ def _si(value: Decimal, unit: str) -> float:
     return float(value) * UNITS[unit]
 
 
-def _measured(text: str, unit: str, where: str) -> float:
-    if text == "":
-        raise UnmetError(f"{where}: measured value is empty")
-    m = _MEASURED.fullmatch(text)
+def _quantity(text: str, unit: str, where: str, what: str, pattern) -> Decimal:
+    """The number of ``text`` ('<number> <unit>') in the figure's unit; anything else refused."""
+    if text in ("", "-"):
+        raise UnmetError(f"{where}: {what} {text!r} is empty")
+    m = pattern.fullmatch(text)
     if not m:
-        raise UnmetError(f"{where}: measured {text!r} is not a signed number with a unit (%, ps, fF)")
+        raise UnmetError(f"{where}: {what} {text!r} is not a {'signed ' if pattern is _MEASURED else ''}number "
+                         f"with a unit (%, ps, fF)")
     if m.group(2) != unit:
-        raise UnmetError(f"{where}: measured {text!r} is in {m.group(2)}, the figure in {unit}")
-    return _si(Decimal(m.group(1)), unit)
+        raise UnmetError(f"{where}: {what} {text!r} is in {m.group(2)}, the figure in {unit}")
+    return Decimal(m.group(1))
 
 
 def _row(cells: list[str], where: str, n: int) -> Row:
@@ -155,20 +157,14 @@ def _row(cells: list[str], where: str, n: int) -> Row:
     if kind == "item":
         if measured != NOT_BUILT:
             raise UnmetError(f"{where}: item row {name!r} must say 'not built' as its measured value, not {measured!r}")
-        if fourth in ("", "-"):
-            raise UnmetError(f"{where}: bound {fourth!r}: an item's bound is the figure it will be gated at")
-        b = _BOUND.fullmatch(fourth)
-        if not b:
-            raise UnmetError(f"{where}: bound {fourth!r} is not 'N unit' (unit %, ps or fF)")
-        if b.group(2) != unit:
-            raise UnmetError(f"{where}: bound {fourth!r} is in {b.group(2)}, the figure in {unit}")
-        if Decimal(b.group(1)) != fig:
+        bound = _quantity(fourth, unit, where, "bound", _BOUND)
+        if bound != fig:
             raise UnmetError(f"{where}: bound {fourth!r} is not the figure {fig} {unit}: an item is gated at its figure")
         return Row(name, kind, figure, op, _si(fig, unit), unit, None, _si(fig, unit), reason, n)
 
     if measured == NOT_BUILT:
         raise UnmetError(f"{where}: withheld model {name!r} says 'not built': a withheld model carries its measured error")
-    meas = _measured(measured, unit, where)
+    meas = _si(_quantity(measured, unit, where, "measured", _MEASURED), unit)
     figv = _si(fig, unit)
     if (op == "<=" and not abs(meas) > figv) or (op == ">=" and not meas < figv):
         raise UnmetError(f"{where}: withheld model {name!r}: measured {measured!r} meets the figure {op} {fig} {unit}: "
