@@ -16,6 +16,8 @@ SOURCES := $(wildcard cellar_watch/*.py cellar_watch/*/*.py cellar_watch/*/templ
 CANDIDATES := $(foreach p,$(POINTS),$(foreach c,$(CELLS),$(BUILD)/candidates/cells/$(c)__$(p).lib))
 
 .PHONY: all test venv clean
+# a sign-off that exits 1 leaves no report.md behind: the next `make` judges again, never passes on a stale one
+.DELETE_ON_ERROR:
 all: $(BUILD)/report.md
 
 $(VENV)/.installed: pyproject.toml

@@ -55,11 +55,8 @@ def _signoff(args) -> int:
 
 
 def write_gates(so, path: Path) -> None:
-    path.write_text(json.dumps(
-        {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
-                                          "limit": g.limit, "detail": g.detail, "accuracy": g.accuracy,
-                                          "model": list(g.model) if g.model else None} for g in so.gates],
-         "data": so.data, "findings": so.findings}, indent=1, default=str))
+    from cellar_watch.signoff import write_gates as _write
+    _write(so, path)
 
 
 def read_gates(build: Path):
@@ -100,7 +97,7 @@ def _withheld(args) -> int:
     from cellar_watch.signoff import unmet
     gates, verdict = read_gates(Path(args.build).resolve())
     for model, gs in verdict.withheld_models().items():
-        g = max(gs, key=lambda g: g.measured if isinstance(g.measured, (int, float)) else 0) if gs else None
+        g = max(gs, key=unmet.excess) if gs else None      # the gate that misses by the most
         try:
             print(unmet.row_text(verdict.scope, model, g, args.reason) if g else f"| `withheld ({verdict.scope}): {model}` | ? |")
         except unmet.UnmetError as exc:

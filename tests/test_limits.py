@@ -64,7 +64,8 @@ def test_each_class_figure_is_at_most_twice_the_issue_and_has_its_reason_and_run
     for c in limits.G3_CLASS_FIGURES:
         assert c.issue_figure == issue[c.label], c.name
         assert c.issue_figure < c.figure <= 2 * c.issue_figure, c.name
-        assert len(c.reason) > 80 and "measure" in c.reason or "build/report.md" in c.reason or "docs/" in c.reason, c.name
+        assert len(c.reason) > 80, c.name
+        assert "build/report.md" in c.reason or "docs/" in c.reason, c.name       # where its measurement stands
         assert c.run.startswith(("make", "python -m cellar_watch", "cellar-watch")), c.name   # a command of the project
     # the floor too: a reason that names the sections of the run that measured it
     assert "report.md" in limits.G3_FLOOR_REASON and limits.G3_FLOOR_RUN.startswith("make")

@@ -188,9 +188,7 @@ def expected_gates(kit, cell: str, points, faults: dict, sample: bool, released:
             names |= {f"G1 setup and hold checks at {func} of two {cell} with {st['test_scan_enable']} 0 at {p}",
                       f"G1 setup and hold checks at {st['test_scan_in']} of two {cell} with "
                       f"{st['test_scan_enable']} 1 at {p}"}
-        recovery = [a.pin for a, ks in arcs if a.timing_type.value == "recovery_rising"
-                    and rel is not None and f"{a.pin} recovery_rising from {a.related_pin}" in rel]
-        for ap in [x for x in asyncs if x in recovery]:
+        for ap in (asyncs if rel is not None else []):           # every asynchronous pin of a released cell
             names |= {f"G1 OpenSTA reports a {ap} -> {outputs[0]} path on {cell} at {p}",
                       f"G1 OpenSTA reports a {ap} recovery check on {cell} at {p}",
                       f"G1 OpenSTA reports a {ap} removal check on {cell} at {p}",

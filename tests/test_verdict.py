@@ -113,6 +113,11 @@ def test_one_arc_of_one_cell_at_one_point_misses(candidates, tmp_path):
     assert "the run measured" in j["wrong"][0][1]
     j = judged(tmp_path, gs, v, row(f"{point} {cell} {arc}", gate.name.replace("G4", "G7")))
     assert "does not miss" in j["wrong"][0][1]
+    # ... and the gate's own figure and unit
+    for figure in ("worst <= 1 ps vs independent", "worst <= 5 % vs independent", "worst <= 5 fF"):
+        j = judged(tmp_path, gs, v, row(f"{point} {cell} {arc}", gate.name, measured="5.01 " + figure.split()[3],
+                                        figure=figure))
+        assert "is not the gate's" in j["wrong"][0][1], figure
 
 
 def test_the_merged_release_reads_in_opensta(candidates, tmp_path):
@@ -241,3 +246,15 @@ def test_the_signoff_stops_on_a_garbled_candidate_with_its_name(candidates, tmp_
     assert cli.main(["signoff", "--build", str(tmp_path / "build")]) == 2
     err = capsys.readouterr().err
     assert str(path) in err and "Traceback" not in err and len(err.strip().splitlines()) == 1
+
+
+def test_a_pair_whose_runs_failed_withholds_its_cell_and_fails(candidates, tmp_path):
+    """A gate whose runs could not complete names its cell: the cell is withheld (never released
+    unjudged) and the sign-off fails on it, listed or not."""
+    gs = gates_for(candidates, miss=None) + [Gate("G4/G7 tt_025C_0v90 dfbbp_2: the independent runs and OpenSTA rows "
+                                                  "completed", False, "DirectError: x", "no error",
+                                                  model=("dfbbp_2", "tt_025C_0v90", None))]
+    v, rel = release(candidates, tmp_path, gs)
+    assert ("dfbbp_2", "tt_025C_0v90") not in rel["cells"]
+    j = judged(tmp_path, gs, v, row("tt_025C_0v90 dfbbp_2", gs[-1].name))
+    assert [g.name for g, _ in j["wrong"]][0] == gs[-1].name

@@ -75,11 +75,12 @@ def release_table(so) -> list[str]:
          f"Run: `{run.get('command', '?')}`, {run.get('date', '?')}, commit {run.get('commit', '?')}"
          f" ({'the CI sample: a block of each index' if d.get('sample') else 'make: every arc on its full index'}).", "",
          "Worst per gate kind over the cell's accuracy gates at the point: G3 the largest median |error| against the "
-         "kit (tt_025C_1v80 only), G4 (OpenSTA off the grid) and G7 (the written values on the grid) against the "
+         "kit (tt_025C_1v80 only; on the extracted netlist, and on the kit's plain netlist: an arc whose plain-netlist "
+         "median misses is withheld too, its method disagreeing with the kit on the kit's own netlist), G4 (OpenSTA off the grid) and G7 (the written values on the grid) against the "
          "independent decks, delays and transitions relative, constraints and pulse widths in ps, pin capacitances "
          "relative.", "",
-         "| cell | point | released | arcs released | arcs withheld | G3 worst | G4 delay | G4 constraint | "
-         "G7 delay | G7 constraint | G7 pin cap |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| cell | point | released | arcs released | arcs withheld | G3 extracted | G3 plain | G4 delay | G4 constraint | "
+         "G7 delay | G7 constraint | G7 pin cap |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     if v is None:
         return L + ["", "No verdict (the sign-off did not reach it).", ""]
     acc = [g for g in so.gates if getattr(g, "accuracy", False) and g.model]
@@ -101,11 +102,12 @@ def release_table(so) -> list[str]:
                         continue
                 out.append(g)
             return out
-        g3 = [g for g in gs if g.name.startswith("G3 extracted ") or g.name.startswith("G3 plain ")]
+        g3x = [g for g in gs if g.name.startswith("G3 extracted ")]
+        g3p = [g for g in gs if g.name.startswith("G3 plain ")]
         withheld = sorted(cv.withheld_arcs) if not cv.withheld else cv.arcs
         L.append(f"| {cell} | {point} | {'no: ' + '; '.join(g.name for g in cv.why()[:2]) if cv.withheld else 'yes'} | "
                  f"{len(cv.released_arcs)} | {len(withheld)}{': ' + '; '.join(withheld) if withheld and not cv.withheld else ''} | "
-                 f"{_worst(g3, '%')} | {_worst(pick('G4 ', True), '%')} | {_worst(pick('G4 ', False), 'ps')} | "
+                 f"{_worst(g3x, '%')} | {_worst(g3p, '%')} | {_worst(pick('G4 ', True), '%')} | {_worst(pick('G4 ', False), 'ps')} | "
                  f"{_worst(pick('G7 ', True), '%')} | {_worst(pick('G7 ', False), 'ps')} | {_worst(pick('G7 ', cap=True), '%')} |")
     for p in v.points():
         if v.point_withheld(p):

@@ -529,6 +529,18 @@ def released_char(c: Characterisation, arcs: list[str]) -> Characterisation:
     return _replace(c, arcs={k: r for k, r in c.arcs.items() if A.arc_name(r.arc) in keep})
 
 
+def write_gates(so: "Signoff", path: Path) -> None:
+    """build/gates.json: every gate (with the model it judges), the candidates' arcs (the verdict is
+    rebuilt from these by `cellar-watch judge`) and the data of the report."""
+    import json
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(
+        {"passed": so.passed, "gates": [{"name": g.name, "passed": g.passed, "measured": g.measured,
+                                          "limit": g.limit, "detail": g.detail, "accuracy": g.accuracy,
+                                          "model": list(g.model) if g.model else None} for g in so.gates],
+         "data": so.data, "findings": so.findings}, indent=1, default=str))
+
+
 def run_info(argv=None) -> dict:
     """The command, date and commit of this run (the report's opening table names them)."""
     import subprocess
@@ -653,17 +665,15 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False, argv=No
         except Exception as exc:
             why = f"{type(exc).__name__}: {exc}"
             g = gates.Gate(f"G4/G7 {p.name} {cell}: the independent runs and OpenSTA rows completed", False,
-                           why[:300], "no error", "\n".join(traceback.format_exc().splitlines()[-12:]))
+                           why[:300], "no error", "\n".join(traceback.format_exc().splitlines()[-12:]),
+                           model=(cell, p.name, None))     # not an accuracy gate: it withholds the cell and fails
             return [g], {"g4": [], "g7": [], "error": why}
 
     outs = Parallel(n_jobs=_threads(len(pairs)), prefer="threads")(delayed(checks_or_error)(cell, p)
                                                                    for cell, p in pairs)
     so.data["g4"], so.data["g7"] = {}, {}
-    failed_pairs = set()
     for (cell, p), (gs, dd) in zip(pairs, outs):
         acc += gs
-        if "error" in dd:
-            failed_pairs.add((cell, p.name))
         for k in ("g4", "g7"):
             so.data[k][f"{cell} {p.name}"] = dd[k]
     so.add(acc)
@@ -673,14 +683,13 @@ def run(build: Path, cells=CELLS, points=(P1, P2), sample: bool = False, argv=No
     cand_arcs = {(cell, pn): V.candidate_arcs(cands[(cell, pn)], ctx.kit.cell_name(cell), ctx.model(cell).clock)
                  for (cell, pn) in cand_paths}
     verdict = V.verdicts(acc, cand_arcs, sample)
-    for key in failed_pairs:
-        v = verdict.cells[key]
-        v.cell_misses.append(next(g for g in acc if g.name.startswith(f"G4/G7 {key[1]} {key[0]}:")))
     so.verdict = verdict
     so.data["candidate_arcs"] = {f"{c} {p}": [list(a), list(k)] for (c, p), (a, k) in cand_arcs.items()}
     so.data["verdict"] = verdict.summary()
 
     # 4. the released library: per cell from the arcs that pass, merged per point from the cells
+    # (the gates so far are written first: a release that stops loses none of them)
+    write_gates(so, ctx.build / "gates.json")
     rel = V.release(verdict, cand_paths, {c: ctx.kit.cell_name(c) for c in cells}, ctx.build / "lib" / "cells",
                     lambda pn: ctx.build / "lib" / f"cellar_watch__{pn}.lib")
     paths, merged = rel["cells"], rel["merged"]
@@ -754,8 +763,8 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, released: dict, s
             except StaError as exc:          # a failing gate; the cell's other G1 gates still run
                 out.append(gates.Gate(name, False, str(exc)[:300], _reported(want)))
             out += scan_checks(ctx, cell, p, merged[p.name], arcs, so)
-            # the asynchronous pins whose recovery is released
-            for apin in [x for x in m.async_pins if f"{x} {TT.RECOVERY_RISING} from {m.clock}" in arcs]:
+            # every asynchronous pin: each of its checks expected exactly where its arc is released
+            for apin in m.async_pins:
                 try:
                     r = sta_async_checks([merged[p.name]], cell_name, ctx.build / "sta" / "g1_async" / p.name / cell / apin,
                                          clk_pin=m.clock, d_pin=m.data_pins[0], async_pin=apin, q_pin=m.outputs[0],
@@ -769,14 +778,17 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, released: dict, s
                 q = m.outputs[0]
                 want = {"path": any(a.startswith(f"{q} ") and a.endswith(f" from {apin}")
                                     and a.split(" ")[1] in (TT.CLEAR, TT.PRESET) for a in arcs),
-                        "recovery": True, "removal": f"{apin} {TT.REMOVAL_RISING} from {m.clock}" in arcs,
+                        "recovery": f"{apin} {TT.RECOVERY_RISING} from {m.clock}" in arcs,
+                        "removal": f"{apin} {TT.REMOVAL_RISING} from {m.clock}" in arcs,
                         "min_pulse_width": f"{m.clock} {TT.MIN_PULSE_WIDTH} from {m.clock}" in arcs}
-                so.data.setdefault("async_checks", {})[f"{cell} {apin} {p.name}"] = got
+                so.data.setdefault("async_checks", {})[f"{cell} {apin} {p.name}"] = dict(got)
+                if apin != next(iter(m.async_pins)):         # the clock's pulse check: one gate a cell
+                    got.pop("min_pulse_width")
                 for k, v in got.items():
                     what = {"path": f"a {apin} -> {q} path", "recovery": f"a {apin} recovery check",
                             "removal": f"a {apin} removal check", "min_pulse_width": f"a {m.clock} min_pulse_width check"}[k]
                     out.append(gates.Gate(f"G1 OpenSTA reports {what} on {cell} at {p.name}", v == want[k],
-                                          "reported" if v else "missing", "reported" if want[k] else "missing (withheld)"))
+                                          "reported" if v else "missing", "reported" if want[k] else "missing (its arc not released)"))
     return out
 
 

@@ -246,6 +246,26 @@ def _same_measure(row: Row, measured) -> bool:
     return abs(abs(row.measured) - abs(measured)) <= step * (1 + 1e-9)
 
 
+_LIMIT = re.compile(r"(" + _NUM + r")\s*(" + _UNIT + r")")
+
+
+def gate_figure(gate) -> tuple[float, str] | None:
+    """(figure in SI, unit) of an accuracy gate's limit: a G3 gate's relative figure (a number,
+    in %), or the first '<number> <unit>' of a G4/G7 limit's text ('5 ps', '5 % (floor 2 ps)',
+    '1%'); None where the limit holds no such figure (an observed arc kind)."""
+    lim = gate.limit
+    if _number(lim):
+        return float(lim), "%"
+    m = _LIMIT.search(lim) if isinstance(lim, str) else None
+    return (_si(Decimal(m.group(1)), m.group(2)), m.group(2)) if m else None
+
+
+def excess(gate) -> float:
+    """How far a gate misses: |measured| / figure (0 where either is not a number)."""
+    f = gate_figure(gate)
+    return abs(gate.measured) / f[0] if f and f[0] and _number(gate.measured) else 0.0
+
+
 def judge(gates, verdict, path: Path | None = None, rows: list[Row] | None = None) -> dict[str, list]:
     """Judge a sign-off's gates against its verdict (signoff.verdict.Verdict) and the list.
 
@@ -307,6 +327,10 @@ def judge(gates, verdict, path: Path | None = None, rows: list[Row] | None = Non
             out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, None, None),
                                  f"UNMET.md:{r.line}: gate {r.gate!r} does not miss for this model (it misses: "
                                  + "; ".join(g.name for g in withheld_models[model][:3]) + ")"))
+        elif gate_figure(gs[0]) is None or gate_figure(gs[0])[1] != r.unit \
+                or abs(gate_figure(gs[0])[0] - r.figure_value) > 1e-9 * r.figure_value:
+            out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, gs[0].measured, None),
+                                 f"UNMET.md:{r.line}: figure {r.figure!r} is not the gate's ({gs[0].limit!r})"))
         elif not _same_measure(r, gs[0].measured):
             out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, gs[0].measured, None),
                                  f"UNMET.md:{r.line}: measured {r.measured_text!r}, the run measured {gs[0].measured!r}"))

@@ -114,15 +114,16 @@ def verdicts(gates, candidates: dict[tuple[str, str], tuple[list[str], tuple[str
     """The verdict per arc from the accuracy gates.
 
     ``candidates``: (cell, point) -> (every candidate arc's name, the clock-to-output arcs' names).
-    A gate judges a model where it carries ``model`` = (cell, point, arc or None); an accuracy gate
-    (``accuracy``) that fails withholds it.  A failing accuracy gate naming an arc or cell that is
+    A gate judges a model where it carries ``model`` = (cell, point, arc or None); a gate that fails
+    withholds it: an accuracy gate (``accuracy``: the model misses, and UNMET.md lists it), or a
+    gate whose runs could not complete for that model (which also fails the sign-off).  A failing accuracy gate naming an arc or cell that is
     not among the candidates is an error: a verdict is never silently dropped."""
     cells = {k: CellVerdict(k[0], k[1], list(arcs), clock_arcs=tuple(clock)) for k, (arcs, clock) in candidates.items()}
     for g in gates:
-        if not getattr(g, "accuracy", False):
-            continue
         if g.model is None:
-            raise ValueError(f"accuracy gate {g.name!r} names no model")
+            if getattr(g, "accuracy", False):
+                raise ValueError(f"accuracy gate {g.name!r} names no model")
+            continue
         cell, point, arc = g.model
         v = cells.get((cell, point))
         if v is None:
