@@ -142,6 +142,28 @@ def test_bad_inputs_name_the_file_or_parameter(kit, tmp_path):
                         **akw)
 
 
+def test_the_precondition_edge_is_no_observation():
+    """Q's readings of dfrtp_4's run at 0.90 V (make's sign-off, 2026-12-17): the DC point left Q
+    at 0.30 V before the precondition edge R1; R1 loads 0 and is not judged; R2 and R3 show a
+    rising_edge, non_unate arc.  Q not at a rail after R1 is unsettled; a move while the clock
+    holds still, or at R2 against R1's state, is observed as before."""
+    from cellar_watch.independent.direct_arc import events_from_readings
+    edges = [("rise", 0.2e-9), ("fall", 65e-9), ("rise", 98e-9), ("fall", 163e-9), ("rise", 196e-9), ("fall", 261e-9)]
+    lo, hi = 6.26e-09, 0.8999999
+    vals = {"q_pre0": 0.3017365, "q_post0": lo, "q_pre1": lo, "q_post1": lo, "q_pre2": lo, "q_post2": hi,
+            "q_pre3": hi, "q_post3": hi, "q_pre4": hi, "q_post4": lo, "q_pre5": lo, "q_post5": lo, "q_final": lo}
+    events, rows = events_from_readings(edges, vals, 0.9)
+    assert events == [("fall", None), ("rise", "rise"), ("fall", None), ("rise", "fall"), ("fall", None)]
+    assert arc_from_events(events) == dict(timing_type=RISING, timing_sense=NON_UNATE)
+    assert rows[0]["q_change"] == "precondition"
+    # after R1 Q still between the rails: the run is unsettled, whatever follows
+    ev, rows = events_from_readings(edges, dict(vals, q_post0=0.3), 0.9)
+    assert ev[0] == ("rise", "unsettled") and arc_from_events(ev)["timing_type"] is None
+    # Q moving while the clock holds still (between R1's window and F1) is seen
+    ev, _ = events_from_readings(edges, dict(vals, q_pre1=hi, q_post1=hi), 0.9)
+    assert ("level", "rise") in ev and arc_from_events(ev)["timing_type"] is None
+
+
 # ---------------------------------------------------------------- live (one ngspice each)
 
 def test_arc_kind_dfxtp_1_at_1v80(kit, extracted, tmp_path):

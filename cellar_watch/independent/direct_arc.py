@@ -127,6 +127,44 @@ def arc_from_events(events) -> dict:
     return dict(timing_type=timing_type, timing_sense=timing_sense)
 
 
+def events_from_readings(edges, vals: dict, vdd: float) -> tuple[list, list]:
+    """(events, rows) from Q's readings around each clock edge (q_pre<k>, q_post<k>, q_final).
+
+    The first edge is the precondition (R1, D = 0: it loads the state the run starts from): it is
+    no observation, since Q before it is the DC operating point, which a bistable may leave
+    between the rails (measured: dfrtp_4 at 0.90 V, Q at 0.30 V before R1); Q after it must sit at
+    a rail, else the run is unsettled.  Every later edge is observed: its change from before to
+    after, and any change while the clock held still."""
+    events, rows = [], []
+    prev_post = None
+    for k, (kind, te) in enumerate(edges):
+        pre_v, post_v = vals.get(f"q_pre{k}"), vals.get(f"q_post{k}")
+        pre, post = _level(pre_v, vdd), _level(post_v, vdd)
+        if k == 0:
+            if post is None:
+                events.append((kind, UNSETTLED))
+            rows.append(dict(edge=kind, t50=te, d_at_edge=vals.get(f"d_at{k}"), q_before=pre_v, q_after=post_v,
+                             q_change="precondition" if post is not None else UNSETTLED, clk_to_q=None))
+            prev_post = post
+            continue
+        # Q while the clock held still: end of the last window -> just before this edge
+        level = _change(prev_post, pre)
+        if level is not None:
+            events.append(("level", level))
+            rows.append(dict(edge="level", before_edge=k, q_change=level))
+        change = _change(pre, post)
+        events.append((kind, change))
+        rows.append(dict(edge=kind, t50=te, d_at_edge=vals.get(f"d_at{k}"), q_before=pre_v,
+                         q_after=post_v, q_change=change,
+                         clk_to_q=vals.get(f"delay{k}") if change in ("rise", "fall") else None))
+        prev_post = post
+    final = _change(prev_post, _level(vals.get("q_final"), vdd))
+    if final is not None:
+        events.append(("level", final))
+        rows.append(dict(edge="level", before_edge=len(edges), q_change=final))
+    return events, rows
+
+
 def _arc_schedule(vdd: float, clk_slew: float, d_slew: float, load_f: float) -> dict:
     """CLK and D waveforms and the instants at which Q is read.
 
@@ -221,30 +259,11 @@ def direct_arc_kind(netlist: Path, subckt: str, ports: list[str], vdd: float, te
         raise DirectError(f"ngspice (rc {rc}) gave no result; see {run_dir / 'ngspice.log'}")
     vals = _values(sec)
     failure = _run_failure(sec, vals, sch["tstop"])
-    events, rows = [], []
     if failure is None:
-        prev_post = None
-        for k, (kind, te) in enumerate(sch["edges"]):
-            pre_v, post_v = vals.get(f"q_pre{k}"), vals.get(f"q_post{k}")
-            pre, post = _level(pre_v, vdd), _level(post_v, vdd)
-            if k > 0:
-                # Q while the clock held still: end of the last window -> just before this edge
-                level = _change(prev_post, pre)
-                if level is not None:
-                    events.append(("level", level))
-                    rows.append(dict(edge="level", before_edge=k, q_change=level))
-            change = _change(pre, post)
-            events.append((kind, change))
-            rows.append(dict(edge=kind, t50=te, d_at_edge=vals.get(f"d_at{k}"), q_before=pre_v,
-                             q_after=post_v, q_change=change,
-                             clk_to_q=vals.get(f"delay{k}") if change in ("rise", "fall") else None))
-            prev_post = post
-        final = _change(prev_post, _level(vals.get("q_final"), vdd))
-        if final is not None:
-            events.append(("level", final))
-            rows.append(dict(edge="level", before_edge=len(sch["edges"]), q_change=final))
+        events, rows = events_from_readings(sch["edges"], vals, vdd)
         arc = arc_from_events(events)
     else:
+        events, rows = [], []
         arc = dict(timing_type=None, timing_sense=None)
     result = dict(timing_type=arc["timing_type"], timing_sense=arc["timing_sense"], events=events)
     (run_dir / "results.json").write_text(json.dumps(dict(
