@@ -258,3 +258,29 @@ def test_a_pair_whose_runs_failed_withholds_its_cell_and_fails(candidates, tmp_p
     assert ("dfbbp_2", "tt_025C_0v90") not in rel["cells"]
     j = judged(tmp_path, gs, v, row("tt_025C_0v90 dfbbp_2", gs[-1].name))
     assert [g.name for g, _ in j["wrong"]][0] == gs[-1].name
+
+
+@pytest.mark.parametrize("bare", ["dfbbp_1", "dfbbp_2"])
+def test_a_released_cell_without_constraint_arcs_merges_with_one_that_has_them(candidates, tmp_path, bare):
+    """violation_delay_degrade_pct is read from the constraint timing groups: a released cell whose
+    constraint arcs are all withheld states none, and merges (first or second) with a cell that
+    states 10; the merged file keeps 10 on the constraints and reads in OpenSTA."""
+    from cellar_watch.signoff.sta import sta_read
+    point = "tt_025C_1v80"
+    gs = gates_for(candidates, miss=None)
+    for g in gs:
+        if g.model and g.model[:2] == (bare, point) and g.model[2] and not g.model[2].startswith(("Q ", "Q_N ")):
+            g.passed, g.measured = False, 5.01e-12
+    v, rel = release(candidates, tmp_path, gs)
+    assert lib.read_liberty_file(rel["cells"][(bare, point)]).header.violation_delay_degrade_pct is None
+    merged = lib.read_liberty_file(rel["merged"][point])
+    assert merged.header.violation_delay_degrade_pct == 10
+    sta_read([rel["merged"][point]], tmp_path / "sta")
+
+
+def test_merge_still_refuses_two_different_pushouts(candidates, tmp_path):
+    from cellar_watch.liberty import LibertyMergeError
+    a, b = candidates[("dfbbp_1", "tt_025C_1v80")], candidates[("dfbbp_2", "tt_025C_1v80")]
+    b.write_text(b.read_text().replace("violation_delay_degrade_pct : 10;", "violation_delay_degrade_pct : 20;"))
+    with pytest.raises(LibertyMergeError, match="violation_delay_degrade_pct"):
+        lib.merge([a, b], "m")

@@ -20,6 +20,8 @@ def _header_faults(a: Header, b: Header) -> list[str]:
         if f.name == "name":
             continue
         va, vb = getattr(a, f.name), getattr(b, f.name)
+        if f.name == "violation_delay_degrade_pct" and (va is None or vb is None):
+            continue            # read from timing groups: a file with no constraint arc states none
         if isinstance(va, Unit):
             va, vb = va.text, vb.text
         elif isinstance(va, float) and isinstance(vb, float):
@@ -88,7 +90,9 @@ def merge(libraries_or_paths: Iterable[Library | str | os.PathLike], name: str) 
                 raise LibertyMergeError(f"{where}: cell {c.name} is also in {cells[c.name]}")
             cells[c.name] = where
             out_cells.append(c)
-    header = dataclasses.replace(first.header, name=name)
+    vddp = next((lib.header.violation_delay_degrade_pct for _, lib in items
+                 if lib.header.violation_delay_degrade_pct is not None), None)
+    header = dataclasses.replace(first.header, name=name, violation_delay_degrade_pct=vddp)
     notes = []
     for _, lib in items:
         notes += [n for n in lib.notes if n not in notes]
