@@ -209,7 +209,7 @@ def all_rows(path: Path = UNMET) -> list[Row]:
             raise UnmetError(f"{where}: table line does not start and end with '|'")
         if len(cells) != 7:
             raise UnmetError(f"{where}: {len(cells) - 2} cells, a row has 5 "
-                             f"(gate or item | figure asked | measured | interim bound | reason)")
+                             f"(model or item | figure asked | measured | bound or gate | reason)")
         row = _row(cells[1:-1], where, n)
         key = row.name if row.kind == "item" else f"withheld ({row.scope}): {row.name}"
         if key in seen:
@@ -342,11 +342,12 @@ def row_text(scope: str, model: str, gate, reason: str) -> str:
     sign-off's gates.json; the reason is the engineer's measured one)."""
     lim, m = gate.limit, gate.measured
     if gate.name.startswith("G3 "):
-        fig, meas = f"median \\|err\\| <= {lim * 100:g} % vs kit", f"+{m * 100:.1f} %"
+        fig, meas = f"median \\|err\\| <= {lim * 100:g} % vs kit", f"{m * 100:.1f} %"     # |median|: no sign
     elif isinstance(lim, str) and lim.endswith("ps"):
         fig, meas = f"worst <= {lim} vs independent", f"{m / 1e-12:.2f} ps"
     elif isinstance(lim, str) and "%" in lim:
-        fig, meas = f"worst <= {lim} vs independent", f"+{m * 100:.2f} %"
+        fig, meas = f"worst <= {lim} vs independent", f"{m * 100:.2f} %"
     else:
         raise UnmetError(f"{gate.name}: no figure in %, ps or fF to list it by (limit {lim!r}, measured {m!r})")
+    reason = re.sub(r"(?<!\\)\|", r"\\|", reason)          # a pipe in the text is not a cell border
     return f"| `withheld ({scope}): {model}` | {fig} | {meas} | `{gate.name}` | {reason} |"
