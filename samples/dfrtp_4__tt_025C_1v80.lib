@@ -58,10 +58,6 @@ library ("cellar_watch__dfrtp_4__tt_025C_1v80") {
     voltage_map ("VNB", 0);
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
-    lu_table_template ("constraint_5_0_1") {
-        variable_1 : "related_pin_transition";
-        index_1 ("1, 2, 3, 4, 5");
-    }
     lu_table_template ("del_1_7_7") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -204,16 +200,6 @@ library ("cellar_watch__dfrtp_4__tt_025C_1v80") {
             fall_capacitance : 0.003739458889;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "RESET_B";
-                related_output_pin : "Q";
-                timing_type : "min_pulse_width";
-                violation_delay_degrade_pct : 10;
-                fall_constraint ("constraint_5_0_1") {
-                    index_1 ("0.01, 0.122474, 0.5, 0.8660254, 1.5");
-                    values ("0.3446677246, 0.4235643209, 0.7587757718, 1.033831989, 1.41828826");
-                }
-            }
         }
     }
 }

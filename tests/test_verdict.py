@@ -284,3 +284,31 @@ def test_merge_still_refuses_two_different_pushouts(candidates, tmp_path):
     b.write_text(b.read_text().replace("violation_delay_degrade_pct : 10;", "violation_delay_degrade_pct : 20;"))
     with pytest.raises(LibertyMergeError, match="violation_delay_degrade_pct"):
         lib.merge([a, b], "m")
+
+
+@pytest.mark.parametrize("withheld, mpw_released", [
+    (("RESET_B recovery_rising from CLK", "RESET_B removal_rising from CLK"), False),
+    (("RESET_B recovery_rising from CLK",), True), (("RESET_B removal_rising from CLK",), True), ((), True)])
+def test_an_asynchronous_pulse_width_goes_with_the_pins_last_check(candidates, tmp_path, withheld, mpw_released):
+    """OpenSTA reads RESET_B's min_pulse_width only while RESET_B keeps a timing check: with its
+    recovery and removal both withheld (and no other check on the pin) the width is withheld by
+    their gates; with one of them released it stays, and OpenSTA requires it."""
+    from cellar_watch.signoff.sta import sta_min_pulse_width
+    cell, point, mpw = "dfbbp_2", "tt_025C_1v80", "RESET_B min_pulse_width from RESET_B"
+    gs = gates_for(candidates, miss=None)
+    rb_checks = [a for a in cand_arcs(candidates)[(cell, point)][0]
+                 if a.startswith("RESET_B ") and not a.startswith("RESET_B min_pulse_width")]
+    assert set(withheld) <= set(rb_checks)
+    drop = set(withheld) | ({a for a in rb_checks if a not in withheld and not a.startswith(("RESET_B recovery",
+                                                                                                "RESET_B removal"))}
+                            if not mpw_released else set())
+    for g in gs:
+        if g.model and g.model[:2] == (cell, point) and g.model[2] in drop:
+            g.passed, g.measured = False, 5.01e-12
+    v, rel = release(candidates, tmp_path, gs)
+    assert (mpw in arcs_of(rel["cells"][(cell, point)], cell)) == mpw_released
+    if not mpw_released:
+        assert {g.model[2] for g in v.withheld_models()[f"{point} {cell} {mpw}"]} == drop
+    r = sta_min_pulse_width(rel["cells"][(cell, point)], CELLS[cell], "RESET_B", 0.01e-9, tmp_path / "sta")
+    width = r.get("fall_constraint")
+    assert (width is not None and width > 0) == mpw_released, r

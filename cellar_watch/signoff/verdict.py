@@ -136,7 +136,29 @@ def verdicts(gates, candidates: dict[tuple[str, str], tuple[list[str], tuple[str
             v.cell_misses.append(g)
         else:
             v.withheld_arcs.setdefault(arc, []).append(g)
+    for v in cells.values():
+        _withhold_unread_pulse_widths(v)
     return Verdict(scope(sample), cells)
+
+
+#: timing checks between two pins (a pin with one of these, released, is a checked pin to OpenSTA)
+CHECK_TYPES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_", "skew_", "nochange_")
+
+
+def _withhold_unread_pulse_widths(v: CellVerdict) -> None:
+    """A non-clock pin's min_pulse_width is withheld with the pin's last timing check: OpenSTA
+    reads a pin's min_pulse_width only where the pin has a timing check (measured on dfrtp_4 at
+    1.80 V, make's sign-off of 2026-12-18: RESET_B's width 0.3447 ns required with its recovery or
+    its removal arc in the file, 0 with neither), so released alone it would be silently unchecked.
+    It is withheld by the gates that withheld those checks."""
+    clocks = {a.split(" from ")[1] for a in v.clock_arcs}
+    for a in v.arcs:
+        pin, tt, _, related = a.split(" ")
+        if tt != "min_pulse_width" or pin in clocks or a in v.withheld_arcs:
+            continue
+        checks = [x for x in v.arcs if x.split(" ")[0] == pin and x.split(" ")[1].startswith(CHECK_TYPES)]
+        if checks and all(x in v.withheld_arcs for x in checks):
+            v.withheld_arcs[a] = [g for x in checks for g in v.withheld_arcs[x]]
 
 
 def candidate_arcs(library: lib.Library, cell_name: str, clock: str) -> tuple[list[str], tuple[str, ...]]:

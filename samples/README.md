@@ -13,7 +13,7 @@ run opens with the counts per cell and point. `tests/test_samples.py` reads each
 | dfbbp_1__tt_025C_0v90.lib | 11 | 8 |
 | dfbbp_1__tt_025C_1v80.lib | 10 | 9 |
 | dfrtp_4__tt_025C_0v90.lib | 4 | 4 |
-| dfrtp_4__tt_025C_1v80.lib | 3 | 5 |
+| dfrtp_4__tt_025C_1v80.lib | 2 | 6 |
 | dfxtp_1__tt_025C_0v90.lib | 2 | 2 |
 | dfxtp_1__tt_025C_1v80.lib | 1 | 3 |
 | sdfxtp_1__tt_025C_0v90.lib | 2 | 6 |
