@@ -18,11 +18,12 @@ G3_MEDIAN_REL_PLAIN = 0.25          # ... with the kit's plain spice netlist
 G3_CONSTRAINT_FLOOR_S = 100e-12
 G3_FLOOR_REASON = (
     "The kit's setup-like constraints sit below what its own 10 % pushout criterion gives on the "
-    "extracted cell: at the kit's values the independent decks measure Q pushed out past 10 % "
-    "(build/report.md, 'Kit pushout' section), by a gap of tens of ps up to about 100 ps at the "
-    "kit's points (build/report.md, 'G3 constraint gaps' section); a reference smaller than that "
-    "gap ranks no characteriser, so references under 100 ps count as 100 ps.")
-G3_FLOOR_RUN = "make (tt_025C_1v80, sections 'Kit pushout' and 'G3 constraint gaps' of build/report.md)"
+    "extracted cell (build/report.md, 'Kit pushout' section), by a median gap of -32 to +70 ps per "
+    "table and up to 119 ps at a point (ours minus the kit's at its 9 points, 17 tables: build/report.md, "
+    "'G3 constraint gaps' section); a reference smaller than that gap ranks no characteriser, so "
+    "references under 100 ps count as 100 ps.")
+G3_FLOOR_RUN = ("make (tt_025C_1v80, sections 'Kit pushout' and 'G3 constraint gaps' of build/report.md; run of "
+                "2026-12-18 on 3225064)")
 
 SETUP_LIKE = ("setup_rising", "setup_falling", "recovery_rising", "recovery_falling",
               "non_seq_setup_rising", "non_seq_setup_falling")
@@ -60,19 +61,22 @@ G3_CLASS_FIGURES = (
     ClassFigure(
         "setup-like constraints against the kit", "extracted", SETUP_LIKE, ("rise_constraint", "fall_constraint"),
         0.20, G3_MEDIAN_REL_EXTRACTED,
-        "At the kit's setup, recovery and non_seq_setup values the independent decks measure the "
-        "extracted cell's Q pushed out past the kit header's own 10 % (violation_delay_degrade_pct): "
-        "the kit's setup-like tables sit on the optimistic side of their stated criterion, and a faithful "
-        "run of that criterion is larger (build/report.md, 'Kit pushout' section).",
-        "make (tt_025C_1v80, section 'Kit pushout' of build/report.md)"),
+        "At the kit's setup, recovery and non_seq_setup values, applied to the extracted cell under the "
+        "stated conditions, the independent decks find every one of the 15 setup-like tables of the four "
+        "flops optimistic against the kit header's own 10 % criterion (violation_delay_degrade_pct) at some "
+        "of its points: in 11 the median pushout exceeds 10 % (10.7-37.2 %), and in 14 the flop does not "
+        "capture at all at 2-8 of the 9 kit points (build/report.md, 'Kit pushout' section); a faithful run "
+        "of that criterion is larger than the kit's table.",
+        "make (tt_025C_1v80, section 'Kit pushout' of build/report.md; run of 2026-12-18 on 3225064)"),
     ClassFigure(
         "every table on the kit's plain netlist", "plain", None, None,
         0.50, G3_MEDIAN_REL_PLAIN,
-        "The kit's spice/ netlist carries no parasitics: on it every delay is shorter than on the "
-        "extracted netlist of the same cell by about a third, a gap the extracted netlist shows the kit's "
-        "tables include (build/report.md, 'Plain against extracted' section: the plain netlist's values "
-        "against the extracted one's at the kit's points).",
-        "make (tt_025C_1v80, section 'Plain against extracted' of build/report.md)"),
+        "The kit's spice/ netlist carries no parasitics: on it the four flops' delays are shorter than on "
+        "the extracted netlist of the same cell (median over the shared points: CLK->Q 30.5-41.3 %, the "
+        "asynchronous arcs 16.0-22.6 %), and so are the constraints that follow them, while the extracted "
+        "netlist's cell_rise and cell_fall medians are within 0.8-8.7 % of the kit's tables (build/report.md, 'Plain against "
+        "extracted' section and the G3 extracted gates).",
+        "make (tt_025C_1v80, section 'Plain against extracted' of build/report.md; run of 2026-12-18 on 3225064)"),
 )
 
 

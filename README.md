@@ -34,11 +34,11 @@ a row of `UNMET.md` is not what the run measured. `cellar-watch withheld` prints
 last sign-off's withheld models; `cellar-watch judge` judges its gates again against `UNMET.md`
 without rerunning anything. `make -j2` writes the candidates side by side (they share one
 extraction per cell).
-Measured with five cells: the Liberty files about 2 h 15 min on 7 cores (constraint searches at 25
-points a table), the sign-off about an hour on 8 (plain netlist, the independent decks of every
-cell and point on one pool, faults). `make test` (the CI sample) took 51-55 minutes on 2 cores
-with `make` running on the others (clean clone, `.ci/run` with its install; 49 minutes earlier
-on a quieter machine); the sample's sign-off fixture is 44-46 minutes of it.
+Measured 2026-12-17/18 with the four cells: the candidates about 70 minutes on 6 cores, the
+sign-off about 50 minutes on 6 (plain netlist, the independent decks of every cell and point on one
+pool, faults; "Status" below). `make test` (the CI sample) took 30-34 minutes on 2 cores (`.ci/run` on
+clean clones of fc9b2f0 and 3225064 under `taskset -c 0,1`, pytest 30:16 and 33:48, with `make`
+running on the other six cores); the sample's sign-off fixture is 26 minutes of it.
 
 <!-- test-command -->
     make test
@@ -193,7 +193,33 @@ Liberty: per cell in `cells/`, merged per point), `build/report.md`, `build/gate
 
 ## Status: what `make` releases and withholds
 
-STATUS_PLACEHOLDER
+`make` on a fresh clone of 3225064 (2026-12-18; the run folders of the characterisation
+begun 2026-12-17 22:50 UTC kept by moving `build/` aside and back: every candidate was reused) exits
+0 (645 gates pass, 69 accuracy gates miss and withhold their 44 models, each listed; 0 fail). Its sign-off took 52 minutes (3104 s) on 6 cores (`CELLAR_WATCH_JOBS=6 taskset -c 2-7 make`); the
+candidates had taken about 70 minutes on 6 cores (two cells side by side, four workers each).
+Released per cell and point (arcs released / withheld; `samples/` holds the released files,
+`UNMET.md` one `withheld (make)` row per withheld arc with its gate, measured error and reason):
+
+| cell | tt_025C_1v80 | tt_025C_0v90 |
+|---|---|---|
+| dfxtp_1 | 1 / 3 | 2 / 2 |
+| dfrtp_4 | 2 / 6 | 4 / 4 |
+| dfbbp_1 | 10 / 9 | 11 / 8 |
+| sdfxtp_1 | 2 / 6 | 2 / 6 |
+
+Every clock-to-output arc is released at both points, with its pin capacitances; no cell or point
+is withheld whole. Most withheld arcs are constraints and pulse widths that miss G4 (OpenSTA's
+interpolation at an off-grid point against the independent search, 5.1-25.3 ps against 5 ps, while
+on the grid the two agree): the constraint tables bend between the index points 0.1224745 and
+0.5 ns (and 0.5-0.866 ns) more than a bilinear lookup follows, and the issue's answer is a denser
+index, not a wider figure. The rest miss G3 against the kit: hold-like tables 10.8-19.3 %
+(no measured reason yet), min_pulse_width at the kit's one measured point 11.5-19.6 %, setup-like
+beyond the 20 % class figure (dfbbp_1 SET_B recovery 43.4 %, D setup fall 20.5 %; sdfxtp_1 D setup
+26.2 %), Q_N clear from SET_B fall_transition 11.3 %, and on the plain netlist recovery/removal near
+zero (65.6-80.6 %); two miss G7 on the grid at 0.90 V (8.65 and 5.57 ps). One follows a rule: an
+asynchronous pin's min_pulse_width goes with the pin's last timing check, since OpenSTA reads it
+only while the pin has one (measured on dfrtp_4 at 1.80 V). `make`'s G1 then expects every check
+exactly where its arc is released (a flop pair with no setup arc released reports none).
 
 ## Unmet figures
 

@@ -19,11 +19,10 @@ run opens with the counts per cell and point. `tests/test_samples.py` reads each
 | sdfxtp_1__tt_025C_0v90.lib | 2 | 6 |
 | sdfxtp_1__tt_025C_1v80.lib | 2 | 6 |
 
-Run: command `make` (its sign-off `cellar-watch signoff --build build --cell dfxtp_1 --cell dfrtp_4
---cell dfbbp_1 --cell sdfxtp_1`), commit 5435415, date 2026-12-18 (sign-off ended 00:54 UTC; the
-candidates characterised from 2026-12-17 22:50 UTC on 9712f66's measurement code, unchanged since).
-That run's release step stopped at the merge (a released cell with no constraint arc states no
-violation_delay_degrade_pct; fixed in 820f0fe), and its independent arc-kind observation of
-dfrtp_4 at 0.90 V judged the precondition edge (fixed in 6d6d9af): these files are that run's
-candidates released by `signoff.verdict.release` under its verdict with the arc-kind gates as the
-fixed observation gives them (checked live: rising_edge, non_unate).
+Run: command `make` on a fresh clone of commit 3225064, date 2026-12-18 (its sign-off
+`cellar-watch signoff --build build --cell dfxtp_1 --cell dfrtp_4 --cell dfbbp_1 --cell sdfxtp_1`
+ran 01:50-02:47 UTC on cores 2-7, exit 0: 645 gates pass, 69 accuracy gates miss and withhold their
+44 models, each a row of `UNMET.md`, 0 fail). The run folders of the characterisation begun
+2026-12-17 22:50 UTC (measurement code of 9712f66, unchanged since) were kept by moving `build/`
+aside and back, so every candidate was reused. These files are byte for byte that run's
+`build/lib/cells/`.
