@@ -49,14 +49,9 @@ def _signoff(args) -> int:
     cells = CI_SAMPLE_CELLS if args.sample else (tuple(args.cell) if args.cell else CELLS)
     so = signoff.run(build, cells, sample=args.sample, argv=["cellar-watch"] + list(args.argv))
     # the gates first: a report that fails to write never loses them (`cellar-watch judge` reads them)
-    write_gates(so, build / "gates.json")
+    signoff.write_gates(so, build / "gates.json")
     report.write(so, build / "report.md")
     return _verdict(so.gates, so.verdict, build)
-
-
-def write_gates(so, path: Path) -> None:
-    from cellar_watch.signoff import write_gates as _write
-    _write(so, path)
 
 
 def read_gates(build: Path):

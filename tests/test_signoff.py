@@ -24,10 +24,9 @@ def so():
     """The fixed CI sample (kit.points.CI_SAMPLE_CELLS, flow.sample_arcs): every arc kind of the
     three flops at both points; `make` signs off every cell and arc."""
     from cellar_watch.kit.points import CI_SAMPLE_CELLS
-    from cellar_watch.cli import write_gates
     build = ROOT / "build"
     result = signoff.run(build, CI_SAMPLE_CELLS, sample=True, argv=["make", "test"])
-    write_gates(result, build / "gates.json")           # `cellar-watch withheld` / `judge` read it
+    signoff.write_gates(result, build / "gates.json")           # `cellar-watch withheld` / `judge` read it
     report.write(result, build / "report.md")
     return result
 

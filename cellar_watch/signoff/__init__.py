@@ -751,8 +751,7 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, released: dict, s
             # 0, an enable flop's DE 1): unconnected, their own checks are unconstrained endpoints
             d_pin = m.data_pins[0]
             case = {q: v for q, v in m.capture_levels(0, d_pin).items() if q in m.data_pins and q != d_pin}
-            want = {"setup": f"{d_pin} {TT.SETUP_RISING} from {m.clock}" in arcs,
-                    "hold": f"{d_pin} {TT.HOLD_RISING} from {m.clock}" in arcs}
+            want = _pair_expected(arcs, d_pin, m.clock)
             name = f"G1 setup and hold checks on two {cell} at {p.name}"
             try:
                 pair = sta_flop_pair([merged[p.name]], cell_name, ctx.build / "sta" / "g1_pair" / p.name / cell,
@@ -792,6 +791,12 @@ def g1(ctx: Context, cells, points, paths: dict, merged: dict, released: dict, s
     return out
 
 
+def _pair_expected(arcs, d_pin: str, clock: str) -> dict:
+    """Which checks a two-flop pair must report at ``d_pin``: each where its arc is released."""
+    return {"setup": f"{d_pin} {TT.SETUP_RISING} from {clock}" in arcs,
+            "hold": f"{d_pin} {TT.HOLD_RISING} from {clock}" in arcs}
+
+
 def _reported(d: dict) -> str:
     return ", ".join(f"{k} {'reported' if v else 'missing'}" for k, v in d.items())
 
@@ -822,8 +827,7 @@ def scan_checks(ctx: Context, cell: str, p: Point, merged: Path, arcs: set, so: 
     out = []
     for d_pin, case, mode in scan_modes(tc):
         name = f"G1 setup and hold checks at {d_pin} of two {cell} with {mode} at {p.name}"
-        want = {"setup": f"{d_pin} {TT.SETUP_RISING} from {m.clock}" in arcs,
-                "hold": f"{d_pin} {TT.HOLD_RISING} from {m.clock}" in arcs}
+        want = _pair_expected(arcs, d_pin, m.clock)
         try:
             pair = sta_flop_pair([merged], cell_name, ctx.build / "sta" / "g1_scan" / p.name / cell / d_pin,
                                  clk_pin=m.clock, d_pin=d_pin, q_pin=m.outputs[0], case=case)

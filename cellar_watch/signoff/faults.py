@@ -12,6 +12,7 @@ from dataclasses import replace
 from cellar_watch import liberty as lib
 from cellar_watch.flow import placeholder_template
 from cellar_watch.liberty import TimingType as TT
+from cellar_watch.signoff.verdict import timing_name as _name
 
 NULL_FAULT = "null fault (an unchanged copy)"
 SWAP = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
@@ -34,10 +35,6 @@ def _replace_timing(library: lib.Library, pin: str, old: lib.Timing, new: lib.Ti
                 for p in cell.pins]
         cells.append(replace(cell, pins=tuple(pins)))
     return replace(library, cells=tuple(cells))
-
-
-def _name(pin: str, t: lib.Timing) -> str:
-    return f"{pin} {t.timing_type.value} from {t.related_pin}"
 
 
 def _swap_tables(t: lib.Timing) -> lib.Timing:

@@ -38,6 +38,11 @@ def model_name(point: str, cell: str | None = None, arc: str | None = None) -> s
     return " ".join(x for x in (point, cell, arc) if x)
 
 
+def timing_name(pin: str, t: lib.Timing) -> str:
+    """A written timing group's arc name, as signoff.arcs.arc_name names a characterised arc."""
+    return f"{pin} {t.timing_type.value} from {t.related_pin}"
+
+
 class ReleaseError(RuntimeError):
     """A candidate that cannot be released as judged (unreadable, or missing what was judged)."""
 
@@ -167,7 +172,7 @@ def candidate_arcs(library: lib.Library, cell_name: str, clock: str) -> tuple[li
     arcs, clock_arcs = [], []
     for p in cell.pins:
         for t in p.timings:
-            name = f"{p.name} {t.timing_type.value} from {t.related_pin}"
+            name = timing_name(p.name, t)
             arcs.append(name)
             if t.related_pin == clock and not t.timing_type.is_constraint and p.direction == "output":
                 clock_arcs.append(name)
@@ -195,7 +200,7 @@ def released_library(candidate: lib.Library, cell_name: str, released_arcs: list
     for p in cell.pins:
         ts = []
         for t in p.timings:
-            name = f"{p.name} {t.timing_type.value} from {t.related_pin}"
+            name = timing_name(p.name, t)
             if name in keep:
                 ts.append(t)
                 found.add(name)
