@@ -82,3 +82,26 @@ def test_arc_kind_rows_compare_the_written_arc_with_the_observed_one():
         assert not rows[key]["ok"] and rows[key]["direct"] == other
     # nothing observed (an unsettled run) never agrees
     assert not any(r["ok"] for r in arc_kind_rows(None, cell, C, Ind({"timing_type": None, "timing_sense": None})))
+
+
+def test_the_netlist_fault_is_the_length_it_states(tmp_path, monkeypatch):
+    """The sign-off's netlist fault 'fault:nfet_<out>_l2x' doubles the length of the output's
+    pull-down nfets, no more (a fault four times its stated size would be caught for the wrong
+    reason): the mutant netlist's l= of those nfets over the good netlist's is exactly 2."""
+    import re
+    from types import SimpleNamespace
+    from cellar_watch.flow import Context
+    from cellar_watch.kit.netlists import Netlist
+    good = tmp_path / "cell.spice"
+    good.write_text(".subckt cell CLK D Q VGND VNB VPB VPWR\n"
+                    "X0 Q n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                    "X1 Q n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+                    "X2 n1 D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    ctx = Context(tmp_path, kit=SimpleNamespace())
+    model = SimpleNamespace(outputs=["Q"], power={"VGND": "primary_ground", "VPWR": "primary_power"})
+    monkeypatch.setattr(Context, "model", lambda self, cell: model)
+    ctx._netlists[("c", "extracted")] = Netlist("extracted", good, "cell", ("CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"))
+    net = ctx.netlist("c", "fault:nfet_q_l2x")
+    lens = {ln.split()[0]: float(re.search(r"\bl=([0-9.]+)", ln).group(1))
+            for ln in net.path.read_text().splitlines() if ln.startswith("X")}
+    assert lens == {"X0": 0.3, "X1": 0.15, "X2": 0.15}
