@@ -4,6 +4,8 @@ missing, a file missing, OpenSTA or Yosys failing, a line not parsed) is a faili
 what failed, never a pass or a skipped gate."""
 from __future__ import annotations
 
+from pathlib import Path
+
 from cellar_watch import liberty as lib
 from cellar_watch.flow import Context
 from cellar_watch.kit.points import Point
