@@ -175,16 +175,18 @@ def write(so, out: Path) -> Path:
     L += ["", "## Planted faults (G5)", "",
           "Each fault runs through the same rows as the good library (OpenSTA at on-grid points of every arc, "
           "whether OpenSTA times each asynchronous edge pair the independent deck observes, the pin capacitances, "
-          "the delay arcs' kind and sense, each against the independent runs); it is caught only by a row that "
-          "passes on the good library (the control) and fails by a value on the faulted one. OpenSTA ignores "
+          "the delay arcs' kind and sense, each against the independent runs); it is caught only by a row on "
+          "what it faulted (its arc, the pin capacitances, or every timing row for the unit) that passes on "
+          "the good library (the control) and fails by a value on the faulted one; a row failing elsewhere is "
+          "no catch. The null fault must give the control's rows value for value; the control must have rows. OpenSTA ignores "
           "timing_sense on edge arcs, so a wrong sense on CLK->Q is caught by the sense the independent deck "
           "observes; on a clear arc OpenSTA follows the sense, and the wrong one leaves the observed edge pair "
           "untimed. Where each fault is gated: every Liberty fault at both points on every cell that has the "
           "arc it plants (rise/fall swapped on the first rising_edge arc and on the first preset arc with both "
           "edges' tables, the unit off by 1000, falling_edge and positive_unate on the first rising_edge arc, "
           "the flipped sense on the first clear arc, the rise/fall capacitances swapped); the first output's "
-          "pull-down nfets with their length doubled at P1 only (reported at P2 by make; the CI sample runs it "
-          "at P1 only).", ""]
+          "pull-down nfets with their length doubled at P1 only (computed and reported at P2 by make, listed in "
+          "UNMET.md as not built there: its effect stays under G5's 5 %; the CI sample runs it at P1 only).", ""]
     for key, f5 in d.get("g5", {}).items():
         if "error" in f5:                 # the pair's runs failed: its one failing gate names the error
             L.append(f"### {key}: not judged: {f5['error']}")
@@ -199,14 +201,18 @@ def write(so, out: Path) -> Path:
             L.append("")
         for fault, v in f5["faults"].items():
             caught = v["caught"]
-            L.append(f"- {fault}: {len(caught)} of {v['control_rows']} control rows fail by a value"
+            L.append(f"- {fault}: {len(caught)} of the {v.get('target_rows', v['control_rows'])} control rows on its "
+                     f"target fail by a value"
+                     + (f" ({len(v['elsewhere'])} more fail elsewhere: no catch)" if v.get("elsewhere") else "")
                      + (f" ({len(v['lost'])} more lose their value)" if v["lost"] else "")
                      + (": " + "; ".join(_row_text(r) for r in caught[:6]) + (" ..." if len(caught) > 6 else "")
                         if caught else ""))
         e = f5.get("nfet_effect")
         if e:
             L.append(f"- {e['output']} pull-down nfet length x2: largest cell_fall change on a 3x3 subset of the index (the CI sample: its block): "
-                     + ", ".join(f"{k} {v:+.1%}" for k, v in e["max_cell_fall_on_grid"].items()))
+                     + ", ".join(f"{k} {v:+.1%}" for k, v in e["max_cell_fall_on_grid"].items())
+                     + (f"; the largest error of its G5 rows against the independent runs {e['largest_row_error']:.2%} "
+                        f"(caught from 5 %)" if e.get("largest_row_error") is not None else ""))
         L.append("")
 
     L += g3_reason_sections(so)

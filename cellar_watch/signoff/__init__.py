@@ -33,8 +33,10 @@ ARC_KEYS = ("timing_type", "timing_sense")
 NULL_FAULT = F.NULL_FAULT
 judge_fault = F.judge_fault
 
-# the nfet fault is gated where its effect is clear: at P1 (at 0.9 V the slow internal stages
-# dominate the output's fall and the effect stays under 5 %: reported, not gated)
+# the nfet fault is gated where its effect is clear: at P1.  At 0.9 V the slow internal stages
+# dominate the output's fall and the effect stays under G5's 5 %: computed and reported (report
+# section 'G5 netlist fault'), not gated, and listed in UNMET.md as not built until a fault G5 can
+# see there is planted
 G5_NFET_POINTS = (P1.name,)
 
 
@@ -347,35 +349,52 @@ def pin_cap_rows(cell: lib.Cell, cell_short: str, point: str, ref: dict) -> list
 
 
 def arc_kind_rows(ctx: Context, cell: lib.Cell, c: Characterisation, ind: A.Independent) -> list[dict]:
-    """The written timing_type and timing_sense of every delay arc against the independent decks'
-    observation."""
+    """The written timing_type and timing_sense of every characterised delay arc against the
+    independent decks' observation.  The written arc is the timing group on the same pin and
+    related pin with the same timing_type, else the one delay group there (its timing_type is then
+    the row that fails); a characterised arc with no written delay group gives rows with no value,
+    and a written delay group with no characterised arc a row of its own: each fails."""
     rows = []
+    written = {}
     for p in cell.pins:
         for t in p.timings:
-            if t.timing_type.value not in A.DELAY_TYPES:
-                continue
-            key = f"{p.name}_{t.related_pin}_{t.timing_type.value}"
-            r = c.arcs.get(key)
-            if r is None:
-                continue
-            seen = ind.arc_kind(r.arc, r.index_1[0], r.index_2[0])
-            written = {"timing_type": t.timing_type.value, "timing_sense": t.timing_sense.value if t.timing_sense else None}
-            for k in ARC_KEYS:
-                rows.append(_row(f"{c.cell} {A.arc_name(r.arc)} {k}", f"{c.cell} {A.arc_name(r.arc)} {k}",
-                                 written[k], seen.get(k), _same, point=c.point.name, arc_kind=True,
-                                 arc=A.arc_name(r.arc), cell=c.cell))
+            if t.timing_type.value in A.DELAY_TYPES:
+                written.setdefault((p.name, t.related_pin), []).append(t)
+    used = set()
+    for r in c.arcs.values():
+        a = r.arc
+        if A.family(a) != "delay":
+            continue
+        there = written.get((a.pin, a.related_pin), [])
+        t = next((t for t in there if t.timing_type.value == a.timing_type.value), None)
+        if t is None and len(there) == 1 and id(there[0]) not in used:
+            t = there[0]
+        if t is not None:
+            used.add(id(t))
+        seen = ind.arc_kind(a, r.index_1[0], r.index_2[0])
+        got = {"timing_type": t.timing_type.value if t else None,
+               "timing_sense": (t.timing_sense.value if t.timing_sense else None) if t else None}
+        for k in ARC_KEYS:
+            rows.append(_row(f"{c.cell} {A.arc_name(a)} {k}", f"{c.cell} {A.arc_name(a)} {k}",
+                             got[k], seen.get(k), _same, point=c.point.name, arc_kind=True,
+                             arc=A.arc_name(a), cell=c.cell))
+    for (pin, rel), ts in written.items():
+        for t in ts:
+            if id(t) not in used:
+                name = f"{pin} {t.timing_type.value} from {rel}"
+                rows.append(_row(f"{c.cell} {name} timing_type (written, not characterised)",
+                                 f"{c.cell} {name} timing_type", t.timing_type.value, None, _same,
+                                 point=c.point.name, arc_kind=True, arc=name, cell=c.cell))
     return rows
 
 
 def library_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, tag: str) -> list[dict]:
-    """Every G5 row of one file: OpenSTA at on-grid points, pin capacitances, arc kinds and senses."""
+    """Every G5 row of one file: OpenSTA at on-grid points, pin capacitances, arc kinds and senses.
+    A file that does not read raises (LibertyError naming it): never a file with fewer rows."""
     rows = sta_rows(ctx, path, c, ind, "g5", tag)
-    try:
-        cell = lib.read_liberty_file(path).cell(ctx.kit.cell_name(c.cell))
-        rows += pin_cap_rows(cell, c.cell, c.point.name, ind.pin_caps())
-        rows += arc_kind_rows(ctx, cell, c, ind)
-    except lib.LibertyError:
-        pass          # a file that does not read gives no rows: never caught by a value
+    cell = lib.read_liberty_file(path).cell(ctx.kit.cell_name(c.cell))
+    rows += pin_cap_rows(cell, c.cell, c.point.name, ind.pin_caps())
+    rows += arc_kind_rows(ctx, cell, c, ind)
     return rows
 
 
@@ -421,27 +440,17 @@ def g5(ctx: Context, c: Characterisation, path: Path, ind: A.Independent) -> tup
     root = ctx.build / "faults" / point / c.cell
     root.mkdir(parents=True, exist_ok=True)
     control = library_rows(ctx, path, c, ind, f"g5_{point}_{c.cell}_good")
-    bad_control = [r for r in control if not r["ok"]]
     label = f"G5 {point} {c.cell}"
-    out = [gates.Gate(f"{label} control: the good library passes every G5 row", not bad_control,
-                      float(len(bad_control)), 0.0, f"{len(control) - len(bad_control)}/{len(control)} rows pass"
-                      + (f"; failing: {_describe(bad_control)}" if bad_control else ""), control)]
+    out = [control_gate(label, control)]
     data = {"control": control, "faults": {}}
     good = lib.read_liberty_file(path)
-    for k, (fault, text) in enumerate(F.liberty_faults(good).items()):
+    for k, (fault, f) in enumerate(F.liberty_faults(good).items()):
         fp = root / f"fault{k}.lib"
-        fp.write_text(text)
+        fp.write_text(f.text)
         rows = library_rows(ctx, fp, c, ind, f"g5_{point}_{c.cell}_f{k}")
-        j = F.judge_fault(control, rows)
-        data["faults"][fault] = {"rows": rows, **j}
-        n = len(j["caught"])
-        if fault == NULL_FAULT:
-            out.append(gates.Gate(f"{label} {fault} is not caught", n == 0, float(n), 0.0,
-                                  f"{n} of {j['control_rows']} control rows fail", j["caught"]))
-        else:
-            out.append(gates.Gate(f"{label} caught: {fault}", n >= 1, float(n), 1.0,
-                                  f"{n} of {j['control_rows']} control rows fail by a value: {_describe(j['caught'])}",
-                                  j["caught"]))
+        j = F.judge_fault(control, rows, f.target)
+        data["faults"][fault] = {"rows": rows, "target": f.target, **j}
+        out.append(null_gate(label, fault, control, rows) if fault == NULL_FAULT else caught_gate(label, fault, j))
     # netlist fault: the first output's pull-down nfets with their length doubled.  Its delay arcs
     # are characterised on the mutant (3x3 subset of the index, whose points are G5 rows), written
     # into the good file in place of their tables, timed by OpenSTA at those points against the
@@ -463,22 +472,51 @@ def g5(ctx: Context, c: Characterisation, path: Path, ind: A.Independent) -> tup
             if r.get("pt") is not None and r.get("arc") and r["arc"].startswith(out_pin + " ")
             and len(r["pt"]) == 2 and r["pt"][0] in sub.index(next(iter(mut_arcs.values())).arc)[0]]
     ctl = [r for r in control if r["row"] in {x["row"] for x in rows}]
-    j = F.judge_fault(ctl, rows)
+    target = tuple(sorted({r["arc"] for r in rows}))
+    j = F.judge_fault(ctl, rows, target)
     fname = f"{out_pin} pull-down nfet length x2"
-    data["faults"][fname] = {"rows": rows, **j}
+    data["faults"][fname] = {"rows": rows, "target": target, **j}
     effect = {}
     for key, r in mut_arcs.items():
         good_r = c.arcs[f"{key[0]}_{key[1]}_{key[2]}"]
         if "cell_fall" in r.tables:
             effect[" ".join(key)] = max(r.tables["cell_fall"][a][b] / good_r.tables["cell_fall"][good_r.index_1.index(s)][
                 good_r.index_2.index(l)] - 1 for a, s in enumerate(r.index_1) for b, l in enumerate(r.index_2))
-    data["nfet_effect"] = {"output": out_pin, "max_cell_fall_on_grid": effect}
+    data["nfet_effect"] = {"output": out_pin, "max_cell_fall_on_grid": effect,
+                           "largest_row_error": max((abs(r["value"] - r["direct"]) / abs(r["direct"]) for r in rows
+                                                     if isinstance(r["value"], float) and isinstance(r["direct"], float)
+                                                     and r["direct"]), default=None)}
     if point in G5_NFET_POINTS:
-        n = len(j["caught"])
-        out.append(gates.Gate(f"{label} caught: {fname}", n >= 1, float(n), 1.0,
-                              f"{n} of {j['control_rows']} control rows fail by a value: {_describe(j['caught'])}",
-                              j["caught"]))
+        out.append(caught_gate(label, fname, j))
+    # elsewhere the fault is a study: listed in UNMET.md (test_unmet: every point of make's it is not gated at)
     return out, data
+
+
+def control_gate(label: str, control: list[dict]) -> gates.Gate:
+    """The good library passes every G5 row, and has rows (a control of none controls nothing)."""
+    bad = [r for r in control if not r["ok"]]
+    return gates.Gate(f"{label} control: the good library passes every G5 row", bool(control) and not bad,
+                      float(len(bad)), 0.0, f"{len(control) - len(bad)}/{len(control)} rows pass"
+                      + (f"; failing: {_describe(bad)}" if bad else "") + ("" if control else "; no row at all"), control)
+
+
+def null_gate(label: str, fault: str, control: list[dict], rows: list[dict]) -> gates.Gate:
+    """An unchanged copy gives the control's rows, value for value (rows lost to a tool that
+    failed on the copy, or changed, fail it)."""
+    diff = F.null_differences(control, rows)
+    return gates.Gate(f"{label} {fault} is not caught", not diff, float(len(diff)), 0.0,
+                      f"{len(rows)} rows on the copy, {len(control)} on the control"
+                      + (f"; differing: {'; '.join(diff[:4])}" + (f" (+{len(diff) - 4} more)" if len(diff) > 4 else "")
+                         if diff else ", the same"), rows)
+
+
+def caught_gate(label: str, fault: str, j: dict) -> gates.Gate:
+    """A fault is caught by at least one row on its target (faults.judge_fault)."""
+    n = len(j["caught"])
+    return gates.Gate(f"{label} caught: {fault}", n >= 1, float(n), 1.0,
+                      f"{n} of the target's {j['target_rows']} control rows fail by a value: {_describe(j['caught'])}"
+                      + (f"; failing elsewhere (not a catch): {_describe(j['elsewhere'], 2)}" if j["elsewhere"] else ""),
+                      j["caught"])
 
 
 # ---- the whole spine: candidates, rows, a verdict per arc, the released library, its report ----
