@@ -292,3 +292,24 @@ def test_judge_an_earlier_signoff_again(tmp_path, capsys, monkeypatch):
     assert "gates.json" in capsys.readouterr().err
     assert cli.main(["judge", "--build", str(tmp_path / "none")]) == 2
     assert "none/gates.json" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("op", ["<=", ">="])
+def test_judge_takes_a_rows_direction(tmp_path, op):
+    """An accuracy gate bounds its error from above.  A withheld row of a gate that measured
+    7.00 ps against its 5 ps, stating '<= 5 ps' and 7.00 ps, is accepted.  As '>= 5 ps' the row
+    can only parse with a value below 5 ps: '-7.00 ps' (7.00 ps by magnitude, the gate's) parses
+    as a miss of a lower bound, and judge must refuse it; '7.00 ps' is refused by the parse."""
+    from cellar_watch.signoff.verdict import verdicts
+    cell, point, arc = "x", "tt_025C_1v80", "D setup_rising from CLK"
+    g = Gate(GATE, False, 7.0e-12, "5 ps", accuracy=True, model=(cell, point, arc))
+    v = verdicts([g], {(cell, point): ([arc, "Q rising_edge from CLK"], ("Q rising_edge from CLK",))})
+    figure = f"worst {op} 5 ps vs independent"
+    if op == ">=":
+        with pytest.raises(unmet.UnmetError, match="meets the figure"):
+            unmet.all_rows(one_row(tmp_path, figure=figure, measured="7.00 ps"))
+        j = unmet.judge([g], v, one_row(tmp_path, figure=figure, measured="-7.00 ps"))
+        assert [why for _, why in j["wrong"]] and "lower bound" in j["wrong"][0][1], j["wrong"]
+    else:
+        j = unmet.judge([g], v, one_row(tmp_path, figure=figure, measured="7.00 ps"))
+        assert not j["wrong"] and j["withheld"] == [g]

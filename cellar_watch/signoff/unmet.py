@@ -49,6 +49,8 @@ UNMET = ROOT / "UNMET.md"
 
 UNITS = {"%": 0.01, "ps": 1e-12, "fF": 1e-15}
 OPS = ("<=", ">=")
+#: every accuracy gate bounds an error from above (G3's median |error|, G4's and G7's worst)
+ACCURACY_OP = "<="
 NOT_BUILT = "not built"
 ITEM_PREFIX = "not built:"
 SCOPES = ("make", "CI block")
@@ -273,7 +275,8 @@ def judge(gates, verdict, path: Path | None = None, rows: list[Row] | None = Non
     and listed, 'wrong': [(gate or row name, why)]}.  Wrong: a failing gate that is not an
     accuracy gate; a failing accuracy gate whose model is not withheld; a withheld model of this
     sign-off's scope without a row; a row of this scope whose model is released; a row whose gate
-    does not miss for its model, or whose measured value is not the gate's; a gate named as a
+    does not miss for its model, whose figure is not the gate's (its value, unit or direction), or
+    whose measured value is not the gate's; a gate named as a
     not-built item.  Rows of the other scope, and rows naming a (cell, point) this sign-off did not
     run, are not judged here (the other sign-off judges them)."""
     from cellar_watch.signoff.gates import Gate
@@ -327,6 +330,10 @@ def judge(gates, verdict, path: Path | None = None, rows: list[Row] | None = Non
             out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, None, None),
                                  f"UNMET.md:{r.line}: gate {r.gate!r} does not miss for this model (it misses: "
                                  + "; ".join(g.name for g in withheld_models[model][:3]) + ")"))
+        elif r.op != ACCURACY_OP:
+            out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, gs[0].measured, None),
+                                 f"UNMET.md:{r.line}: figure {r.figure!r} is a lower bound ('{r.op}'): an accuracy "
+                                 f"gate's figure is an upper bound on its error ('{ACCURACY_OP}', {gs[0].limit!r})"))
         elif gate_figure(gs[0]) is None or gate_figure(gs[0])[1] != r.unit \
                 or abs(gate_figure(gs[0])[0] - r.figure_value) > 1e-9 * r.figure_value:
             out["wrong"].append((Gate(f"withheld ({r.scope}): {model}", False, gs[0].measured, None),
