@@ -43,8 +43,8 @@ def kills_of(patch: Path) -> list[str]:
 
 
 def _copy(dst: Path) -> Path:
-    """The tracked files of the project (with the working tree's content) in ``dst``."""
-    files = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    """The project's files (tracked, and new ones not ignored; the working tree's content) in ``dst``."""
+    files = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"], cwd=ROOT, capture_output=True, check=True).stdout
     for rel in files.decode().split("\0"):
         if not rel:
             continue
