@@ -261,3 +261,28 @@ def test_library_rows_of_an_unreadable_file_raise(tmp_path, monkeypatch):
     c = SimpleNamespace(cell="y", point=SimpleNamespace(name="p"), arcs={})
     with pytest.raises(lib.LibertyError):
         signoff.library_rows(ctx, bad, c, SimpleNamespace(pin_caps=lambda: {}), "t")
+
+
+TERMS = {   # kind: (reference, agrees, just inside, just past) as offsets from the reference
+    "delay 5 %": (400 * PS, gates.delay_agrees, 400 * PS * 0.0499, 400 * PS * 0.0501),
+    "delay 2 ps floor": (20 * PS, gates.delay_agrees, 1.99 * PS, 2.01 * PS),
+    "constraint 5 ps": (-40 * PS, gates.constraint_agrees, 4.99 * PS, 5.01 * PS),
+    "capacitance 1 %": (1.7e-15, gates.pin_cap_agrees, 1.7e-15 * 0.0099, 1.7e-15 * 0.0101),
+}
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["above", "below"])
+@pytest.mark.parametrize("term", list(TERMS))
+def test_a_fault_just_inside_is_not_caught_just_past_is(term, sign):
+    """For each term of G5's rows and each sign: a faulted value just inside the term is no catch,
+    just past it is (the control row sits on its reference)."""
+    from cellar_watch.signoff import faults as F
+    ref, agrees, inside, past = TERMS[term]
+    cap = term.startswith("capacitance")
+    extra = {"pin_cap": True} if cap else {"arc": ARC}
+    target = F.PIN_CAPS if cap else (ARC,)
+    ctl = [_row("r", "k", ref, ref, agrees, **extra)]
+    near = [_row("r", "k", ref + sign * inside, ref, agrees, **extra)]
+    far = [_row("r", "k", ref + sign * past, ref, agrees, **extra)]
+    assert F.judge_fault(ctl, near, target)["caught"] == []
+    assert len(F.judge_fault(ctl, far, target)["caught"]) == 1
