@@ -128,9 +128,10 @@ class Characterisation:
 
 
 def sample_arcs(m: CellModel) -> list:
-    """The fixed sample CI runs (every arc kind at least once): the first arc of each timing_type
-    for each role of its pin (clock, asynchronous, data, output); of a constraint arc only its
-    first table, of a delay arc every table."""
+    """The fixed sample CI runs: the first arc of each timing_type for each role of its pin (clock,
+    asynchronous, data, output) of one cell; of a constraint arc only its first table, of a delay
+    arc every table.  On dfbbp_1 (kit.points.CI_SAMPLE_CELLS) that is every timing_type of the
+    three plain flops; the scan flop's G1 checks with the scan enable held run only in `make`."""
     def role(pin):
         return "clock" if pin == m.clock else "async" if pin in m.async_pins else \
             "output" if pin in m.outputs else "data"

@@ -21,8 +21,10 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="session")
 def so():
-    """The fixed CI sample (kit.points.CI_SAMPLE_CELLS, flow.sample_arcs): every arc kind of the
-    three flops at both points; `make` signs off every cell and arc."""
+    """The fixed CI sample (kit.points.CI_SAMPLE_CELLS, flow.sample_arcs): dfbbp_1's first arc of
+    each timing_type and pin role at both points (every timing_type of dfxtp_1, dfrtp_4 and
+    dfbbp_1); `make` signs off every cell and arc, and alone runs the scan flop's G1 checks with
+    the scan enable held 0 and 1 and G2's maps onto dfxtp_1 and dfrtp_4."""
     from cellar_watch.kit.points import CI_SAMPLE_CELLS
     build = ROOT / "build"
     result = signoff.run(build, CI_SAMPLE_CELLS, sample=True, argv=["make", "test"])

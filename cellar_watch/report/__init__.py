@@ -11,21 +11,6 @@ def _pct(x):
     return "n/a" if x is None else f"{x:+.1%}"
 
 
-def _err_stats(rows):
-    errs = [(r["value"] - r["direct"]) / abs(r["direct"]) for r in rows
-            if r["value"] is not None and r["direct"] not in (None, 0)]
-    if not errs:
-        return None, None
-    return statistics.median(errs), max(errs, key=abs)
-
-
-def _abs_stats(rows):
-    d = [r["value"] - r["direct"] for r in rows if r["value"] is not None and r["direct"] is not None]
-    if not d:
-        return None, None
-    return statistics.median(d), max(d, key=abs)
-
-
 def _row_text(r: dict) -> str:
     v, x = r["value"], r["direct"]
     if r.get("pin_cap"):

@@ -1,7 +1,8 @@
 """Sign-off gates as pure functions of measured values and limits.
 
-Each returns a Gate with the measured figure, the limit and the verdict; the
-flow feeds them, the tests feed them cases just inside and just past each limit.
+Each returns a Gate with the measured figure, the limit and the verdict; the flow feeds them.
+Cases just inside and just past each limit: tests/test_gates.py (each term on its own),
+tests/test_one_among_many.py (one row, pin or table of several), tests/test_g5.py (G5's rows).
 """
 from __future__ import annotations
 
