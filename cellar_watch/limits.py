@@ -1,6 +1,12 @@
-"""Every limit the gates use: the figures the issues state, and the one wider figure a class of
-arcs may carry where the project measured why the class cannot meet the issue's figure against
-the kit (at most twice the issue's, with the reason and the run that measured it).
+"""Every limit the gates use.  Each is the figure the issues state, except these:
+
+- the G3 class figures (G3_CLASS_FIGURES) are wider than the issue's figures: each is at most twice
+  the issue's figure for its netlist, for one class of tables, with the reason the project measured
+  (why the class cannot meet the issue's figure against the kit) and the run that measured it;
+- the G3 constraint floor (G3_CONSTRAINT_FLOOR_S): a constraint reference under 100 ps counts as
+  100 ps, with its measured reason and run (G3_FLOOR_REASON, G3_FLOOR_RUN);
+- G7's pin-capacitance term (G7_PIN_CAP_REL) is the project's own: no issue states one.
+
 tests/test_limits.py compares these with the issues' figures."""
 from __future__ import annotations
 
@@ -100,5 +106,6 @@ G4_CONSTRAINT_ABS_S = 5e-12         # setup/hold vs an independent bisection: 5 
 # ammeter and integration).  Measured on dfxtp_1: the two agree within 0.27 % at 1.80 V and
 # 0.90 V (time step halved: < 0.001 %); Q's state from the DC point moves CLK rise by 0.26 %.
 # 1 % then tells rise from fall where they differ by more than it (12-14 % at 1.80 V,
-# 1.7-2.0 % at 0.90 V) and catches a factor of 2 either way.
+# 1.7-2.0 % at 0.90 V) and catches a factor of 2 either way.  (The run of these figures is not
+# recorded: they first appear in commit 01ae24b, 2026-12-17.)
 G7_PIN_CAP_REL = 0.01

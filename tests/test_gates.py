@@ -1,4 +1,17 @@
-"""G6: every gate has a case just inside its limit (passes) and just past it (fails), on each side."""
+"""G6 for the limits of cellar_watch.signoff.gates, each with a case just inside (passes) and just
+past (fails), on each side: G3's median against the issue's 10 % (extracted netlist) and 25 %
+(plain netlist) and, for a near-zero constraint reference, against the 100 ps floor; G4's delay
+term (5 %, and the 2 ps floor where 5 % is smaller) and constraint term (5 ps), which G7 also
+applies to the written values on the grid; G7's pin capacitance (1 %). Also here: a missing value
+fails G3 and never agrees in G4, and G4 takes the worst point, not the median.
+
+The other limits are covered in other files: the G3 class figures (20 %, 50 %) in
+tests/test_limits.py (test_g3_figure_by_class_just_inside_and_just_past); one item just past its
+term among many just inside (G4/G7 rows, pin capacitances, G3 tables, an observed timing_sense)
+in tests/test_one_among_many.py; G5's catch terms and its control in tests/test_g5.py; a withheld
+row's measured error against its figure in tests/test_unmet.py; a miss just inside is released in
+tests/test_verdict.py. G1 and G2 have no numeric limit (OpenSTA's and Yosys's results must be what
+the released file states): tests/test_sta.py, tests/test_sta_async.py and tests/test_signoff.py."""
 import pytest
 
 from cellar_watch.signoff import gates

@@ -5,8 +5,8 @@ from cellar_watch.kit import NoKitError, find_kit
 
 
 def test_unknown_kit(tmp_path):
-    with pytest.raises(NoKitError, match=r"nokit: unknown kit 'gf180mcuD'.*") as e:
-        find_kit(tmp_path, "gf180mcuD")
+    with pytest.raises(NoKitError, match=r"nokit: unknown kit 'nokit'.*") as e:
+        find_kit(tmp_path, "nokit")
     assert str(tmp_path) in str(e.value)
 
 

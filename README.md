@@ -12,10 +12,10 @@ pins), recovery/removal, non_seq_setup/non_seq_hold and min_pulse_width, under c
 Liberty states; the scan flop's `test_cell` is written as the kit has it. Judge, then write:
 every characterised arc is a *candidate*; the released Liberty holds only the arcs whose
 accuracy gates pass, and every model withheld is a row of `UNMET.md` by name with its measured
-error. The released files of the last `make` are committed under `samples/`. The enable flop
-`edfxtp_1` is characterised (`cellar-watch liberty --cell edfxtp_1 --point ...`) but not yet in
-make's cells: its independent decks are incomplete (`UNMET.md`). Everything of the mission and
-the issues not built yet is a row of `UNMET.md`.
+error. The released files of `make` on 3225064 (2026-12-18, "Status" below) are committed under
+`samples/`. The enable flop `edfxtp_1` is characterised (`cellar-watch liberty --cell edfxtp_1
+--point ...`) but not yet in make's cells: its independent decks are incomplete (`UNMET.md`).
+Everything of the mission and the issues not built yet is a row of `UNMET.md`.
 
 ## Set-up (two commands on a fresh machine)
 
@@ -34,27 +34,36 @@ a row of `UNMET.md` is not what the run measured. `cellar-watch withheld` prints
 last sign-off's withheld models; `cellar-watch judge` judges its gates again against `UNMET.md`
 without rerunning anything. `make -j2` writes the candidates side by side (they share one
 extraction per cell).
-Measured 2026-12-17/18 with the four cells: the candidates about 70 minutes on 6 cores, the
-sign-off about 50 minutes on 6 (plain netlist, the independent decks of every cell and point on one
-pool, faults; "Status" below). `make test` (the CI sample) took 30-34 minutes on 2 cores (`.ci/run` on
-clean clones of fc9b2f0 and 3225064 under `taskset -c 0,1`, pytest 30:16 and 33:48, with `make`
-running on the other six cores); the sample's sign-off fixture is 26 minutes of it.
+Measured 2026-12-17/18 with the four cells: the candidates about 70 minutes on 6 cores (the
+characterisation begun 2026-12-17 22:50 UTC on the measurement code of 9712f66, whose run folders
+the run in "Status" reused; its command line was not recorded), the sign-off about 50 minutes on 6
+(plain netlist, the independent decks of every cell and point on one pool, faults; 3104 s in
+`CELLAR_WATCH_JOBS=6 taskset -c 2-7 make` on a fresh clone of 3225064, 2026-12-18: "Status" below).
+`make test` (the CI sample) took 30-34 minutes on 2 cores (`.ci/run` on clean clones of fc9b2f0 and
+3225064, 2026-12-18, under `taskset -c 0,1`, pytest 30:16 and 33:48, with `make` running on the
+other six cores); the sample's sign-off fixture is 26 minutes of it (in those two runs).
 
 <!-- test-command -->
     make test
 
-runs the tests (pytest), including every gate live on ngspice, Magic, Netgen, OpenSTA and
-Yosys on the fixed CI sample: dfbbp_1, which carries every arc kind of the three flops, with
-the first arc of each timing_type per pin role and of each constraint arc its first table
-(`flow.sample_arcs`), at both points, each on a contiguous 3x3 block of its index (delay:
-slews 0.023-0.12 ns by loads 1.3-9.2 fF; constraints and min_pulse_width: 0.01, 0.12 and
-0.5 ns; `sim.jobs.Grid` 'block'), where OpenSTA interpolates with the full index's spacing;
-the plain-netlist comparison on its delay arcs. The sample is judged, then written, as `make`
-is: its withheld arcs are `UNMET.md`'s `withheld (CI block)` rows, which CI judges (a missing,
-stale or released row fails it); `make` runs every cell and arc on the full index and judges the
-`withheld (make)` rows. `tests/test_samples.py` reads each file under `samples/` in OpenSTA.
-`.ci/run` installs what it needs, runs exactly this command and prints the one list of figures
-not yet met, `UNMET.md`.
+runs the tests (pytest), including the gates live on ngspice, Magic, Netgen, OpenSTA and Yosys on
+the fixed CI sample: dfbbp_1 alone (`kit.points.CI_SAMPLE_CELLS`), which carries every timing_type
+of dfxtp_1, dfrtp_4 and dfbbp_1, with the first arc of each timing_type per pin role and of each
+constraint arc its first table (`flow.sample_arcs`), at both points, each on a contiguous 3x3
+block of its index (delay: slews 0.023-0.12 ns by loads 1.3-9.2 fF; constraints and
+min_pulse_width: 0.01, 0.12 and 0.5 ns; `sim.jobs.Grid` 'block'), where OpenSTA interpolates with
+the full index's spacing; the plain-netlist comparison on its delay arcs. The scan flop sdfxtp_1
+is not in the CI sample, so these checks run only in `make`: G1's setup and hold with SCE held 0
+and held 1 on a characterised scan flop (`make test` runs them only on the synthetic library of
+`tests/test_sta.py`), G2's read and link of a netlist of characterised scan flops (likewise), and
+the characterisation of sdfxtp_1 itself (its SCE measured both ways, its test_cell written); so do
+G2's maps onto a characterised dfxtp_1 and dfrtp_4 (only dfbbp_1 is released in the sample), every
+arc beyond the first of its timing_type and pin role, and every constraint table beyond the first.
+The sample is judged, then written, as `make` is: its withheld arcs are `UNMET.md`'s
+`withheld (CI block)` rows, which CI judges (a missing, stale or released row fails it); `make`
+runs every cell and arc on the full index and judges the `withheld (make)` rows. `tests/test_samples.py` reads
+each file under `samples/` in OpenSTA. `.ci/run` installs what it needs, runs exactly this command
+and prints the one list of figures not yet met, `UNMET.md`.
 
 Needs: the `chip` machine's tools on PATH (ngspice 45 with libngspice, sta, yosys, magic,
 netgen), sky130A under `$PDK_ROOT` (default /opt/pdk; `$PDK` selects the kit, only sky130A
@@ -90,9 +99,11 @@ The folders follow the path a number takes:
   move, the state it starts from and the output that shows the result (`measure/scenario.py`).
   Where several levels serve, the table takes the worst (the header's
   default_constraint_arc_mode "worst"): a scan flop's SCE is run with D=0, SCD=1 and with D=1,
-  SCD=0 (measured at 1.80 V, (0.01, 0.01) ns: setup rise 148 and 276 ps, the kit 260 ps); an
+  SCD=0 (measured at 1.80 V, (0.01, 0.01) ns: setup rise 148 and 276 ps, the kit 260 ps; the run
+  is not recorded, the figures first appear in c47d5b1, 2026-12-17); an
   enable flop's DE with D opposite to Q, both ways (the precondition edge loads the state, D
-  moves at the falling edge before the measured one; setup rise 120 and 350 ps, the kit 282 ps).
+  moves at the falling edge before the measured one; setup rise 120 and 350 ps, the kit 282 ps; the
+  run is not recorded, the figures first appear in 96d4bea, 2026-12-17).
   No cell, pin or timing-type name is written in the characterisation, measurement or gate
   code. `tests/test_kit_cells.py` checks the reader on all nine cells against an independent
   scan of the kit file.
@@ -118,8 +129,9 @@ The folders follow the path a number takes:
 - **Searches** (`runs/bisect.py`): the bracket is checked first (the relaxed order passes, the
   wrong side fails: else "does not latch"), then bisection to 1 ps. A search starts from the
   previous index point's value: the bracket is narrowed to it +- max(32 ps, 10 %), each side
-  checked by a probe and widened fourfold until it holds (the same answer within 1 ps, about a
-  third fewer transients).
+  checked by a probe and widened fourfold until it holds (the same answer within 1 ps:
+  `tests/test_bisect.py`; about a third fewer transients: the run is not recorded, the figure first
+  appears in ce16c60, 2026-12-17).
 - **Reuse** (`runs/jobs.py`): a run folder is reused only when its inputs key (sha256 of the
   job, the worker's and the measurement's code, its deck template, the netlist's content and
   the model file) is unchanged.
@@ -132,8 +144,10 @@ The folders follow the path a number takes:
   every 2-D constraint arc on the shipped 0.01/0.5/1.5 ns axes plus 0.1224745 and 0.8660254 ns
   (5x5): on the shipped 3x3, OpenSTA's interpolation missed the independent search by 16-18 ps
   on dfxtp_1 (issue 5) and by up to 19 ps on dfbbp_1 at 0.90 V; min_pulse_width on its shipped
-  1-D index plus the same two points (on three points it missed by 18 ps at 0.25 ns). The plain
-  netlist's G3 run uses the shipped 3x3 (G3 compares only the kit's points); the junction study
+  1-D index plus the same two points (on three points it missed by 18 ps at 0.25 ns). The runs of
+  these three figures are not recorded: they first appear in 01ae24b and 7b22881 (dfxtp_1's 16 and
+  18 ps), bb09a94 (dfbbp_1's 19 ps) and 906fe4a (min_pulse_width's 18 ps), all 2026-12-17. The
+  plain netlist's G3 run uses the shipped 3x3 (G3 compares only the kit's points); the junction study
   and the planted nfet fault use the 3x3 subset of the delay index.
 - **Input pin capacitance**: every input's charge over its own 0-100 % ramp at the middle delay
   slew, the pin ramping away from its quiescent level and back, the others quiescent, divided
@@ -163,7 +177,9 @@ The folders follow the path a number takes:
   pushout" section), every table on the plain netlist 50 % (no parasitics: the report's "Plain
   against extracted" section). Constraint references under 100 ps count as 100 ps
   (`limits.G3_CONSTRAINT_FLOOR_S`, its reason `limits.G3_FLOOR_REASON`: the report's "G3
-  constraint gaps" section). G4 and G7 have no wider figure.
+  constraint gaps" section). The report sections these reasons cite are those of `make` on
+  3225064, 2026-12-18 (`limits.G3_FLOOR_RUN` and each class figure's `run`; the rise_transition
+  class: docs/studies/model_files.md). G4 and G7 have no wider figure.
 - **Gates** (`signoff/`): G1 OpenSTA reads every released file (preset/clear arcs enabled), times two
   flops of each cell and, on a cell with asynchronous pins, reports the asynchronous path, a
   recovery, a removal and a min_pulse_width check; on the scan flop, setup and hold at D with
@@ -220,6 +236,9 @@ zero (65.6-80.6 %); two miss G7 on the grid at 0.90 V (8.65 and 5.57 ps). One fo
 asynchronous pin's min_pulse_width goes with the pin's last timing check, since OpenSTA reads it
 only while the pin has one (measured on dfrtp_4 at 1.80 V). `make`'s G1 then expects every check
 exactly where its arc is released (a flop pair with no setup arc released reports none).
+The figures and counts of this section are that run's (its `build/report.md` and
+`build/gates.json`); `UNMET.md`'s `withheld (make)` rows name `make` on fc9b2f0, 2026-12-18, and
+this run, which exits 1 on a row that is not what it measured, gave each of them again.
 
 ## Unmet figures
 

@@ -57,7 +57,8 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
   either stays without one (the header's default_constraint_arc_mode "worst"; the kit does not
   state its levels).  Measured on sdfxtp_1 at 1.80 V, (0.01, 0.01) ns: SCE setup rise_constraint
   148 ps loading 1 and 276 ps loading 0 (the kit: 260 ps); fall_constraint 219 and 213 ps (the
-  kit: 224 ps).  Both implementations run both (the independent one through its own wrapper's
+  kit: 224 ps); the run is not recorded, these figures first appear in commit c47d5b1,
+  2026-12-17.  Both implementations run both (the independent one through its own wrapper's
   side ties, cellar_watch/independent/wrap.py).
 - State-dependent data pin (next_state passes C only with some state: edfxtp_1's DE, with D
   opposite to Q): every data pin sits from the DC point at a level the precondition edge E0 loads
@@ -70,23 +71,26 @@ moves at E1 + x.  Relaxed: x = H (setup-like), x = H/2 (hold-like); wrong side: 
   rise_constraint 120 ps (Q ends 1) and 350 ps (Q ends 0; the kit: 282 ps), fall_constraint 182
   and 229 ps (the kit: 229 ps); DE hold rise -275 and -116 ps (the kit: -114 ps), fall -218 and
   -176 ps (the kit: -163 ps); the independent engine (direct_checks, its own levels) gives the same
-  worst values.
+  worst values (the run is not recorded: these figures first appear in commit 96d4bea, 2026-12-17).
 - Observed output O: the first output (in Liberty order) whose value after the run differs between
   the relaxed and the wrong-side order of the two events, by the roles.
 - Pass: (a) O within r of the relaxed outcome's rail at the run's end (E1 + H - 1 ps), towards the
   other rail only (a value beyond the rail is at it: measured on dfbbp_1 at 0.90 V, RESET_B
   removal at (0.5, 0.5) ns, Q dips by coupling to -0.0925 V at the run's end as it starts a late
-  flip; with a two-sided (a) the two implementations took the dip and the rise 13 ps apart);
+  flip; with a two-sided (a) the two implementations took the dip and the rise 13 ps apart; the
+  run is not recorded, these figures first appear in commit 102f967, 2026-12-17);
   (b) if in the relaxed case O changes at R's edge: O within r of the opposite rail before
   E1 - full(R) (one-sided, as in (a)), and the delay R 50 % -> O 50 % at most (1 + p) x the relaxed run's;
   (c) otherwise, if O moved at C's own edge before R's (a setup-like order that already moved it,
   e.g. dfbbp_1 SET_B released while RESET_B holds the cell): (a) alone, since the order of the two
   events shows only in the final state (measured: requiring O at its rail by E1 - full(R) instead
   gave 232.5 ps for SET_B non_seq_setup against RESET_B, where the same event pair read as
-  RESET_B non_seq_hold against SET_B gives 131.1 ps; the kit states 137.5 ps for both);
+  RESET_B non_seq_hold against SET_B gives 131.1 ps; the kit states 137.5 ps for both; the run is
+  not recorded, these figures first appear in commit 4d2f996, 2026-12-17);
   (d) otherwise O moves no more than r from the outcome rail towards the other rail, from
   E1 - full(R) to the end (no glitch; a coupled overshoot beyond the rail is none: measured on
-  dfbbp_1 at 0.90 V, Q rises to 0.99 V near the non_seq_setup boundary).
+  dfbbp_1 at 0.90 V, Q rises to 0.99 V near the non_seq_setup boundary; the run is not recorded,
+  the figure first appears in commit bb09a94, 2026-12-17).
   The relaxed run must pass with a delay under W/2, the wrong side must fail; bisection to the
   stated tolerance (1 ps) reports the smallest passing x.
 
@@ -97,7 +101,9 @@ measured on dfbbp_1, RESET_B removal_rising at (0.5, 0.5) ns, W = 34.3 ns (H = 3
 -972 ps, 90.4 ns at -850 ps; it holds 0 to 110 ns from -700 ps on.  A fit t = c - tau ln(x* - x)
 gives tau = 22.7 ns and x* = -804 ps: the settled removal there is about -0.80 ns, where the
 stated window gives -1.29 ns (0.49 ns optimistic).  Both implementations judge the same instant,
-so they agree with each other and share this limit.
+so they agree with each other and share this limit.  (The run of these figures is not recorded:
+they first appear in commit 102f967, 2026-12-17.  W and H are the stated window's formula at
+0.90 V, not measured.)
 
 ## min_pulse_width (pin P, rise_constraint = high pulse, fall_constraint = low pulse)
 The pulse's 50 % crossings are w apart; its edges have the index slew; where w is shorter than the
@@ -112,7 +118,8 @@ related_output_pin.
 - A clock pulse is searched twice, for each value it loads (IQ0 = 0 and 1, the data pin at IQ0 from
   the DC point, moving to the other value at E0 + H/2): the value is the larger width (the
   header's default_constraint_arc_mode "worst").  Measured on dfbbp_1 at 1.80 V, 0.01 ns: the high
-  pulse needs 143.6 ps to load a 1 and 203.1 ps to load a 0 (the kit states 209.3 ps).
+  pulse needs 143.6 ps to load a 1 and 203.1 ps to load a 0 (the kit states 209.3 ps; the run is
+  not recorded, these figures first appear in commit bb09a94, 2026-12-17).
 - The run ends at E1 + max(w, 0) + H.  Pass: O within r of the opposite rail before the active
   edge, within r of the acted value at the end (the cell completed and retained its action), and
   delay active edge 50 % -> O 50 % at most (1 + p) x the wide pulse's (w = H).  Fail side: w =

@@ -6,7 +6,8 @@ pass, with the stated conditions record at the top of each file. Every arc left 
 `withheld (make)` row of `UNMET.md` with its measured error and reason; `build/report.md` of the
 run opens with the counts per cell and point. `tests/test_samples.py` reads each file in OpenSTA
 (no Warning or Error), checks its conditions record, and checks that samples and `UNMET.md`'s
-`make` rows account for every cell and point.
+`make` rows account for every cell and point. The counts below are those of the run named under
+the table (`make` on 3225064, 2026-12-18).
 
 | file | arcs released | arcs withheld |
 |---|---|---|

@@ -15,8 +15,8 @@ CELLAR_WATCH_JOBS=2 taskset -c 0,1 .venv/bin/python -m cellar_watch.studies.mode
 - Date: Thu Dec 17 23:00:58 UTC 2026 (`date`, just before the run). The build folder
   `/tmp/mf_build` was new, so every run folder was simulated.
 - Commit: `da2b7bf` (`git rev-parse --short HEAD`). This commit holds the study's code. The
-  working tree also held another engineer's uncommitted edits to `cellar_watch/signoff/`,
-  `limits.py`, `cli.py` and `report/`, and the run imported them. Only the sign-off figure of
+  working tree also held uncommitted edits to `cellar_watch/signoff/`, `limits.py`, `cli.py` and
+  `report/`, and the run imported them. Only the sign-off figure of
   each table (in the JSON) comes from those edits; the figures below do not depend on them.
 - Cores: 0 and 1 (`taskset -c 0,1`, two workers), on an 8-core AMD EPYC whose cores 2-7 were
   running another job. Wall time: 3 min 55.6 s (`/usr/bin/time`). The study itself measured
@@ -48,6 +48,9 @@ CELLAR_WATCH_JOBS=2 taskset -c 0,1 .venv/bin/python -m cellar_watch.studies.mode
 
 ## Median relative error against the kit's tt_025C_1v80 tables (49 points each)
 
+Every figure from here on is of the run above (the command above, 2026-12-17, commit `da2b7bf`;
+its output under `/tmp/mf_build/model_files/`).
+
 | model set | table | signed median | \|median\| | worst | within the issue's 10 % |
 |---|---|---:|---:|---:|---|
 | combined | cell_rise | +1.8 % | 3.2 % | +12.1 % | yes |
@@ -74,8 +77,8 @@ combined - 1, from this run's own tables):
 This is a DC operating point of Q's two output devices, as extracted, on their own: X1
 `sky130_fd_pr__pfet_01v8_hvt` w=1 l=0.15 (one finger) and X0 `sky130_fd_pr__nfet_01v8` w=0.65
 l=0.15 (one finger). Each gate is fully on (pfet gate at 0 V, nfet gate at 1.80 V), at 25 °C,
-with |Vds| = VDD and VDD/2. The currents are in µA; the decks are in
-`/tmp/mf_build/model_files/<set>/drive/`.
+with |Vds| = VDD and VDD/2. The currents are in µA, from the same run (2026-12-17, `da2b7bf`);
+the decks are in `/tmp/mf_build/model_files/<set>/drive/`.
 
 | device, \|Vds\| | combined | binned | binned / combined |
 |---|---:|---:|---:|
@@ -92,8 +95,8 @@ combined library (the project's default), Q's rise_transition is 14.6 % slower t
 binned library the pattern flips: rise_transition is within 1.1 %, but fall_transition is 13.5 %
 faster than the kit's (range -17.6 to -4.7 %). Each library misses the issue's 10 % on exactly one transition table,
 and on a different one. Both libraries keep cell_rise and cell_fall within 5 % median. This run
-reproduces the binned figures quoted earlier (+1.1 % rise_transition, -13.5 % fall_transition)
-as signed medians.
+reproduces, as signed medians, the binned figures `UNMET.md` stated from commit bdec6c9
+(2026-12-16) on, measured then on the 3x3 grid (+1.1 % rise_transition, -13.5 % fall_transition).
 
 The combined library does drive Q's pull-up weaker than the binned one: 10.9-12.9 % less
 on-current. But it drives the pull-down weaker by the same margin (13.3-13.5 %), and both of
