@@ -21,9 +21,15 @@ def _liberty(args) -> int:
     from cellar_watch.flow import Context, cell_library, characterise
     from cellar_watch.kit.layout import mag_area_um2
     from cellar_watch import liberty as lib
-    from cellar_watch.kit.points import Point
-    ctx = Context(Path(args.build).resolve())
-    point = Point.parse(args.point)
+    from cellar_watch.kit.points import Point, PointError
+    try:
+        # the name and the kit's supply and temperature range before the kit is even looked at,
+        # the corner against the kit's model library before anything runs
+        point = Point.parse(args.point)
+        ctx = Context(Path(args.build).resolve())
+        point.check_corner(ctx.kit.models)
+    except PointError as exc:
+        raise CliError(str(exc)) from None           # names the point as given
     c = characterise(ctx, args.cell, point, "extracted")
     area = mag_area_um2(ctx.kit.mag(args.cell), ctx.kit.root / "libs.tech" / "magic" / f"{ctx.kit.name}.tech")
     out = Path(args.output)
@@ -35,8 +41,14 @@ def _liberty(args) -> int:
 
 def _merge(args) -> int:
     from cellar_watch import liberty as lib
-    merged = lib.merge([Path(p) for p in args.inputs], args.name)
-    Path(args.output).write_text(lib.write_liberty(merged))
+    try:
+        text = lib.write_liberty(lib.merge([Path(p) for p in args.inputs], args.name))
+    except lib.LibertyError as exc:          # a missing, unreadable or garbled input, named in exc
+        raise CliError(f"merge: {exc}") from None
+    try:
+        Path(args.output).write_text(text)
+    except OSError as exc:
+        raise CliError(f"merge: {args.output}: cannot write ({exc.strerror or exc})") from None
     print(args.output)
     return 0
 
@@ -55,22 +67,34 @@ def _signoff(args) -> int:
 
 
 def read_gates(build: Path):
-    """(gates, verdict) of an earlier sign-off's build/gates.json; a missing or garbled file is an
-    error naming it."""
+    """(gates, verdict) of an earlier sign-off's build/gates.json; a missing or garbled file, or one
+    with no gates, is an error naming it and the fault."""
     from cellar_watch.signoff.gates import Gate
     from cellar_watch.signoff.verdict import verdicts
     path = build / "gates.json"
     try:
-        data = json.loads(path.read_text())
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CliError(f"{path}: no such file: no sign-off to judge (`cellar-watch signoff` writes it)") from None
+    except (OSError, UnicodeDecodeError) as exc:
+        raise CliError(f"{path}: cannot read ({type(exc).__name__}: {exc})") from None
+    try:
+        data = json.loads(text)
+    except ValueError as exc:
+        raise CliError(f"{path}: not JSON ({exc})") from None
+    listed = data.get("gates") if isinstance(data, dict) else None
+    if not isinstance(listed, list):
+        raise CliError(f'{path}: no "gates" list: no sign-off to judge')
+    if not listed:
+        raise CliError(f'{path}: its "gates" list is empty: no sign-off to judge')
+    try:
         gates = [Gate(g["name"], bool(g["passed"]), g["measured"], g["limit"], g.get("detail") or "",
                       model=tuple(g["model"]) if g.get("model") else None, accuracy=bool(g.get("accuracy")))
-                 for g in data["gates"]]
+                 for g in listed]
         cands = {tuple(k.split(" ")): (v[0], tuple(v[1])) for k, v in data["data"]["candidate_arcs"].items()}
-        if not gates:
-            raise ValueError("no gates")
         verdict = verdicts(gates, cands, bool(data["data"].get("sample")))
-    except (OSError, ValueError, KeyError, TypeError, IndexError) as exc:
-        raise CliError(f"{path}: no sign-off to judge ({type(exc).__name__}: {exc})") from None
+    except (ValueError, KeyError, TypeError, IndexError, AttributeError) as exc:
+        raise CliError(f"{path}: not a sign-off's gates ({type(exc).__name__}: {exc})") from None
     return gates, verdict
 
 
@@ -151,10 +175,11 @@ def main(argv=None) -> int:
     try:
         return args.fn(args)
     except (NoKitError, ReleaseError, CliError) as exc:
-        # a kit that is not on the machine, a candidate that cannot be released as judged, or an
-        # earlier sign-off's gates.json that cannot be read: one line naming the file and the
-        # fault; what was computed stays under build/
-        print(f"cellar-watch: {exc}", file=sys.stderr)
+        # a kit that is not on the machine, a candidate that cannot be released as judged, a point,
+        # a Liberty to merge or an earlier sign-off's gates.json that is refused: one line naming
+        # the input and the fault, no traceback; what was computed stays under build/
+        print("cellar-watch: " + " ".join(line.strip() for line in str(exc).splitlines() if line.strip()),
+              file=sys.stderr)
         return 2
 
 
