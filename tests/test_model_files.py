@@ -107,3 +107,11 @@ def test_drive_deck_from_the_output_devices(tmp_path):
     assert "sky130_fd_pr__pfet_01v8_hvt ad=0.26 w=1 l=0.15" in deck and deck.rstrip().endswith(".end")
     with pytest.raises(ValueError, match="no nfet"):
         mf.output_devices(net, "n1", "VGND", "nfet")
+
+
+def test_a_bad_point_is_one_line_and_exit_2(tmp_path, capsys):
+    from cellar_watch.studies import model_files
+    assert model_files.main(["--build", str(tmp_path / "b"), "--point", "tt_025C_9v99"]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "9.99" in err and "Traceback" not in err
+    assert not (tmp_path / "b").exists()

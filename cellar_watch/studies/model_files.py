@@ -35,7 +35,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from cellar_watch.kit import Kit, NoKitError, find_kit
-from cellar_watch.kit.points import P1, Point
+from cellar_watch.kit.points import P1, Point, PointError
 
 #: the kit's model libraries, relative to the kit's root
 MODEL_FILES = {
@@ -348,8 +348,8 @@ def main(argv=None) -> int:
     try:
         r = run(Path(args.build).resolve(), args.cell, Point.parse(args.point), args.grid,
                 tuple(args.sets or MODEL_FILES), not args.no_drive)
-    except NoKitError as e:
-        print(e, file=sys.stderr)
+    except (NoKitError, PointError) as e:
+        print(f"model_files: {e}", file=sys.stderr)
         return 2
     print(f"{r['cell']} at {r['point']}, extracted netlist, {r['grid']} delay index; relative error against "
           f"the kit's {r['point']} tables at its index points, as G3 takes it (the issue's figure "
