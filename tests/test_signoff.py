@@ -181,7 +181,8 @@ def expected_gates(kit, cell: str, points, faults: dict, sample: bool, released:
     for p in points:
         rel = set(n for n, _, _ in names_of) if released is None else released.get(p)
         if rel is not None:
-            names |= {f"G1 OpenSTA reads {cell}__{p}.lib", f"G1 setup and hold checks on two {cell} at {p}"}
+            names |= {f"G1 OpenSTA reads {cell}__{p}.lib", f"G1 setup and hold checks on two {cell} at {p}",
+                      f"G1 OpenSTA times two {cell} with the written library read after the kit's at {p}"}
         if rel is not None and conv.test_cell is not None:
             # scan flop: the functional pin with the scan enable 0, the scan input with it 1
             st = {tp.signal_type: tp.name for tp in conv.test_cell.pins}

@@ -26,6 +26,12 @@ How values are read back (and why):
   ``library hold time`` line and the capture clock edge: the check OpenSTA really applies, and a
   check against the falling clock edge is not a ``*_rising`` value (None).
 
+Several libraries defining one cell (``sta_library_binding``), measured on OpenSTA 3.1: an
+instance is linked to the cell of the FIRST library read that defines it and timed with the tables
+of the LAST one read (Warnings 1110/1111 name where the later cell differs).  The synthetic
+dfxtp_1 read before the kit's Liberty is timed with the kit's tables, read after it with its own
+(tests/test_g12.py): a design reads the kit's Liberty first and the written library after it.
+
 Asynchronous pins (clear/preset), measured on OpenSTA 3.1:
 
 * clear/preset arcs (``sta_async_delay``) are timed only with ``sta_preset_clear_arcs_enabled``
@@ -62,6 +68,7 @@ from cellar_watch.decks.render import write_run
 STA = "sta"
 
 _BAD_LINE = re.compile(r"^\s*(Warning|Error)\b[^:]*:")
+_WARNING_NO = re.compile(r"^\s*Warning (\d+):")
 _NUM = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -145,9 +152,11 @@ def _design(libs: list[Path], verilog: Path, top: str, period_s: float, clk_slew
             "clk_slew_ns": _ns(_positive("clk_slew_s", clk_slew_s))}
 
 
-def _run_sta(run_dir: Path, name: str, template: str, params: dict, design: dict | None = None) -> list[str]:
+def _run_sta(run_dir: Path, name: str, template: str, params: dict, design: dict | None = None,
+             allow: tuple[int, ...] = ()) -> list[str]:
     """Render ``template`` into ``run_dir/name`` (and sta_design.tcl, which it sources, from
-    ``design``), run OpenSTA on it, return stdout lines."""
+    ``design``), run OpenSTA on it, return stdout lines.  ``allow``: numbers of ``Warning NNNN:``
+    lines this run expects (kept in the log, not an error); every other Warning or Error line is."""
     exe = shutil.which(STA)
     if exe is None:
         raise StaError(f"OpenSTA ({STA!r}) is not on PATH")
@@ -159,7 +168,7 @@ def _run_sta(run_dir: Path, name: str, template: str, params: dict, design: dict
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     log.write_text(proc.stdout + (f"\n--- stderr ---\n{proc.stderr}" if proc.stderr else ""))
     lines = proc.stdout.splitlines()
-    bad = [ln for ln in lines + proc.stderr.splitlines() if _BAD_LINE.match(ln)]
+    bad = [ln for ln in lines + proc.stderr.splitlines() if _BAD_LINE.match(ln) and not _allowed(ln, allow)]
     if proc.returncode < 0:
         raise StaError(f"OpenSTA killed by signal {-proc.returncode}", bad, script, log)
     if bad:
@@ -170,6 +179,11 @@ def _run_sta(run_dir: Path, name: str, template: str, params: dict, design: dict
     if "CW-OK" not in lines:
         raise StaError("OpenSTA stopped before the end of the script", lines[-5:], script, log)
     return lines
+
+
+def _allowed(line: str, allow: tuple[int, ...]) -> bool:
+    m = _WARNING_NO.match(line)
+    return m is not None and int(m.group(1)) in allow
 
 
 def _blocks(lines: list[str]) -> dict[str, list[str]]:
@@ -343,6 +357,85 @@ def sta_flop_pair(liberty_paths, cell: str, run_dir, period_s: float = 100e-9, *
             "hold": parse_check(blocks.get("hold", [])),
             "period": period_s,
             "log": run_dir / "sta_flop_pair.log"}
+
+
+#: the Warnings OpenSTA prints when a later library defines a cell an earlier one already defines
+#: with other ports (1110) or other timing groups (1111): it keeps the earlier cell for linking
+#: and only maps the later one onto it; expected in sta_library_binding, an error everywhere else
+CELL_MAP_WARNINGS = (1110, 1111)
+
+
+def sta_library_binding(liberty_paths, pairs: dict[str, dict], run_dir, period_s: float = 100e-9, *,
+                        clk_slew_s: float = 100e-12, in_slew_s: float = 100e-12,
+                        out_load_f: float = 1e-15) -> dict:
+    """G1: which library OpenSTA binds each flop to when several libraries define the cell, read
+    in the order given, and the setup and hold times it then applies.
+
+    ``pairs``: {key: {'cell', 'clk_pin', 'd_pin', 'q_pin', 'case'}}, each a flop pair as
+    sta_flop_pair builds it (din_<i> -> ff1_<i> -> ff2_<i> -> dout_<i>, its own ports, one clock
+    for all), all in one netlist and one OpenSTA run.  Returns {key: {'library': {'ff1': file,
+    'ff2': file} (the Liberty file of the library each instance is bound to, as OpenSTA reports
+    it), 'clk_to_q': {'rise': s, 'fall': s} (the arrival at dout_<i> after the rising clock
+    edge: ff2's CLK->Q into the output load; None where no such path), 'setup': check, 'hold':
+    check}} with parse_check()'s dicts (None where no such path).  Warnings CELL_MAP_WARNINGS are
+    expected (the cells of the later libraries differ); any other Warning or Error line is a
+    StaError.
+
+    Measured on OpenSTA 3.1: an instance is linked to the cell of the FIRST library read that
+    defines it (which pins and checks it has, the 'library' returned here), and timed with the
+    tables of the LAST library read that defines it (each later library's cell is mapped onto
+    the linked one; an arc the last one lacks keeps the linked cell's table).
+    """
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    libs = _libs(liberty_paths)
+    if not pairs:
+        raise ValueError("no flop pair given")
+    ports, instances, wires, cases, rows = [("input", "clk")], [], [], [], []
+    for i, (key, pr) in enumerate(pairs.items()):
+        clk_pin, d_pin, q_pin = (_verilog_ident(pr[k]) for k in ("clk_pin", "d_pin", "q_pin"))
+        case = dict(pr.get("case") or {})
+        for pin, v in case.items():
+            if v not in (0, 1) or pin in (clk_pin, d_pin, q_pin):
+                raise StaError(f"case analysis {pin}={v!r}: a constant 0/1 on a pin other than clock, data and output")
+        side = {pin: f"c{i}_{_verilog_ident(pin).lower()}" for pin in case}
+        ports += [("input", f"din_{i}"), ("output", f"dout_{i}")] + [("input", n) for n in side.values()]
+        wires.append(f"n_{i}")
+        instances += [(pr["cell"], f"ff1_{i}", {clk_pin: "clk", d_pin: f"din_{i}", q_pin: f"n_{i}", **side}),
+                      (pr["cell"], f"ff2_{i}", {clk_pin: "clk", d_pin: f"n_{i}", q_pin: f"dout_{i}", **side})]
+        cases += [f"set_case_analysis {case[p]} [get_ports {n}]" for p, n in side.items()]
+        rows.append(f"{i} {clk_pin} {d_pin}")
+    top = "cw_library_binding"
+    verilog = _write_netlist(run_dir, "library_binding.v", top, ports, instances, wires)
+    lines = _run_sta(run_dir, "sta_library_binding.tcl", "sta_library_binding.tcl", {
+        "in_slew_ns": _ns(_positive("in_slew_s", in_slew_s)),
+        "out_load_pf": _pf(_positive("out_load_f", out_load_f)),
+        "case_analysis": "\n".join(cases) or "# no case analysis",
+        "pairs": " ".join(rows),
+    }, _design(libs, verilog, top, period_s, clk_slew_s), allow=CELL_MAP_WARNINGS)
+    script, log = run_dir / "sta_library_binding.tcl", run_dir / "sta_library_binding.log"
+    bound: dict[str, str] = {}
+    for line in lines:
+        if line.startswith("CW-LIB "):
+            parts = line.split(" ", 2)
+            if len(parts) != 3 or parts[1] in bound:
+                raise StaError(f"cannot read the bound library from {line!r}", lines[-10:], script, log)
+            bound[parts[1]] = parts[2]
+    blocks, values = _blocks(lines), _values(lines)
+    out = {}
+    for i, key in enumerate(pairs):
+        missing = [f"ff{k}_{i}" for k in (1, 2) if f"ff{k}_{i}" not in bound]
+        if missing:
+            raise StaError(f"OpenSTA printed no library for {missing}", lines[-10:], script, log)
+        keys = [f"q_{i}_{rf}" for rf in _EDGES]
+        if any(k not in values for k in keys):
+            raise StaError(f"OpenSTA printed no value for {[k for k in keys if k not in values]}",
+                           lines[-10:], script, log)
+        out[key] = {"library": {f"ff{k}": bound[f"ff{k}_{i}"] for k in (1, 2)},
+                    "clk_to_q": {rf: values[f"q_{i}_{rf}"] for rf in _EDGES},
+                    "setup": parse_check(blocks.get(f"{i} setup", [])),
+                    "hold": parse_check(blocks.get(f"{i} hold", []))}
+    return out
 
 
 def _one_cell(liberty_path, cell: str, run_dir, period_s: float, clk_slew_s: float, top: str, name: str,

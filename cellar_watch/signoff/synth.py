@@ -19,6 +19,12 @@ generic logic (one $_MUX_ and two $_NOT_ with Yosys 0.69, shared by every bit) s
 Liberty of flops has no gate for it; the reset pins get rst_n itself.  The script asserts
 that no generic storage cell is left; the generic logic is returned as ``logic`` (none is
 allowed for the reset-only register).
+
+Each call returns every ``Warning:`` line of the run; ``unexpected_warnings`` leaves out the one
+the set-and-reset register causes itself (``Complex async reset``), and G2 fails on any other.
+``dont_use`` names cells dfflibmap must not pick (``-dont_use``): where several cells of a library
+could take one register, G2 maps it onto each in turn.  A ``mapped.json`` Yosys did not write, or
+wrote unreadable, is a YosysError naming it.
 """
 from __future__ import annotations
 
@@ -139,16 +145,52 @@ def _run_yosys(liberty_path, run_dir, width: int, top: str, verilog: str, templa
     if proc.returncode != 0:
         errors = [ln for ln in lines if "ERROR" in ln or "Assert" in ln] or lines[-5:]
         raise YosysError(f"Yosys exited with {proc.returncode}", errors, script, log)
-    design = json.loads((run_dir / "mapped.json").read_text())
+    return _mapped_cells(run_dir / "mapped.json", top, script, log), warnings, script, log
+
+
+def _mapped_cells(path: Path, top: str, script: Path, log: Path) -> dict[str, int]:
+    """{cell type: count} of ``top`` in the JSON netlist Yosys wrote; a missing or garbled file is
+    a YosysError naming it."""
+    try:
+        design = json.loads(path.read_text())
+    except (OSError, ValueError) as exc:
+        raise YosysError(f"Yosys wrote no readable {path.name}: {type(exc).__name__}: {exc}", [], script, log) from None
+    try:
+        cells_of = design["modules"][top]["cells"].values()
+        types = [c["type"] for c in cells_of]
+    except (KeyError, TypeError, AttributeError) as exc:
+        raise YosysError(f"{path.name} has no cell list of module {top}: {type(exc).__name__}: {exc}",
+                         [], script, log) from None
     cells: dict[str, int] = {}
-    for cell in design["modules"][top]["cells"].values():
-        cells[cell["type"]] = cells.get(cell["type"], 0) + 1
-    return cells, warnings, script, log
+    for t in types:
+        cells[t] = cells.get(t, 0) + 1
+    return cells
+
+
+def _dont_use(cells) -> str:
+    """dfflibmap's ``-dont_use`` options for these cells (the other cells of a role, so that each
+    cell of a role is the one mapped in turn)."""
+    if isinstance(cells, str):
+        cells = [cells]
+    return "".join(f" -dont_use {_ys_word(c)}" for c in cells)
+
+
+#: Yosys warnings a register of G2 causes itself, whatever the Liberty: the set-and-reset
+#: register's reset-first priority (see the module's notes; Yosys 0.69)
+REGISTER_WARNINGS = {"set_reset": (re.compile(r"Warning: Complex async reset for dff `\\q'\.$"),)}
+
+
+def unexpected_warnings(kind: str, warnings: list[str]) -> list[str]:
+    """The Yosys warning lines of a ``kind`` register's run other than the ones the register itself
+    causes (REGISTER_WARNINGS): each is a fault of the run."""
+    own = REGISTER_WARNINGS.get(kind, ())
+    return [w for w in warnings if not any(r.fullmatch(w) for r in own)]
 
 
 def yosys_map(liberty_path, run_dir, width: int = 4,
-              expect_cell: str = "sky130_fd_sc_hd__dfxtp_1", enable: bool = False) -> dict:
-    """Map a ``width``-bit register (``enable``: with a clock enable) with the Liberty's flops.
+              expect_cell: str = "sky130_fd_sc_hd__dfxtp_1", enable: bool = False, dont_use=()) -> dict:
+    """Map a ``width``-bit register (``enable``: with a clock enable) with the Liberty's flops
+    (``dont_use``: cells dfflibmap must not pick).
 
     Returns {'count': number of ``expect_cell`` instances, 'cells': {type: count},
     'warnings': Yosys warning lines, 'netlist': Path, 'log': Path}.
@@ -156,7 +198,8 @@ def yosys_map(liberty_path, run_dir, width: int = 4,
     top = "cw_reg"
     width = _width(width)
     verilog = enable_register_verilog(top, width) if enable else register_verilog(top, width)
-    cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top, verilog, "yosys_map.ys", {})
+    cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top, verilog, "yosys_map.ys",
+                                              {"dont_use": _dont_use(dont_use)})
     generic = sorted(t for t in cells if t.startswith("$"))
     if generic:
         raise YosysError(f"unmapped generic cells {generic}", [], script, log)
@@ -164,7 +207,7 @@ def yosys_map(liberty_path, run_dir, width: int = 4,
             "netlist": Path(run_dir) / "mapped.v", "log": log}
 
 
-def yosys_map_async(liberty_path, run_dir, kind: str, *, expect_cell: str, width: int = 4) -> dict:
+def yosys_map_async(liberty_path, run_dir, kind: str, *, expect_cell: str, width: int = 4, dont_use=()) -> dict:
     """G2 (asynchronous): map a ``width``-bit register with an asynchronous active-low reset
     (``kind='reset'``) or active-low set and reset (``kind='set_reset'``) onto the Liberty.
 
@@ -178,7 +221,7 @@ def yosys_map_async(liberty_path, run_dir, kind: str, *, expect_cell: str, width
     verilog = async_register_verilog(top, _width(width), kind)
     what = {"reset": "active-low reset", "set_reset": "active-low set and reset"}[kind]
     cells, warnings, script, log = _run_yosys(liberty_path, run_dir, width, top, verilog,
-                                              "yosys_map_async.ys", {"what": what})
+                                              "yosys_map_async.ys", {"what": what, "dont_use": _dont_use(dont_use)})
     logic = {t: n for t, n in sorted(cells.items()) if t.startswith("$")}
     if kind == "reset" and logic:
         raise YosysError(f"generic cells left beside the flops {sorted(logic)}", [], script, log)
