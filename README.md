@@ -17,6 +17,19 @@ error. The released files of `make` on 3225064 (2026-12-18, "Status" below) are 
 --point ...`) but not yet in make's cells: its independent decks are incomplete (`UNMET.md`).
 Everything of the mission and the issues not built yet is a row of `UNMET.md`.
 
+**Using the written library beside the kit's in OpenSTA: read the kit's Liberty first and the
+written library after it.** OpenSTA 3.1 (the `sta` on this machine) links each instance to the
+first library read that defines its cell but times it with the tables of the last one read
+(run of 2026-12-18 on 792d1ea, `tests/cases/read_order/README.md`: a pair of make's released
+dfxtp_1 at 0.90 V from `samples/`, read after the kit's tt_025C_1v80 Liberty, gives the written
+CLK->Q, 6.900 ns; read before it, the kit's 0.269 ns; Warning 1111 names the checks the written
+cell lacks in both orders).
+A check the written cell lacks (an arc withheld) is timed from the kit's table whichever order is
+used. The issue that asked for this note stated the reverse order (the written library first),
+from an ORFS gcd run; on this machine that order times the written cells with the kit's tables.
+G1's gate `G1 OpenSTA times two <cell> with the written library read after the kit's at <point>`
+checks it on every released cell and point.
+
 ## Set-up (two commands on a fresh machine)
 
 <!-- main-command -->
