@@ -1,9 +1,14 @@
-"""OpenSTA and Yosys on asynchronous flops: hand-written synthetic Liberty (tests/cases/sta/,
-ns and pF), synth_dfrtp.lib (clear only) and synth_dfbbp.lib (clear and preset).
+"""OpenSTA and Yosys on asynchronous flops: synthetic Liberty (tests/cases/sta/, ns and pF),
+synth_dfrtp.lib (clear only) and synth_dfbbp.lib (clear and preset).
 
-Expected values are bilinear (2-D tables) or linear (1-D pulse width tables) interpolations of
-the tables below, which repeat by hand the made-up numbers of those files; a few are also
-spelled out as literals.  Each fault case is one file of tests/cases/sta/ (see its README.md).
+The tables below are those written in those files.  Each expected value is this file's own
+``bilinear`` (2-D tables: index_1 the template's variable_1, the input or related pin's
+transition; index_2 its variable_2, the load or the constrained pin's transition) or ``linear``
+(1-D pulse width tables) interpolation of them at the point the test gives OpenSTA.  The points
+are off the grid on both axes, in the first and in the last interval of each axis, and
+test_tables_and_points_tell_intervals_and_axes_apart checks that there a wrong interval or
+swapped axes would give another value.  Each fault case is one file of tests/cases/sta/ (see its
+README.md).
 """
 from pathlib import Path
 
@@ -20,51 +25,59 @@ DFRTP = "sky130_fd_sc_hd__dfrtp_4"
 DFBBP = "sky130_fd_sc_hd__dfbbp_1"
 NS, PF = 1e-9, 1e-12
 TOL = 2e-15  # s: OpenSTA prints 6 decimals of ns (1e-15 s)
+APART = 5e-3  # ns: what a wrong interval or swapped axes must change at every point below
 
 SLEW = (0.1, 0.5, 1.0)            # ns: input_net_transition, related_pin_transition, width index
 CAP = (0.001, 0.01, 0.1)          # pF: total_output_net_capacitance
 PSLEW = (0.05, 0.5, 1.0)          # ns: constrained_pin_transition
 
+# (slew ns, load pF) and (related ns, constrained ns): first/last interval of each axis, all pairs
+DELAY_POINTS = [(0.3, 0.004), (0.75, 0.055), (0.3, 0.055), (0.75, 0.004)]
+CONSTRAINT_POINTS = [(0.2, 0.4), (0.9, 0.6), (0.2, 0.6), (0.9, 0.4)]
+WIDTH_SLEWS = [0.2, 0.75]         # ns: the first and the last interval of SLEW
+IDS = ["first_first", "last_last", "first_last", "last_first"]
+LAST = DELAY_POINTS[1]            # the last interval of both delay axes
+C_LAST = CONSTRAINT_POINTS[1]     # ... and of both constraint axes
+
 # delay arcs: (cell, related pin, pin) -> {table kind: table}
 ARCS = {
     (DFRTP, "RESET_B", "Q"): {
-        "cell_fall": ((0.22, 0.32, 0.92), (0.32, 0.47, 1.07), (0.47, 0.62, 1.32)),
-        "fall_transition": ((0.04, 0.07, 0.52), (0.07, 0.12, 0.62), (0.12, 0.20, 0.72))},
+        "cell_fall": ((0.22, 0.331, 0.931), (0.333, 0.557, 1.087), (0.475, 0.703, 1.364)),
+        "fall_transition": ((0.04, 0.081, 0.531), (0.083, 0.207, 0.637), (0.125, 0.283, 0.764))},
     (DFBBP, "RESET_B", "Q"): {
-        "cell_fall": ((0.24, 0.34, 0.94), (0.34, 0.49, 1.09), (0.49, 0.64, 1.34)),
-        "fall_transition": ((0.05, 0.08, 0.53), (0.08, 0.13, 0.63), (0.13, 0.21, 0.73))},
+        "cell_fall": ((0.24, 0.351, 0.951), (0.353, 0.577, 1.107), (0.495, 0.723, 1.384)),
+        "fall_transition": ((0.05, 0.091, 0.541), (0.093, 0.217, 0.647), (0.135, 0.293, 0.774))},
     (DFBBP, "SET_B", "Q"): {
-        "cell_rise": ((0.27, 0.37, 0.97), (0.37, 0.52, 1.12), (0.52, 0.67, 1.37)),
-        "rise_transition": ((0.06, 0.09, 0.56), (0.09, 0.15, 0.66), (0.15, 0.24, 0.76))},
+        "cell_rise": ((0.27, 0.381, 0.981), (0.383, 0.607, 1.137), (0.525, 0.753, 1.414)),
+        "rise_transition": ((0.06, 0.101, 0.571), (0.103, 0.237, 0.677), (0.155, 0.323, 0.804))},
     (DFBBP, "RESET_B", "Q_N"): {
-        "cell_rise": ((0.29, 0.39, 0.99), (0.39, 0.54, 1.14), (0.54, 0.69, 1.39)),
-        "rise_transition": ((0.07, 0.10, 0.57), (0.10, 0.16, 0.67), (0.16, 0.25, 0.77))},
+        "cell_rise": ((0.29, 0.401, 1.001), (0.403, 0.627, 1.157), (0.545, 0.773, 1.434)),
+        "rise_transition": ((0.07, 0.111, 0.581), (0.113, 0.247, 0.687), (0.165, 0.333, 0.814))},
     (DFBBP, "SET_B", "Q_N"): {
-        "cell_fall": ((0.26, 0.36, 0.96), (0.36, 0.51, 1.11), (0.51, 0.66, 1.36)),
-        "fall_transition": ((0.055, 0.085, 0.535), (0.085, 0.135, 0.635), (0.135, 0.215, 0.735))},
+        "cell_fall": ((0.26, 0.371, 0.971), (0.373, 0.597, 1.127), (0.515, 0.743, 1.404)),
+        "fall_transition": ((0.055, 0.096, 0.546), (0.098, 0.222, 0.652), (0.14, 0.298, 0.779))},
 }
 # CLK->Q fall_transition of both cells: 0.90 ns and more, far above every clear/preset transition
 CLK_Q_FALL_TRANSITION_MIN = 0.90
 DFRTP_CLK_Q = {
-    "cell_rise": ((0.31, 0.41, 1.01), (0.41, 0.51, 1.21), (0.51, 0.71, 1.51)),
-    "cell_fall": ((0.36, 0.46, 1.11), (0.46, 0.61, 1.31), (0.61, 0.81, 1.71)),
-    "rise_transition": ((0.06, 0.11, 0.81), (0.11, 0.21, 0.91), (0.21, 0.31, 1.01)),
-    "fall_transition": ((0.90, 0.92, 0.94), (0.91, 0.93, 0.95), (0.92, 0.94, 0.96)),
+    "cell_rise": ((0.31, 0.421, 1.021), (0.423, 0.597, 1.227), (0.515, 0.793, 1.554)),
+    "cell_fall": ((0.36, 0.471, 1.121), (0.473, 0.697, 1.327), (0.615, 0.893, 1.754)),
+    "rise_transition": ((0.06, 0.121, 0.821), (0.123, 0.297, 0.927), (0.215, 0.393, 1.054)),
+    "fall_transition": ((0.90, 0.931, 0.951), (0.923, 1.017, 0.967), (0.925, 1.023, 1.004)),
 }
 # synth_dfrtp_slow_clear.lib: the clear arc's fall_transition, 1.5 ns more than synth_dfrtp.lib's
-SLOW_CLEAR_FALL_TRANSITION = tuple(tuple(v + 1.5 for v in row)
-                                   for row in ARCS[(DFRTP, "RESET_B", "Q")]["fall_transition"])
+SLOW_CLEAR_FALL_TRANSITION = ((1.54, 1.581, 2.031), (1.583, 1.707, 2.137), (1.625, 1.783, 2.264))
 
 # recovery_rising / removal_rising (related CLK, rise_constraint)
 RECOVERY = {
-    (DFRTP, "RESET_B"): ((0.16, 0.26, 0.46), (0.12, 0.22, 0.42), (0.06, 0.16, 0.36)),
-    (DFBBP, "RESET_B"): ((0.17, 0.27, 0.47), (0.13, 0.23, 0.43), (0.07, 0.17, 0.37)),
-    (DFBBP, "SET_B"): ((0.18, 0.28, 0.48), (0.14, 0.24, 0.44), (0.08, 0.18, 0.38)),
+    (DFRTP, "RESET_B"): ((0.16, 0.271, 0.471), (0.133, 0.307, 0.437), (0.065, 0.243, 0.404)),
+    (DFBBP, "RESET_B"): ((0.17, 0.281, 0.481), (0.143, 0.317, 0.447), (0.075, 0.253, 0.414)),
+    (DFBBP, "SET_B"): ((0.18, 0.291, 0.491), (0.153, 0.327, 0.457), (0.085, 0.263, 0.424)),
 }
 REMOVAL = {
-    (DFRTP, "RESET_B"): ((0.14, 0.04, -0.16), (0.24, 0.14, -0.06), (0.34, 0.24, 0.04)),
-    (DFBBP, "RESET_B"): ((0.15, 0.05, -0.15), (0.25, 0.15, -0.05), (0.35, 0.25, 0.05)),
-    (DFBBP, "SET_B"): ((0.16, 0.06, -0.14), (0.26, 0.16, -0.04), (0.36, 0.26, 0.06)),
+    (DFRTP, "RESET_B"): ((0.14, 0.051, -0.149), (0.253, 0.227, -0.043), (0.345, 0.323, 0.084)),
+    (DFBBP, "RESET_B"): ((0.15, 0.061, -0.139), (0.263, 0.237, -0.033), (0.355, 0.333, 0.094)),
+    (DFBBP, "SET_B"): ((0.16, 0.071, -0.129), (0.273, 0.247, -0.023), (0.365, 0.343, 0.104)),
 }
 # min_pulse_width: (cell, pin) -> (rise_constraint = high, fall_constraint = low); None: no table
 WIDTH = {
@@ -76,38 +89,120 @@ WIDTH = {
 }
 # non_seq_*_rising of dfbbp (rise_constraint only): (pin, related pin) -> table
 NON_SEQ_SETUP = {
-    ("RESET_B", "SET_B"): ((0.11, 0.21, 0.41), (0.09, 0.19, 0.39), (0.05, 0.15, 0.35)),
-    ("SET_B", "RESET_B"): ((0.12, 0.22, 0.42), (0.10, 0.20, 0.40), (0.06, 0.16, 0.36)),
+    ("RESET_B", "SET_B"): ((0.11, 0.221, 0.421), (0.103, 0.277, 0.407), (0.055, 0.233, 0.394)),
+    ("SET_B", "RESET_B"): ((0.12, 0.231, 0.431), (0.113, 0.287, 0.417), (0.065, 0.243, 0.404)),
 }
 NON_SEQ_HOLD = {
-    ("RESET_B", "SET_B"): ((0.13, 0.08, 0.03), (0.18, 0.13, 0.08), (0.23, 0.18, 0.13)),
-    ("SET_B", "RESET_B"): ((0.14, 0.09, 0.04), (0.19, 0.14, 0.09), (0.24, 0.19, 0.14)),
+    ("RESET_B", "SET_B"): ((0.13, 0.091, 0.041), (0.193, 0.217, 0.097), (0.235, 0.263, 0.174)),
+    ("SET_B", "RESET_B"): ((0.14, 0.101, 0.051), (0.203, 0.227, 0.107), (0.245, 0.273, 0.184)),
 }
 
 
-def _segment(axis, x):
-    i = max(k for k in range(len(axis) - 1) if axis[k] <= x)
-    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
+def _interval(axis, x):
+    """The interval [axis[i], axis[i + 1]] holding x (the last one for x on its upper end)."""
+    return max(k for k in range(len(axis) - 1) if axis[k] <= x)
 
 
-def linear(x_axis, values, x):
-    """1-D table value at x inside the grid."""
-    i, t = _segment(x_axis, x)
+def _in_segment(x_axis, values, x, i):
+    t = (x - x_axis[i]) / (x_axis[i + 1] - x_axis[i])
     return (1 - t) * values[i] + t * values[i + 1]
 
 
-def bilinear(x_axis, y_axis, table, x, y):
-    """Table value at (x, y), both inside the grid (as OpenSTA interpolates)."""
-    i, tx = _segment(x_axis, x)
-    j, ty = _segment(y_axis, y)
+def _in_cell(x_axis, y_axis, table, x, y, i, j):
+    """The bilinear surface through the corners of cell (i, j) at (x, y), x and y anywhere."""
+    tx = (x - x_axis[i]) / (x_axis[i + 1] - x_axis[i])
+    ty = (y - y_axis[j]) / (y_axis[j + 1] - y_axis[j])
     return ((1 - tx) * (1 - ty) * table[i][j] + tx * (1 - ty) * table[i + 1][j]
             + (1 - tx) * ty * table[i][j + 1] + tx * ty * table[i + 1][j + 1])
 
 
+def linear(x_axis, values, x):
+    """1-D table value at x inside the grid, from the two ends of the interval holding it."""
+    return _in_segment(x_axis, values, x, _interval(x_axis, x))
+
+
+def bilinear(x_axis, y_axis, table, x, y):
+    """Table value at (x, y), both inside the grid: x on index_1, y on index_2, from the corners
+    of the cell holding the point (as OpenSTA interpolates)."""
+    return _in_cell(x_axis, y_axis, table, x, y, _interval(x_axis, x), _interval(y_axis, y))
+
+
+def _tables_2d():
+    """(x axis, y axis, table, points) of every 2-D table a test below queries."""
+    out = [(SLEW, CAP, t, DELAY_POINTS) for tables in ARCS.values() for t in tables.values()]
+    out += [(SLEW, CAP, t, DELAY_POINTS) for t in DFRTP_CLK_Q.values()]
+    out += [(SLEW, CAP, SLOW_CLEAR_FALL_TRANSITION, DELAY_POINTS)]
+    out += [(SLEW, PSLEW, t, CONSTRAINT_POINTS) for group in (RECOVERY, REMOVAL, NON_SEQ_SETUP, NON_SEQ_HOLD)
+            for t in group.values()]
+    return out
+
+
+# --------------------------------------------------------------------------- the reference itself
+
+@pytest.mark.parametrize("x_axis, y_axis, table, points", _tables_2d())
+def test_bilinear_reference(x_axis, y_axis, table, points):
+    """bilinear() gives the table on the grid, the mean of a cell's corners at its centre and the
+    mean of two neighbours halfway along an axis."""
+    n, m = len(x_axis), len(y_axis)
+    for i in range(n):
+        for j in range(m):
+            assert bilinear(x_axis, y_axis, table, x_axis[i], y_axis[j]) == pytest.approx(table[i][j], abs=1e-12)
+    for i in range(n - 1):
+        xm = (x_axis[i] + x_axis[i + 1]) / 2
+        for j in range(m - 1):
+            ym = (y_axis[j] + y_axis[j + 1]) / 2
+            corners = table[i][j] + table[i + 1][j] + table[i][j + 1] + table[i + 1][j + 1]
+            assert bilinear(x_axis, y_axis, table, xm, ym) == pytest.approx(corners / 4, abs=1e-12)
+        for j in range(m):
+            assert bilinear(x_axis, y_axis, table, xm, y_axis[j]) == pytest.approx(
+                (table[i][j] + table[i + 1][j]) / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("values", [t for pair in WIDTH.values() for t in pair if t is not None])
+def test_linear_reference(values):
+    for i, x in enumerate(SLEW):
+        assert linear(SLEW, values, x) == pytest.approx(values[i], abs=1e-12)
+    for i in range(len(SLEW) - 1):
+        xm = (SLEW[i] + SLEW[i + 1]) / 2
+        assert linear(SLEW, values, xm) == pytest.approx((values[i] + values[i + 1]) / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("x_axis, y_axis, table, points", _tables_2d())
+def test_tables_and_points_tell_intervals_and_axes_apart(x_axis, y_axis, table, points):
+    """The four corners of every cell differ (diagonals included); the points are off the grid on
+    both axes and reach the first and the last interval of each; at every point the cell of any
+    other interval, or the two axes swapped, give a value at least APART away."""
+    for i in range(len(x_axis) - 1):
+        for j in range(len(y_axis) - 1):
+            corners = (table[i][j], table[i + 1][j], table[i][j + 1], table[i + 1][j + 1])
+            assert len(set(corners)) == 4, (i, j, corners)
+    assert all(x not in x_axis and y not in y_axis for x, y in points)
+    for k, axis in enumerate((x_axis, y_axis)):
+        assert {_interval(axis, p[k]) for p in points} == {0, len(axis) - 2}
+    assert any(_interval(x_axis, x) == len(x_axis) - 2 and _interval(y_axis, y) == len(y_axis) - 2 for x, y in points)
+    for x, y in points:
+        want = bilinear(x_axis, y_axis, table, x, y)
+        others = [_in_cell(x_axis, y_axis, table, x, y, i, j) for i in range(len(x_axis) - 1)
+                  for j in range(len(y_axis) - 1) if (i, j) != (_interval(x_axis, x), _interval(y_axis, y))]
+        # swapped: y looked up on index_1 and x on index_2 (off an axis: its end cell, extrapolated)
+        i = max((k for k in range(len(x_axis) - 1) if x_axis[k] <= y), default=0)
+        j = max((k for k in range(len(y_axis) - 1) if y_axis[k] <= x), default=0)
+        others.append(_in_cell(x_axis, y_axis, table, y, x, i, j))
+        assert all(abs(o - want) >= APART for o in others), (x, y, want, others)
+
+
+@pytest.mark.parametrize("values", [t for pair in WIDTH.values() for t in pair if t is not None])
+def test_width_tables_and_slews_tell_intervals_apart(values):
+    assert all(x not in SLEW for x in WIDTH_SLEWS)
+    assert {_interval(SLEW, x) for x in WIDTH_SLEWS} == {0, len(SLEW) - 2}
+    for x in WIDTH_SLEWS:
+        other = [_in_segment(SLEW, values, x, i) for i in range(len(SLEW) - 1) if i != _interval(SLEW, x)]
+        assert all(abs(o - linear(SLEW, values, x)) >= APART for o in other), (x, values)
+
+
 # --------------------------------------------------------------------------- clear/preset delay
 
-@pytest.mark.parametrize("slew_ns, load_pf", [(0.5, 0.01), (0.3, 0.05), (0.75, 0.004)],
-                         ids=["on_grid", "off_grid", "off_grid_2"])
+@pytest.mark.parametrize("slew_ns, load_pf", [(0.5, 0.01)] + DELAY_POINTS, ids=["on_grid"] + IDS)
 @pytest.mark.parametrize("arc", list(ARCS), ids=lambda a: f"{a[0].split('__')[1]}_{a[1]}_{a[2]}")
 def test_async_delay_interpolates(tmp_path, arc, slew_ns, load_pf):
     cell, related, pin = arc
@@ -126,25 +221,28 @@ def test_async_delay_interpolates(tmp_path, arc, slew_ns, load_pf):
                                               "transition": got[f"{out_rf}_transition"]}
 
 
-def test_async_delay_hand_values(tmp_path):
-    got = sta_async_delay(DFRTP_LIB, DFRTP, "RESET_B", "Q", 0.3 * NS, 0.05 * PF, tmp_path)
-    # slew halfway 0.1..0.5 -> (0.27, 0.395, 0.995); load 4/9 of 0.01..0.1: 0.395 + 4/9 * 0.6 ns
-    assert got["cell_fall"] == pytest.approx((0.395 + 4 / 9 * 0.6) * NS, abs=TOL)
-    # (0.095, 0.57): 0.095 + 4/9 * 0.475 = 0.306111 ns -- the clear arc's own transition, not
-    # Q's worst slew (CLK->Q's fall_transition is 0.90 ns and more)
-    assert got["fall_transition"] == pytest.approx((0.095 + 4 / 9 * 0.475) * NS, abs=TOL)
+@pytest.mark.parametrize("slew_ns, load_pf", DELAY_POINTS, ids=IDS)
+def test_async_delay_transition_is_the_clear_arcs_own(tmp_path, slew_ns, load_pf):
+    # the clear arc's own transition, not Q's worst slew (CLK->Q's fall_transition is 0.90 ns
+    # and more)
+    tables = ARCS[(DFRTP, "RESET_B", "Q")]
+    got = sta_async_delay(DFRTP_LIB, DFRTP, "RESET_B", "Q", slew_ns * NS, load_pf * PF, tmp_path)
+    want = bilinear(SLEW, CAP, tables["fall_transition"], slew_ns, load_pf)
+    assert want < CLK_Q_FALL_TRANSITION_MIN <= min(v for row in DFRTP_CLK_Q["fall_transition"] for v in row)
+    assert got["fall_transition"] == pytest.approx(want * NS, abs=TOL)
     assert got["fall_transition"] < CLK_Q_FALL_TRANSITION_MIN * NS
 
 
 def test_async_delay_wrong_sense_is_not_timed_from_fall(tmp_path):
     # fault: the clear arc says negative_unate; OpenSTA then times RESET_B RISE -> Q fall and
     # no path from RESET_B fall: reported as such, not as an OpenSTA failure
-    got = sta_async_delay(CASES / "synth_dfrtp_clear_negative.lib", DFRTP, "RESET_B", "Q", 0.3 * NS,
-                          0.05 * PF, tmp_path)
+    got = sta_async_delay(CASES / "synth_dfrtp_clear_negative.lib", DFRTP, "RESET_B", "Q", LAST[0] * NS,
+                          LAST[1] * PF, tmp_path)
     assert got["timed"][("fall", "fall")] is False
     assert got["timed"][("rise", "fall")] is True
     assert got["paths"][("fall", "fall")] is None
-    assert got["paths"][("rise", "fall")]["delay"] == pytest.approx((0.395 + 4 / 9 * 0.6) * NS, abs=TOL)
+    want = bilinear(SLEW, CAP, ARCS[(DFRTP, "RESET_B", "Q")]["cell_fall"], *LAST)
+    assert got["paths"][("rise", "fall")]["delay"] == pytest.approx(want * NS, abs=TOL)
     assert got["cell_rise"] is None
 
 
@@ -154,26 +252,29 @@ def test_async_delay_unknown_pin_is_an_error(tmp_path):
     assert any("SET_B" in line for line in err.value.lines)
 
 
+@pytest.mark.parametrize("slew_ns, load_pf", [DELAY_POINTS[0], LAST], ids=IDS[:2])
 @pytest.mark.parametrize("lib", ["synth_dfrtp.lib", "synth_dfrtp_slow_clear.lib"], ids=["fast_clear", "slow_clear"])
-def test_clk_to_q_of_async_flop_is_the_clock_arc(tmp_path, lib):
+def test_clk_to_q_of_async_flop_is_the_clock_arc(tmp_path, lib, slew_ns, load_pf):
     # Q's worst fall slew is the clear arc's in slow_clear (RESET_B open, slew 0: 1.54 ns and
     # more); sta_clk_to_q must give CLK->Q's own transition all the same
-    got = sta_clk_to_q(CASES / lib, DFRTP, 0.3 * NS, 0.05 * PF, tmp_path, clk_pin="CLK", q_pin="Q")
+    got = sta_clk_to_q(CASES / lib, DFRTP, slew_ns * NS, load_pf * PF, tmp_path, clk_pin="CLK", q_pin="Q")
     for key, table in DFRTP_CLK_Q.items():
-        assert got[key] == pytest.approx(bilinear(SLEW, CAP, table, 0.3, 0.05) * NS, abs=TOL), key
+        assert got[key] == pytest.approx(bilinear(SLEW, CAP, table, slew_ns, load_pf) * NS, abs=TOL), key
 
 
-def test_async_delay_slow_clear_transition(tmp_path):
+@pytest.mark.parametrize("slew_ns, load_pf", [DELAY_POINTS[0], LAST], ids=IDS[:2])
+def test_async_delay_slow_clear_transition(tmp_path, slew_ns, load_pf):
     # and the other way round: the clear arc's transition, above CLK->Q's
-    got = sta_async_delay(CASES / "synth_dfrtp_slow_clear.lib", DFRTP, "RESET_B", "Q", 0.3 * NS, 0.05 * PF,
-                          tmp_path)
-    assert got["fall_transition"] == pytest.approx(
-        bilinear(SLEW, CAP, SLOW_CLEAR_FALL_TRANSITION, 0.3, 0.05) * NS, abs=TOL)
+    got = sta_async_delay(CASES / "synth_dfrtp_slow_clear.lib", DFRTP, "RESET_B", "Q", slew_ns * NS,
+                          load_pf * PF, tmp_path)
+    want = bilinear(SLEW, CAP, SLOW_CLEAR_FALL_TRANSITION, slew_ns, load_pf)
+    assert want > max(v for row in DFRTP_CLK_Q["fall_transition"] for v in row)
+    assert got["fall_transition"] == pytest.approx(want * NS, abs=TOL)
 
 
 # --------------------------------------------------------------------------- recovery / removal
 
-@pytest.mark.parametrize("clk_ns, pin_ns", [(0.3, 0.2), (0.75, 0.8)], ids=["p1", "p2"])
+@pytest.mark.parametrize("clk_ns, pin_ns", CONSTRAINT_POINTS, ids=IDS)
 @pytest.mark.parametrize("cell, pin", list(RECOVERY), ids=lambda v: v if isinstance(v, str) else None)
 def test_recovery_removal_interpolate(tmp_path, cell, pin, clk_ns, pin_ns):
     lib = DFRTP_LIB if cell == DFRTP else DFBBP_LIB
@@ -185,30 +286,24 @@ def test_recovery_removal_interpolate(tmp_path, cell, pin, clk_ns, pin_ns):
         bilinear(SLEW, PSLEW, REMOVAL[(cell, pin)], clk_ns, pin_ns) * NS, abs=TOL)
 
 
-def test_recovery_removal_hand_values(tmp_path):
-    got = sta_recovery_removal(DFRTP_LIB, DFRTP, "RESET_B", 0.3 * NS, 0.2 * NS, tmp_path, clk_pin="CLK")
-    # CLK halfway 0.1..0.5, RESET_B 1/3 along 0.05..0.5: 0.14 + 0.1/3 and 0.19 - 0.1/3 ns
-    assert got["recovery_rising"] == pytest.approx((0.14 + 0.1 / 3) * NS, abs=TOL)
-    assert got["removal_rising"] == pytest.approx((0.19 - 0.1 / 3) * NS, abs=TOL)
-
-
 def test_recovery_removal_on_falling_pin_edge_is_none(tmp_path):
     # the tables are rise_constraint only: RESET_B falling (assertion) has no such check
-    got = sta_recovery_removal(DFRTP_LIB, DFRTP, "RESET_B", 0.3 * NS, 0.2 * NS, tmp_path, clk_pin="CLK",
-                               pin_edge="fall")
+    got = sta_recovery_removal(DFRTP_LIB, DFRTP, "RESET_B", C_LAST[0] * NS, C_LAST[1] * NS, tmp_path,
+                               clk_pin="CLK", pin_edge="fall")
     assert got == {"recovery_rising": None, "removal_rising": None}
 
 
 def test_recovery_against_falling_clock_is_none(tmp_path):
-    got = sta_recovery_removal(CASES / "synth_dfrtp_recovery_falling.lib", DFRTP, "RESET_B", 0.3 * NS,
-                               0.2 * NS, tmp_path, clk_pin="CLK")
+    got = sta_recovery_removal(CASES / "synth_dfrtp_recovery_falling.lib", DFRTP, "RESET_B", C_LAST[0] * NS,
+                               C_LAST[1] * NS, tmp_path, clk_pin="CLK")
     assert got["recovery_rising"] is None
-    assert got["removal_rising"] == pytest.approx((0.19 - 0.1 / 3) * NS, abs=TOL)
+    want = bilinear(SLEW, PSLEW, REMOVAL[(DFRTP, "RESET_B")], *C_LAST)
+    assert got["removal_rising"] == pytest.approx(want * NS, abs=TOL)
 
 
 # --------------------------------------------------------------------------- min pulse width
 
-@pytest.mark.parametrize("slew_ns", [0.2, 0.75])
+@pytest.mark.parametrize("slew_ns", WIDTH_SLEWS)
 @pytest.mark.parametrize("cell, pin", list(WIDTH), ids=lambda v: v if isinstance(v, str) else None)
 def test_min_pulse_width_interpolates(tmp_path, cell, pin, slew_ns):
     lib = DFRTP_LIB if cell == DFRTP else DFBBP_LIB
@@ -221,20 +316,14 @@ def test_min_pulse_width_interpolates(tmp_path, cell, pin, slew_ns):
             assert got[key] == pytest.approx(linear(SLEW, table, slew_ns) * NS, abs=TOL), key
 
 
-def test_min_pulse_width_hand_values(tmp_path):
-    got = sta_min_pulse_width(DFRTP_LIB, DFRTP, "RESET_B", 0.2 * NS, tmp_path)
-    # 1/4 along 0.1..0.5: 0.32 + 0.025 ns low pulse; no high pulse table
-    assert got == {"rise_constraint": None, "fall_constraint": pytest.approx(0.345 * NS, abs=TOL)}
-
-
 def test_min_pulse_width_missing_table_is_none(tmp_path):
-    got = sta_min_pulse_width(CASES / "synth_dfrtp_no_width.lib", DFRTP, "RESET_B", 0.2 * NS, tmp_path)
+    got = sta_min_pulse_width(CASES / "synth_dfrtp_no_width.lib", DFRTP, "RESET_B", WIDTH_SLEWS[1] * NS, tmp_path)
     assert got == {"rise_constraint": None, "fall_constraint": None}
 
 
 # --------------------------------------------------------------------------- non_seq
 
-@pytest.mark.parametrize("rel_ns, pin_ns", [(0.3, 0.2), (0.75, 0.8)], ids=["p1", "p2"])
+@pytest.mark.parametrize("rel_ns, pin_ns", CONSTRAINT_POINTS, ids=IDS)
 @pytest.mark.parametrize("pin, related", list(NON_SEQ_SETUP), ids=lambda v: v if isinstance(v, str) else None)
 def test_non_seq_interpolates(tmp_path, pin, related, rel_ns, pin_ns):
     got = sta_non_seq(DFBBP_LIB, DFBBP, pin, related, rel_ns * NS, pin_ns * NS, tmp_path)
@@ -247,54 +336,56 @@ def test_non_seq_interpolates(tmp_path, pin, related, rel_ns, pin_ns):
     assert got[("non_seq_hold_rising", "fall_constraint")] is None
 
 
-def test_non_seq_hand_values(tmp_path):
-    got = sta_non_seq(DFBBP_LIB, DFBBP, "RESET_B", "SET_B", 0.3 * NS, 0.2 * NS, tmp_path)
-    # SET_B halfway: (0.10, 0.20, 0.40) and (0.155, 0.105, 0.055); RESET_B 1/3 along 0.05..0.5
-    assert got[("non_seq_setup_rising", "rise_constraint")] == pytest.approx((0.10 + 0.1 / 3) * NS, abs=TOL)
-    assert got[("non_seq_hold_rising", "rise_constraint")] == pytest.approx((0.155 - 0.05 / 3) * NS, abs=TOL)
-
-
 def test_non_seq_against_falling_edge_is_none(tmp_path):
-    got = sta_non_seq(CASES / "synth_dfbbp_non_seq_falling.lib", DFBBP, "RESET_B", "SET_B", 0.3 * NS,
-                      0.2 * NS, tmp_path)
+    got = sta_non_seq(CASES / "synth_dfbbp_non_seq_falling.lib", DFBBP, "RESET_B", "SET_B", C_LAST[0] * NS,
+                      C_LAST[1] * NS, tmp_path)
     assert got[("non_seq_setup_rising", "rise_constraint")] is None
-    assert got[("non_seq_hold_rising", "rise_constraint")] == pytest.approx((0.155 - 0.05 / 3) * NS, abs=TOL)
+    want = bilinear(SLEW, PSLEW, NON_SEQ_HOLD[("RESET_B", "SET_B")], *C_LAST)
+    assert got[("non_seq_hold_rising", "rise_constraint")] == pytest.approx(want * NS, abs=TOL)
 
 
 # --------------------------------------------------------------------------- G1 helper
 
+# (clock slew ns, RESET_B's and D's slew ns, Q's load pF): the recovery/removal point is
+# (clock, RESET_B) on the constraint axes, the clear arc's (RESET_B, load) on the delay axes
+G1_POINTS = [(0.2, 0.4, 0.004), (0.9, 0.6, 0.055)]
+
+
+@pytest.mark.parametrize("clk, arst, load", G1_POINTS, ids=IDS[:2])
 @pytest.mark.parametrize("cell", [DFRTP, DFBBP], ids=["dfrtp", "dfbbp"])
-def test_async_checks_report_delay_recovery_removal_width(tmp_path, cell):
+def test_async_checks_report_delay_recovery_removal_width(tmp_path, cell, clk, arst, load):
     lib = DFRTP_LIB if cell == DFRTP else DFBBP_LIB
     got = sta_async_checks([lib], cell, tmp_path, clk_pin="CLK", d_pin="D", async_pin="RESET_B", q_pin="Q",
-                           clk_slew_s=0.3 * NS, in_slew_s=0.2 * NS, out_load_f=0.05 * PF)
-    delay = bilinear(SLEW, CAP, ARCS[(cell, "RESET_B", "Q")]["cell_fall"], 0.2, 0.05) * NS
+                           clk_slew_s=clk * NS, in_slew_s=arst * NS, out_load_f=load * PF)
+    delay = bilinear(SLEW, CAP, ARCS[(cell, "RESET_B", "Q")]["cell_fall"], arst, load) * NS
     assert got["async_delay"] == {("rise", "rise"): None, ("rise", "fall"): None,
                                   ("fall", "rise"): None, ("fall", "fall"): pytest.approx(delay, abs=TOL)}
     rec, rem = got["recovery"], got["removal"]
     assert rec["check"] == "recovery" and rec["data_edge"] == "rise" and rec["endpoint"] == "ff/RESET_B"
-    assert rec["library_time"] == pytest.approx(bilinear(SLEW, PSLEW, RECOVERY[(cell, "RESET_B")], 0.3, 0.2) * NS,
+    assert rec["library_time"] == pytest.approx(bilinear(SLEW, PSLEW, RECOVERY[(cell, "RESET_B")], clk, arst) * NS,
                                                 abs=TOL)
     assert rem["check"] == "removal" and rem["data_edge"] == "rise"
-    assert rem["library_time"] == pytest.approx(bilinear(SLEW, PSLEW, REMOVAL[(cell, "RESET_B")], 0.3, 0.2) * NS,
+    assert rem["library_time"] == pytest.approx(bilinear(SLEW, PSLEW, REMOVAL[(cell, "RESET_B")], clk, arst) * NS,
                                                 abs=TOL)
     high, low = WIDTH[(cell, "CLK")]
-    assert got["min_pulse_width"]["CLK"] == {"rise_constraint": pytest.approx(linear(SLEW, high, 0.3) * NS, abs=TOL),
-                                             "fall_constraint": pytest.approx(linear(SLEW, low, 0.3) * NS, abs=TOL)}
+    assert got["min_pulse_width"]["CLK"] == {"rise_constraint": pytest.approx(linear(SLEW, high, clk) * NS, abs=TOL),
+                                             "fall_constraint": pytest.approx(linear(SLEW, low, clk) * NS, abs=TOL)}
     # OpenSTA checks pulse widths only where a clock arrives: none on the reset pin in a design
     assert got["min_pulse_width"]["RESET_B"] == {"rise_constraint": None, "fall_constraint": None}
 
 
 def test_async_checks_faults(tmp_path):
-    kw = dict(clk_pin="CLK", d_pin="D", async_pin="RESET_B", q_pin="Q")
+    clk, arst, load = G1_POINTS[1]
+    kw = dict(clk_pin="CLK", d_pin="D", async_pin="RESET_B", q_pin="Q",
+              clk_slew_s=clk * NS, in_slew_s=arst * NS, out_load_f=load * PF)
     neg = sta_async_checks([CASES / "synth_dfrtp_clear_negative.lib"], DFRTP, tmp_path / "neg", **kw)
     assert neg["async_delay"][("fall", "fall")] is None
-    # defaults: 0.1 ns, 0.001 pF, the table's corner
-    assert neg["async_delay"][("rise", "fall")] == pytest.approx(0.22 * NS, abs=TOL)
+    want = bilinear(SLEW, CAP, ARCS[(DFRTP, "RESET_B", "Q")]["cell_fall"], arst, load)
+    assert neg["async_delay"][("rise", "fall")] == pytest.approx(want * NS, abs=TOL)
     rec = sta_async_checks([CASES / "synth_dfrtp_recovery_falling.lib"], DFRTP, tmp_path / "rec", **kw)
     assert rec["recovery"] is None
-    # CLK 0.1 ns on the grid, RESET_B 0.1 ns 1/9 along 0.05..0.5: 0.14 - 0.1/9 ns
-    assert rec["removal"]["library_time"] == pytest.approx((0.14 - 0.1 / 9) * NS, abs=TOL)
+    want = bilinear(SLEW, PSLEW, REMOVAL[(DFRTP, "RESET_B")], clk, arst)
+    assert rec["removal"]["library_time"] == pytest.approx(want * NS, abs=TOL)
 
 
 # --------------------------------------------------------------------------- G2 Yosys

@@ -280,10 +280,17 @@ def sta_rows(ctx: Context, path: Path, c: Characterisation, ind: A.Independent, 
 
 
 def g4_points_of(r) -> list[tuple]:
-    """The G4 points of the arc's family that lie inside the written index (between its first and
-    last entry on each axis: OpenSTA interpolates there, never extrapolates); none is an error."""
+    """The G4 points of the arc: its family's fixed points that lie inside the written index
+    (between its first and last entry on each axis: OpenSTA interpolates there, never
+    extrapolates) and on no index entry, then, unless one of them already lies inside the last
+    interval of every axis, A.g4_last_point of the index.  They depend on the arc's family and
+    its index alone; none is an error."""
     axes = (r.index_1,) if r.index_2 is None else (r.index_1, r.index_2)
-    pts = [p for p in A.g4_points(r.arc) if all(ix[0] < x < ix[-1] for x, ix in zip(p, axes))]
+    pts = [p for p in A.g4_points(r.arc)
+           if all(ix[0] < x < ix[-1] and not A.on_index(x, ix) for x, ix in zip(p, axes))]
+    last = A.g4_last_point(*axes)
+    if last is not None and not any(A.in_last_interval(p, axes) for p in pts):
+        pts.append(last)
     if not pts:
         raise ValueError(f"{r.arc.pin} {r.arc.timing_type.value}: no G4 point inside the index {axes}")
     return pts

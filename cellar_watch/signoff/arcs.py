@@ -25,11 +25,16 @@ SETUP_HOLD = (TT.SETUP_RISING, TT.HOLD_RISING)
 ASYNC_CONSTRAINTS = (TT.RECOVERY_RISING, TT.REMOVAL_RISING, TT.NON_SEQ_SETUP_RISING, TT.NON_SEQ_HOLD_RISING)
 PULSE = (TT.MIN_PULSE_WIDTH,)
 
-#: off-grid points of G4 (never on an index), per arc family
+#: off-grid points of G4 (never on an index), per arc family; G4 also takes a point of its own in
+#: the last interval of every axis of the arc's index (g4_last_point)
 G4_DELAY_POINTS = [(0.05 * NS, 3 * FF), (0.05 * NS, 60 * FF), (0.6 * NS, 3 * FF), (0.6 * NS, 60 * FF)]
 G4_SETUP_HOLD_POINTS = [(0.25 * NS, 0.1 * NS), (1.0 * NS, 0.75 * NS)]
 G4_ASYNC_POINTS = [(0.25 * NS, 0.1 * NS)]
 G4_PULSE_SLEWS = [(0.25 * NS,)]
+#: where g4_last_point sits in the last interval of index_1 and of index_2: this fraction of the way
+#: from index[-2] to index[-1] (two fractions: on an index whose two axes are equal the point is off
+#: the diagonal, so swapped axes would move it)
+G4_LAST_INTERVAL_FRACTIONS = (0.4, 0.6)
 
 
 def arc_name(arc) -> str:
@@ -83,8 +88,40 @@ def g7_points(index_1, index_2) -> list[tuple]:
 
 
 def g4_points(arc) -> list[tuple]:
+    """The fixed off-grid points of the arc's family (SI)."""
     return {"delay": G4_DELAY_POINTS, "setup_hold": G4_SETUP_HOLD_POINTS, "async_constraint": G4_ASYNC_POINTS,
             "pulse": G4_PULSE_SLEWS}[family(arc)]
+
+
+def on_index(x: float, ix) -> bool:
+    """Whether x is an entry of the index (to a part in 1e9)."""
+    return any(abs(x - v) <= 1e-9 * abs(v) for v in ix)
+
+
+def in_last_interval(pt: tuple, axes) -> bool:
+    """Whether the point lies strictly inside the last interval of every axis."""
+    return all(ix[-2] < x < ix[-1] for x, ix in zip(pt, axes))
+
+
+def _last_interval_value(ix, fraction: float) -> float:
+    """``fraction`` of the way along the last interval of ``ix``; rounded to three digits (as
+    the gates' names print it) when that stays at least a quarter of the interval from both ends."""
+    lo, hi = ix[-2], ix[-1]
+    exact = lo + fraction * (hi - lo)
+    nice = float(f"{exact:.3g}")
+    quarter = (hi - lo) / 4
+    return nice if lo + quarter <= nice <= hi - quarter else exact
+
+
+def g4_last_point(index_1, index_2=None) -> tuple | None:
+    """G4's point inside the last interval of every axis of the index ((x,) for a 1-D index, in
+    the index's SI units), a quarter of the interval or more from its ends: never on the grid, and
+    where OpenSTA's interpolation spans the widest step of the kit's indices.  None when an axis
+    has no interval."""
+    axes = (index_1,) if index_2 is None else (index_1, index_2)
+    if any(len(ix) < 2 or not ix[-2] < ix[-1] for ix in axes):
+        return None
+    return tuple(_last_interval_value(ix, f) for ix, f in zip(axes, G4_LAST_INTERVAL_FRACTIONS))
 
 
 def g5_points(index_1, index_2) -> list[tuple]:

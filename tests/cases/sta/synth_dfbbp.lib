@@ -1,6 +1,7 @@
 /* cellar-watch test input: a SYNTHETIC dfbbp_1-like flop (asynchronous active-low clear and preset) with
-   made-up round numbers.  Not characterised, not from the kit: chosen so OpenSTA's results can
-   be checked by hand (bilinear / linear interpolation).  Units: ns, pF.
+   made-up numbers.  Not characterised, not from the kit.  The four corners of every cell of
+   a 3x3 table differ, so tests/test_sta_async.py's own bilinear (2-D) and linear (1-D)
+   interpolation of these tables tells an interval or an axis apart.  Units: ns, pF.
    Variants: synth_dfbbp_*.lib. */
 library (cw_synth_hd_async) {
   delay_model : table_lookup;
@@ -76,20 +77,20 @@ library (cw_synth_hd_async) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.10, 0.20, 0.30", "0.15, 0.25, 0.40", "0.20, 0.30, 0.50");
+          values ("0.10, 0.211, 0.311", "0.163, 0.337, 0.417", "0.205, 0.383, 0.544");
         }
         fall_constraint (constraint_3x3) {
-          values ("0.20, 0.30, 0.40", "0.25, 0.40, 0.50", "0.30, 0.50, 0.70");
+          values ("0.20, 0.311, 0.411", "0.263, 0.487, 0.517", "0.305, 0.583, 0.744");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
-          values ("-0.05, -0.10, -0.20", "0.00, -0.05, -0.10", "0.05, 0.00, -0.05");
+          values ("-0.05, -0.089, -0.189", "0.013, 0.037, -0.083", "0.055, 0.083, -0.006");
         }
         fall_constraint (constraint_3x3) {
-          values ("-0.10, -0.20, -0.30", "-0.05, -0.10, -0.20", "0.00, -0.05, -0.10");
+          values ("-0.10, -0.189, -0.289", "-0.037, -0.013, -0.183", "0.005, 0.033, -0.056");
         }
       }
     }
@@ -100,14 +101,14 @@ library (cw_synth_hd_async) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.17, 0.27, 0.47", "0.13, 0.23, 0.43", "0.07, 0.17, 0.37");
+          values ("0.17, 0.281, 0.481", "0.143, 0.317, 0.447", "0.075, 0.253, 0.414");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.15, 0.05, -0.15", "0.25, 0.15, -0.05", "0.35, 0.25, 0.05");
+          values ("0.15, 0.061, -0.139", "0.263, 0.237, -0.033", "0.355, 0.333, 0.094");
         }
       }
       timing () {
@@ -121,14 +122,14 @@ library (cw_synth_hd_async) {
         related_pin : "SET_B";
         timing_type : non_seq_setup_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.11, 0.21, 0.41", "0.09, 0.19, 0.39", "0.05, 0.15, 0.35");
+          values ("0.11, 0.221, 0.421", "0.103, 0.277, 0.407", "0.055, 0.233, 0.394");
         }
       }
       timing () {
         related_pin : "SET_B";
         timing_type : non_seq_hold_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.13, 0.08, 0.03", "0.18, 0.13, 0.08", "0.23, 0.18, 0.13");
+          values ("0.13, 0.091, 0.041", "0.193, 0.217, 0.097", "0.235, 0.263, 0.174");
         }
       }
     }
@@ -139,14 +140,14 @@ library (cw_synth_hd_async) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.18, 0.28, 0.48", "0.14, 0.24, 0.44", "0.08, 0.18, 0.38");
+          values ("0.18, 0.291, 0.491", "0.153, 0.327, 0.457", "0.085, 0.263, 0.424");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.16, 0.06, -0.14", "0.26, 0.16, -0.04", "0.36, 0.26, 0.06");
+          values ("0.16, 0.071, -0.129", "0.273, 0.247, -0.023", "0.365, 0.343, 0.104");
         }
       }
       timing () {
@@ -160,14 +161,14 @@ library (cw_synth_hd_async) {
         related_pin : "RESET_B";
         timing_type : non_seq_setup_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.12, 0.22, 0.42", "0.10, 0.20, 0.40", "0.06, 0.16, 0.36");
+          values ("0.12, 0.231, 0.431", "0.113, 0.287, 0.417", "0.065, 0.243, 0.404");
         }
       }
       timing () {
         related_pin : "RESET_B";
         timing_type : non_seq_hold_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.14, 0.09, 0.04", "0.19, 0.14, 0.09", "0.24, 0.19, 0.14");
+          values ("0.14, 0.101, 0.051", "0.203, 0.227, 0.107", "0.245, 0.273, 0.184");
         }
       }
     }
@@ -180,16 +181,16 @@ library (cw_synth_hd_async) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.33, 0.43, 1.03", "0.43, 0.53, 1.23", "0.53, 0.73, 1.53");
+          values ("0.33, 0.441, 1.041", "0.443, 0.617, 1.247", "0.535, 0.813, 1.574");
         }
         cell_fall (delay_3x3) {
-          values ("0.38, 0.48, 1.13", "0.48, 0.63, 1.33", "0.63, 0.83, 1.73");
+          values ("0.38, 0.491, 1.141", "0.493, 0.717, 1.347", "0.635, 0.913, 1.774");
         }
         rise_transition (delay_3x3) {
-          values ("0.95, 0.96, 0.97", "0.955, 0.965, 0.975", "0.96, 0.97, 0.98");
+          values ("0.95, 0.971, 0.981", "0.968, 1.052, 0.992", "0.965, 1.053, 1.024");
         }
         fall_transition (delay_3x3) {
-          values ("0.90, 0.92, 0.94", "0.91, 0.93, 0.95", "0.92, 0.94, 0.96");
+          values ("0.90, 0.931, 0.951", "0.923, 1.017, 0.967", "0.925, 1.023, 1.004");
         }
       }
       timing () {
@@ -197,10 +198,10 @@ library (cw_synth_hd_async) {
         timing_type : clear;
         timing_sense : positive_unate;
         cell_fall (delay_3x3) {
-          values ("0.24, 0.34, 0.94", "0.34, 0.49, 1.09", "0.49, 0.64, 1.34");
+          values ("0.24, 0.351, 0.951", "0.353, 0.577, 1.107", "0.495, 0.723, 1.384");
         }
         fall_transition (delay_3x3) {
-          values ("0.05, 0.08, 0.53", "0.08, 0.13, 0.63", "0.13, 0.21, 0.73");
+          values ("0.05, 0.091, 0.541", "0.093, 0.217, 0.647", "0.135, 0.293, 0.774");
         }
       }
       timing () {
@@ -208,10 +209,10 @@ library (cw_synth_hd_async) {
         timing_type : preset;
         timing_sense : negative_unate;
         cell_rise (delay_3x3) {
-          values ("0.27, 0.37, 0.97", "0.37, 0.52, 1.12", "0.52, 0.67, 1.37");
+          values ("0.27, 0.381, 0.981", "0.383, 0.607, 1.137", "0.525, 0.753, 1.414");
         }
         rise_transition (delay_3x3) {
-          values ("0.06, 0.09, 0.56", "0.09, 0.15, 0.66", "0.15, 0.24, 0.76");
+          values ("0.06, 0.101, 0.571", "0.103, 0.237, 0.677", "0.155, 0.323, 0.804");
         }
       }
     }
@@ -224,16 +225,16 @@ library (cw_synth_hd_async) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.40, 0.50, 1.10", "0.50, 0.60, 1.30", "0.60, 0.80, 1.60");
+          values ("0.40, 0.511, 1.111", "0.513, 0.687, 1.317", "0.605, 0.883, 1.644");
         }
         cell_fall (delay_3x3) {
-          values ("0.42, 0.52, 1.15", "0.52, 0.67, 1.35", "0.67, 0.87, 1.77");
+          values ("0.42, 0.531, 1.161", "0.533, 0.757, 1.367", "0.675, 0.953, 1.814");
         }
         rise_transition (delay_3x3) {
-          values ("0.95, 0.96, 0.97", "0.955, 0.965, 0.975", "0.96, 0.97, 0.98");
+          values ("0.95, 0.971, 0.981", "0.968, 1.052, 0.992", "0.965, 1.053, 1.024");
         }
         fall_transition (delay_3x3) {
-          values ("0.90, 0.92, 0.94", "0.91, 0.93, 0.95", "0.92, 0.94, 0.96");
+          values ("0.90, 0.931, 0.951", "0.923, 1.017, 0.967", "0.925, 1.023, 1.004");
         }
       }
       timing () {
@@ -241,10 +242,10 @@ library (cw_synth_hd_async) {
         timing_type : preset;
         timing_sense : negative_unate;
         cell_rise (delay_3x3) {
-          values ("0.29, 0.39, 0.99", "0.39, 0.54, 1.14", "0.54, 0.69, 1.39");
+          values ("0.29, 0.401, 1.001", "0.403, 0.627, 1.157", "0.545, 0.773, 1.434");
         }
         rise_transition (delay_3x3) {
-          values ("0.07, 0.10, 0.57", "0.10, 0.16, 0.67", "0.16, 0.25, 0.77");
+          values ("0.07, 0.111, 0.581", "0.113, 0.247, 0.687", "0.165, 0.333, 0.814");
         }
       }
       timing () {
@@ -252,10 +253,10 @@ library (cw_synth_hd_async) {
         timing_type : clear;
         timing_sense : positive_unate;
         cell_fall (delay_3x3) {
-          values ("0.26, 0.36, 0.96", "0.36, 0.51, 1.11", "0.51, 0.66, 1.36");
+          values ("0.26, 0.371, 0.971", "0.373, 0.597, 1.127", "0.515, 0.743, 1.404");
         }
         fall_transition (delay_3x3) {
-          values ("0.055, 0.085, 0.535", "0.085, 0.135, 0.635", "0.135, 0.215, 0.735");
+          values ("0.055, 0.096, 0.546", "0.098, 0.222, 0.652", "0.14, 0.298, 0.779");
         }
       }
     }

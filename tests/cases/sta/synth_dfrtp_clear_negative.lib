@@ -1,7 +1,8 @@
 /* cellar-watch test input: synth_dfrtp.lib with one planted fault: the clear arc RESET_B->Q says timing_sense negative_unate (OpenSTA then times RESET_B rise -> Q fall, not RESET_B fall) */
 /* cellar-watch test input: a SYNTHETIC dfrtp_4-like flop (asynchronous active-low clear) with
-   made-up round numbers.  Not characterised, not from the kit: chosen so OpenSTA's results can
-   be checked by hand (bilinear / linear interpolation).  Units: ns, pF.
+   made-up numbers.  Not characterised, not from the kit.  The four corners of every cell of
+   a 3x3 table differ, so tests/test_sta_async.py's own bilinear (2-D) and linear (1-D)
+   interpolation of these tables tells an interval or an axis apart.  Units: ns, pF.
    Variants: synth_dfrtp_*.lib. */
 library (cw_synth_hd_async) {
   delay_model : table_lookup;
@@ -74,20 +75,20 @@ library (cw_synth_hd_async) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.10, 0.20, 0.30", "0.15, 0.25, 0.40", "0.20, 0.30, 0.50");
+          values ("0.10, 0.211, 0.311", "0.163, 0.337, 0.417", "0.205, 0.383, 0.544");
         }
         fall_constraint (constraint_3x3) {
-          values ("0.20, 0.30, 0.40", "0.25, 0.40, 0.50", "0.30, 0.50, 0.70");
+          values ("0.20, 0.311, 0.411", "0.263, 0.487, 0.517", "0.305, 0.583, 0.744");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
-          values ("-0.05, -0.10, -0.20", "0.00, -0.05, -0.10", "0.05, 0.00, -0.05");
+          values ("-0.05, -0.089, -0.189", "0.013, 0.037, -0.083", "0.055, 0.083, -0.006");
         }
         fall_constraint (constraint_3x3) {
-          values ("-0.10, -0.20, -0.30", "-0.05, -0.10, -0.20", "0.00, -0.05, -0.10");
+          values ("-0.10, -0.189, -0.289", "-0.037, -0.013, -0.183", "0.005, 0.033, -0.056");
         }
       }
     }
@@ -98,14 +99,14 @@ library (cw_synth_hd_async) {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.16, 0.26, 0.46", "0.12, 0.22, 0.42", "0.06, 0.16, 0.36");
+          values ("0.16, 0.271, 0.471", "0.133, 0.307, 0.437", "0.065, 0.243, 0.404");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : removal_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.14, 0.04, -0.16", "0.24, 0.14, -0.06", "0.34, 0.24, 0.04");
+          values ("0.14, 0.051, -0.149", "0.253, 0.227, -0.043", "0.345, 0.323, 0.084");
         }
       }
       timing () {
@@ -125,16 +126,16 @@ library (cw_synth_hd_async) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.31, 0.41, 1.01", "0.41, 0.51, 1.21", "0.51, 0.71, 1.51");
+          values ("0.31, 0.421, 1.021", "0.423, 0.597, 1.227", "0.515, 0.793, 1.554");
         }
         cell_fall (delay_3x3) {
-          values ("0.36, 0.46, 1.11", "0.46, 0.61, 1.31", "0.61, 0.81, 1.71");
+          values ("0.36, 0.471, 1.121", "0.473, 0.697, 1.327", "0.615, 0.893, 1.754");
         }
         rise_transition (delay_3x3) {
-          values ("0.06, 0.11, 0.81", "0.11, 0.21, 0.91", "0.21, 0.31, 1.01");
+          values ("0.06, 0.121, 0.821", "0.123, 0.297, 0.927", "0.215, 0.393, 1.054");
         }
         fall_transition (delay_3x3) {
-          values ("0.90, 0.92, 0.94", "0.91, 0.93, 0.95", "0.92, 0.94, 0.96");
+          values ("0.90, 0.931, 0.951", "0.923, 1.017, 0.967", "0.925, 1.023, 1.004");
         }
       }
       timing () {
@@ -142,10 +143,10 @@ library (cw_synth_hd_async) {
         timing_type : clear;
         timing_sense : negative_unate;
         cell_fall (delay_3x3) {
-          values ("0.22, 0.32, 0.92", "0.32, 0.47, 1.07", "0.47, 0.62, 1.32");
+          values ("0.22, 0.331, 0.931", "0.333, 0.557, 1.087", "0.475, 0.703, 1.364");
         }
         fall_transition (delay_3x3) {
-          values ("0.04, 0.07, 0.52", "0.07, 0.12, 0.62", "0.12, 0.20, 0.72");
+          values ("0.04, 0.081, 0.531", "0.083, 0.207, 0.637", "0.125, 0.283, 0.764");
         }
       }
     }

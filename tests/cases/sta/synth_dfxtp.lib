@@ -1,6 +1,7 @@
-/* cellar-watch test input: a SYNTHETIC dfxtp_1-like flop with made-up round numbers.
-   Not characterised, not from the kit: chosen so OpenSTA's results can be checked by hand
-   (bilinear interpolation).  Units: ns, pF.  Variants: synth_dfxtp_*.lib. */
+/* cellar-watch test input: a SYNTHETIC dfxtp_1-like flop with made-up numbers.
+   Not characterised, not from the kit.  The four corners of every cell of a 3x3 table
+   differ, so tests/test_sta.py's own bilinear interpolation of these tables tells an
+   interval or an axis apart.  Units: ns, pF.  Variants: synth_dfxtp_*.lib. */
 library (cw_synth_hd) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -52,25 +53,25 @@ library (cw_synth_hd) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001;
+      capacitance : 0.055;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_3x3) {
-          values ("0.10, 0.20, 0.30", "0.15, 0.25, 0.40", "0.20, 0.30, 0.50");
+          values ("0.10, 0.211, 0.311", "0.163, 0.337, 0.417", "0.205, 0.383, 0.544");
         }
         fall_constraint (constraint_3x3) {
-          values ("0.20, 0.30, 0.40", "0.25, 0.40, 0.50", "0.30, 0.50, 0.70");
+          values ("0.20, 0.311, 0.411", "0.263, 0.487, 0.517", "0.305, 0.583, 0.744");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_3x3) {
-          values ("-0.05, -0.10, -0.20", "0.00, -0.05, -0.10", "0.05, 0.00, -0.05");
+          values ("-0.05, -0.089, -0.189", "0.013, 0.037, -0.083", "0.055, 0.083, -0.006");
         }
         fall_constraint (constraint_3x3) {
-          values ("-0.10, -0.20, -0.30", "-0.05, -0.10, -0.20", "0.00, -0.05, -0.10");
+          values ("-0.10, -0.189, -0.289", "-0.037, -0.013, -0.183", "0.005, 0.033, -0.056");
         }
       }
     }
@@ -83,16 +84,16 @@ library (cw_synth_hd) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.30, 0.40, 1.00", "0.40, 0.50, 1.20", "0.50, 0.70, 1.50");
+          values ("0.30, 0.411, 1.011", "0.413, 0.587, 1.217", "0.505, 0.783, 1.544");
         }
         cell_fall (delay_3x3) {
-          values ("0.35, 0.45, 1.10", "0.45, 0.60, 1.30", "0.60, 0.80, 1.70");
+          values ("0.35, 0.461, 1.111", "0.463, 0.687, 1.317", "0.605, 0.883, 1.744");
         }
         rise_transition (delay_3x3) {
-          values ("0.05, 0.10, 0.80", "0.10, 0.20, 0.90", "0.20, 0.30, 1.00");
+          values ("0.05, 0.111, 0.811", "0.113, 0.287, 0.917", "0.205, 0.383, 1.044");
         }
         fall_transition (delay_3x3) {
-          values ("0.05, 0.08, 0.60", "0.08, 0.15, 0.70", "0.15, 0.25, 0.80");
+          values ("0.05, 0.091, 0.611", "0.093, 0.237, 0.717", "0.155, 0.333, 0.844");
         }
       }
     }

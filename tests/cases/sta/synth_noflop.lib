@@ -51,16 +51,16 @@ library (cw_synth_hd) {
         timing_type : combinational;
         timing_sense : negative_unate;
         cell_rise (delay_3x3) {
-          values ("0.10, 0.20, 0.60", "0.20, 0.30, 0.70", "0.30, 0.40, 0.80");
+          values ("0.10, 0.211, 0.611", "0.213, 0.387, 0.717", "0.305, 0.483, 0.844");
         }
         cell_fall (delay_3x3) {
-          values ("0.10, 0.20, 0.60", "0.20, 0.30, 0.70", "0.30, 0.40, 0.80");
+          values ("0.10, 0.211, 0.611", "0.213, 0.387, 0.717", "0.305, 0.483, 0.844");
         }
         rise_transition (delay_3x3) {
-          values ("0.05, 0.10, 0.50", "0.10, 0.20, 0.60", "0.20, 0.30, 0.70");
+          values ("0.05, 0.111, 0.511", "0.113, 0.287, 0.617", "0.205, 0.383, 0.744");
         }
         fall_transition (delay_3x3) {
-          values ("0.05, 0.10, 0.50", "0.10, 0.20, 0.60", "0.20, 0.30, 0.70");
+          values ("0.05, 0.111, 0.511", "0.113, 0.287, 0.617", "0.205, 0.383, 0.744");
         }
       }
     }

@@ -1,7 +1,8 @@
 # tests/cases/minmax — inputs of tests/test_minmax.py
 
 Synthetic Liberty (made-up round numbers, ns and pF; nothing from the kit), each made from the
-committed tests/cases/sta/synth_dfxtp.lib or synth_dfrtp.lib with one timing group doubled.
+tests/cases/sta/synth_dfxtp.lib or synth_dfrtp.lib as committed at 81f7716 (before their tables were
+given all-different corners) with one timing group doubled; they are copies, not kept in step.
 Each pair `_a` / `_b` holds the same two groups with their tables exchanged, so that the larger
 value of each pair of arcs comes first in OpenSTA's output in one file and second in the other.
 In every pair the larger delay and the larger transition belong to different arcs.

@@ -1,10 +1,13 @@
 # tests/cases/sta — synthetic Liberty for tests/test_sta.py and tests/test_sta_async.py
 
-Hand-written, made-up round numbers (ns, pF); nothing here comes from the kit.
+Made-up numbers (ns, pF); nothing here comes from the kit.  In every 3x3 table the four corners of
+each cell all differ (diagonals included) and the slopes change from one interval to the next, so the
+tests' own interpolation of the tables (tests/test_sta.py, tests/test_sta_async.py) at points off the
+grid, in the first and the last interval of each axis, tells a wrong interval or swapped axes apart.
 
 | file | what |
 | --- | --- |
-| synth_dfxtp.lib | `sky130_fd_sc_hd__dfxtp_1`-like flop: 3x3 CLK->Q tables, setup/hold_rising |
+| synth_dfxtp.lib | `sky130_fd_sc_hd__dfxtp_1`-like flop: 3x3 CLK->Q tables, setup/hold_rising; D's capacitance 0.055 pF (a flop pair's CLK->Q load, off the load grid) |
 | synth_dfxtp_falling_edge.lib | fault: CLK->Q arc is `falling_edge` (reads half a period late) |
 | synth_dfxtp_no_fall.lib | fault: no cell_fall/fall_transition (Q never falls: None) |
 | synth_dfxtp_setup_falling.lib | fault: setup check is `setup_falling` (no setup_rising value) |
