@@ -124,6 +124,24 @@ def _withheld(args) -> int:
     return 0
 
 
+def _digest(args) -> int:
+    """Write the part of a sign-off's gates.json that `judge` reads (tests/cases/make/ holds make's:
+    CI judges UNMET.md's `make` rows against it and checks that none of make's gates vanished)."""
+    build = Path(args.build).resolve()
+    read_gates(build)                                  # refused here as `judge` would refuse it
+    data = json.loads((build / "gates.json").read_text())
+    keep = ("name", "passed", "accuracy", "model")
+    out = {"gates": [{k: g.get(k) for k in keep} | ({} if g["passed"] else {"measured": g["measured"],
+                                                                         "limit": g["limit"]})
+                     for g in data["gates"]],
+           "data": {k: data["data"][k] for k in ("candidate_arcs", "sample", "run") if k in data["data"]}}
+    for g in out["gates"]:
+        g.setdefault("measured", None)
+        g.setdefault("limit", None)
+    Path(args.output).write_text(json.dumps(out, indent=0, sort_keys=True) + "\n")
+    return 0
+
+
 def _verdict(gates, verdict, build: Path) -> int:
     from cellar_watch.signoff import unmet
     try:
@@ -159,7 +177,8 @@ def main(argv=None) -> int:
     m.set_defaults(fn=_merge)
     s = sub.add_parser("signoff", help="run the gates G1-G7 and write the report")
     s.add_argument("--cell", action="append", help="a cell (repeatable); default: every cell in scope")
-    s.add_argument("--sample", action="store_true", help="the fixed CI sample (every arc kind once)")
+    s.add_argument("--sample", action="store_true",
+                   help="the fixed CI sample (dfbbp_1: the first arc of each timing_type and pin role)")
     s.add_argument("--build", default="build")
     s.set_defaults(fn=_signoff)
     jd = sub.add_parser("judge", help="judge an earlier sign-off's gates (build/gates.json) against UNMET.md")
@@ -169,6 +188,11 @@ def main(argv=None) -> int:
     wh.add_argument("--build", default="build")
     wh.add_argument("--reason", default="REASON")
     wh.set_defaults(fn=_withheld)
+    dg = sub.add_parser("digest", help="a sign-off's gates.json cut to what `judge` reads (every gate's name, "
+                                       "verdict and model; a failing gate's measured value and limit)")
+    dg.add_argument("--build", default="build")
+    dg.add_argument("-o", "--output", required=True)
+    dg.set_defaults(fn=_digest)
     args = ap.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     from cellar_watch.signoff.verdict import ReleaseError

@@ -221,22 +221,31 @@ def test_no_gate_can_vanish(so, kit):
     from cellar_watch.signoff import faults as F
     ran = [g.name for g in so.gates]
     assert len(ran) == len(set(ran)), "a gate name is given twice"
+    want = expected_run(kit, list(so.data["lvs"]), ("tt_025C_1v80", "tt_025C_0v90"), so.verdict,
+                        lambda cell, p: list(F.liberty_faults(lib.read_liberty_file(
+                            ROOT / "build" / "lib" / "cells" / f"{cell}__{p}.lib"))), so.data["sample"])
+    missing, extra = want - set(ran), set(ran) - want
+    assert not missing, f"gates that did not run: {sorted(missing)}"
+    assert not extra, f"gates the expected set does not name: {sorted(extra)}"
+
+
+def expected_run(kit, cells, points, verdict, faults_of, sample: bool) -> set[str]:
+    """Every gate a sign-off of ``cells`` at ``points`` must run, from the kit's arcs, the verdict
+    (what is released) and ``faults_of(cell, point)`` (the planted faults' names on a released
+    file)."""
+    from cellar_watch import liberty as lib
     want = set()
-    cells = list(so.data["lvs"])
-    points = ("tt_025C_1v80", "tt_025C_0v90")
-    merged_points = {p for p in points if not so.verdict.point_withheld(p)}
+    merged_points = {p for p in points if not verdict.point_withheld(p)}
     for p in merged_points:
         want.add(f"G1 OpenSTA reads cellar_watch__{p}.lib")
     for cell in cells:
-        released = {p: (None if so.verdict.cells[(cell, p)].withheld else so.verdict.cells[(cell, p)].released_arcs)
+        released = {p: (None if verdict.cells[(cell, p)].withheld else verdict.cells[(cell, p)].released_arcs)
                     for p in points}
-        faults = {p: list(F.liberty_faults(lib.read_liberty_file(ROOT / "build" / "lib" / "cells" / f"{cell}__{p}.lib")))
-                  if released[p] is not None else [] for p in points}
-        want |= expected_gates(kit, cell, points, faults, so.data["sample"], released)
+        faults = {p: faults_of(cell, p) if released[p] is not None else [] for p in points}
+        want |= expected_gates(kit, cell, points, faults, sample, released)
     for p in merged_points:
-        names = {"plain": "plain", "reset": "reset and", "set_reset": "set and reset"}
         for cell in cells:
-            if so.verdict.cells[(cell, p)].withheld:
+            if verdict.cells[(cell, p)].withheld:
                 continue
             conv = lib.read_cell_conventions(kit.liberty("tt_025C_1v80"), kit.cell_name(cell))
             seq = dict(conv.sequential.attrs)
@@ -248,9 +257,7 @@ def test_no_gate_can_vanish(so, kit):
                          f"G2 OpenSTA links the netlist of 4 {cell} Yosys wrote at {p}"}
                 continue
             want.add(f"G2 Yosys maps 4 {'plain' if kind == 'plain' else kind.replace('_', ' and ') + ' '}flops to {cell} at {p}")
-    missing, extra = want - set(ran), set(ran) - want
-    assert not missing, f"gates that did not run: {sorted(missing)}"
-    assert not extra, f"gates the expected set does not name: {sorted(extra)}"
+    return want
 
 
 def test_g7_each_entry_type_against_an_independent_deck(so):
