@@ -17,15 +17,17 @@ from cellar_watch.kit import NoKitError
 
 
 def _liberty(args) -> int:
-    from cellar_watch import signoff
-    from cellar_watch.flow import Context, cell_library, characterise
-    from cellar_watch.kit.layout import mag_area_um2
-    from cellar_watch import liberty as lib
     from cellar_watch.kit.points import Point, PointError
     try:
         # the name and the kit's supply and temperature range before the kit is even looked at,
         # the corner against the kit's model library before anything runs
         point = Point.parse(args.point)
+    except PointError as exc:
+        raise CliError(str(exc)) from None           # names the point as given
+    from cellar_watch.flow import Context, cell_library, characterise
+    from cellar_watch.kit.layout import mag_area_um2
+    from cellar_watch import liberty as lib
+    try:
         ctx = Context(Path(args.build).resolve())
         point.check_corner(ctx.kit.models)
     except PointError as exc:
@@ -195,7 +197,7 @@ def main(argv=None) -> int:
     dg.set_defaults(fn=_digest)
     args = ap.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
-    from cellar_watch.signoff.verdict import ReleaseError
+    from cellar_watch.errors import ReleaseError
     try:
         return args.fn(args)
     except (NoKitError, ReleaseError, CliError) as exc:

@@ -260,3 +260,23 @@ def test_a_refusal_of_several_lines_is_printed_as_one(tmp_path, capsys, monkeypa
     monkeypatch.setattr(cli, "read_gates", read_gates)
     line = assert_refused(cli.main(["judge", "--build", str(tmp_path)]), capsys.readouterr().err)
     assert line == f"cellar-watch: {tmp_path / 'gates.json'}: first second"
+
+
+def test_merge_and_point_refusals_need_no_signoff_package(tmp_path):
+    """`merge` and `liberty --point` refuse bad input in one line even where the sign-off package
+    does not import (its import is never on their way)."""
+    import subprocess
+    import sys
+    code = ("import sys, builtins\n"
+            "real = builtins.__import__\n"
+            "def imp(name, *a, **k):\n"
+            "    if name.startswith('cellar_watch.signoff'):\n"
+            "        raise ImportError('sign-off package broken for this test')\n"
+            "    return real(name, *a, **k)\n"
+            "builtins.__import__ = imp\n"
+            "from cellar_watch import cli\n"
+            "sys.exit(cli.main(sys.argv[1:]))\n")
+    for argv in (["merge", "--name", "n", "-o", str(tmp_path / "o.lib"), str(tmp_path / "missing.lib")],
+                 ["liberty", "--point", "garbage", "-o", str(tmp_path / "x.lib"), "--build", str(tmp_path / "b")]):
+        r = subprocess.run([sys.executable, "-c", code, *argv], capture_output=True, text=True)
+        assert r.returncode == 2 and "Traceback" not in r.stderr and r.stderr.count("\n") == 1, (argv, r.stderr)

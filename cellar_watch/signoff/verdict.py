@@ -20,6 +20,8 @@ each index, are another model and are named apart (:func:`scope`).
 """
 from __future__ import annotations
 
+from cellar_watch.errors import ReleaseError  # noqa: F401  (raised here, caught by cli)
+
 import dataclasses
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -43,8 +45,6 @@ def timing_name(pin: str, t: lib.Timing) -> str:
     return f"{pin} {t.timing_type.value} from {t.related_pin}"
 
 
-class ReleaseError(RuntimeError):
-    """A candidate that cannot be released as judged (unreadable, or missing what was judged)."""
 
 
 @dataclass
