@@ -31,7 +31,7 @@ def _liberty(args) -> int:
         ctx = Context(Path(args.build).resolve())
         point.check_corner(ctx.kit.models)
     except PointError as exc:
-        raise CliError(str(exc)) from None           # names the point as given
+        raise CliError(str(exc)) from None           # names the corner the model library lacks
     c = characterise(ctx, args.cell, point, "extracted")
     area = mag_area_um2(ctx.kit.mag(args.cell), ctx.kit.root / "libs.tech" / "magic" / f"{ctx.kit.name}.tech")
     out = Path(args.output)
