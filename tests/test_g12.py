@@ -319,7 +319,11 @@ def test_opensta_links_the_first_library_and_times_with_the_last(tmp_path, kit):
             {"synth": [synth], "kit": [shipped], "synth_kit": [synth, shipped], "kit_synth": [shipped, synth]}.items()}
     vals = {k: g12._values(r) for k, r in runs.items()}
     assert vals["synth"]["CLK->Q rise"] != vals["kit"]["CLK->Q rise"]
-    assert vals["synth"]["setup"] != vals["kit"]["setup"]
+    assert vals["synth"]["setup D rise"] != vals["kit"]["setup D rise"]
+    assert vals["synth"]["hold D fall"] != vals["kit"]["hold D fall"]
+    # each data edge its own check (the synthetic tables give each edge another value)
+    assert vals["synth"]["setup D rise"] != vals["synth"]["setup D fall"]
+    assert vals["synth"]["hold D rise"] != vals["synth"]["hold D fall"]
     assert set(runs["synth_kit"]["library"].values()) == {str(synth)}
     assert vals["synth_kit"] == vals["kit"]
     assert set(runs["kit_synth"]["library"].values()) == {str(shipped)}
@@ -477,3 +481,29 @@ def test_g2_a_missing_liberty_fails_naming_it(ctx, tmp_path):
     assert {g.name for g in gs} == all_g2() - {SCAN_NAMES[1].format(p=P1.name)}
     for g in gs:
         assert not g.passed and "Liberty not found" in g.measured, (g.name, g.measured)
+
+
+def test_read_order_gate_judges_whole_groups_only(ctx, tmp_path):
+    """A written hold group with its rise_constraint only (the CI sample characterises a
+    constraint arc's first table): with the kit's Liberty read first OpenSTA times its D-rise hold
+    -110.442 ps where the written table gives -85.620 ps and the kit's -21.509 ps (measured here
+    on the synthetic dfxtp_1), so the gate names the group and does not judge it; CLK->Q and the
+    whole setup group are the written ones and the gate passes.  The same file with the hold
+    group whole fails where one written hold value is not applied (the other tests)."""
+    def rise_only(c):
+        pins = []
+        for p in c.pins:
+            ts = tuple(dataclasses.replace(t, tables=tuple(tb for tb in t.tables if tb.kind.value != "fall_constraint"))
+                       if t.timing_type.value == "hold_rising" else t for t in p.timings)
+            pins.append(dataclasses.replace(p, timings=ts))
+        return dataclasses.replace(c, pins=tuple(pins))
+    paths, merged, released = release(tmp_path, cells=("dfxtp_1",), edit={"dfxtp_1": rise_only})
+    data = so()
+    gs = by_name(g12.g1(ctx, ("dfxtp_1",), (P1,), paths, merged, released, data))
+    g = gs[f"G1 OpenSTA times two dfxtp_1 with the written library read after the kit's at {P1.name}"]
+    assert g.passed, (g.measured, g.detail)
+    assert "hold not judged: its written timing group has ['rise_constraint'] only" in g.detail
+    assert "'setup D fall', 'setup D rise'" in g.detail
+    v = data.data["read_order"][f"dfxtp_1 {P1.name}"]
+    assert round(v["written"]["hold D rise"] * 1e12, 3) == -85.620
+    assert round(v["kit_then_written"]["hold D rise"] * 1e12, 3) == -110.442

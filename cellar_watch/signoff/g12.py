@@ -230,8 +230,32 @@ def kit_liberty(kit, point: str) -> Path:
 def _values(r: dict) -> dict[str, float | None]:
     """The figures of one pair of sta_library_binding: CLK->Q at dout and the library times."""
     return {"CLK->Q rise": r["clk_to_q"]["rise"], "CLK->Q fall": r["clk_to_q"]["fall"],
-            "setup": r["setup"]["library_time"] if r["setup"] else None,
-            "hold": r["hold"]["library_time"] if r["hold"] else None}
+            **{f"{check} D {rf}": r[f"{check} {rf}"]["library_time"] if r[f"{check} {rf}"] else None
+               for check in ("setup", "hold") for rf in ("rise", "fall")}}
+
+
+#: the tables of a whole setup or hold timing group (the kit's hd flops write both)
+WHOLE_CONSTRAINT = ("fall_constraint", "rise_constraint")
+
+
+def partial_groups(written: Path, pairs: dict) -> dict[str, dict[str, list[str]]]:
+    """{cell: {'setup'|'hold': its table kinds}} for each pair's setup_rising or hold_rising group
+    at the data pin that the written library carries with fewer tables than WHOLE_CONSTRAINT (the
+    CI sample writes a constraint arc's first table only; make releases or withholds a group
+    whole).  Measured on OpenSTA 3.1 with the kit's Liberty read first: such a group's hold was
+    timed -110.4 ps for D rise where the written table gives -85.6 ps and the kit's -21.5 ps
+    (tests/test_g12.py, test_read_order_gate_judges_whole_groups_only)."""
+    library = lib.read_liberty_file(written)
+    out = {}
+    for cell, pr in pairs.items():
+        pin = library.cell(pr["cell"]).pin(pr["d_pin"])
+        out[cell] = {}
+        for t in pin.timings:
+            if t.related_pin == pr["clk_pin"] and t.timing_type.value in (TT.SETUP_RISING, TT.HOLD_RISING):
+                kinds = sorted(tb.kind.value for tb in t.tables)
+                if tuple(kinds) != WHOLE_CONSTRAINT:
+                    out[cell][t.timing_type.value.split("_")[0]] = kinds
+    return out
 
 
 def _ps(v: float | None) -> str:
@@ -243,11 +267,12 @@ def read_order_gates(ctx: Context, p: Point, merged: Path | None, pairs: dict, s
     timed with the written values.  One OpenSTA run with the merged library alone and one with the
     kit's Liberty read first, each timing a flop pair of every released cell: every figure the
     written library gives alone (CLK->Q rise and fall into the output load, the setup and hold
-    library times) is the one OpenSTA applies with both read, within SAME_S.  OpenSTA 3.1 links an
+    library times for each data edge) is the one OpenSTA applies with both read, within SAME_S.  OpenSTA 3.1 links an
     instance to the first library read that defines its cell and times it with the tables of the
     last one read (sta_library_binding), so read the other way round the written cells are timed
-    with the kit's tables and every gate fails.  A check the written cell lacks (withheld) is
-    timed with the kit's table: it is named in the gate's detail, not judged."""
+    with the kit's tables and every gate fails.  A check the written cell lacks (a withheld arc,
+    or a table the CI sample does not characterise: its hold's fall_constraint) is timed with the
+    kit's table: it is named in the gate's detail, not judged; each data edge is judged apart."""
     names = {c: f"G1 OpenSTA times two {c} with the written library read after the kit's at {p.name}" for c in pairs}
     limit = "each written figure, as with the written library alone"
     out = [gates.Gate(names[c], False, f"no flop pair: {_failed(e)}", limit) for c, e in pairs.items()
@@ -263,10 +288,14 @@ def read_order_gates(ctx: Context, p: Point, merged: Path | None, pairs: dict, s
         both = sta_library_binding([kit_lib, written], pairs, run / "kit_then_written")
     except Exception as exc:
         return out + [_fail(names[c], exc, limit) for c in pairs]
+    try:
+        partial = partial_groups(written, pairs)
+    except Exception as exc:
+        return out + [_fail(names[c], exc, limit) for c in pairs]
     for cell in pairs:
         name = names[cell]
         ref, got = _values(alone[cell]), _values(both[cell])
-        compared = {k: v for k, v in ref.items() if v is not None}
+        compared = {k: v for k, v in ref.items() if v is not None and k.split(" ")[0] not in partial[cell]}
         off = {k: (v, got[k]) for k, v in compared.items() if got[k] is None or abs(got[k] - v) > SAME_S}
         kit_only = sorted(k for k, v in ref.items() if v is None and got[k] is not None)
         ok = not off and {"CLK->Q rise", "CLK->Q fall"} <= set(compared)
@@ -276,7 +305,10 @@ def read_order_gates(ctx: Context, p: Point, merged: Path | None, pairs: dict, s
             measured = f"the written library alone gives no CLK->Q ({_ps(ref['CLK->Q rise'])}, {_ps(ref['CLK->Q fall'])})"
         detail = (f"read {Path(kit_lib).name} then {Path(written).name}; linked to "
                   f"{sorted({Path(f).name for f in both[cell]['library'].values()})}; compared {sorted(compared)}"
-                  + (f"; timed with the kit's table, not written: {kit_only}" if kit_only else ""))
+                  + (f"; timed with the kit's table, not written: {kit_only}" if kit_only else "")
+                  + "".join(f"; {check} not judged: its written timing group has {kinds} only (OpenSTA 3.1 times a "
+                            f"group with fewer tables than the kit's with neither library's values)"
+                            for check, kinds in sorted(partial[cell].items())))
         so.data.setdefault("read_order", {})[f"{cell} {p.name}"] = {"written": ref, "kit_then_written": got,
                                                                     "linked": both[cell]["library"]}
         out.append(gates.Gate(name, ok, measured[:300], limit, detail))

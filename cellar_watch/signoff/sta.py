@@ -376,8 +376,9 @@ def sta_library_binding(liberty_paths, pairs: dict[str, dict], run_dir, period_s
     for all), all in one netlist and one OpenSTA run.  Returns {key: {'library': {'ff1': file,
     'ff2': file} (the Liberty file of the library each instance is bound to, as OpenSTA reports
     it), 'clk_to_q': {'rise': s, 'fall': s} (the arrival at dout_<i> after the rising clock
-    edge: ff2's CLK->Q into the output load; None where no such path), 'setup': check, 'hold':
-    check}} with parse_check()'s dicts (None where no such path).  Warnings CELL_MAP_WARNINGS are
+    edge: ff2's CLK->Q into the output load; None where no such path), 'setup rise', 'setup
+    fall', 'hold rise', 'hold fall': the check at ff2's data pin for that data edge}} with
+    parse_check()'s dicts (None where no such path).  Warnings CELL_MAP_WARNINGS are
     expected (the cells of the later libraries differ); any other Warning or Error line is a
     StaError.
 
@@ -433,8 +434,8 @@ def sta_library_binding(liberty_paths, pairs: dict[str, dict], run_dir, period_s
                            lines[-10:], script, log)
         out[key] = {"library": {f"ff{k}": bound[f"ff{k}_{i}"] for k in (1, 2)},
                     "clk_to_q": {rf: values[f"q_{i}_{rf}"] for rf in _EDGES},
-                    "setup": parse_check(blocks.get(f"{i} setup", [])),
-                    "hold": parse_check(blocks.get(f"{i} hold", []))}
+                    **{f"{check} {rf}": parse_check(blocks.get(f"{i} {check} {rf}", []))
+                       for check in ("setup", "hold") for rf in _EDGES}}
     return out
 
 

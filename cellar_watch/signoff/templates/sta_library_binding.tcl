@@ -2,7 +2,8 @@
 # the libraries read in the order of sta_design.tcl.  One flop pair per row of @pairs@ (index,
 # clock pin, data pin): din_<i> -> ff1_<i> -> ff2_<i> -> dout_<i>, one clock.  For each instance
 # the file of the library it is linked to; for each pair the arrival at dout_<i> (ff2's CLK->Q,
-# NONE where there is no path) and the setup and hold checks at ff2_<i>.
+# NONE where there is no path) and the setup and hold checks at ff2_<i>, each data edge apart
+# (a check the written cell lacks on one edge is timed from another library's table).
 source sta_design.tcl
 set_input_transition @in_slew_ns@ [get_ports din_*]
 set_input_delay 0 -clock clk [get_ports din_*]
@@ -25,9 +26,11 @@ foreach {i clk_pin d_pin} [list @pairs@] {
     }
   }
   foreach {check delay_type} [list setup max hold min] {
-    puts "CW-BEGIN $i $check"
-    report_checks -path_delay $delay_type -from [get_pins ff1_$i/$clk_pin] -to [get_pins ff2_$i/$d_pin] -format full -digits 6
-    puts "CW-END"
+    foreach {rf to_opt} [list rise -rise_to fall -fall_to] {
+      puts "CW-BEGIN $i $check $rf"
+      report_checks -path_delay $delay_type -from [get_pins ff1_$i/$clk_pin] $to_opt [get_pins ff2_$i/$d_pin] -format full -digits 6
+      puts "CW-END"
+    }
   }
 }
 puts "CW-OK"

@@ -25,7 +25,10 @@ dfxtp_1 at 0.90 V from `samples/`, read after the kit's tt_025C_1v80 Liberty, gi
 CLK->Q, 6.900 ns; read before it, the kit's 0.269 ns; Warning 1111 names the checks the written
 cell lacks in both orders).
 A check the written cell lacks (an arc withheld) is timed from the kit's table whichever order is
-used. The issue that asked for this note stated the reverse order (the written library first),
+used; a written setup or hold group with fewer tables than the kit's (the CI sample writes a
+constraint arc's first table only; `make` releases or withholds a group whole) is timed with
+neither library's values (`signoff.g12.partial_groups`; G1 names it and does not judge it). The
+issue that asked for this note stated the reverse order (the written library first),
 from an ORFS gcd run; on this machine that order times the written cells with the kit's tables.
 G1's gate `G1 OpenSTA times two <cell> with the written library read after the kit's at <point>`
 checks it on every released cell and point.
