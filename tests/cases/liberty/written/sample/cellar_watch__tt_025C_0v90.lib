@@ -250,30 +250,6 @@ library ("cellar_watch__tt_025C_0v90") {
             fall_capacitance : 0.00120659;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "SET_B";
-                timing_type : "non_seq_hold_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("2.274025753, 2.186084913, 1.966195513", \
-                            "2.35866657, 2.270216574, 2.051176146", \
-                            "2.626466956, 2.5377211, 2.318644396");
-                }
-            }
-            timing () {
-                related_pin : "SET_B";
-                timing_type : "non_seq_setup_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("-1.598473968, -1.51230623, -1.340694918", \
-                            "-1.683724282, -1.598222658, -1.42622643", \
-                            "-1.950754627, -1.864647099, -1.6942067");
-                }
-            }
         }
         pin ("SET_B") {
             direction : "input";

@@ -262,18 +262,6 @@ library ("cellar_watch__tt_025C_1v80") {
             }
             timing () {
                 related_pin : "SET_B";
-                timing_type : "non_seq_hold_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_3_3_1") {
-                    index_1 ("0.01, 0.122474, 0.5");
-                    index_2 ("0.01, 0.122474, 0.5");
-                    values ("0.1311279297, 0.1081279297, 0.1361279297", \
-                            "0.1681279297, 0.1446279297, 0.1636279297", \
-                            "0.2668779297, 0.2398779297, 0.2278779297");
-                }
-            }
-            timing () {
-                related_pin : "SET_B";
                 timing_type : "non_seq_setup_rising";
                 violation_delay_degrade_pct : 10;
                 rise_constraint ("vio_3_3_1") {

@@ -80,6 +80,9 @@ row whose model is released, and a row whose gate or measured error is not the r
 | `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B recovery_rising from CLK` | worst <= 5 ps vs independent | 6.08 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives 2786.9 ps, the independent search 2780.8 ps; on the grid the two agree within 1.92 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B recovery_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
 | `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B removal_rising from CLK` | worst <= 5 ps vs independent | 9.58 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B removal_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns, inside the index cell 0.12-0.5 ns x 0.01-0.12 ns, gives -1226.7 ps, the independent search -1217.1 ps; on the grid the two agree within 4.72 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B removal_rising from CLK rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there); at 0.90 V the removal is also window-bound (item: constraints judged on a settled outcome). Measured by make test on 46bda7c, 2026-12-17. |
 | `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B min_pulse_width from RESET_B` | worst <= 5 ps vs independent | 8.36 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B min_pulse_width from RESET_B fall_constraint` | OpenSTA's interpolation of the written table at the G4 slew 0.25 ns, between the index points 0.12 and 0.5 ns, gives 5083.2 ps, the independent search 5074.8 ps; on the grid the two agree within 1.33 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B min_pulse_width from RESET_B fall_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it (make's full index has the same interval there). Measured by make test on 46bda7c, 2026-12-17. |
+| `withheld (CI block): tt_025C_1v80 dfbbp_1 RESET_B non_seq_hold_rising from SET_B` | worst <= 5 ps vs independent | 5.50 ps | `G4 tt_025C_1v80 dfbbp_1 RESET_B non_seq_hold_rising from SET_B rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.273, 0.349) ns (in the last interval of both axes of the block, the point issue 14 adds), inside the index cell 0.12-0.5 ns x 0.12-0.5 ns, gives 186.6 ps, the independent search 181.1 ps; on the grid the two agree within 0.09 ps (G7 tt_025C_1v80 dfbbp_1 RESET_B non_seq_hold_rising from SET_B rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it. |
+| `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B non_seq_setup_rising from SET_B` | worst <= 5 ps vs independent | 23.05 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B non_seq_setup_rising from SET_B rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.273, 0.349) ns (in the last interval of both axes of the block, the point issue 14 adds), inside the index cell 0.12-0.5 ns x 0.12-0.5 ns, gives -1601.6 ps, the independent search -1578.6 ps; on the grid the two agree within 0.24 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B non_seq_setup_rising from SET_B rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it. |
+| `withheld (CI block): tt_025C_0v90 dfbbp_1 RESET_B non_seq_hold_rising from SET_B` | worst <= 5 ps vs independent | 5.68 ps | `G4 tt_025C_0v90 dfbbp_1 RESET_B non_seq_hold_rising from SET_B rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.273, 0.349) ns (in the last interval of both axes of the block, the point issue 14 adds), inside the index cell 0.12-0.5 ns x 0.12-0.5 ns, gives 2245.4 ps, the independent search 2239.8 ps; on the grid the two agree within 0.52 ps (G7 tt_025C_0v90 dfbbp_1 RESET_B non_seq_hold_rising from SET_B rise_constraint): the table bends between the block's points 0.12 and 0.5 ns. A denser index answers it. |
 
 ## Items not built yet
 
@@ -94,6 +97,8 @@ row whose model is released, and a row whose gate or measured error is not the r
 | `not built: arc type combinational` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no combinational deck (latch D->Q, clock-gate paths); issue 19 or 20 builds it. |
 | `not built: arc type setup_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 19 or 20 builds it. |
 | `not built: arc type hold_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 19 or 20 builds it. |
+| `not built: G5 netlist fault at tt_025C_0v90: a planted fault of the netlist that G5's rows can see` | a G5 row's error >= 5 % on the faulted file | not built | 5 % | The first output's pull-down nfets with their length x2 are characterised and timed at 0.90 V by make, and no G5 row moves past G5's 5 %: NFET_PLACEHOLDER. A fault G5 sees there (a larger or other planted fault, stated before it is run) is not built; the fault is gated at tt_025C_1v80 only (signoff.G5_NFET_POINTS). |
+| `not built: a recorded run for each figure README.md and docs/criteria.md mark 'the run is not recorded'` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Issue 14 asks that every figure name the run that made it; 42 figures (README: 8, docs/criteria.md: 29, limits.py comments: 5) first appear in commits of 2026-12-17 whose runs were not kept. Each says so in place with the commit it first appears in; each is to be measured again by a named run (or dropped). |
 | `not built: constraints judged on a settled outcome (a flop that resolves after the run's end)` | worst <= 5 ps vs independent search | not built | 5 ps | Both implementations judge the outcome at E1 + H - 1 ps (docs/criteria.md, Known limit): on dfbbp_1 at 0.90 V, RESET_B removal at (0.5, 0.5) ns, Q flips 37-90 ns after the clock edge for x from -1289 to -850 ps (tau 22.7 ns), so the written -1.29 ns is about 0.49 ns optimistic against a settled -0.80 ns; a later issue builds a settle check. |
 | `not built: low-voltage audit: step down from the lowest shipped supply to each cell's capture and retention limit` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Only 1.80 V and 0.90 V are run; no step-down search; a later issue builds it. |
 | `not built: low-voltage audit: min_pulse_width at each step` | worst <= 5 ps vs independent search | not built | 5 ps | The pulse-width search runs at P1 and P2 only (issue 6); no step-down search yet; a later issue builds it. |

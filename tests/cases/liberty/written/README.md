@@ -8,7 +8,7 @@ Written by this project from its own ngspice runs on the extracted, LVS-clean ne
   same text with numbers masked, and every number within 0.5 %, or 2 ps where a time sits near zero.
   Regenerate after a change that moves a figure on purpose (the test session writes them):
 
-      make test; cp build/lib/cells/dfbbp_1__*.lib build/lib/cellar_watch__*.lib tests/cases/liberty/written/sample/
+      make test; cp build/candidates/cells/dfbbp_1__*.lib build/lib/cellar_watch__*.lib tests/cases/liberty/written/sample/
 
 - `dfxtp_1__tt_025C_0v90.lib` and the other per-cell files here: written by `make` (every arc of
   dfxtp_1, dfrtp_4 and dfbbp_1); `tests/test_conditions.py` reads one as a well-formed input.
