@@ -211,12 +211,19 @@ The folders follow the path a number takes:
   gate kinds call for; a gate that did not run fails the suite.
 - **Planted faults (G5)**, per cell and point, each through the same rows as the good file
   (OpenSTA at on-grid points of every arc, whether OpenSTA times each asynchronous edge pair
-  the independent decks observe, pin capacitances, observed arc kinds), caught only by a row
-  that passes on the good file and fails by a value on the faulted one; a null fault must not
-  be caught: rise/fall tables swapped on CLK->Q and on SET_B->Q preset, time unit off by 1000,
+  the independent decks observe, pin capacitances, observed arc kinds), caught only by a row on
+  what it faulted (its arc; the pin capacitances; every timing row for the unit) that passes on
+  the good file and fails by a value on the faulted one; the null fault must give the control's
+  rows value for value, and the control must have rows: rise/fall tables swapped on CLK->Q and on SET_B->Q preset, time unit off by 1000,
   falling_edge and positive_unate on CLK->Q, negative_unate on RESET_B->Q clear (OpenSTA then
   no longer times RESET_B fall -> Q fall), rise/fall capacitance swapped, and the first output's
-  pull-down nfets with their length doubled (gated at P1).
+  pull-down nfets with their length doubled (gated at P1; computed at P2 by make, where it moves
+  no row past 5 %, and listed in `UNMET.md`).
+- **Deliberate test bugs** (`tests/mutants/*.patch`, run by `tests/test_mutants.py`): each plants
+  one fault in a copy of the project (a swapped min and max, a dropped check, a limit's term
+  changed, a survivor of issue 14's draw) and names the fast tests that must catch it; the
+  unpatched copy must pass those tests and the patched one fail them. A patch that no longer
+  applies fails.
 
 Outputs: `build/candidates/cells/` (every characterised arc), `build/lib/` (the released
 Liberty: per cell in `cells/`, merged per point), `build/report.md`, `build/gates.json`,
