@@ -55,36 +55,14 @@ def test_string_rows_timing_sense():
 
 def test_arc_kind_rows_compare_the_written_arc_with_the_observed_one():
     from cellar_watch import liberty as lib
-    from cellar_watch.signoff import arc_kind_rows
-
-    class Arc:
-        pin, related_pin, timing_type = "Q", "CLK", lib.TimingType("rising_edge")
-
-    class R:
-        arc, index_1, index_2 = Arc, (1e-11,), (5e-16,)
-
-    class C:
-        cell, arcs = "x", {"Q_CLK_rising_edge": R}
-
-        class point:
-            name = "p"
-
-    class Ind:
-        def __init__(self, seen):
-            self.seen = seen
-
-        def arc_kind(self, arc, slew=None, load=None):
-            return self.seen
-
     t = lib.Timing("CLK", lib.TimingType("rising_edge"), lib.TimingSense("non_unate"), ())
-    cell = lib.Cell("x", 1.0, None, None, (), (lib.Pin("Q", "output", timings=(t,)),))
     seen = {"timing_type": "rising_edge", "timing_sense": "non_unate"}
-    assert all(r["ok"] for r in arc_kind_rows(None, cell, C, Ind(seen)))
+    assert all(r["ok"] for r in _arc_kind_case([t], seen))
     for key, other in (("timing_type", "falling_edge"), ("timing_sense", "positive_unate")):
-        rows = {r["kind"].split()[-1]: r for r in arc_kind_rows(None, cell, C, Ind(dict(seen, **{key: other})))}
+        rows = {r["kind"].split()[-1]: r for r in _arc_kind_case([t], dict(seen, **{key: other}))}
         assert not rows[key]["ok"] and rows[key]["direct"] == other
     # nothing observed (an unsettled run) never agrees
-    assert not any(r["ok"] for r in arc_kind_rows(None, cell, C, Ind({"timing_type": None, "timing_sense": None})))
+    assert not any(r["ok"] for r in _arc_kind_case([t], {"timing_type": None, "timing_sense": None}))
 
 
 def test_the_netlist_fault_is_the_length_it_states(tmp_path, monkeypatch):
@@ -211,7 +189,9 @@ def test_the_control_fails_with_no_rows():
 
 # ---- arc kinds: every characterised delay arc and every written one --------------------------------
 
-def _arc_kind_case(written):
+def _arc_kind_case(written, seen=None):
+    """arc_kind_rows of a cell whose Q pin carries the ``written`` timing groups, against one
+    characterised arc Q rising_edge from CLK observed as ``seen``."""
     from cellar_watch import liberty as lib
 
     class Arc:
@@ -228,7 +208,7 @@ def _arc_kind_case(written):
 
     class Ind:
         def arc_kind(self, arc, slew=None, load=None):
-            return {"timing_type": "rising_edge", "timing_sense": "non_unate"}
+            return seen or {"timing_type": "rising_edge", "timing_sense": "non_unate"}
 
     cell = lib.Cell("x", 1.0, None, None, (), (lib.Pin("Q", "output", timings=tuple(written)),))
     from cellar_watch.signoff import arc_kind_rows

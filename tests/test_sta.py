@@ -11,6 +11,7 @@ swapped axes would give another value.
 from pathlib import Path
 
 import pytest
+from lookup import APART, _in_cell, _in_segment, _interval, assert_tables_tell_apart, bilinear, linear  # noqa: F401
 
 from cellar_watch.signoff.sta import StaError, sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
 from cellar_watch.signoff.synth import YosysError, yosys_map
@@ -22,7 +23,6 @@ CELL = "sky130_fd_sc_hd__dfxtp_1"
 NS, PF = 1e-9, 1e-12
 TOL = 2e-15  # s: OpenSTA prints 6 decimals of ns (1e-15 s)
 TOL_LATE = 1e-14  # s: near 50 ns, OpenSTA's single-precision times step by 3.8e-15 s
-APART = 5e-3  # ns: what a wrong interval or swapped axes must change at every point below
 
 SLEW = (0.1, 0.5, 1.0)            # ns: input_net_transition / related_pin_transition
 CAP = (0.001, 0.01, 0.1)          # pF: total_output_net_capacitance
@@ -53,23 +53,7 @@ IDS = ["first_first", "last_last", "first_last", "last_first"]
 LAST = DELAY_POINTS[1]            # the last interval of both delay axes
 
 
-def _interval(axis, x):
-    """The interval [axis[i], axis[i + 1]] holding x (the last one for x on its upper end)."""
-    return max(k for k in range(len(axis) - 1) if axis[k] <= x)
 
-
-def _in_cell(x_axis, y_axis, table, x, y, i, j):
-    """The bilinear surface through the corners of cell (i, j) at (x, y), x and y anywhere."""
-    tx = (x - x_axis[i]) / (x_axis[i + 1] - x_axis[i])
-    ty = (y - y_axis[j]) / (y_axis[j + 1] - y_axis[j])
-    return ((1 - tx) * (1 - ty) * table[i][j] + tx * (1 - ty) * table[i + 1][j]
-            + (1 - tx) * ty * table[i][j + 1] + tx * ty * table[i + 1][j + 1])
-
-
-def bilinear(x_axis, y_axis, table, x, y):
-    """Table value at (x, y), both inside the grid: x on index_1, y on index_2, from the corners
-    of the cell holding the point (as OpenSTA interpolates)."""
-    return _in_cell(x_axis, y_axis, table, x, y, _interval(x_axis, x), _interval(y_axis, y))
 
 
 # --------------------------------------------------------------------------- the reference itself
@@ -99,26 +83,7 @@ def test_bilinear_reference(x_axis, y_axis, table):
                          + [(SLEW, DSLEW, t, CONSTRAINT_POINTS) for t in CHECKS.values()]
                          + [(SLEW, DSLEW, t, CONSTRAINT_POINTS) for t in SCD_SETUP.values()])
 def test_tables_and_points_tell_intervals_and_axes_apart(x_axis, y_axis, table, points):
-    """The four corners of every cell differ (diagonals included); the points are off the grid on
-    both axes and reach the first and the last interval of each; at every point the cell of any
-    other interval, or the two axes swapped, give a value at least APART away."""
-    for i in range(len(x_axis) - 1):
-        for j in range(len(y_axis) - 1):
-            corners = (table[i][j], table[i + 1][j], table[i][j + 1], table[i + 1][j + 1])
-            assert len(set(corners)) == 4, (i, j, corners)
-    assert all(x not in x_axis and y not in y_axis for x, y in points)
-    for k, axis in enumerate((x_axis, y_axis)):
-        assert {_interval(axis, p[k]) for p in points} == {0, len(axis) - 2}
-    assert any(_interval(x_axis, x) == len(x_axis) - 2 and _interval(y_axis, y) == len(y_axis) - 2 for x, y in points)
-    for x, y in points:
-        want = bilinear(x_axis, y_axis, table, x, y)
-        others = [_in_cell(x_axis, y_axis, table, x, y, i, j) for i in range(len(x_axis) - 1)
-                  for j in range(len(y_axis) - 1) if (i, j) != (_interval(x_axis, x), _interval(y_axis, y))]
-        # swapped: y looked up on index_1 and x on index_2 (off an axis: its end cell, extrapolated)
-        i = max((k for k in range(len(x_axis) - 1) if x_axis[k] <= y), default=0)
-        j = max((k for k in range(len(y_axis) - 1) if y_axis[k] <= x), default=0)
-        others.append(_in_cell(x_axis, y_axis, table, y, x, i, j))
-        assert all(abs(o - want) >= APART for o in others), (x, y, want, others)
+    assert_tables_tell_apart(x_axis, y_axis, table, points, APART)
 
 
 # --------------------------------------------------------------------------- OpenSTA
