@@ -213,7 +213,8 @@ MISSION = {
 
 
 # items our own sign-off found missing (not rows of the mission): each with its measured reason
-FOUND = ["constraints judged on a settled outcome", "G5 netlist fault at ", "a recorded run for "]
+FOUND = ["constraints judged on a settled outcome", "G5 netlist fault at ", "a recorded run for ",
+         "make's sign-off on issue 14's gates"]
 
 
 def test_every_point_the_netlist_fault_is_not_gated_at_is_listed():

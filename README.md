@@ -232,6 +232,12 @@ Liberty: per cell in `cells/`, merged per point), `build/report.md`, `build/gate
 
 ## Status: what `make` releases and withholds
 
+`make` has not been run on issue 14's gates (G4's point in the last interval of both axes, G1's
+read order, G5 judged on each fault's target): what follows is make on 3225064. On the CI block
+the new G4 point withheld three more arcs, so make may withhold more and exit 1 until each has
+its row (`UNMET.md`, item "make's sign-off on issue 14's gates"). G1 and G2 on make's released
+files (`samples/`) run in CI (`tests/test_make_cells.py`).
+
 `make` on a fresh clone of 3225064 (2026-12-18; the run folders of the characterisation
 begun 2026-12-17 22:50 UTC kept by moving `build/` aside and back: every candidate was reused) exits
 0 (645 gates pass, 69 accuracy gates miss and withhold their 44 models, each listed; 0 fail). Its sign-off took 52 minutes (3104 s) on 6 cores (`CELLAR_WATCH_JOBS=6 taskset -c 2-7 make`); the

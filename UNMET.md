@@ -97,7 +97,8 @@ row whose model is released, and a row whose gate or measured error is not the r
 | `not built: arc type combinational` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no combinational deck (latch D->Q, clock-gate paths); issue 19 or 20 builds it. |
 | `not built: arc type setup_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 19 or 20 builds it. |
 | `not built: arc type hold_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 19 or 20 builds it. |
-| `not built: G5 netlist fault at tt_025C_0v90: a planted fault of the netlist that G5's rows can see` | a G5 row's error >= 5 % on the faulted file | not built | 5 % | The first output's pull-down nfets with their length x2 are characterised and timed at 0.90 V by make, and no G5 row moves past G5's 5 %: NFET_PLACEHOLDER. A fault G5 sees there (a larger or other planted fault, stated before it is run) is not built; the fault is gated at tt_025C_1v80 only (signoff.G5_NFET_POINTS). |
+| `not built: G5 netlist fault at tt_025C_0v90: a planted fault of the netlist that G5's rows can see` | a G5 row's error >= 5 % on the faulted file | not built | 5 % | The first output's pull-down nfets with their length x2 are characterised and timed at 0.90 V by make, and its largest cell_fall change stays under G5's 5 % there (the reason signoff.G5_NFET_POINTS gives since 4d2f996; the figures of those make runs were not kept: make's next report names each cell's, section 'Planted faults (G5)', with the largest error of its G5 rows). A fault G5 sees there (a larger or other planted fault, stated before it is run) is not built; the fault is gated at tt_025C_1v80 only (signoff.G5_NFET_POINTS). |
+| `not built: make's sign-off on issue 14's gates (G4's point in the last interval of both axes, G1's read order, G5 judged on each fault's target)` | worst <= 5 ps vs independent | not built | 5 ps | make was not run on this code: its characterisation takes about 7 core-hours and did not finish in the session of 2026-12-18 (4 of its 8 candidates: dfxtp_1 and dfrtp_4 at both points). The `withheld (make)` rows above are those of make on 3225064; on the CI block the new G4 point withheld three more arcs (the `withheld (CI block)` rows of RESET_B's non_seq arcs), so make may withhold more, and `make` then exits 1 until each has its row. G1 and G2 on make's released files run in CI (tests/test_make_cells.py). |
 | `not built: a recorded run for each figure README.md and docs/criteria.md mark 'the run is not recorded'` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Issue 14 asks that every figure name the run that made it; 42 figures (README: 8, docs/criteria.md: 29, limits.py comments: 5) first appear in commits of 2026-12-17 whose runs were not kept. Each says so in place with the commit it first appears in; each is to be measured again by a named run (or dropped). |
 | `not built: constraints judged on a settled outcome (a flop that resolves after the run's end)` | worst <= 5 ps vs independent search | not built | 5 ps | Both implementations judge the outcome at E1 + H - 1 ps (docs/criteria.md, Known limit): on dfbbp_1 at 0.90 V, RESET_B removal at (0.5, 0.5) ns, Q flips 37-90 ns after the clock edge for x from -1289 to -850 ps (tau 22.7 ns), so the written -1.29 ns is about 0.49 ns optimistic against a settled -0.80 ns; a later issue builds a settle check. |
 | `not built: low-voltage audit: step down from the lowest shipped supply to each cell's capture and retention limit` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Only 1.80 V and 0.90 V are run; no step-down search; a later issue builds it. |
