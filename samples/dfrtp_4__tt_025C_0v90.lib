@@ -64,12 +64,6 @@ library ("cellar_watch__dfrtp_4__tt_025C_0v90") {
         index_1 ("1, 2, 3, 4, 5, 6, 7");
         index_2 ("1, 2, 3, 4, 5, 6, 7");
     }
-    lu_table_template ("vio_5_5_1") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1 ("1, 2, 3, 4, 5");
-        index_2 ("1, 2, 3, 4, 5");
-    }
     cell ("sky130_fd_sc_hd__dfrtp_4") {
         area : 28.7776;
         cell_footprint : "sky130_fd_sc_hd__dfrtp";
@@ -115,29 +109,6 @@ library ("cellar_watch__dfrtp_4__tt_025C_0v90") {
             fall_capacitance : 0.001596207778;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_5_5_1") {
-                    index_1 ("0.01, 0.122474, 0.5, 0.8660254, 1.5");
-                    index_2 ("0.01, 0.122474, 0.5, 0.8660254, 1.5");
-                    values ("2.179689584, 2.263130826, 2.520606159, 2.765774493, 3.182531333", \
-                            "2.095995245, 2.178688807, 2.436131528, 2.681172101, 3.097748743", \
-                            "1.827792764, 1.909900642, 2.168595192, 2.413409259, 2.830099451", \
-                            "1.579493981, 1.662170619, 1.92091085, 2.165902019, 2.582372827", \
-                            "1.171146427, 1.260812325, 1.527996187, 1.774803383, 2.190426285");
-                }
-                fall_constraint ("vio_5_5_1") {
-                    index_1 ("0.01, 0.122474, 0.5, 0.8660254, 1.5");
-                    index_2 ("0.01, 0.122474, 0.5, 0.8660254, 1.5");
-                    values ("6.387868837, 6.445883662, 6.686974818, 6.936430324, 7.373344148", \
-                            "6.309825661, 6.364666919, 6.610800523, 6.857414371, 7.29537814", \
-                            "6.069982593, 6.125110365, 6.369755886, 6.617330382, 7.05353136", \
-                            "5.833628622, 5.890597651, 6.131628942, 6.381325159, 6.818794912", \
-                            "5.418744491, 5.472191092, 5.717477783, 5.966500741, 6.402334975");
-                }
-            }
         }
         pin ("Q") {
             direction : "output";
@@ -229,20 +200,6 @@ library ("cellar_watch__dfrtp_4__tt_025C_0v90") {
             fall_capacitance : 0.003216522222;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "removal_rising";
-                violation_delay_degrade_pct : 10;
-                rise_constraint ("vio_5_5_1") {
-                    index_1 ("0.01, 0.122474, 0.5, 0.8660254, 1.5");
-                    index_2 ("0.01, 0.122474, 0.5, 0.8660254, 1.5");
-                    values ("5.688995055, 5.620660447, 5.580591285, 5.664518146, 5.912340815", \
-                            "5.769151311, 5.700980675, 5.660338919, 5.744912342, 5.992886097", \
-                            "6.013954838, 5.945828005, 5.905182697, 5.989954362, 6.237390954", \
-                            "6.244700396, 6.175789152, 6.135984261, 6.219874671, 6.467697802", \
-                            "6.64265408, 6.574540928, 6.534092092, 6.618320623, 6.865861326");
-                }
-            }
         }
     }
 }

@@ -161,7 +161,8 @@ def sample_of(conv):
     return out
 
 
-def expected_gates(kit, cell: str, points, faults: dict, sample: bool, released: dict | None = None) -> set[str]:
+def expected_gates(kit, cell: str, points, faults: dict, sample: bool, released: dict | None = None,
+                   nfet_points=None) -> set[str]:
     """Every gate the sign-off must run, from the cell's shipped arcs and the gate kinds: the
     accuracy gates on every candidate arc, G1 and G5 where the cell is released at the point
     (``released``: point -> its released arcs, None where it is withheld; by default every arc)."""
@@ -211,8 +212,9 @@ def expected_gates(kit, cell: str, points, faults: dict, sample: bool, released:
             names |= {f"G5 {p} {cell} control: the good library passes every G5 row",
                       f"G5 {p} {cell} {signoff.NULL_FAULT} is not caught"}
             names |= {f"G5 {p} {cell} caught: {f}" for f in faults[p] if f != signoff.NULL_FAULT}
-    if released is None or released.get(signoff.P1.name) is not None:
-        names.add(f"G5 {signoff.P1.name} {cell} caught: {outputs[0]} pull-down nfet length x2")
+    for p in (signoff.G5_NFET_POINTS if nfet_points is None else nfet_points):
+        if p in points and (released is None or released.get(p) is not None):
+            names.add(f"G5 {p} {cell} caught: {outputs[0]} pull-down nfet length x2")
     return names
 
 
@@ -229,10 +231,10 @@ def test_no_gate_can_vanish(so, kit):
     assert not extra, f"gates the expected set does not name: {sorted(extra)}"
 
 
-def expected_run(kit, cells, points, verdict, faults_of, sample: bool) -> set[str]:
+def expected_run(kit, cells, points, verdict, faults_of, sample: bool, nfet_points=None) -> set[str]:
     """Every gate a sign-off of ``cells`` at ``points`` must run, from the kit's arcs, the verdict
     (what is released) and ``faults_of(cell, point)`` (the planted faults' names on a released
-    file)."""
+    file); ``nfet_points``: where the netlist fault is gated (default signoff.G5_NFET_POINTS)."""
     from cellar_watch import liberty as lib
     want = set()
     merged_points = {p for p in points if not verdict.point_withheld(p)}
@@ -242,7 +244,7 @@ def expected_run(kit, cells, points, verdict, faults_of, sample: bool) -> set[st
         released = {p: (None if verdict.cells[(cell, p)].withheld else verdict.cells[(cell, p)].released_arcs)
                     for p in points}
         faults = {p: faults_of(cell, p) if released[p] is not None else [] for p in points}
-        want |= expected_gates(kit, cell, points, faults, sample, released)
+        want |= expected_gates(kit, cell, points, faults, sample, released, nfet_points)
     for p in merged_points:
         for cell in cells:
             if verdict.cells[(cell, p)].withheld:

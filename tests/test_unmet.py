@@ -213,21 +213,20 @@ MISSION = {
 
 
 # items our own sign-off found missing (not rows of the mission): each with its measured reason
-FOUND = ["constraints judged on a settled outcome", "G5 netlist fault at ", "a recorded run for ",
+FOUND = ["constraints judged on a settled outcome", "a recorded run for ",
          "make's sign-off on issue 14's gates"]
 
 
 def test_every_point_the_netlist_fault_is_not_gated_at_is_listed():
-    """make computes the netlist fault at every point and gates it at signoff.G5_NFET_POINTS only:
-    every other point of make's is a `not built` item naming it, with the figure G5's rows need."""
+    """make computes the netlist fault at every point and gates it at signoff.G5_NFET_POINTS (both
+    points since issue 14): a point it is not gated at would be a `not built` item naming it."""
     from cellar_watch.kit.points import P1, P2
     from cellar_watch.signoff import G5_NFET_POINTS
     names = {r.name: r for r in unmet.items()}
     for p in (P1.name, P2.name):
         listed = [n for n in names if n.startswith(f"G5 netlist fault at {p}")]
         assert len(listed) == (0 if p in G5_NFET_POINTS else 1), (p, listed)
-        for n in listed:
-            assert names[n].op == ">=" and names[n].figure_value == pytest.approx(0.05), names[n]
+    assert set(G5_NFET_POINTS) == {P1.name, P2.name}
 
 
 def test_repository_list_parses():

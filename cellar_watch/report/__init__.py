@@ -170,8 +170,7 @@ def write(so, out: Path) -> Path:
           "arc it plants (rise/fall swapped on the first rising_edge arc and on the first preset arc with both "
           "edges' tables, the unit off by 1000, falling_edge and positive_unate on the first rising_edge arc, "
           "the flipped sense on the first clear arc, the rise/fall capacitances swapped); the first output's "
-          "pull-down nfets with their length doubled at P1 only (computed and reported at P2 by make, listed in "
-          "UNMET.md as not built there: its effect stays under G5's 5 %; the CI sample runs it at P1 only).", ""]
+          "pull-down nfets with their length doubled (signoff.G5_NFET_POINTS: both points).", ""]
     for key, f5 in d.get("g5", {}).items():
         if "error" in f5:                 # the pair's runs failed: its one failing gate names the error
             L.append(f"### {key}: not judged: {f5['error']}")

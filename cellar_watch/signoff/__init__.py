@@ -33,11 +33,12 @@ ARC_KEYS = ("timing_type", "timing_sense")
 NULL_FAULT = F.NULL_FAULT
 judge_fault = F.judge_fault
 
-# the nfet fault is gated where its effect is clear: at P1.  At 0.9 V the slow internal stages
-# dominate the output's fall and the effect stays under G5's 5 %: computed and reported (report
-# section 'G5 netlist fault'), not gated, and listed in UNMET.md as not built until a fault G5 can
-# see there is planted
-G5_NFET_POINTS = (P1.name,)
+# the nfet fault is gated at both points.  Until issue 14 it was gated at P1 only, on the reason
+# that at 0.9 V its effect stayed under G5's 5 %; make's sign-off of dfxtp_1 and dfrtp_4 on
+# d58094d (2026-12-18) found it caught there by 2 and 13 rows (largest row errors 10.8 % and
+# 10.3 %; on dfxtp_1 the faulted fall_transition is 10 % shorter than the good one, the cell_fall
+# 4.4 % longer)
+G5_NFET_POINTS = (P1.name, P2.name)
 
 
 def lib_path(build: Path, cell: str, point: Point) -> Path:

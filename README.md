@@ -217,8 +217,8 @@ The folders follow the path a number takes:
   rows value for value, and the control must have rows: rise/fall tables swapped on CLK->Q and on SET_B->Q preset, time unit off by 1000,
   falling_edge and positive_unate on CLK->Q, negative_unate on RESET_B->Q clear (OpenSTA then
   no longer times RESET_B fall -> Q fall), rise/fall capacitance swapped, and the first output's
-  pull-down nfets with their length doubled (gated at P1; computed at P2 by make, where it moves
-  no row past 5 %, and listed in `UNMET.md`).
+  pull-down nfets with their length doubled (gated at both points: at 0.90 V make's sign-off of
+  dfxtp_1 and dfrtp_4 on d58094d caught it by 2 and 13 rows, largest row errors 10.8 % and 10.3 %).
 - **Deliberate test bugs** (`tests/mutants/*.patch`, run by `tests/test_mutants.py`): each plants
   one fault in a copy of the project (a swapped min and max, a dropped check, a limit's term
   changed, a survivor of issue 14's draw) and names the fast tests that must catch it; the
@@ -232,11 +232,14 @@ Liberty: per cell in `cells/`, merged per point), `build/report.md`, `build/gate
 
 ## Status: what `make` releases and withholds
 
-`make` has not been run on issue 14's gates (G4's point in the last interval of both axes, G1's
-read order, G5 judged on each fault's target): what follows is make on 3225064. On the CI block
-the new G4 point withheld three more arcs, so make may withhold more and exit 1 until each has
-its row (`UNMET.md`, item "make's sign-off on issue 14's gates"). G1 and G2 on make's released
-files (`samples/`) run in CI (`tests/test_make_cells.py`).
+`make` has not been run whole on issue 14's gates (G4's point in the last interval of both
+axes, G1's read order, G5 judged on each fault's target and its netlist fault at 0.90 V): its
+characterisation did not finish in the session. make's sign-off of dfxtp_1 and dfrtp_4 ran on
+d58094d (2026-12-18, `samples/README.md`): every gate passes but the accuracy gates whose models
+are withheld, each listed; dfrtp_4 at 0.90 V releases 2 arcs and withholds 6 (the new G4 point
+withholds D setup_rising and RESET_B removal_rising). The rest of this section is make on 3225064;
+for dfbbp_1 and sdfxtp_1 make may withhold more and exit 1 until each has its row (`UNMET.md`).
+G1 and G2 on make's released files of all four run in CI (`tests/test_make_cells.py`).
 
 `make` on a fresh clone of 3225064 (2026-12-18; the run folders of the characterisation
 begun 2026-12-17 22:50 UTC kept by moving `build/` aside and back: every candidate was reused) exits
@@ -248,7 +251,7 @@ Released per cell and point (arcs released / withheld; `samples/` holds the rele
 | cell | tt_025C_1v80 | tt_025C_0v90 |
 |---|---|---|
 | dfxtp_1 | 1 / 3 | 2 / 2 |
-| dfrtp_4 | 2 / 6 | 4 / 4 |
+| dfrtp_4 | 2 / 6 | 2 / 6 (d58094d; 4 / 4 on 3225064) |
 | dfbbp_1 | 10 / 9 | 11 / 8 |
 | sdfxtp_1 | 2 / 6 | 2 / 6 |
 

@@ -29,21 +29,23 @@ row whose model is released, and a row whose gate or measured error is not the r
 
 | model or item | figure asked | measured | bound or gate | reason |
 |---|---|---|---|---|
-| `withheld (make): tt_025C_1v80 dfxtp_1 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 8.75 ps | `G4 tt_025C_1v80 dfxtp_1 CLK min_pulse_width from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 230.8 ps, the independent search 239.6 ps; on the grid the two agree within 0.39 ps (G7 tt_025C_1v80 dfxtp_1 CLK min_pulse_width from CLK rise_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfxtp_1 D hold_rising from CLK` | worst <= 5 ps vs independent | 5.97 ps | `G4 tt_025C_1v80 dfxtp_1 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -17.4 ps, the independent search -11.4 ps; on the grid the two agree within 0.50 ps (G7 tt_025C_1v80 dfxtp_1 D hold_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfxtp_1 D setup_rising from CLK` | worst <= 5 ps vs independent | 7.63 ps | `G4 tt_025C_1v80 dfxtp_1 D setup_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives 94.2 ps, the independent search 86.6 ps; on the grid the two agree within 0.50 ps (G7 tt_025C_1v80 dfxtp_1 D setup_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_0v90 dfxtp_1 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 25.19 ps | `G4 tt_025C_0v90 dfxtp_1 CLK min_pulse_width from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 4494.5 ps, the independent search 4469.3 ps; on the grid the two agree within 0.53 ps (G7 tt_025C_0v90 dfxtp_1 CLK min_pulse_width from CLK rise_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_0v90 dfxtp_1 D hold_rising from CLK` | worst <= 5 ps vs independent | 5.19 ps | `G4 tt_025C_0v90 dfxtp_1 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (1, 0.75) ns gives -493.5 ps, the independent search -488.3 ps; on the grid the two agree within 0.17 ps (G7 tt_025C_0v90 dfxtp_1 D hold_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfrtp_4 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 7.69 ps | `G4 tt_025C_1v80 dfrtp_4 CLK min_pulse_width from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 350.9 ps, the independent search 358.5 ps; on the grid the two agree within 0.52 ps (G7 tt_025C_1v80 dfrtp_4 CLK min_pulse_width from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfrtp_4 D hold_rising from CLK` | worst <= 5 ps vs independent | 6.62 ps | `G4 tt_025C_1v80 dfrtp_4 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -11.3 ps, the independent search -4.7 ps; on the grid the two agree within 0.30 ps (G7 tt_025C_1v80 dfrtp_4 D hold_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfrtp_4 RESET_B removal_rising from CLK` | median \|err\| <= 10 % vs kit | 19.3 % | `G3 extracted dfrtp_4 RESET_B removal_rising from CLK rise_constraint` | median -19.3% (\|median\| 19.3%), worst -29.5% against the kit; hold-like values sit near zero with both signs (references under 100 ps count as 100 ps); the kit's hold-like tables have not been studied under our criterion (the kit-pushout study covers setup-like ones): no measured reason yet. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK` | worst <= 5 ps vs independent | 10.01 ps | `G4 tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -244.6 ps, the independent search -254.6 ps; on the grid the two agree within 0.51 ps (G7 tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfrtp_4 D setup_rising from CLK` | worst <= 5 ps vs independent | 7.30 ps | `G4 tt_025C_1v80 dfrtp_4 D setup_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives 91.9 ps, the independent search 84.6 ps; on the grid the two agree within 0.25 ps (G7 tt_025C_1v80 dfrtp_4 D setup_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_1v80 dfrtp_4 RESET_B min_pulse_width from RESET_B` | worst <= 5 ps vs independent | 10.01 ps | `G4 tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA reads RESET_B's min_pulse_width only while RESET_B keeps a timing check (measured on dfrtp_4 at 1.80 V: 0.3447 ns required with its recovery or removal arc in the file, 0 with neither); every check of RESET_B is withheld (RESET_B recovery_rising from CLK, RESET_B removal_rising from CLK), so the width goes with them; G4 tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint misses by the most. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_0v90 dfrtp_4 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 15.87 ps | `G4 tt_025C_0v90 dfrtp_4 CLK min_pulse_width from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 5149.0 ps, the independent search 5133.1 ps; on the grid the two agree within 1.25 ps (G7 tt_025C_0v90 dfrtp_4 CLK min_pulse_width from CLK rise_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_0v90 dfrtp_4 D hold_rising from CLK` | worst <= 5 ps vs independent | 6.78 ps | `G4 tt_025C_0v90 dfrtp_4 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -416.4 ps, the independent search -409.6 ps; on the grid the two agree within 0.85 ps (G7 tt_025C_0v90 dfrtp_4 D hold_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_0v90 dfrtp_4 RESET_B recovery_rising from CLK` | worst <= 5 ps vs independent | 9.73 ps | `G4 tt_025C_0v90 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -2478.2 ps, the independent search -2468.5 ps; on the grid they disagree too (G7): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
-| `withheld (make): tt_025C_0v90 dfrtp_4 RESET_B min_pulse_width from RESET_B` | worst <= 5 ps vs independent | 18.37 ps | `G4 tt_025C_0v90 dfrtp_4 RESET_B min_pulse_width from RESET_B fall_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 10260.3 ps, the independent search 10241.9 ps; on the grid the two agree within 2.59 ps (G7 tt_025C_0v90 dfrtp_4 RESET_B min_pulse_width from RESET_B fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfxtp_1 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 8.75 ps | `G4 tt_025C_1v80 dfxtp_1 CLK min_pulse_width from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 230.8 ps, the independent search 239.6 ps; on the grid the two agree within 0.39 ps (G7 tt_025C_1v80 dfxtp_1 CLK min_pulse_width from CLK rise_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfxtp_1 D hold_rising from CLK` | worst <= 5 ps vs independent | 5.97 ps | `G4 tt_025C_1v80 dfxtp_1 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -17.4 ps, the independent search -11.4 ps; on the grid the two agree within 0.50 ps (G7 tt_025C_1v80 dfxtp_1 D hold_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfxtp_1 D setup_rising from CLK` | worst <= 5 ps vs independent | 7.63 ps | `G4 tt_025C_1v80 dfxtp_1 D setup_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives 94.2 ps, the independent search 86.6 ps; on the grid the two agree within 0.50 ps (G7 tt_025C_1v80 dfxtp_1 D setup_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfxtp_1 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 25.19 ps | `G4 tt_025C_0v90 dfxtp_1 CLK min_pulse_width from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 4494.5 ps, the independent search 4469.3 ps; on the grid the two agree within 0.53 ps (G7 tt_025C_0v90 dfxtp_1 CLK min_pulse_width from CLK rise_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfxtp_1 D hold_rising from CLK` | worst <= 5 ps vs independent | 6.14 ps | `G4 tt_025C_0v90 dfxtp_1 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (1.12, 1.25) ns (in the last interval of both axes, the point issue 14 adds) gives -766.8 ps, the independent search -760.6 ps, and at (1, 0.75) ns -493.5 ps against -488.3 ps; on the grid the two agree within 0.17 ps (G7 tt_025C_0v90 dfxtp_1 D hold_rising from CLK fall_constraint): the table bends between the index points around them. A denser index answers it. Measured by make's sign-off of dfxtp_1 and dfrtp_4 (`cellar-watch signoff --cell dfxtp_1 --cell dfrtp_4` on make's candidates) on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfrtp_4 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 7.69 ps | `G4 tt_025C_1v80 dfrtp_4 CLK min_pulse_width from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 350.9 ps, the independent search 358.5 ps; on the grid the two agree within 0.52 ps (G7 tt_025C_1v80 dfrtp_4 CLK min_pulse_width from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfrtp_4 D hold_rising from CLK` | worst <= 5 ps vs independent | 6.62 ps | `G4 tt_025C_1v80 dfrtp_4 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -11.3 ps, the independent search -4.7 ps; on the grid the two agree within 0.30 ps (G7 tt_025C_1v80 dfrtp_4 D hold_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfrtp_4 RESET_B removal_rising from CLK` | median \|err\| <= 10 % vs kit | 19.3 % | `G3 extracted dfrtp_4 RESET_B removal_rising from CLK rise_constraint` | median -19.3% (\|median\| 19.3%), worst -29.5% against the kit; hold-like values sit near zero with both signs (references under 100 ps count as 100 ps); the kit's hold-like tables have not been studied under our criterion (the kit-pushout study covers setup-like ones): no measured reason yet. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK` | worst <= 5 ps vs independent | 10.01 ps | `G4 tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -244.6 ps, the independent search -254.6 ps; on the grid the two agree within 0.51 ps (G7 tt_025C_1v80 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfrtp_4 D setup_rising from CLK` | worst <= 5 ps vs independent | 7.30 ps | `G4 tt_025C_1v80 dfrtp_4 D setup_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives 91.9 ps, the independent search 84.6 ps; on the grid the two agree within 0.25 ps (G7 tt_025C_1v80 dfrtp_4 D setup_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_1v80 dfrtp_4 RESET_B min_pulse_width from RESET_B` | worst <= 5 ps vs independent | 8.74 ps | `G4 tt_025C_1v80 dfrtp_4 RESET_B min_pulse_width from RESET_B fall_constraint` | OpenSTA's interpolation of the written table at the G4 slew 1.12 ns (in its last interval, the point issue 14 adds) gives 1187.8 ps, the independent search 1196.6 ps; on the grid the two agree within 0.78 ps (G7 tt_025C_1v80 dfrtp_4 RESET_B min_pulse_width from RESET_B fall_constraint): the table bends between 0.866 and 1.5 ns. A denser index answers it. (Every check of RESET_B is withheld too, which would withhold the width with them: OpenSTA reads it only while the pin keeps a timing check.) Measured by make's sign-off of dfxtp_1 and dfrtp_4 (`cellar-watch signoff --cell dfxtp_1 --cell dfrtp_4` on make's candidates) on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfrtp_4 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 18.29 ps | `G4 tt_025C_0v90 dfrtp_4 CLK min_pulse_width from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 slew 1.12 ns (in its last interval, the point issue 14 adds) gives 5265.6 ps, the independent search 5247.3 ps, and at 0.25 ns 5149.0 ps against 5133.1 ps; on the grid the two agree within 1.25 ps (G7 tt_025C_0v90 dfrtp_4 CLK min_pulse_width from CLK rise_constraint): the table bends between the index points around them. A denser index answers it. Measured by make's sign-off of dfxtp_1 and dfrtp_4 (`cellar-watch signoff --cell dfxtp_1 --cell dfrtp_4` on make's candidates) on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfrtp_4 D hold_rising from CLK` | worst <= 5 ps vs independent | 6.78 ps | `G4 tt_025C_0v90 dfrtp_4 D hold_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives -416.4 ps, the independent search -409.6 ps; on the grid the two agree within 0.85 ps (G7 tt_025C_0v90 dfrtp_4 D hold_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfrtp_4 RESET_B recovery_rising from CLK` | worst <= 5 ps vs independent | 9.84 ps | `G4 tt_025C_0v90 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (1.12, 1.25) ns (the point issue 14 adds) gives -3354.5 ps, the independent search -3344.6 ps, and at (0.25, 0.1) ns -2478.2 ps against -2468.5 ps; on the grid they disagree too, by up to 8.65 ps (G7 tt_025C_0v90 dfrtp_4 RESET_B recovery_rising from CLK rise_constraint misses as well): the search itself differs between the two implementations there, not only the table's bend. Measured by make's sign-off of dfxtp_1 and dfrtp_4 (`cellar-watch signoff --cell dfxtp_1 --cell dfrtp_4` on make's candidates) on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfrtp_4 RESET_B min_pulse_width from RESET_B` | worst <= 5 ps vs independent | 18.37 ps | `G4 tt_025C_0v90 dfrtp_4 RESET_B min_pulse_width from RESET_B fall_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 10260.3 ps, the independent search 10241.9 ps; on the grid the two agree within 2.59 ps (G7 tt_025C_0v90 dfrtp_4 RESET_B min_pulse_width from RESET_B fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. The same figure again by make's sign-off of dfxtp_1 and dfrtp_4 on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfrtp_4 D setup_rising from CLK` | worst <= 5 ps vs independent | 6.48 ps | `G4 tt_025C_0v90 dfrtp_4 D setup_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (1.12, 1.25) ns (in the last interval of both axes, the point issue 14 adds) gives 2261.3 ps, the independent search 2254.8 ps; on the grid the two agree within 0.54 ps (G7 tt_025C_0v90 dfrtp_4 D setup_rising from CLK rise_constraint): the table bends between 0.866 and 1.5 ns. A denser index answers it. Measured by make's sign-off of dfxtp_1 and dfrtp_4 (`cellar-watch signoff --cell dfxtp_1 --cell dfrtp_4` on make's candidates) on d58094d, 2026-12-18. |
+| `withheld (make): tt_025C_0v90 dfrtp_4 RESET_B removal_rising from CLK` | worst <= 5 ps vs independent | 9.49 ps | `G4 tt_025C_0v90 dfrtp_4 RESET_B removal_rising from CLK rise_constraint` | OpenSTA's interpolation of the written table at the G4 point (1.12, 1.25) ns (in the last interval of both axes, the point issue 14 adds) gives 6529.5 ps, the independent search 6520.0 ps; on the grid the two agree within 3.21 ps (G7 tt_025C_0v90 dfrtp_4 RESET_B removal_rising from CLK rise_constraint): the table bends between 0.866 and 1.5 ns. A denser index answers it. Measured by make's sign-off of dfxtp_1 and dfrtp_4 (`cellar-watch signoff --cell dfxtp_1 --cell dfrtp_4` on make's candidates) on d58094d, 2026-12-18. |
 | `withheld (make): tt_025C_1v80 dfbbp_1 CLK min_pulse_width from CLK` | worst <= 5 ps vs independent | 9.97 ps | `G4 tt_025C_1v80 dfbbp_1 CLK min_pulse_width from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point 0.25 ns gives 388.2 ps, the independent search 378.3 ps; on the grid the two agree within 0.65 ps (G7 tt_025C_1v80 dfbbp_1 CLK min_pulse_width from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
 | `withheld (make): tt_025C_1v80 dfbbp_1 D setup_rising from CLK` | worst <= 5 ps vs independent | 11.54 ps | `G4 tt_025C_1v80 dfbbp_1 D setup_rising from CLK fall_constraint` | OpenSTA's interpolation of the written table at the G4 point (0.25, 0.1) ns gives 172.0 ps, the independent search 160.5 ps; on the grid the two agree within 0.68 ps (G7 tt_025C_1v80 dfbbp_1 D setup_rising from CLK fall_constraint): the table bends between the index points around it. A denser index answers it. Measured by make on fc9b2f0, 2026-12-18. |
 | `withheld (make): tt_025C_1v80 dfbbp_1 D hold_rising from CLK` | median \|err\| <= 10 % vs kit | 15.5 % | `G3 extracted dfbbp_1 D hold_rising from CLK fall_constraint` | median -15.5% (\|median\| 15.5%), worst -47.2% against the kit; hold-like values sit near zero with both signs (references under 100 ps count as 100 ps); the kit's hold-like tables have not been studied under our criterion (the kit-pushout study covers setup-like ones): no measured reason yet. Measured by make on fc9b2f0, 2026-12-18. |
@@ -97,8 +99,7 @@ row whose model is released, and a row whose gate or measured error is not the r
 | `not built: arc type combinational` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no combinational deck (latch D->Q, clock-gate paths); issue 19 or 20 builds it. |
 | `not built: arc type setup_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 19 or 20 builds it. |
 | `not built: arc type hold_falling` | median \|err\| <= 10 % vs kit | not built | 10 % | Not written: no constraint deck on a falling edge (latches); issue 19 or 20 builds it. |
-| `not built: G5 netlist fault at tt_025C_0v90: a planted fault of the netlist that G5's rows can see` | a G5 row's error >= 5 % on the faulted file | not built | 5 % | The first output's pull-down nfets with their length x2 are characterised and timed at 0.90 V by make, and its largest cell_fall change stays under G5's 5 % there (the reason signoff.G5_NFET_POINTS gives since 4d2f996; the figures of those make runs were not kept: make's next report names each cell's, section 'Planted faults (G5)', with the largest error of its G5 rows). A fault G5 sees there (a larger or other planted fault, stated before it is run) is not built; the fault is gated at tt_025C_1v80 only (signoff.G5_NFET_POINTS). |
-| `not built: make's sign-off on issue 14's gates (G4's point in the last interval of both axes, G1's read order, G5 judged on each fault's target)` | worst <= 5 ps vs independent | not built | 5 ps | make was not run on this code: its characterisation takes about 7 core-hours and did not finish in the session of 2026-12-18 (4 of its 8 candidates: dfxtp_1 and dfrtp_4 at both points). The `withheld (make)` rows above are those of make on 3225064; on the CI block the new G4 point withheld three more arcs (the `withheld (CI block)` rows of RESET_B's non_seq arcs), so make may withhold more, and `make` then exits 1 until each has its row. G1 and G2 on make's released files run in CI (tests/test_make_cells.py). |
+| `not built: make's sign-off on issue 14's gates for dfbbp_1 and sdfxtp_1 (G4's point in the last interval of both axes, G1's read order, G5 judged on each fault's target and the netlist fault at 0.90 V)` | worst <= 5 ps vs independent | not built | 5 ps | make's characterisation takes about 7 core-hours; in the session of 2026-12-18 4 of its 8 candidates finished (dfxtp_1 and dfrtp_4 at both points), and make's sign-off of those two (`cellar-watch signoff --cell dfxtp_1 --cell dfrtp_4` on d58094d) passed every gate but the accuracy gates whose models are withheld, each with its row above (two more withheld and four rows changed by the new G4 point). The `withheld (make)` rows of dfbbp_1 and sdfxtp_1 are make's on 3225064: on the CI block the new G4 point withheld three more dfbbp_1 arcs, so make may withhold more of them and exit 1 until each has its row. G1 and G2 on make's released files of all four run in CI (tests/test_make_cells.py). |
 | `not built: a recorded run for each figure README.md and docs/criteria.md mark 'the run is not recorded'` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Issue 14 asks that every figure name the run that made it; 42 figures (README: 8, docs/criteria.md: 29, limits.py comments: 5) first appear in commits of 2026-12-17 whose runs were not kept. Each says so in place with the commit it first appears in; each is to be measured again by a named run (or dropped). |
 | `not built: constraints judged on a settled outcome (a flop that resolves after the run's end)` | worst <= 5 ps vs independent search | not built | 5 ps | Both implementations judge the outcome at E1 + H - 1 ps (docs/criteria.md, Known limit): on dfbbp_1 at 0.90 V, RESET_B removal at (0.5, 0.5) ns, Q flips 37-90 ns after the clock edge for x from -1289 to -850 ps (tau 22.7 ns), so the written -1.29 ns is about 0.49 ns optimistic against a settled -0.80 ns; a later issue builds a settle check. |
 | `not built: low-voltage audit: step down from the lowest shipped supply to each cell's capture and retention limit` | <= 10 % (G3 sign-off figure; the issue gives none) | not built | 10 % | Only 1.80 V and 0.90 V are run; no step-down search; a later issue builds it. |
