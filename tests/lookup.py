@@ -56,3 +56,22 @@ def assert_tables_tell_apart(x_axis, y_axis, table, points, apart=APART):
         j = max((k for k in range(len(y_axis) - 1) if y_axis[k] <= x), default=0)
         others.append(_in_cell(x_axis, y_axis, table, y, x, i, j))
         assert all(abs(o - want) >= apart for o in others), (x, y, want, others)
+
+
+def assert_bilinear_reference(x_axis, y_axis, table):
+    """bilinear() gives the table on the grid, the mean of a cell's corners at its centre and the
+    mean of two neighbours halfway along an axis."""
+    def near(a, b):
+        return abs(a - b) <= 1e-12
+    n, m = len(x_axis), len(y_axis)
+    for i in range(n):
+        for j in range(m):
+            assert near(bilinear(x_axis, y_axis, table, x_axis[i], y_axis[j]), table[i][j]), (i, j)
+    for i in range(n - 1):
+        xm = (x_axis[i] + x_axis[i + 1]) / 2
+        for j in range(m - 1):
+            ym = (y_axis[j] + y_axis[j + 1]) / 2
+            corners = table[i][j] + table[i + 1][j] + table[i][j + 1] + table[i + 1][j + 1]
+            assert near(bilinear(x_axis, y_axis, table, xm, ym), corners / 4), (i, j)
+        for j in range(m):
+            assert near(bilinear(x_axis, y_axis, table, xm, y_axis[j]), (table[i][j] + table[i + 1][j]) / 2), (i, j)

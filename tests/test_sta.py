@@ -11,7 +11,8 @@ swapped axes would give another value.
 from pathlib import Path
 
 import pytest
-from lookup import APART, _in_cell, _in_segment, _interval, assert_tables_tell_apart, bilinear, linear  # noqa: F401
+from lookup import (APART, _in_cell, _in_segment, _interval, assert_bilinear_reference,  # noqa: F401
+                    assert_tables_tell_apart, bilinear, linear)
 
 from cellar_watch.signoff.sta import StaError, sta_clk_to_q, sta_constraints, sta_flop_pair, sta_read
 from cellar_watch.signoff.synth import YosysError, yosys_map
@@ -61,21 +62,7 @@ LAST = DELAY_POINTS[1]            # the last interval of both delay axes
 @pytest.mark.parametrize("x_axis, y_axis, table", [(SLEW, CAP, t) for t in CLK_Q.values()]
                          + [(SLEW, DSLEW, t) for t in CHECKS.values()])
 def test_bilinear_reference(x_axis, y_axis, table):
-    """bilinear() gives the table on the grid, the mean of a cell's corners at its centre and the
-    mean of two neighbours halfway along an axis."""
-    n, m = len(x_axis), len(y_axis)
-    for i in range(n):
-        for j in range(m):
-            assert bilinear(x_axis, y_axis, table, x_axis[i], y_axis[j]) == pytest.approx(table[i][j], abs=1e-12)
-    for i in range(n - 1):
-        xm = (x_axis[i] + x_axis[i + 1]) / 2
-        for j in range(m - 1):
-            ym = (y_axis[j] + y_axis[j + 1]) / 2
-            corners = table[i][j] + table[i + 1][j] + table[i][j + 1] + table[i + 1][j + 1]
-            assert bilinear(x_axis, y_axis, table, xm, ym) == pytest.approx(corners / 4, abs=1e-12)
-        for j in range(m):
-            assert bilinear(x_axis, y_axis, table, xm, y_axis[j]) == pytest.approx(
-                (table[i][j] + table[i + 1][j]) / 2, abs=1e-12)
+    assert_bilinear_reference(x_axis, y_axis, table)
 
 
 @pytest.mark.parametrize("x_axis, y_axis, table, points",

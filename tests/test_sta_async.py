@@ -13,7 +13,8 @@ README.md).
 from pathlib import Path
 
 import pytest
-from lookup import APART, _in_cell, _in_segment, _interval, assert_tables_tell_apart, bilinear, linear  # noqa: F401
+from lookup import (APART, _in_cell, _in_segment, _interval, assert_bilinear_reference,  # noqa: F401
+                    assert_tables_tell_apart, bilinear, linear)
 
 from cellar_watch.signoff.sta import (StaError, sta_async_checks, sta_async_delay, sta_clk_to_q,
                                       sta_min_pulse_width, sta_non_seq, sta_recovery_removal)
@@ -117,21 +118,7 @@ def _tables_2d():
 
 @pytest.mark.parametrize("x_axis, y_axis, table, points", _tables_2d())
 def test_bilinear_reference(x_axis, y_axis, table, points):
-    """bilinear() gives the table on the grid, the mean of a cell's corners at its centre and the
-    mean of two neighbours halfway along an axis."""
-    n, m = len(x_axis), len(y_axis)
-    for i in range(n):
-        for j in range(m):
-            assert bilinear(x_axis, y_axis, table, x_axis[i], y_axis[j]) == pytest.approx(table[i][j], abs=1e-12)
-    for i in range(n - 1):
-        xm = (x_axis[i] + x_axis[i + 1]) / 2
-        for j in range(m - 1):
-            ym = (y_axis[j] + y_axis[j + 1]) / 2
-            corners = table[i][j] + table[i + 1][j] + table[i][j + 1] + table[i + 1][j + 1]
-            assert bilinear(x_axis, y_axis, table, xm, ym) == pytest.approx(corners / 4, abs=1e-12)
-        for j in range(m):
-            assert bilinear(x_axis, y_axis, table, xm, y_axis[j]) == pytest.approx(
-                (table[i][j] + table[i + 1][j]) / 2, abs=1e-12)
+    assert_bilinear_reference(x_axis, y_axis, table)
 
 
 @pytest.mark.parametrize("values", [t for pair in WIDTH.values() for t in pair if t is not None])
