@@ -25,6 +25,13 @@ other gate that fails fails the sign-off. The sign-off refuses a withheld model 
 row whose model is released, and a row whose gate or measured error is not the run's
 (`tests/test_verdict.py`, `tests/test_unmet.py`).
 
+The runs behind the measured values: each `withheld (make)` row names its run in its reason (make
+on fc9b2f0 and again on 3225064, 2026-12-18; dfxtp_1 and dfrtp_4 again by make's sign-off of those
+two cells on d58094d, whose digest `tests/cases/make/gates.json` CI judges these rows against). The
+`withheld (CI block)` rows are the CI sample's (`make test`, `tests/test_signoff.py`): measured on
+2026-12-18 by the sample run on 58f63eb (the three RESET_B non_seq rows) and by the runs of issue
+13 (the others), and measured again, to the last digit, by every CI run.
+
 ## Withheld models
 
 | model or item | figure asked | measured | bound or gate | reason |
