@@ -101,6 +101,15 @@ def release(tmp_path, cells=CELLS, points=(P1,), drop=None, edit=None, sources=N
     return paths, merged, released
 
 
+def planted(tmp_path, cells, cell, arc, in_file: bool, claimed: bool):
+    """release() of ``cells`` with ``arc`` of ``cell`` written in its file or not (``in_file``) and
+    counted as released or not (``claimed``): the two may disagree."""
+    paths, merged, released = release(tmp_path, cells=cells, drop={} if in_file else {cell: {arc}})
+    rel = set(released[(cell, P1.name)])
+    released[(cell, P1.name)] = sorted(rel | {arc} if claimed else rel - {arc})
+    return paths, merged, released
+
+
 def by_name(gs):
     names = [g.name for g in gs]
     assert len(names) == len(set(names)), "a gate name is given twice"
@@ -248,11 +257,8 @@ def test_g1_a_sta_error_or_a_missing_check_fails_only_that_cell(ctx, tmp_path, m
 def test_g1_setup_expected_exactly_where_released(ctx, tmp_path, in_file, claimed, fails):
     """Both directions: a check released but not reported fails, one reported without its arc
     released fails; neither passes (the check is expected missing)."""
-    arc = "D setup_rising from CLK"
-    paths, merged, released = release(tmp_path, cells=("dfxtp_1", "dfrtp_4"),
-                                      drop={} if in_file else {"dfxtp_1": {arc}})
-    rel = set(released[("dfxtp_1", P1.name)])
-    released[("dfxtp_1", P1.name)] = sorted(rel | {arc} if claimed else rel - {arc})
+    paths, merged, released = planted(tmp_path, ("dfxtp_1", "dfrtp_4"), "dfxtp_1", "D setup_rising from CLK",
+                                      in_file, claimed)
     gs = run_g1(ctx, paths, merged, released, cells=("dfxtp_1", "dfrtp_4"))
     assert failing(gs) == ([f"G1 setup and hold checks on two dfxtp_1 at {P1.name}"] if fails else [])
 
@@ -274,11 +280,8 @@ def test_g1_an_async_pin_without_recovery_written_is_still_checked(ctx, tmp_path
 def test_g1_one_async_check_of_several_cells_misses(ctx, tmp_path, in_file, claimed):
     """dfrtp_4 and dfbbp_1 (three asynchronous pins): SET_B's recovery of dfbbp_1 planted on one
     side only fails that one gate."""
-    arc = "SET_B recovery_rising from CLK"
-    paths, merged, released = release(tmp_path, cells=("dfrtp_4", "dfbbp_1"),
-                                      drop={} if in_file else {"dfbbp_1": {arc}})
-    rel = set(released[("dfbbp_1", P1.name)])
-    released[("dfbbp_1", P1.name)] = sorted(rel | {arc} if claimed else rel - {arc})
+    paths, merged, released = planted(tmp_path, ("dfrtp_4", "dfbbp_1"), "dfbbp_1", "SET_B recovery_rising from CLK",
+                                      in_file, claimed)
     gs = run_g1(ctx, paths, merged, released, cells=("dfrtp_4", "dfbbp_1"))
     assert failing(gs) == [f"G1 OpenSTA reports a SET_B recovery check on dfbbp_1 at {P1.name}"]
 

@@ -54,10 +54,6 @@ def _copy(dst: Path) -> Path:
         out = dst / rel
         out.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(src, out)
-    for extra in MUTANTS.glob("*.patch"):            # a new patch not yet added to git
-        out = dst / extra.relative_to(ROOT)
-        out.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(extra, out)
     (dst / "tests" / "test_mutants.py").unlink(missing_ok=True)      # never recurse
     return dst
 
